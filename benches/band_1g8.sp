@@ -1,0 +1,16 @@
+* band_1g8 -- Susqen with its centre trimmed to 1.8 GHz: the trim, then gain, peak error,
+* rejection at both 200 MHz offsets, S11, NF (.noise), supply current and the next Q code's
+* decay (the specification's rows gain, peak, rej_lo, rej_hi, nf, stable, supply_current, s11)
+.param ftarget=1.8e9 bamp=1m
+.include spice/sqn_coil.spice
+.include spice/sqn_core.spice
+.include spice/susqen.spice
+.include benches/lib/fixture.sp
+vvdd vdd 0 {vdd}
+ven ens 0 {vdd}
+vgen gen gmid dc 0 ac 1 sin(0 {bamp} {ftarget} 5n 0)
+vgen2 gmid 0 dc 0 sin(0 {-bamp} {ftarget} {5n + 19/ftarget} 0)
+.csparam ftarget = {ftarget}
+.include benches/lib/trim.sp
+.include benches/lib/band.sp
+.end

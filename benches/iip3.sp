@@ -1,0 +1,27 @@
+* iip3 -- stretch row, typical: per band, the trim, then two tones at the target -+ 5 MHz,
+* -45 dBm each (available), from the enabled operating point; the spectrum over 50 to 250 ns
+* (whole periods of 5 MHz) gives IIP3 = Pin + (P_fund - P_im3)/2, worse product and band (post).
+.param tone_emf=5.030m pin_dbm=-45
+.include spice/sqn_coil.spice
+.include spice/sqn_core.spice
+.include spice/susqen.spice
+.include benches/lib/fixture.sp
+vvdd vdd 0 {vdd}
+ven ens 0 {vdd}
+vgen gen gb1 dc 0 ac 1 sin(0 0 1.8e9 0 0)
+vgb1 gb1 0 dc 0 sin(0 0 1.8e9 0 0)
+.csparam tone_emf = {tone_emf}
+.csparam pin_dbm = {pin_dbm}
+.control
+let ftarget = 1.8e9
+let ip_band = 1.8
+.endc
+.include benches/lib/trim.sp
+.include benches/lib/iip3_1.sp
+.control
+let ftarget = 2.0e9
+let ip_band = 2.0
+.endc
+.include benches/lib/trim.sp
+.include benches/lib/iip3_1.sp
+.end

@@ -1,0 +1,82 @@
+* band.sp -- the band bench's figures after the trim (included by band_1g8.sp and band_2g0.sp
+* after trim.sp; the trim leaves the pins at its codes and its last AC plot current).
+*  gain_db, peak_err_mhz, rej_lo_db, rej_hi_db : from the trim's sweep at the trimmed codes
+*  s11_db       : worst |S11| over 1.8 to 2.0 GHz, differential, 100 ohm reference
+*  idd_ma       : mean supply current over 2 to 4 ns of a transient at the trimmed codes
+*                 (before the burst starts), never from `op` alone
+*  next_decay_db: q + 1, a burst of 19 cycles at the target (sized for ~10 mV of ring),
+*                 then the decay fit in measure/sqnmeas.py (post); -99 when q = 15
+* The deck defines the burst: vgen (AC 1, SIN from 5 ns) and vgen2 (its negative 19 periods
+* later), so the generator is quiet before 5 ns and after the burst.
+.control
+* --- AC figures at the trimmed codes (the trim's last plot) ---
+let bd_zin = v(in_p,in_n)/((v(sp) - v(in_p))/50)
+let bd_s = db(abs((bd_zin - 100)/(bd_zin + 100)))
+let bd_i0 = floor((1.8e9 - 1.4e9)/2e6 + 0.5)
+let bd_i1 = floor((2.0e9 - 1.4e9)/2e6 + 0.5)
+let bd_s11 = vecmax(bd_s[bd_i0,bd_i1])
+let gain_db = tr_gdb0
+let peak_err_mhz = abs(tr_fpk - ftarget)/1e6
+echo "tune_code = $&tune_code"
+echo "q_code = $&q_code"
+echo "gain_db = $&gain_db"
+echo "peak_err_mhz = $&peak_err_mhz"
+echo "rej_lo_db = $&tr_rlo"
+echo "rej_hi_db = $&tr_rhi"
+echo "s11_db = $&bd_s11"
+setplot const
+let bd_idd = 0
+let bd_q1 = 0
+let bd_skip = 0
+let bd_v = 0
+let bd_b0 = 0
+let bd_b1 = 0
+let bd_b2 = 0
+let bd_b3 = 0
+let bd_tfrom = 0
+let bd_tmax = 0
+.endc
+.include benches/lib/nf.sp
+.control
+* --- supply current at the trimmed codes, from a transient ---
+save i(vvdd)
+tran 20p 4n 0 20p
+meas tran bd_iddm avg i(vvdd) from=2n to=4n
+let bd_idd = -1e3*bd_iddm
+destroy
+echo "idd_ma = $&bd_idd"
+* --- next Q code up: kicked ring ---
+let bd_skip = 0
+if q_code ge 15
+  let bd_skip = 1
+end
+let bd_tfrom = 5e-9 + 19/ftarget + 2e-9
+echo "ftarget $&ftarget" > meta_decay.txt
+echo "t_from $&bd_tfrom" >> meta_decay.txt
+echo "floor0 1e-9" >> meta_decay.txt
+echo "floor1 4.5e-9" >> meta_decay.txt
+echo "skip $&bd_skip" >> meta_decay.txt
+if bd_skip eq 0
+  let bd_q1 = q_code + 1
+  let bd_b3 = floor(bd_q1/8)
+  let bd_b2 = floor((bd_q1 - 8*bd_b3)/4)
+  let bd_b1 = floor((bd_q1 - 8*bd_b3 - 4*bd_b2)/2)
+  let bd_b0 = bd_q1 - 8*bd_b3 - 4*bd_b2 - 2*bd_b1
+  let bd_v = bd_b3*vhi
+  alter vq3 dc = $&bd_v
+  let bd_v = bd_b2*vhi
+  alter vq2 dc = $&bd_v
+  let bd_v = bd_b1*vhi
+  alter vq1 dc = $&bd_v
+  let bd_v = bd_b0*vhi
+  alter vq0 dc = $&bd_v
+  let bd_tmax = 1/ftarget/50
+  save v(out_p) v(out_n)
+  tran $&bd_tmax 60n 0 $&bd_tmax
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=12
+  wrdata decay.txt v(out_p) v(out_n)
+  destroy
+end
+.endc

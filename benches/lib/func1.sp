@@ -1,0 +1,34 @@
+* func1.sp -- one band of the function bench, after trim.sp (see benches/function.sp).
+.control
+setplot const
+let fn_flo = ftarget - 200e6
+let fn_fhi = ftarget + 200e6
+let fn_tmax = 1/fn_fhi/50
+alter @vgen[sin] = [ 0 $&tone_emf $&ftarget 0 0 ]
+alter @vgb1[sin] = [ 0 $&tone_emf $&fn_flo 0 0 ]
+alter @vgb2[sin] = [ 0 $&tone_emf $&fn_fhi 0 0 ]
+save v(out_p) v(out_n) v(gen)
+tran $&fn_tmax 450n 0 $&fn_tmax
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+if fn_band lt 1.9
+  wrdata func_1g8.txt v(out_p) v(out_n)
+  echo "ftarget $&ftarget" > meta_func_1g8.txt
+  echo "t_meas0 350e-9" >> meta_func_1g8.txt
+  echo "t_meas1 450e-9" >> meta_func_1g8.txt
+  echo "ac_rej_lo $&tr_rlo" >> meta_func_1g8.txt
+  echo "ac_rej_hi $&tr_rhi" >> meta_func_1g8.txt
+else
+  wrdata func_2g0.txt v(out_p) v(out_n)
+  echo "ftarget $&ftarget" > meta_func_2g0.txt
+  echo "t_meas0 350e-9" >> meta_func_2g0.txt
+  echo "t_meas1 450e-9" >> meta_func_2g0.txt
+  echo "ac_rej_lo $&tr_rlo" >> meta_func_2g0.txt
+  echo "ac_rej_hi $&tr_rhi" >> meta_func_2g0.txt
+end
+destroy
+alter @vgen[sin] = [ 0 0 $&ftarget 0 0 ]
+alter @vgb1[sin] = [ 0 0 $&fn_flo 0 0 ]
+alter @vgb2[sin] = [ 0 0 $&fn_fhi 0 0 ]
+.endc

@@ -1,0 +1,218 @@
+* trim.sp -- the Susqen trim, written once and included by every bench that needs codes.
+*
+* Contract with the including deck:
+*  - code pins are driven from DC sources vtune2 vtune1 vtune0 vq3 vq2 vq1 vq0 through
+*    1 kohm each; this script changes them with `alter` only (no reset, no re-parse), so one
+*    run keeps one mismatch sample;
+*  - the generator is `vgen` (AC 1 V EMF, node gen); the outputs are out_p/out_n;
+*  - the deck sets `.csparam vhi = {vdd}` (the code pins' high level) and, before including
+*    this file, the vector ftarget (Hz).
+* The search (every row is after trim):
+*  1. q = 0: the tune code whose peak lies nearest the target;
+*  2. that tune code: raise q from 0 upward (AC cannot see an unstable code) to the lowest
+*     code with rejection >= 10 dB at both 200 MHz offsets;
+*  3. re-pick the tune code at that q; if it moved, redo step 2 once;
+*  4. leave the pins at the codes found and print tune_code and q_code; where no q meets,
+*     the q with the best worse-side rejection is kept (the row then fails on its figure).
+* Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
+*  - a peak: 1.4 to 2.4 GHz in 10 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
+*    refined by a parabola through the three points around the largest;
+*  - rejection in the q search: three points, the target and the target -+ 200 MHz;
+*  - at the trimmed codes, one last sweep of 1.4 to 2.4 GHz in 2 MHz steps (the target and both
+*    offsets are grid points) for gain, peak (same parabola), rejection and the callers.
+* Every vector is recomputed (not `meas`) on each sweep, so no stale value survives a loop
+* turn.
+* Leaves: tune_code, q_code, tr_gdb0 (gain at target, dB), tr_fpk (Hz), tr_rlo, tr_rhi (dB),
+* tr_ok (1 when the rejection met), and the last AC plot at the trimmed codes.
+.control
+setplot const
+* every state vector lives in the const plot, created before the first sweep, so that
+* destroying each sweep's plot keeps them
+let tr_fstart = 1.4e9
+let tr_fstep = 2e6
+let tr_it = floor((ftarget - tr_fstart)/tr_fstep + 0.5)
+let tr_noff = floor(200e6/tr_fstep + 0.5)
+let tr_flo = ftarget - 200e6
+let tr_fhi = ftarget + 200e6
+let tr_f0 = 0
+let tr_f1 = 0
+let tr_tc = 0
+let tr_qc = 0
+let tr_tbest = 0
+let tr_tsel = 0
+let tr_pass = 0
+let tr_b0 = 0
+let tr_b1 = 0
+let tr_b2 = 0
+let tr_b3 = 0
+let tr_v = 0
+let tr_besterr = 1e12
+let tr_g = 0
+let tr_gmax = 0
+let tr_ix = 0
+let tr_fpk = 0
+let tr_y0 = 0
+let tr_y1 = 0
+let tr_y2 = 0
+let tr_den = 0
+let tr_err = 0
+let tr_moved = 1
+let tr_qbest = 0
+let tr_rbest = -1e12
+let tr_ok = 0
+let tr_rlo = 0
+let tr_rhi = 0
+let tr_rw = 0
+let tr_gdb0 = 0
+let tune_code = 0
+let q_code = 0
+dowhile tr_pass lt 2
+  * --- steps 1 and 3: tune code nearest the target at the present q ---
+  let tr_b3 = floor(tr_qc/8)
+  let tr_b2 = floor((tr_qc - 8*tr_b3)/4)
+  let tr_b1 = floor((tr_qc - 8*tr_b3 - 4*tr_b2)/2)
+  let tr_b0 = tr_qc - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+  let tr_v = tr_b3*vhi
+  alter vq3 dc = $&tr_v
+  let tr_v = tr_b2*vhi
+  alter vq2 dc = $&tr_v
+  let tr_v = tr_b1*vhi
+  alter vq1 dc = $&tr_v
+  let tr_v = tr_b0*vhi
+  alter vq0 dc = $&tr_v
+  let tr_besterr = 1e12
+  let tr_tc = 0
+  dowhile tr_tc lt 8
+    let tr_b2 = floor(tr_tc/4)
+    let tr_b1 = floor((tr_tc - 4*tr_b2)/2)
+    let tr_b0 = tr_tc - 4*tr_b2 - 2*tr_b1
+    let tr_v = tr_b2*vhi
+    alter vtune2 dc = $&tr_v
+    let tr_v = tr_b1*vhi
+    alter vtune1 dc = $&tr_v
+    let tr_v = tr_b0*vhi
+    alter vtune0 dc = $&tr_v
+    ac lin 101 1.4e9 2.4e9
+    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+    let tr_gmax = vecmax(tr_g)
+    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    let tr_f0 = tr_fstart + tr_ix*10e6 - 20e6
+    let tr_f1 = tr_f0 + 40e6
+    destroy
+    ac lin 21 $&tr_f0 $&tr_f1
+    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+    let tr_gmax = vecmax(tr_g)
+    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    let tr_fpk = tr_f0 + tr_ix*tr_fstep
+    if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+      let tr_y0 = tr_g[tr_ix - 1]
+      let tr_y1 = tr_g[tr_ix]
+      let tr_y2 = tr_g[tr_ix + 1]
+      let tr_den = tr_y0 - 2*tr_y1 + tr_y2
+      if tr_den lt 0
+        let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+      end
+    end
+    let tr_err = abs(tr_fpk - ftarget)
+    if tr_err lt tr_besterr
+      let tr_besterr = tr_err
+      let tr_tbest = tr_tc
+    end
+    destroy
+    let tr_tc = tr_tc + 1
+  end
+  let tr_moved = 1
+  if tr_pass gt 0
+    if tr_tbest eq tr_tsel
+      let tr_moved = 0
+    end
+  end
+  let tr_tsel = tr_tbest
+  let tr_b2 = floor(tr_tsel/4)
+  let tr_b1 = floor((tr_tsel - 4*tr_b2)/2)
+  let tr_b0 = tr_tsel - 4*tr_b2 - 2*tr_b1
+  let tr_v = tr_b2*vhi
+  alter vtune2 dc = $&tr_v
+  let tr_v = tr_b1*vhi
+  alter vtune1 dc = $&tr_v
+  let tr_v = tr_b0*vhi
+  alter vtune0 dc = $&tr_v
+  * --- step 2: q upward to the lowest code meeting 10 dB on both sides ---
+  if tr_moved gt 0
+    let tr_qc = 0
+    let tr_qbest = 0
+    let tr_rbest = -1e12
+    let tr_ok = 0
+    dowhile (tr_qc lt 16) and (tr_ok eq 0)
+      let tr_b3 = floor(tr_qc/8)
+      let tr_b2 = floor((tr_qc - 8*tr_b3)/4)
+      let tr_b1 = floor((tr_qc - 8*tr_b3 - 4*tr_b2)/2)
+      let tr_b0 = tr_qc - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+      let tr_v = tr_b3*vhi
+      alter vq3 dc = $&tr_v
+      let tr_v = tr_b2*vhi
+      alter vq2 dc = $&tr_v
+      let tr_v = tr_b1*vhi
+      alter vq1 dc = $&tr_v
+      let tr_v = tr_b0*vhi
+      alter vq0 dc = $&tr_v
+      ac lin 3 $&tr_flo $&tr_fhi
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_rlo = tr_g[1] - tr_g[0]
+      let tr_rhi = tr_g[1] - tr_g[2]
+      let tr_rw = tr_rlo
+      if tr_rhi lt tr_rw
+        let tr_rw = tr_rhi
+      end
+      if tr_rw gt tr_rbest
+        let tr_rbest = tr_rw
+        let tr_qbest = tr_qc
+      end
+      if tr_rw ge 10
+        let tr_ok = 1
+        let tr_qbest = tr_qc
+      end
+      destroy
+      let tr_qc = tr_qc + 1
+    end
+    let tr_qc = tr_qbest
+  end
+  let tr_pass = tr_pass + 1
+  if tr_moved eq 0
+    let tr_pass = 2
+  end
+end
+* --- step 4: leave the pins at the codes found, one last sweep for the callers ---
+let tr_b3 = floor(tr_qc/8)
+let tr_b2 = floor((tr_qc - 8*tr_b3)/4)
+let tr_b1 = floor((tr_qc - 8*tr_b3 - 4*tr_b2)/2)
+let tr_b0 = tr_qc - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+let tr_v = tr_b3*vhi
+alter vq3 dc = $&tr_v
+let tr_v = tr_b2*vhi
+alter vq2 dc = $&tr_v
+let tr_v = tr_b1*vhi
+alter vq1 dc = $&tr_v
+let tr_v = tr_b0*vhi
+alter vq0 dc = $&tr_v
+ac lin 501 1.4e9 2.4e9
+let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+let tr_gdb0 = tr_g[tr_it]
+let tr_rlo = tr_g[tr_it] - tr_g[tr_it - tr_noff]
+let tr_rhi = tr_g[tr_it] - tr_g[tr_it + tr_noff]
+let tr_gmax = vecmax(tr_g)
+let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+let tr_fpk = tr_fstart + tr_ix*tr_fstep
+if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+  let tr_y0 = tr_g[tr_ix - 1]
+  let tr_y1 = tr_g[tr_ix]
+  let tr_y2 = tr_g[tr_ix + 1]
+  let tr_den = tr_y0 - 2*tr_y1 + tr_y2
+  if tr_den lt 0
+    let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+  end
+end
+let tune_code = tr_tsel
+let q_code = tr_qc
+echo "trim: target $&ftarget Hz, tune $&tune_code, q $&q_code, ok $&tr_ok"
+.endc

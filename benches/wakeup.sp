@@ -1,0 +1,33 @@
+* wakeup -- wake-up from the powered-down state, both bands (rows wakeup, wakeup_ring,
+* startup_enable). Per band: the trim (en high, AC), then a transient from the powered-down
+* steady state: the transient's initial operating point is solved with en low (the PWL's value
+* at t = 0), which is that steady state (design review R3, R5); en stays low 50 ns more, then
+* its edge at t_en = 50 ns (100 ps); a -60 dBm tone at the target from t_en to t_en + 800 ns.
+* (The plan's 1 us of en low before the edge is replaced by that operating point: same start,
+* a twentieth of the steps; docs/failures.md gives the comparison run.) measure/sqnmeas.py (post) prints wake_ns (last time the
+* per-cycle envelope is outside +-1 dB of its mean over t_en + 700 to 800 ns), start_err_db
+* (|that mean as gain - AC gain at the same codes|) and ring_mv (peak 100 to 150 ns after the
+* tone stops), the worse band of each.
+.param tone_emf=0.8944m
+.include spice/sqn_coil.spice
+.include spice/sqn_core.spice
+.include spice/susqen.spice
+.include benches/lib/fixture.sp
+vvdd vdd 0 {vdd}
+ven ens 0 dc {vdd} pwl(0 0 50n 0 50.1n {vdd})
+vgen gen gmid dc 0 ac 1 sin(0 0 1.8e9 50n 0)
+vgen2 gmid 0 dc 0 sin(0 0 1.8e9 850n 0)
+.csparam tone_emf = {tone_emf}
+.control
+let ftarget = 1.8e9
+let wk_band = 1.8
+.endc
+.include benches/lib/trim.sp
+.include benches/lib/wake1.sp
+.control
+let ftarget = 2.0e9
+let wk_band = 2.0
+.endc
+.include benches/lib/trim.sp
+.include benches/lib/wake1.sp
+.end

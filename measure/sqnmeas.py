@@ -1,0 +1,337 @@
+"""Susqen's transient measurements: the figures that benches print from waveforms.
+
+Each bench deck writes its waveforms with ngspice's `wrdata` (one time column, names in the
+first line) and a small `meta_*.txt` (one `key value` pair a line) into its run folder; the
+bench's `post` runs `python3 measure/sqnmeas.py KIND` there, which prints `name = value`
+lines. Every reader is strict: a missing file, a missing key or column, a line that does not
+parse, or too short a record raises MeasureError, and the command exits non-zero.
+
+Definitions (the specification, "Definitions used by the rows"; the plan's bench list):
+- per-cycle envelope: the amplitude of the fundamental over each whole period of the tone,
+  from a one-bin Fourier sum on a uniform resampling of that period;
+- wake-up: the last time, after the enable edge, that the per-cycle envelope lies outside
+  +-1 dB of its mean over 700 to 800 ns after the edge; start error: |that mean as gain less
+  the AC gain at the same codes|;
+- ring: the peak differential output 100 to 150 ns after the tone stops, in mV;
+- next-code decay: a straight-line fit of the envelope in dB against time, where the
+  envelope is at least 100 times the floor seen before the burst, scaled to 40 ns; -99
+  (a failing figure) where no ring reached that level;
+- selectivity: the output's wanted-to-blocker ratio less the input's, in dB, the worse side;
+- IIP3: from two tones, Pin + (P_fund - P_im3)/2 at the output, the worse side.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+NO_FIGURE = -99.0
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made: it must fail, never pass quietly."""
+
+
+# ----------------------------------------------------------------------------- readers
+def read_meta(path):
+    """`key value` pairs, one a line; every value a number."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    meta = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip():
+                continue
+            parts = line.split()
+            if len(parts) != 2:
+                raise MeasureError(f"{path}:{n}: not a 'key value' line: {line.rstrip()}")
+            try:
+                meta[parts[0]] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number: {parts[1]}") from None
+            if not math.isfinite(meta[parts[0]]):
+                raise MeasureError(f"{path}:{n}: not finite: {parts[1]}")
+    return meta
+
+
+def need(meta, key, path="meta"):
+    if key not in meta:
+        raise MeasureError(f"{path}: no key {key}")
+    return meta[key]
+
+
+def read_wave(path, min_rows=16):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header, then numeric columns.
+    Returns a dict name -> array, with 'time' (or 'frequency') as the scale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no header of vector names")
+        rows = []
+        for n, line in enumerate(f, 2):
+            if not line.strip():
+                continue
+            parts = line.split()
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: unparsed line: {line.rstrip()}") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, fewer than {min_rows}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: the scale does not rise")
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def diff_out(wave, path="wave"):
+    """The differential output v(out_p) - v(out_n) from a wave with both columns."""
+    for k in ("v(out_p)", "v(out_n)"):
+        if k not in wave:
+            raise MeasureError(f"{path}: no column {k}")
+    return wave["v(out_p)"] - wave["v(out_n)"]
+
+
+# ----------------------------------------------------------------------------- tones
+def _uniform(t, v, t0, t1, n):
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the record "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    tu = t0 + (t1 - t0) * (np.arange(n) + 0.5) / n
+    return tu, np.interp(tu, t, v)
+
+
+def tone_amp(t, v, f, t0, t1, per_period=64):
+    """Amplitude of the tone at f over [t0, t1] (a one-bin Fourier sum, midpoint rule on a
+    uniform resampling). Exact for tones with whole periods in the window."""
+    if t1 <= t0 or f <= 0:
+        raise MeasureError("empty window or no frequency")
+    n = max(64, int(math.ceil((t1 - t0) * f * per_period)))
+    tu, vu = _uniform(t, v, t0, t1, n)
+    return float(2.0 * abs(np.mean(vu * np.exp(-2j * math.pi * f * tu))))
+
+
+def cycle_envelope(t, v, f, t0, t1):
+    """Per-cycle envelope: (centre times, amplitudes) over the whole periods in [t0, t1]."""
+    period = 1.0 / f
+    ncyc = int(math.floor((t1 - t0) / period + 1e-9))
+    if ncyc < 1:
+        raise MeasureError("window shorter than one period")
+    n = ncyc * 64
+    tu, vu = _uniform(t, v, t0, t0 + ncyc * period, n)
+    rot = (vu * np.exp(-2j * math.pi * f * tu)).reshape(ncyc, 64)
+    amps = 2.0 * np.abs(rot.mean(axis=1))
+    centres = t0 + (np.arange(ncyc) + 0.5) * period
+    return centres, amps
+
+
+# ----------------------------------------------------------------------------- figures
+def wake(t, v, f, t_en, amp_avail, final=(700e-9, 800e-9), tol_db=1.0):
+    """Wake-up time (s after the edge) and the final gain (dB from the available amplitude).
+    Wake-up is the end of the last cycle whose envelope lies outside +-tol_db of the mean
+    envelope over the final window; 0 when none does."""
+    if amp_avail <= 0:
+        raise MeasureError("no input amplitude")
+    tc, env = cycle_envelope(t, v, f, t_en, t_en + final[1])
+    fin = (tc >= t_en + final[0]) & (tc <= t_en + final[1])
+    if np.count_nonzero(fin) < 8:
+        raise MeasureError("too few cycles in the final window")
+    mean = float(np.mean(env[fin]))
+    if mean <= 0:
+        raise MeasureError("no output in the final window")
+    lo, hi = mean * 10 ** (-tol_db / 20), mean * 10 ** (tol_db / 20)
+    out = np.nonzero((env < lo) | (env > hi))[0]
+    t_wake = 0.0 if len(out) == 0 else float(tc[out[-1]] + 0.5 / f - t_en)
+    return t_wake, 20 * math.log10(mean / amp_avail)
+
+
+def ring_mv(t, v, t0, t1):
+    """Peak |v| over [t0, t1], in mV."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("no samples in the ring window")
+    return 1e3 * float(np.max(np.abs(v[sel])))
+
+
+def decay_db(t, v, f, t_from, floor_window, scale_s=40e-9, ratio=100.0, min_cycles=4,
+             abs_floor=1e-9):
+    """Decay of a kicked ringing in dB over scale_s (positive: it dies away), fitted where the
+    envelope is >= ratio x the floor (the envelope's largest value in floor_window, before
+    any excitation, and at least abs_floor). NO_FIGURE when too few cycles reach that."""
+    tc0, env0 = cycle_envelope(t, v, f, floor_window[0], floor_window[1])
+    floor = max(float(np.max(env0)), abs_floor)
+    tc, env = cycle_envelope(t, v, f, t_from, t[-1])
+    sel = env >= ratio * floor
+    if np.count_nonzero(sel) < min_cycles:
+        return NO_FIGURE
+    # the fit runs over the first unbroken stretch above the level
+    idx = np.nonzero(sel)[0]
+    stop = idx[0]
+    while stop + 1 < len(sel) and sel[stop + 1]:
+        stop += 1
+    x = tc[idx[0]:stop + 1]
+    y = 20 * np.log10(env[idx[0]:stop + 1])
+    if len(x) < min_cycles:
+        return NO_FIGURE
+    slope = np.polyfit(x, y, 1)[0]  # dB per second, negative when decaying
+    return float(-slope * scale_s)
+
+
+def selectivity(t, v, f_want, f_lo, f_hi, t0, t1, in_ratio_db=0.0):
+    """Wanted-to-blocker improvement, dB, for the low and the high blocker, and the worse."""
+    a_w = tone_amp(t, v, f_want, t0, t1)
+    a_lo = tone_amp(t, v, f_lo, t0, t1)
+    a_hi = tone_amp(t, v, f_hi, t0, t1)
+    if min(a_w, a_lo, a_hi) <= 0:
+        raise MeasureError("a tone is missing at the output")
+    s_lo = 20 * math.log10(a_w / a_lo) - in_ratio_db
+    s_hi = 20 * math.log10(a_w / a_hi) - in_ratio_db
+    return s_lo, s_hi, min(s_lo, s_hi)
+
+
+def iip3_dbm(t, v, f1, f2, t0, t1, pin_dbm):
+    """IIP3 (dBm, available power per tone at the input) from two tones f1 < f2; the worse of
+    the two third-order products 2f1-f2 and 2f2-f1."""
+    if not f1 < f2:
+        raise MeasureError("tones must be given low then high")
+    a1 = tone_amp(t, v, f1, t0, t1)
+    a2 = tone_amp(t, v, f2, t0, t1)
+    i_lo = tone_amp(t, v, 2 * f1 - f2, t0, t1)
+    i_hi = tone_amp(t, v, 2 * f2 - f1, t0, t1)
+    if min(a1, a2, i_lo, i_hi) <= 0:
+        raise MeasureError("a tone or product is missing at the output")
+    lo = pin_dbm + 20 * math.log10(a1 / i_lo) / 2
+    hi = pin_dbm + 20 * math.log10(a2 / i_hi) / 2
+    return lo, hi, min(lo, hi)
+
+
+def dbm_to_emf(p_dbm, r=100.0):
+    """Peak EMF of a source of resistance r whose available power is p_dbm."""
+    return math.sqrt(8 * r * 1e-3 * 10 ** (p_dbm / 10))
+
+
+# ----------------------------------------------------------------------------- posts
+def _emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def post_wakeup(d):
+    """wakeup bench: per band meta_wake_B.txt and wake_B.txt; worse band printed."""
+    worst = {"wake_ns": None, "start_err_db": None, "ring_mv": None}
+    for band in ("1g8", "2g0"):
+        mp = os.path.join(d, f"meta_wake_{band}.txt")
+        meta = read_meta(mp)
+        wp = os.path.join(d, f"wake_{band}.txt")
+        w = read_wave(wp)
+        v = diff_out(w, wp)
+        t = w["time"]
+        f = need(meta, "ftarget", mp)
+        t_en = need(meta, "t_en", mp)
+        t_off = need(meta, "t_off", mp)
+        t_w, g = wake(t, v, f, t_en, need(meta, "amp_avail", mp))
+        err = abs(g - need(meta, "gain_ac_db", mp))
+        r = ring_mv(t, v, t_off + 100e-9, t_off + 150e-9)
+        _emit(f"wake_{band}_ns", t_w * 1e9)
+        _emit(f"start_err_{band}_db", err)
+        _emit(f"ring_{band}_mv", r)
+        for k, x in (("wake_ns", t_w * 1e9), ("start_err_db", err), ("ring_mv", r)):
+            worst[k] = x if worst[k] is None else max(worst[k], x)
+    for k, x in worst.items():
+        _emit(k, x)
+
+
+def post_startup(d):
+    mp = os.path.join(d, "meta_start.txt")
+    meta = read_meta(mp)
+    wp = os.path.join(d, "start.txt")
+    w = read_wave(wp)
+    v = diff_out(w, wp)
+    f = need(meta, "ftarget", mp)
+    t0 = need(meta, "t_meas0", mp)
+    t1 = need(meta, "t_meas1", mp)
+    a = tone_amp(w["time"], v, f, t0, t1)
+    if a <= 0:
+        raise MeasureError("no output tone")
+    g = 20 * math.log10(a / need(meta, "amp_avail", mp))
+    _emit("gain_tran_db", g)
+    _emit("start_err_db", abs(g - need(meta, "gain_ac_db", mp)))
+
+
+def post_decay(d):
+    """band bench: meta_decay.txt (ftarget, t_from, floor0, floor1, skip) and decay.txt."""
+    mp = os.path.join(d, "meta_decay.txt")
+    meta = read_meta(mp)
+    if need(meta, "skip", mp) != 0:
+        _emit("next_decay_db", NO_FIGURE)
+        return
+    wp = os.path.join(d, "decay.txt")
+    w = read_wave(wp)
+    v = diff_out(w, wp)
+    x = decay_db(w["time"], v, need(meta, "ftarget", mp), need(meta, "t_from", mp),
+                 (need(meta, "floor0", mp), need(meta, "floor1", mp)))
+    _emit("next_decay_db", x)
+
+
+def post_function(d):
+    worst = None
+    for band in ("1g8", "2g0"):
+        mp = os.path.join(d, f"meta_func_{band}.txt")
+        meta = read_meta(mp)
+        wp = os.path.join(d, f"func_{band}.txt")
+        w = read_wave(wp)
+        v = diff_out(w, wp)
+        f = need(meta, "ftarget", mp)
+        s_lo, s_hi, s = selectivity(w["time"], v, f, f - 200e6, f + 200e6,
+                                    need(meta, "t_meas0", mp), need(meta, "t_meas1", mp))
+        _emit(f"sel_lo_{band}_db", s_lo)
+        _emit(f"sel_hi_{band}_db", s_hi)
+        ac_lo, ac_hi = need(meta, "ac_rej_lo", mp), need(meta, "ac_rej_hi", mp)
+        _emit(f"ac_rej_lo_{band}_db", ac_lo)
+        _emit(f"ac_rej_hi_{band}_db", ac_hi)
+        _emit(f"sel_vs_ac_{band}_db", max(abs(s_lo - ac_lo), abs(s_hi - ac_hi)))
+        worst = s if worst is None else min(worst, s)
+    _emit("selectivity_db", worst)
+
+
+def post_iip3(d):
+    worst = None
+    for band in ("1g8", "2g0"):
+        mp = os.path.join(d, f"meta_iip3_{band}.txt")
+        meta = read_meta(mp)
+        wp = os.path.join(d, f"iip3_{band}.txt")
+        w = read_wave(wp)
+        v = diff_out(w, wp)
+        f = need(meta, "ftarget", mp)
+        lo, hi, x = iip3_dbm(w["time"], v, f - 5e6, f + 5e6, need(meta, "t_meas0", mp),
+                             need(meta, "t_meas1", mp), need(meta, "pin_dbm", mp))
+        _emit(f"iip3_{band}_dbm", x)
+        worst = x if worst is None else min(worst, x)
+    _emit("iip3_dbm", worst)
+
+
+POSTS = {"wakeup": post_wakeup, "startup": post_startup, "decay": post_decay,
+         "function": post_function, "iip3": post_iip3}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in POSTS:
+        print(f"usage: sqnmeas.py {{{'|'.join(POSTS)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        POSTS[argv[1]](d)
+    except MeasureError as e:
+        print(f"sqnmeas: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,133 @@
+* sqn_bias -- Susqen bias: constant-gm self-biased mirror (beta multiplier) on a kit poly
+* resistor, with power-down, a start-up kick, a charge boost for the heavy loads and a
+* late-released vbn. First cut, sized at tt 1.8 V 27 C.
+*
+* Ports: en   1.8 V CMOS enable (high = run), buffered by the in-block inverters
+*        vb   100 uA sourced into the LNA replica diode (1/30 of one LNA side)
+*        vcas ~1.25 V cascode-gate voltage for the LNA (the LNA decouples it)
+*        vbn  50 uA sourced into the pair DAC's reference diode in sqn_negres
+*        vbuf 100 uA sourced into the buffer sink's reference diode in sqn_buffer
+*        vdd vss
+*
+* Loop: mp1/mp2 1:1 PMOS mirror; mn2 (1x, diode) and mn1 (4x) with rs in mn1's source.
+*   K = 4: gm(mn2) = 2*(1 - 1/sqrt(K))/rs = 1/rs; I_loop = 25 uA at tt, rs ~3.7 kohm
+*   (res_high_po w=0.69 l=7.6, head included). I_loop ~ 1/(un*Cox*rs^2): it rises with
+*   temperature as a constant-gm bias does.
+* PMOS on pfet_01v8_lvt: the standard pfet needs ~1.2 V Vsg at 25 uA, which on top of the
+*   NMOS diode (~0.8 V) and a cascode does not fit under 1.7 V. Mirror unit w=8 l=1 nf=2
+*   (25 uA at ~0.8 V Vsg); outputs are unit multiples on vp: vb 4, vbn 2, vbuf 4, vcas 2.
+*   l=1 keeps the vp node small (loop settles in ~25 ns); the cascodes (w as the main
+*   device, l=0.5) on mp1, mp2, vb, vbn, vbuf hold the currents to about +-1 % over
+*   1.7 to 1.9 V (without them the loop's mp2 and the outputs gave +-2.7 %). mp1's
+*   cascode sits inside the diode (gate of mp1 at the cascode drain) so every mirror
+*   device sees the same Vsd (~0.4 V).
+* vpc = vdd - ~1.13 V: half copy of the loop current (mncp) into a narrow lvt diode (mpcd).
+* vcas: 50 uA into two stacked lvt diodes w=20 l=0.5 (~0.6 V each): 1.25 V, ~2 kohm, so
+*   the LNA's 2.5 pF settles with tau ~5 ns.
+* Power-down (en low): sw1/sw2 in series with both loop branches open the loop; vp is
+*   pulled to vdd (every mirror PMOS off), so is vpc; vn and vb, vbuf, vcas, vbn to vss; the boost
+*   gates gb sit at vdd; the kick has en in series (mk2) and its sense node ks is held low.
+* Start-up kick (design review R1): mns copies the loop current (1/2 of mn2) against a
+*   ~2 uA pull-up mpk that only en turns on; while the loop is dead ks is high and mk1/mk3
+*   (through mk2, gated by en) pull vp and vpc down; once the loop runs mns pulls ks to
+*   ~15 mV and the kick is off (< 1 nA). No kick current can flow in power-down.
+* Boost: for ~50 ns after en (delay node xb) the gates of mbb and mbc (short-L copies,
+*   roughly doubling the charge current) join vp, so vb (7.6 pF of LNA gate network) and
+*   vcas (2.5 pF) are charged in time; the window is tuned at tt only.
+*   Switching at the gates, not the sources, keeps the boost's end from kicking vp.
+* vbn (design review R4): its pull-down lets go ~67 ns after en (tt) (slow-falling node xd,
+*   long NMOS into a MIM), after the loop and the boost have settled, so the pair DAC's
+*   diode is charged from below by a settled 50 uA and rises without overshoot.
+* Delays: a long nfet (w=0.5 l=20, ~5 uA) discharges a MIM (xd 9.3x9.3 um, xb 8.7x8.7 um);
+*   (w=0.42 l=20 falls in a bin whose ss model has Pclm < 0: ngspice stops);
+*   a small pfet recharges it at once, so power-down acts within a nanosecond.
+*
+* Junction rule for every MOS: nf fingers of width W/nf, source/drain strips 0.29 um long:
+*   ad = as = 0.29*W*(nf+1)/(2*nf),  pd = ps = (nf+1)*(0.29 + W/nf).
+.subckt sqn_bias en vb vcas vbn vbuf vdd vss
+
+* ---- enable logic: en -> enb -> eni (minimum inverters) ---------------------------------
+* pfets whose output sits low in power-down use l=0.3: at ff 85 C a w=1 l=0.15 pfet leaks ~50 nA
+xi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p eni enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n eni enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbn release: xd falls slowly after en, pdn = buffered xd drives vbn's pull-down
+xi3p xd eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n xd eni vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcd xd vss sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+xi4p xdb xd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n xdb xd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi5p pdn xdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi5n pdn xdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* boost window: xb falls a little sooner; bst = AND(eni, xb) is high from en until xb falls
+xi6p xb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi6n xb eni vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb xb vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xi7pa bstb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi7pb bstb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi7na bstb eni i7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi7nb i7 xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi8p bst bstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi8n bst bstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- core loop -----------------------------------------------------------------------
+xmp1 p1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmp1c vp vpc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmp2 p2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmp2c vn vpc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* mn1 = 4 x mn2 (K = 4); l=1 for matching and output resistance
+xmn1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xmn2 vn vn s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs ns s1 vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+* series loop switches at the NMOS sources: full gate drive at 1.7 V, and equal switches
+* carrying equal currents drop equal voltages, so their resistance cancels in the loop
+xsw1 s1 eni vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw2 s2 eni vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate: half copy of the loop current into an lvt diode w=2 l=2 (vpc ~ vdd - 1.13 V)
+xmncp vpc vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- start-up kick: en AND loop-current-low ------------------------------------------
+* mns: half copy of mn2's current; mpk: ~2 uA pull-up, on only with en (gate enb)
+xmns ks vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpk ks enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdk ks enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* kick devices: w=0.42 l=0.5 (~100 uA peak): stronger kicks overshoot vn and lengthen the tail
+xmk1 vp ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk3 vpc ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* en in series with the kick
+xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- outputs (main l=1 on vp, cascode l=0.5 on vpc) ------------------------------------
+xmpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+xmpbc vb vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+xmpfc vbuf vpc pf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+* vcas: no cascode (1.25 V leaves no room at 1.7 V; its current only sets a diode voltage)
+xmpc vcas vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xdc1 vcas vcas c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xdc2 c1 c1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+* boost sources, l=0.5 (accuracy does not matter, their gate load on vp does); gates gb
+* join vp through xsbg during the window and sit at vdd otherwise
+xsbg vp bst gb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbg gb bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* each boost source has a cascode on vpc: in power-down both sit at Vsg = 0, and the
+* stack leaks ~10x less than one short lvt device (0.33 uA at ff 85 C without it)
+xmbb bb1 gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbbc vb vpc bb1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbc bc1 gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+xmbcc vcas vpc bc1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+
+* ---- power-down pulls (minimum switches: they only hold nodes at a rail) ------------------
+xpuv vp eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vpc to vdd too: main and cascode both at Vsg = 0, the stack leaks less (ff, 85 C)
+xpuc vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdv vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdb vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sqn_bias

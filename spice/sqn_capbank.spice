@@ -1,0 +1,96 @@
+* sqn_capbank -- 3-bit switched MIM bank across the Susqen tank (tp/tn).
+*
+* Ports: tp tn   tank nodes (DC at vdd through the tank coils)
+*        tune2 tune1 tune0   code pins, 1.8 V CMOS (driven through 1 kohm); a higher code
+*                            switches in more capacitance and lowers the frequency
+*        vdd vss
+* Parameter cbp_u: estimate of ONE unit MIM's bottom-plate capacitance to vss, supplied by
+*        the parent (sqn_core) because the switched units' bottom plates sit on internal
+*        nodes. 0 here: the kit's MIM model has no bottom plate; the parent's value is an
+*        estimate that disappears when the core is drawn and extracted.
+*
+* Structure (unit cells so that the layout script only places copies):
+*  - fixed capacitance: 4 MIMs across the tank as anti-parallel halves (bottom plates 2 on tp,
+*    2 on tn) so both tank nodes see the same bottom-plate load (design review R7).
+*  - bit k = 2^k copies of sqn_capunit (MIM - NMOS switch - MIM, bottom plates at the switch),
+*    separate instances: 1 + 2 + 4 = 7 unit cells, all identical, so the binary weights track.
+*  - per bit: two in-block inverters from the pin: nb = not(tune) biases the switch S/D through
+*    kit poly resistors (vss when on, vdd when off: reverse-biased junctions, Vgs = -1.8 V);
+*    g = tune drives the switch gates and the ON-state pull-downs.
+*
+* Junction rule for every MOS here (nf fingers of width wf = W/nf, S/D strips 0.29 um long,
+* nf+1 strips shared by drain and source):
+*   ad = as = 0.29*W*(nf+1)/(2*nf)      pd = ps = (nf+1)*(wf+0.29)
+*
+* Unit MIM: 10.8 x 10.8 um  ->  2 fF/um2*116.6 + 0.19 fF/um*43.2 = 0.24 pF (kit tt).
+*   One unit switched in adds ~0.21 pF per side (0.24 pF on, ~0.03 pF left when off),
+*   i.e. 67 to 75 MHz per code near 2 GHz with 2.2 nH per side (brief: ~70 MHz).
+*   tb_core, tt: 2139 2055 1980 1913 1852 1796 1745 1698 MHz for codes 0..7. The LSB is
+*   as small as the reach 1.70-2.12 GHz (ratio 1.555, plus ~2 % margin) allows with
+*   binary-equal capacitance steps: 7 steps must cover the ratio, and f ~ C^-1/2 makes
+*   the steps largest at the top of the band.
+
+* ---------------------------------------------------------------------------------------
+* unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
+.subckt sqn_capunit tp tn nb g vss cbp_u=0
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+* switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
+*  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 70: Ron ~ 11 ohm,
+*  Q_on = 2/(w*Ron*Cu) ~ 60 at 2 GHz with the MIMs' own plate resistance (tb_core: 61 tt,
+*  46 ss 1.7 V 85 C, 111 ff 1.9 V -40 C; brief: >= 40). The kit model has no junction series resistance, so the off-state
+*  Q is high here and the width is bounded instead by the off-state residual capacitance
+*  (Cj + overlap ~ 35 fF per node), which eats tuning ratio.  5 um fingers, nf = 14.
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.875 as=10.875 pd=79.35 ps=79.35
+* ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
+*  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds
+*  ~1 fF junction per node when off.
+xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S/D bias resistors to nb: 50 kohm (res_high_po w=0.35, 51 um). Off-state RC
+*  50 k * (0.24 pF + 0.03 pF + the series path through the tank) ~ 17 ns (1 % in ~80 ns
+*  after a code turns off; codes are static pins); loss: 7 cells per side -> 0.14 mS per
+*  side (3 % of the coil's 4.8 mS). Differential signal cancels at nb.
+xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+* bottom-plate estimate (from the parent; 0 in the block)
+cbpa a vss {cbp_u}
+cbpb b vss {cbp_u}
+.ends sqn_capunit
+
+* ---------------------------------------------------------------------------------------
+* per-bit driver: two inverters from the pin. Pin current is CMOS gate leakage only.
+*  inverter 1: n 1/0.15, p 4/0.15 drives nb: the bias resistors (8 x 50 k on bit 2) while
+*   the switch nodes charge to vdd after a turn-off; p 4 keeps nb within ~0.2 V of vdd.
+*  inverter 2: n 2/0.15, p 4/0.15 drives g: up to 4 switch gates (~0.5 pF): ~1 ns edges.
+.subckt sqn_capdrv tune nb g vdd vss
+xn1 nb tune vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 nb tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+xn2 g nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 g nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+.ends sqn_capdrv
+
+* ---------------------------------------------------------------------------------------
+.subckt sqn_capbank tp tn tune2 tune1 tune0 vdd vss cbp_u=0
+* fixed capacitance: anti-parallel halves, bottom plates (c1) alternate tn/tp (R7).
+*  4 x 10.6 x 10.6 um = 4 x 0.233 pF = 0.93 pF differential (1.8 pF per side); sets the
+*  top of the band (code 0 ~ 2.14 GHz with the neighbours' loads).
+xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcf3 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+* drivers
+xd0 tune0 nb0 g0 vdd vss sqn_capdrv
+xd1 tune1 nb1 g1 vdd vss sqn_capdrv
+xd2 tune2 nb2 g2 vdd vss sqn_capdrv
+* bit 0: 1 unit
+xu0_0 tp tn nb0 g0 vss sqn_capunit cbp_u={cbp_u}
+* bit 1: 2 units
+xu1_0 tp tn nb1 g1 vss sqn_capunit cbp_u={cbp_u}
+xu1_1 tp tn nb1 g1 vss sqn_capunit cbp_u={cbp_u}
+* bit 2: 4 units
+xu2_0 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
+xu2_1 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
+xu2_2 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
+xu2_3 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
+.ends sqn_capbank

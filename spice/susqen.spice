@@ -1,0 +1,40 @@
+* susqen -- the Susqen macro: a differential bandpass front end, tunable 1.8 to 2.0 GHz,
+* Q-enhanced LC (reference thesis, Christensen, Low Power RF Filtering for CMOS Transceivers,
+* ch. 5 and ch. 6). Blocks: sqn_lna (inductively degenerated cascodes), sqn_core (the tank's
+* switched MIM bank + the cross-coupled pair on its binary current DAC), sqn_buffer (source
+* followers into the mixer), sqn_bias (self-biased mirror, power-down, start-up kick), and the
+* six lumped coils (sqn_coil, Q = 8 at 1.9 GHz), which stay outside the drawn core.
+* Pins: in_p in_n (100 ohm differential source, DC-blocked here), out_p out_n (300 fF each),
+* en (high runs), tune2..0 (higher code, lower frequency), q3..0 (pair gm ~ code), vdd, vss.
+* Wire and bottom-plate loads below are ESTIMATES for the schematic (marked "est."); a block
+* that gets drawn drops its own, and extraction replaces them.
+.subckt susqen in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd vss
+* --- input: DC block C_B (2.1 pF: with Lg = 12 nH and the LNA's Cgs it resonates the input at
+* 1.9 GHz, and R_b*(C_B + Cgs) stays at 15 ns), bottom plate on the source side, where 50 ohm
+* makes its parasitic harmless; then the gate coil Lg and the source coil Ls (sqn_lna header)
+xcbp ip in_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcbn in in_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xlgp ip g_p sqn_coil lval=12n
+xlgn in g_n sqn_coil lval=12n
+xlsp s_p vss sqn_coil lval=0.7n
+xlsn s_n vss sqn_coil lval=0.7n
+* est.: C_B bottom plate (2 % of 2.1 pF + perimeter) and the pad-to-C_B wire, per side
+cbpp in_p vss 45f
+cbpn in_n vss 45f
+cwip in_p vss 30f
+cwin in_n vss 30f
+* --- tank coils, 2 x 2.2 nH from vdd (the tank's DC feed)
+xltp vdd tp sqn_coil lval=2.2n
+xltn vdd tn sqn_coil lval=2.2n
+* est.: LNA drain to core, core to buffer gate: 30 fF per tank node (thick metal, ~150 um)
+cwtp tp vss 30f
+cwtn tn vss 30f
+* --- blocks
+xlna g_p g_n s_p s_n tp tn vb vcas en vdd vss sqn_lna
+xcore tp tn tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd vss sqn_core
+xbuf tp tn out_p out_n vbuf en vdd vss sqn_buffer
+xbias en vb vcas vbn vbuf vdd vss sqn_bias
+* est.: buffer output wires to the macro's pins, per side
+cwop out_p vss 20f
+cwon out_n vss 20f
+.ends susqen

@@ -1,0 +1,137 @@
+"""The bench includes (trim, NF) and the transient measures run in ngspice on ideal
+stand-ins of the macro (tests/cases/), each against its closed form. A missing ngspice
+fails these tests: a check that can't run never passes."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import sqnmeas as m  # noqa: E402
+
+# the stand-in's values (tests/cases/standin_susqen.spice)
+L, R, CFIX, GUNIT, GM = 2.2e-9, 210.0, 2.53e-12, 0.25e-3, 40e-3
+CUNITS = (0.2e-12, 0.4e-12, 0.8e-12)  # tune0, tune1, tune2
+
+
+def run_deck(tmp_path, deck):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: this check cannot run")
+    (tmp_path / ".spiceinit").write_text(
+        f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    r = subprocess.run(["ngspice", "-b", os.path.join(ROOT, deck)], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=600)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    assert "rror" not in r.stdout, r.stdout[-2000:]
+    return r.stdout
+
+
+def figures(out):
+    vals = {}
+    for line in out.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            try:
+                vals[k.strip()] = float(v.split()[0])
+            except ValueError:
+                pass
+    return vals
+
+
+def standin_gain_db(f, tune, q):
+    c = CFIX + sum(cu for i, cu in enumerate(CUNITS) if tune >> i & 1)
+    w = 2 * math.pi * np.asarray(f)
+    y = 1 / (1j * w * L) + 1j * w * c + 1 / R - 2 * GUNIT * q
+    return 20 * np.log10(0.5 * GM * np.abs(1 / y))
+
+
+def expected_trim(ftarget):
+    """The trim's rule applied to the closed form."""
+    grid = 1.4e9 + 2e6 * np.arange(501)
+    dense = np.linspace(1.4e9, 2.4e9, 200001)
+    it = int(round((ftarget - 1.4e9) / 2e6))
+
+    def fpk(tune, q):
+        return dense[np.argmax(standin_gain_db(dense, tune, q))]
+
+    def pick(q):
+        return min(range(8), key=lambda t: abs(fpk(t, q) - ftarget))
+
+    def rej(tune, q):
+        g = standin_gain_db(grid, tune, q)
+        return g[it] - g[it - 100], g[it] - g[it + 100]
+
+    def qsearch(tune):
+        for q in range(16):
+            if min(rej(tune, q)) >= 10:
+                return q
+        raise AssertionError("the stand-in was built to meet")
+
+    tune = pick(0)
+    q = qsearch(tune)
+    t2 = pick(q)
+    if t2 != tune:
+        tune, q = t2, qsearch(t2)
+    g = standin_gain_db(grid, tune, q)
+    lo, hi = rej(tune, q)
+    return tune, q, fpk(tune, q), g[it], lo, hi
+
+
+@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9])
+def test_trim_on_standin(tmp_path, ftarget):
+    deck = open(os.path.join(ROOT, "tests/cases/trim_standin.sp")).read()
+    deck = deck.replace("let ftarget = 2.0e9", f"let ftarget = {ftarget:.6g}")
+    p = tmp_path / "trim.sp"
+    p.write_text(deck)
+    out = run_deck(tmp_path, str(p))
+    got = figures(out)
+    tune, q, fpk, g0, lo, hi = expected_trim(ftarget)
+    assert got["tune_code"] == tune
+    assert got["q_code"] == q
+    assert got["fpk"] == pytest.approx(fpk, abs=0.5e6)
+    assert got["gdb0"] == pytest.approx(g0, abs=0.01)
+    assert got["rlo"] == pytest.approx(lo, abs=0.01)
+    assert got["rhi"] == pytest.approx(hi, abs=0.01)
+
+
+@pytest.mark.parametrize("rload,expect", [(100, 1 + 300.15 / 290), (400, 1 + 300.15 / 290 / 4)])
+def test_nf_on_resistive_standin(tmp_path, rload, expect):
+    text = open(os.path.join(ROOT, "tests/cases/standin_resistive.spice")).read()
+    (tmp_path / "sr.spice").write_text(text.replace("rload=100", f"rload={rload}"))
+    deck = open(os.path.join(ROOT, "tests/cases/nf_standin.sp")).read()
+    deck = deck.replace("tests/cases/standin_resistive.spice", str(tmp_path / "sr.spice"))
+    (tmp_path / "nf.sp").write_text(deck)
+    got = figures(run_deck(tmp_path, str(tmp_path / "nf.sp")))
+    assert got["nf_db"] == pytest.approx(10 * math.log10(expect), abs=0.01)
+
+
+def ring(tmp_path, qcode):
+    deck = open(os.path.join(ROOT, "tests/cases/ring_standin.sp")).read()
+    deck = deck.replace("qcode=6", f"qcode={qcode}")
+    (tmp_path / "ring.sp").write_text(deck)
+    run_deck(tmp_path, str(tmp_path / "ring.sp"))
+    w = m.read_wave(str(tmp_path / "ring.txt"))
+    t, v = w["time"], m.diff_out(w)
+    f = 1.9e9
+    t_from = 5e-9 + 19 / f + 2e-9
+    return m.decay_db(t, v, f, t_from, (1e-9, 4.5e-9)), m.ring_mv(t, v, 150e-9, 200e-9)
+
+
+def test_stable_code_decays_at_closed_form(tmp_path):
+    decay, r = ring(tmp_path, 6)
+    g = 1 / R - 2 * GUNIT * 6
+    tau = 2 * CFIX / g
+    assert decay == pytest.approx(20 * math.log10(math.e) * 40e-9 / tau, rel=0.03)
+    assert r < 1e-3  # decayed: microvolts at most
+
+
+def test_planted_oscillating_code_is_caught(tmp_path):
+    # q = 15 puts -2*15*0.25 mS = -7.5 mS on each side against +4.76 mS of loss: it oscillates
+    decay, r = ring(tmp_path, 15)
+    assert decay < 1.0  # the stability row (next_decay_db >= 1 dB) fails
+    assert r > 1.0  # the ring row (ring_mv <= 1 mV) fails

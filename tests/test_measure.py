@@ -1,0 +1,158 @@
+"""Known-answer tests of the transient measurements (measure/sqnmeas.py) on synthetic
+signals: each answer is tight enough to catch a factor of 2 or a swapped edge or sign, a
+worst is picked from unequal values in both orders, and bad input must fail."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+import sqnmeas as m  # noqa: E402
+
+F = 2.0e9
+DT = 1.0 / F / 50  # the benches' largest step, T/50
+
+
+def grid(t1, t0=0.0):
+    return np.arange(t0, t1 + DT / 2, DT)
+
+
+def test_tone_amp_exact():
+    t = grid(100e-9)
+    v = 0.7 * np.sin(2 * math.pi * 1.8e9 * t) + 0.2 * np.cos(2 * math.pi * 2.0e9 * t)
+    assert m.tone_amp(t, v, 1.8e9, 0, 100e-9) == pytest.approx(0.7, rel=2e-3)
+    assert m.tone_amp(t, v, 2.0e9, 0, 100e-9) == pytest.approx(0.2, rel=2e-3)
+    assert m.tone_amp(t, v, 2.2e9, 0, 100e-9) < 1e-3
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_wake_rising(tau):
+    t_en = 50e-9
+    t = grid(t_en + 800e-9)
+    a = np.where(t > t_en, 10e-3 * (1 - np.exp(-(t - t_en) / tau)), 0.0)
+    v = a * np.sin(2 * math.pi * F * t)
+    t_w, g = m.wake(t, v, F, t_en, amp_avail=1e-3)
+    expect = -tau * math.log(1 - 10 ** (-1 / 20))  # 2.22 tau
+    assert t_w == pytest.approx(expect, abs=1.0e-9)
+    assert g == pytest.approx(20.0, abs=0.02)  # linear resampling at T/50: -0.011 dB
+
+
+def test_wake_overshoot_from_above():
+    t_en, tau = 0.0, 30e-9
+    t = grid(800e-9)
+    a = 10e-3 * (1 + 0.5 * np.exp(-t / tau))
+    v = a * np.sin(2 * math.pi * F * t)
+    t_w, _ = m.wake(t, v, F, t_en, amp_avail=1e-3)
+    expect = tau * math.log(0.5 / (10 ** (1 / 20) - 1))  # 1.41 tau
+    assert t_w == pytest.approx(expect, abs=1.0e-9)
+
+
+def test_ring_mv():
+    t = grid(300e-9)
+    v = np.where(t > 200e-9, 3e-3, 0.0) * np.sin(2 * math.pi * F * t)
+    assert m.ring_mv(t, v, 150e-9, 190e-9) == pytest.approx(0.0, abs=1e-9)
+    assert m.ring_mv(t, v, 210e-9, 250e-9) == pytest.approx(3.0, rel=3e-3)
+
+
+@pytest.mark.parametrize("tau", [5e-9, 12e-9])
+def test_decay_known(tau):
+    t_from = 20e-9
+    t = grid(100e-9)
+    floor = 1e-7 * np.sin(2 * math.pi * 3.1e9 * t)
+    ring = np.where(t >= t_from, 10e-3 * np.exp(-(t - t_from) / tau), 0.0)
+    v = floor + ring * np.sin(2 * math.pi * F * t)
+    x = m.decay_db(t, v, F, t_from, (2e-9, 15e-9))
+    assert x == pytest.approx(20 * math.log10(math.e) * 40e-9 / tau, rel=0.02)
+
+
+def test_decay_growing_is_negative():
+    t_from = 20e-9
+    t = grid(60e-9)
+    ring = np.where(t >= t_from, 1e-3 * np.exp((t - t_from) / 20e-9), 0.0)
+    v = 1e-8 * np.sin(2 * math.pi * 3.1e9 * t) + ring * np.sin(2 * math.pi * F * t)
+    assert m.decay_db(t, v, F, t_from, (2e-9, 15e-9)) == pytest.approx(-17.37, rel=0.02)
+
+
+def test_decay_no_ring_fails():
+    t = grid(60e-9)
+    v = 1e-6 * np.sin(2 * math.pi * F * t)  # never 100x above its own floor
+    assert m.decay_db(t, v, F, 20e-9, (2e-9, 15e-9)) == m.NO_FIGURE
+
+
+@pytest.mark.parametrize("lo,hi", [(0.3, 0.2), (0.2, 0.3)])
+def test_selectivity_worse_side_both_orders(lo, hi):
+    t = grid(100e-9)
+    v = (np.sin(2 * math.pi * 2.0e9 * t) + lo * np.sin(2 * math.pi * 1.8e9 * t)
+         + hi * np.sin(2 * math.pi * 2.2e9 * t))
+    s_lo, s_hi, s = m.selectivity(t, v, 2.0e9, 1.8e9, 2.2e9, 0, 100e-9)
+    assert s_lo == pytest.approx(-20 * math.log10(lo), abs=0.02)
+    assert s_hi == pytest.approx(-20 * math.log10(hi), abs=0.02)
+    assert s == pytest.approx(-20 * math.log10(0.3), abs=0.02)
+
+
+@pytest.mark.parametrize("ilo,ihi", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_iip3_both_orders(ilo, ihi):
+    f1, f2 = 1.995e9, 2.005e9
+    t = np.arange(0, 200e-9 + 1e-12, 1 / f2 / 50)
+    v = (0.1 * np.cos(2 * math.pi * f1 * t) + 0.1 * np.cos(2 * math.pi * f2 * t)
+         + ilo * np.cos(2 * math.pi * (2 * f1 - f2) * t)
+         + ihi * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    lo, hi, x = m.iip3_dbm(t, v, f1, f2, 0, 200e-9, -40.0)
+    assert lo == pytest.approx(-40 + 20 * math.log10(0.1 / ilo) / 2, abs=0.05)
+    assert hi == pytest.approx(-40 + 20 * math.log10(0.1 / ihi) / 2, abs=0.05)
+    assert x == pytest.approx(-40 + 20 * math.log10(0.1 / 3e-3) / 2, abs=0.05)
+
+
+def test_dbm_to_emf():
+    # -60 dBm available from 100 ohm: EMF peak 0.894 mV
+    assert m.dbm_to_emf(-60) == pytest.approx(0.8944e-3, rel=1e-3)
+
+
+# ------------------------------------------------------------------ bad input must fail
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_meta(str(tmp_path / "none.txt"))
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("text", [
+    " time v(out_p) v(out_n)\n" + "0 1 2\n" * 3,                       # too short
+    " time v(out_p) v(out_n)\n" + "".join(f"{i} 1\n" for i in range(20)),  # a column lost
+    " time v(out_p) v(out_n)\n" + "".join(f"{i} 1 x\n" for i in range(20)),  # garbled
+    " time v(out_p) v(out_n)\n" + "".join(f"{20 - i} 1 2\n" for i in range(20)),  # time falls
+    " time v(out_p) v(out_n)\n" + "".join(f"{i} nan 2\n" for i in range(20)),  # not finite
+])
+def test_garbled_wave_fails(tmp_path, text):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(p))
+
+
+def test_garbled_meta_fails(tmp_path):
+    p = tmp_path / "meta.txt"
+    p.write_text("ftarget 2e9\nt_en one\n")
+    with pytest.raises(m.MeasureError):
+        m.read_meta(str(p))
+    p.write_text("ftarget 2e9\n")
+    with pytest.raises(m.MeasureError):
+        m.need(m.read_meta(str(p)), "t_en")
+
+
+def test_window_outside_record_fails():
+    t = grid(50e-9)
+    with pytest.raises(m.MeasureError):
+        m.tone_amp(t, np.sin(2 * math.pi * F * t), F, 0, 100e-9)
+
+
+def test_post_cli_fails_on_empty_dir(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
+    for kind in ("wakeup", "startup", "decay", "function", "iip3"):
+        r = subprocess.run([sys.executable, script, kind, str(tmp_path)],
+                           capture_output=True, text=True)
+        assert r.returncode != 0, kind
+        assert " = " not in r.stdout, kind
