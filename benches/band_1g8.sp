@@ -11,6 +11,9 @@ ven ens 0 {vdd}
 vgen gen gmid dc 0 ac 1 sin(0 {bamp} {ftarget} 5n 0)
 vgen2 gmid 0 dc 0 sin(0 {-bamp} {ftarget} {5n + 19/ftarget} 0)
 .csparam ftarget = {ftarget}
+.control
+let tr_full = 1
+.endc
 .include benches/lib/trim.sp
 .include benches/lib/band.sp
 .end

@@ -7,6 +7,9 @@
 * selectivity_db is its excess over the input's (0 dB), worse band and side (post). The AC
 * rejection at the same codes is printed beside it (they agree within 0.2 dB when linear).
 .param tone_emf=0.8944m
+* KLU: the sparse solver that is ~20 % faster on the whole macro here (this deck has no
+* .noise run, which KLU breaks)
+.options klu
 .include spice/sqn_coil.spice
 .include spice/sqn_core.spice
 .include spice/susqen.spice

@@ -1,7 +1,10 @@
 * supply -- supply ripple (row supply_ripple, 20 mismatch samples at each corner): per band,
 * the trim, then an AC run with the generator off and 20 mV on vdd at the target:
 * psr = in-band gain (dB) - gain from the vdd tone to the differential output (dB);
-* psr_db is the worse band.
+* each band's figure goes to meta_supply.txt; the post prints psr_db, the worse band.
+* KLU: the sparse solver that is ~20 % faster on the whole macro here (this deck has no
+* .noise run, which KLU breaks)
+.options klu
 .include spice/sqn_coil.spice
 .include spice/sqn_core.spice
 .include spice/susqen.spice
@@ -21,11 +24,4 @@ let sp_band = 2.0
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/supply1.sp
-.control
-let sp_w = sp_1g8
-if sp_2g0 lt sp_w
-  let sp_w = sp_2g0
-end
-echo "psr_db = $&sp_w"
-.endc
 .end

@@ -17,7 +17,11 @@ Definitions (the specification, "Definitions used by the rows"; the plan's bench
   envelope is at least 100 times the floor seen before the burst, scaled to 40 ns; -99
   (a failing figure) where no ring reached that level;
 - selectivity: the output's wanted-to-blocker ratio less the input's, in dB, the worse side;
-- IIP3: from two tones, Pin + (P_fund - P_im3)/2 at the output, the worse side.
+  its shortfall against the AC rejection at the same codes (positive when the transient after
+  a wake-up is less selective than AC), the largest over sides and bands;
+- IIP3: from two tones, Pin + (P_fund - P_im3)/2 at the output, the worse side;
+- the worse of two: the lower supply rejection of the two bands, the higher power-down
+  current of the two code settings.
 """
 import math
 import os
@@ -281,6 +285,7 @@ def post_decay(d):
 
 def post_function(d):
     worst = None
+    agree = None
     for band in ("1g8", "2g0"):
         mp = os.path.join(d, f"meta_func_{band}.txt")
         meta = read_meta(mp)
@@ -296,8 +301,11 @@ def post_function(d):
         _emit(f"ac_rej_lo_{band}_db", ac_lo)
         _emit(f"ac_rej_hi_{band}_db", ac_hi)
         _emit(f"sel_vs_ac_{band}_db", max(abs(s_lo - ac_lo), abs(s_hi - ac_hi)))
+        short = max(ac_lo - s_lo, ac_hi - s_hi)
         worst = s if worst is None else min(worst, s)
+        agree = short if agree is None else max(agree, short)
     _emit("selectivity_db", worst)
+    _emit("sel_short_db", agree)
 
 
 def post_iip3(d):
@@ -316,7 +324,30 @@ def post_iip3(d):
     _emit("iip3_dbm", worst)
 
 
-POSTS = {"wakeup": post_wakeup, "startup": post_startup, "decay": post_decay,
+def post_supply(d):
+    """supply bench: meta_supply.txt holds each band's psr (dB); the worse is the lower."""
+    mp = os.path.join(d, "meta_supply.txt")
+    meta = read_meta(mp)
+    a, b = need(meta, "psr_1g8", mp), need(meta, "psr_2g0", mp)
+    _emit("psr_1g8_db", a)
+    _emit("psr_2g0_db", b)
+    _emit("psr_db", min(a, b))
+
+
+def post_pd(d):
+    """pd bench: meta_pd.txt holds the power-down current (uA) with every code pin low and
+    with every code pin high; the worse is the higher."""
+    mp = os.path.join(d, "meta_pd.txt")
+    meta = read_meta(mp)
+    lo, hi = need(meta, "pd_codes_low", mp), need(meta, "pd_codes_high", mp)
+    if lo < 0 or hi < 0:
+        raise MeasureError(f"{mp}: a supply current flows back into the supply")
+    _emit("pd_codes_low_ua", lo)
+    _emit("pd_codes_high_ua", hi)
+    _emit("pd_ua", max(lo, hi))
+
+
+POSTS = {"supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup, "decay": post_decay,
          "function": post_function, "iip3": post_iip3}
 
 

@@ -83,9 +83,11 @@ def expected_trim(ftarget):
 
 
 @pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9])
-def test_trim_on_standin(tmp_path, ftarget):
+@pytest.mark.parametrize("full", [0, 1])
+def test_trim_on_standin(tmp_path, ftarget, full):
     deck = open(os.path.join(ROOT, "tests/cases/trim_standin.sp")).read()
     deck = deck.replace("let ftarget = 2.0e9", f"let ftarget = {ftarget:.6g}")
+    deck = deck.replace("let tr_full = 1", f"let tr_full = {full}")
     p = tmp_path / "trim.sp"
     p.write_text(deck)
     out = run_deck(tmp_path, str(p))

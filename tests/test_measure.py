@@ -156,3 +156,79 @@ def test_post_cli_fails_on_empty_dir(tmp_path):
                            capture_output=True, text=True)
         assert r.returncode != 0, kind
         assert " = " not in r.stdout, kind
+
+
+# ------------------------------------------------------- the worse of two, in both orders
+def run_post(kind, d):
+    script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
+    r = subprocess.run([sys.executable, script, kind, str(d)], capture_output=True, text=True)
+    vals = {}
+    for line in r.stdout.splitlines():
+        k, v = line.split(" = ")
+        vals[k] = float(v)
+    return r.returncode, vals
+
+
+@pytest.mark.parametrize("a,b", [(41.0, 35.5), (35.5, 41.0)])
+def test_supply_worse_band_both_orders(tmp_path, a, b):
+    (tmp_path / "meta_supply.txt").write_text(f"psr_1g8 {a}\npsr_2g0 {b}\n")
+    rc, v = run_post("supply", tmp_path)
+    assert rc == 0 and v["psr_db"] == pytest.approx(35.5)
+
+
+@pytest.mark.parametrize("lo,hi", [(0.12, 0.31), (0.31, 0.12)])
+def test_pd_worse_codes_both_orders(tmp_path, lo, hi):
+    (tmp_path / "meta_pd.txt").write_text(f"pd_codes_low {lo}\npd_codes_high {hi}\n")
+    rc, v = run_post("pd", tmp_path)
+    assert rc == 0 and v["pd_ua"] == pytest.approx(0.31)
+
+
+def test_pd_current_into_the_supply_fails(tmp_path):
+    (tmp_path / "meta_pd.txt").write_text("pd_codes_low -0.5\npd_codes_high 0.1\n")
+    rc, v = run_post("pd", tmp_path)
+    assert rc != 0 and "pd_ua" not in v
+
+
+def write_wake(d, band, f, tau):
+    t_en, t_off = 50e-9, 850e-9
+    t = np.arange(0, 1.0e-6 + DT / 4, 1 / f / 50)
+    a = np.where((t > t_en) & (t < t_off), 10e-3 * (1 - np.exp(-(t - t_en) / tau)), 0.0)
+    v = a * np.sin(2 * math.pi * f * t)
+    np.savetxt(d / f"wake_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
+               header="time v(out_p) v(out_n)", comments=" ")
+    (d / f"meta_wake_{band}.txt").write_text(
+        f"ftarget {f}\nt_en {t_en}\nt_off {t_off}\namp_avail 1e-3\ngain_ac_db 20.3\n")
+
+
+@pytest.mark.parametrize("tau1,tau2", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_wakeup_worse_band_both_orders(tmp_path, tau1, tau2):
+    write_wake(tmp_path, "1g8", 1.8e9, tau1)
+    write_wake(tmp_path, "2g0", 2.0e9, tau2)
+    rc, v = run_post("wakeup", tmp_path)
+    assert rc == 0
+    assert v["wake_ns"] == pytest.approx(-40 * math.log(1 - 10 ** (-1 / 20)), abs=1.0)
+    assert v["start_err_db"] == pytest.approx(0.3, abs=0.02)
+    assert v["ring_mv"] < 1e-6
+
+
+def write_func(d, band, f, lo, hi):
+    t = np.arange(0, 450e-9 + 1e-12, 1 / (f + 200e6) / 50)
+    v = (np.sin(2 * math.pi * f * t) + lo * np.sin(2 * math.pi * (f - 200e6) * t)
+         + hi * np.sin(2 * math.pi * (f + 200e6) * t))
+    np.savetxt(d / f"func_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
+               header="time v(out_p) v(out_n)", comments=" ")
+    (d / f"meta_func_{band}.txt").write_text(
+        f"ftarget {f}\nt_meas0 350e-9\nt_meas1 450e-9\nac_rej_lo 10\nac_rej_hi 10\n")
+
+
+@pytest.mark.parametrize("first", ["1g8", "2g0"])
+def test_function_worse_band_both_orders(tmp_path, first):
+    bad, good = (0.3, 0.25), (0.2, 0.1)
+    write_func(tmp_path, "1g8", 1.8e9, *(bad if first == "1g8" else good))
+    write_func(tmp_path, "2g0", 2.0e9, *(good if first == "1g8" else bad))
+    rc, v = run_post("function", tmp_path)
+    assert rc == 0
+    assert v["selectivity_db"] == pytest.approx(-20 * math.log10(0.3), abs=0.03)
+    # shortfall against the AC rejection (10 dB in the metas): the bad band's low side,
+    # 10 - 10.46 dB, is the largest (least negative)
+    assert v["sel_short_db"] == pytest.approx(10 + 20 * math.log10(0.3), abs=0.03)

@@ -6,7 +6,9 @@
 * - Code pins from DC sources through 1 kohm (the trim changes them with `alter`); `en` from
 *   the deck's source `ven` (node ens) through 1 kohm; supply `vvdd` is the deck's.
 * - 300 fF on each output: the mixer's input, the buffer's next stage.
+* - tr_full = 0: the trim's last sweep is its three rejection points (trim.sp).
 .csparam vhi = {vdd}
+.csparam tr_full = 0
 esp sp 0 gen 0 0.5
 esn sn 0 gen 0 -0.5
 rsp sp in_p 50 noisy=0

@@ -1,11 +1,6 @@
 * supply1.sp -- one band of the supply bench, after trim.sp (see benches/supply.sp).
 .control
 setplot const
-if sp_band lt 1.9
-  let sp_1g8 = 0
-else
-  let sp_2g0 = 0
-end
 let sp_psr = 0
 alter @vgen[acmag] = 0
 alter @vvdd[acmag] = 0.02
@@ -15,10 +10,8 @@ destroy
 alter @vgen[acmag] = 1
 alter @vvdd[acmag] = 0
 if sp_band lt 1.9
-  let sp_1g8 = sp_psr
-  echo "psr_1g8_db = $&sp_psr"
+  echo "psr_1g8 $&sp_psr" > meta_supply.txt
 else
-  let sp_2g0 = sp_psr
-  echo "psr_2g0_db = $&sp_psr"
+  echo "psr_2g0 $&sp_psr" >> meta_supply.txt
 end
 .endc

@@ -5,8 +5,9 @@
 *    1 kohm each; this script changes them with `alter` only (no reset, no re-parse), so one
 *    run keeps one mismatch sample;
 *  - the generator is `vgen` (AC 1 V EMF, node gen); the outputs are out_p/out_n;
-*  - the deck sets `.csparam vhi = {vdd}` (the code pins' high level) and, before including
-*    this file, the vector ftarget (Hz).
+*  - the fixture sets `.csparam vhi = {vdd}` (the code pins' high level) and tr_full = 0; the
+*    deck sets, before including this file, the vector ftarget (Hz), and tr_full = 1 where it
+*    needs the full last sweep.
 * The search (every row is after trim):
 *  1. q = 0: the tune code whose peak lies nearest the target;
 *  2. that tune code: raise q from 0 upward (AC cannot see an unstable code) to the lowest
@@ -15,11 +16,12 @@
 *  4. leave the pins at the codes found and print tune_code and q_code; where no q meets,
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
 * Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
-*  - a peak: 1.4 to 2.4 GHz in 10 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
+*  - a peak: 1.4 to 2.4 GHz in 20 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
 *    refined by a parabola through the three points around the largest;
 *  - rejection in the q search: three points, the target and the target -+ 200 MHz;
-*  - at the trimmed codes, one last sweep of 1.4 to 2.4 GHz in 2 MHz steps (the target and both
-*    offsets are grid points) for gain, peak (same parabola), rejection and the callers.
+*  - at the trimmed codes, one last sweep: with tr_full = 1 (the band benches), 1.4 to 2.4 GHz
+*    in 2 MHz steps (the target and both offsets are grid points) for gain, peak (same
+*    parabola), rejection and the callers' S11; otherwise the three points of the q search.
 * Every vector is recomputed (not `meas`) on each sweep, so no stale value survives a loop
 * turn.
 * Leaves: tune_code, q_code, tr_gdb0 (gain at target, dB), tr_fpk (Hz), tr_rlo, tr_rhi (dB),
@@ -51,6 +53,7 @@ let tr_g = 0
 let tr_gmax = 0
 let tr_ix = 0
 let tr_fpk = 0
+let tr_fbest = 0
 let tr_y0 = 0
 let tr_y1 = 0
 let tr_y2 = 0
@@ -92,11 +95,11 @@ dowhile tr_pass lt 2
     alter vtune1 dc = $&tr_v
     let tr_v = tr_b0*vhi
     alter vtune0 dc = $&tr_v
-    ac lin 101 1.4e9 2.4e9
+    ac lin 51 1.4e9 2.4e9
     let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
     let tr_gmax = vecmax(tr_g)
     let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-    let tr_f0 = tr_fstart + tr_ix*10e6 - 20e6
+    let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
     let tr_f1 = tr_f0 + 40e6
     destroy
     ac lin 21 $&tr_f0 $&tr_f1
@@ -117,6 +120,7 @@ dowhile tr_pass lt 2
     if tr_err lt tr_besterr
       let tr_besterr = tr_err
       let tr_tbest = tr_tc
+      let tr_fbest = tr_fpk
     end
     destroy
     let tr_tc = tr_tc + 1
@@ -195,22 +199,32 @@ let tr_v = tr_b1*vhi
 alter vq1 dc = $&tr_v
 let tr_v = tr_b0*vhi
 alter vq0 dc = $&tr_v
-ac lin 501 1.4e9 2.4e9
-let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-let tr_gdb0 = tr_g[tr_it]
-let tr_rlo = tr_g[tr_it] - tr_g[tr_it - tr_noff]
-let tr_rhi = tr_g[tr_it] - tr_g[tr_it + tr_noff]
-let tr_gmax = vecmax(tr_g)
-let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-let tr_fpk = tr_fstart + tr_ix*tr_fstep
-if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
-  let tr_y0 = tr_g[tr_ix - 1]
-  let tr_y1 = tr_g[tr_ix]
-  let tr_y2 = tr_g[tr_ix + 1]
-  let tr_den = tr_y0 - 2*tr_y1 + tr_y2
-  if tr_den lt 0
-    let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+if tr_full gt 0
+  ac lin 501 1.4e9 2.4e9
+  let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+  let tr_gdb0 = tr_g[tr_it]
+  let tr_rlo = tr_g[tr_it] - tr_g[tr_it - tr_noff]
+  let tr_rhi = tr_g[tr_it] - tr_g[tr_it + tr_noff]
+  let tr_gmax = vecmax(tr_g)
+  let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+  let tr_fpk = tr_fstart + tr_ix*tr_fstep
+  if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+    let tr_y0 = tr_g[tr_ix - 1]
+    let tr_y1 = tr_g[tr_ix]
+    let tr_y2 = tr_g[tr_ix + 1]
+    let tr_den = tr_y0 - 2*tr_y1 + tr_y2
+    if tr_den lt 0
+      let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+    end
   end
+else
+  ac lin 3 $&tr_flo $&tr_fhi
+  let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+  let tr_gdb0 = tr_g[1]
+  let tr_rlo = tr_g[1] - tr_g[0]
+  let tr_rhi = tr_g[1] - tr_g[2]
+  * the peak: that of the chosen tune code in the last tune pass (at the q of that pass)
+  let tr_fpk = tr_fbest
 end
 let tune_code = tr_tsel
 let q_code = tr_qc

@@ -8,6 +8,7 @@ ven ens 0 {vdd}
 .control
 set num_threads=1
 let ftarget = 2.0e9
+let tr_full = 1
 .endc
 .include benches/lib/trim.sp
 .control

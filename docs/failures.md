@@ -34,3 +34,53 @@ schematic unless said otherwise.
 6. **Gate wake-up took 105 ns to 1 %** though R_b*C was 14.9 ns: the 100 uA from vb slews the
    4 pC that the gates and C_B need. Fix: no MIM on vb, smaller C_B: 77 ns. The remaining
    slew is left to the wake-up row, which judges gain within 1 dB, not the gate within 1 %.
+
+## Capacitor bank and pair (sqn_capbank, sqn_negres)
+
+7. **First band too low, 1.88 to 1.55 GHz** (block bench `benches/blocks/tb_core.sp`, tt). Cause:
+   the fixed MIMs (4 x 12.5 um squares) were sized before the pair's, the switches' and the
+   neighbours' capacitance was known. Fix: the per-code step was right, so only the fixed
+   MIMs shrank (10.6 um) and the unit to 10.8 um: codes 0..7 now span 2139 to 1698 MHz.
+8. **A bank driver's output sagged to 1.3 V after a code turned off.** Cause: its 2 um PMOS
+   sources current through 8 x 50 kohm into switch nodes still at 0 V. Fix: 4 um PMOS.
+9. **A tail switch dropped 0.2 V** (2 um wide; its source sits high, so Vgs ~ 1 V), leaving
+   the mirror's drain 0.17 V under the reference diode's. Fix: 4 um; the drop is 0.13 V.
+10. **Block bench pitfalls, not the design**: a `save` ahead of the transient cut down the
+    earlier AC runs' vectors; a PWL code step drove a pin to 3.6 V by a reversed sign.
+
+## Bias (sqn_bias)
+
+11. **A standard-PMOS loop did not fit 1.7 V**: pfet_01v8 needs ~1.2 V Vsg at 25 uA on top
+    of ~0.8 V of NMOS diode. Fix: pfet_01v8_lvt in the loop and the mirrors.
+12. **Loop switch starved at 1.7 V**: a switch at mp2's drain sat at ~0.8 V source and lost
+    its drive to body effect; the output current fell 7.8 %. Fix: matched switches in the
+    NMOS sources, whose resistances cancel in the loop.
+13. **vcas came out at 1.68 V** from two standard NMOS diodes (high Vth plus body effect).
+    Fix: two lvt diodes 20/0.5 um: 1.26 V.
+14. **vb and vcas took ~105 ns** to charge 7.6 pF and 2.5 pF at 100 and 50 uA. Fix: a boost
+    of short-L copies for ~50 ns after en, switched at their gates (a source-switched boost
+    kicked vp by 4 % when it ended).
+15. **Long-L mirrors slowed the loop**: l = 2 gave a 45 ns loop tail and 123 to 159 ns
+    settling. Fix: l = 1 with cascodes (+-1 % over 1.7 to 1.9 V).
+16. **An over-strong kick left a long tail** (vn overshoot). Fix: kick devices 0.42/0.5 um.
+17. **ngspice stopped at ss**: an nfet w = 0.42 l = 20 falls in an ss model bin whose Pclm is
+    negative, a fatal model error. Fix: w = 0.5.
+18. **Power-down leakage 579 nA at ff, 85 C, 1.9 V** from unstacked lvt boost devices and
+    short pfets. Fix: boosts cascoded on vpc, vpc pulled to vdd in power-down, l = 0.3 for
+    the pfets whose outputs sit low in power-down: 128 nA (block bench).
+
+## Whole macro
+
+19. **Transient benches far over the CI budget.** The first wakeup and function decks held en
+    low for 1 us at steps of T/50 (100,000 steps a band before the edge; the function bench
+    took about 10 minutes a band at tt). Cause: each step of the whole macro costs about
+    2.8 Newton iterations of 1.1 ms. Fix: the transient's operating point is solved with en
+    low, which is the powered-down steady state, and en rises 50 ns later. Comparison at tt
+    (schematic, `signoff sim signoff/susqen.toml wakeup --corner tt`, 1.8 GHz band): with 1 us
+    of en low, wake-up 88.33 ns and start_err 0.044 dB; with the operating point and 50 ns,
+    88.33 ns and 0.044 dB (the first run predates the tail switches' widening, failure 9).
+20. **NF at typical above the plan's 2.5 dB**: 2.74 dB (1.8 GHz) and 2.87 dB (2.0 GHz),
+    `band_*` benches at tt. Cause: the gate coil is 12 nH (the match wanted it, failure 5),
+    18 ohm at Q = 8, so the two gate coils alone give 1.44 dB, not the 1.3 dB budgeted; the
+    input device adds ~0.26 of noise factor, the cascode 0.07, R_b 0.06 (LNA block bench).
+    Not fixed: the limit (6 dB) holds with 1.7 dB to spare at ss_hot.

@@ -1,0 +1,75 @@
+# Susqen
+
+Susqen is a hard macro on SKY130: a differential bandpass front end for a multi-band
+receiver, tunable from 1.8 to 2.0 GHz. Its main figure is selectivity: at least 10 dB of
+rejection 200 MHz either side of the centre, with gain to spare. An on-chip tank has a Q of
+only 5 to 13, so a cross-coupled NMOS pair on a binary current DAC cancels part of the tank's
+loss (the Q-enhanced LC technique; Christensen, *Low Power RF Filtering for CMOS
+Transceivers*, ch. 5 and 6) and lifts the loaded Q to about 16 to 25. The tuning code and the
+Q code are pins, trimmed by a bench sweep at each corner and band. One 1.8 V supply (1.7 to
+1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
+
+This is the first cut: every analog block as hand-written transistors at the typical corner,
+the trim, and a bench for every row of the specification. Corners, mismatch and the drawn core
+come next; the model and the datasheet after that (`signoff/pending` lists what is open).
+
+## Block diagram
+
+```
+            C_B     Lg              tp / tn                                  300 fF each
+ in_p ──────┤├────⌇⌇⌇──┐   ┌──────────┐   ┌──── sqn_core ─────────┐   ┌──────────┐
+                       ├───┤ sqn_lna  ├───┤ sqn_capbank  3-bit MIM │───┤sqn_buffer├── out_p
+ in_n ──────┤├────⌇⌇⌇──┘   │ 2 x casc.│   │ sqn_negres   15 unit  │   │ 2 x NMOS ├── out_n
+ (100 ohm differential)    └────┬─────┘   │   pairs, 4-bit DAC    │   │ follower │
+                           Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
+                                 2 x 2.2 nH tank coils from vdd to tp / tn
+              ▲ vb, vcas                 ▲ vbn       ▲ tune2..0, q3..0        ▲ vbuf
+              └──────────────── sqn_bias (constant-gm, power-down, kick) ◄── en
+```
+
+Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd vss`. A higher
+tune code lowers the frequency; the pair's gm rises in proportion to the q code.
+
+| file | block |
+|---|---|
+| `spice/sqn_lna.spice` | two inductively degenerated NMOS cascodes, 3 mA a side, replica-biased |
+| `spice/sqn_capbank.spice` | fixed MIMs as anti-parallel halves, 3 binary MIM-switch-MIM units |
+| `spice/sqn_negres.spice` | cross-coupled pair in binary sections 1:2:4:8 on their own tail units |
+| `spice/sqn_core.spice` | bank + pair + the tank nodes' estimated loads: the core to be drawn |
+| `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick |
+| `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
+| `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
+| `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads |
+| `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
+| `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
+| `measure/sqnmeas.py` | the transient measurements (envelope, wake-up, decay, spectrum, IIP3) |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands on a fresh machine, from the project's root:
+
+- `make sim`: the main job, the 2.0 GHz band bench at typical (`signoff sim
+  signoff/susqen.toml band_2g0 --corner tt`): it trims the codes and prints gain, peak error,
+  rejection at both offsets, S11, NF, supply current and the next Q code's decay.
+- `make test`: what `.ci/run` calls: the measurement tests (pytest), then `signoff run
+  signoff/susqen.toml` on the whole configuration, then the list of what is still open.
+
+This project needs these tools on the machine: `ngspice`, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with numpy and pytest (`.ci/run` installs them in `build/venv`), and `signoff`, the
+machine's sign-off command. `signoff` judges every row of the specification at every corner
+and the planted fault; the last line it prints is its verdict. Only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
+prints.
+
+Block benches for design work are in `benches/blocks/` (`make blocks`, typical corner).
+
+## Documents
+
+- `docs/review.md`: the review table, findings R1 to R15 of the plan's design review, each
+  with the test, bench figure or run that shows it handled, or the stage that will.
+- `doc/design_review.rst`: cases of a second reading of the plan.
+- `docs/failures.md`: each design failure met on the way, its cause and fix.
