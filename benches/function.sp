@@ -5,7 +5,10 @@
 * -60 dBm (equal levels), from t = 0. The spectrum over t_en + 300 to 400 ns (whole periods of
 * 200 MHz, no earlier than 200 ns after the edge) gives the output's wanted-to-blocker ratio;
 * selectivity_db is its excess over the input's (0 dB), worse band and side (post). The AC
-* rejection at the same codes is printed beside it (they agree within 0.2 dB when linear).
+* rejection at the same codes is printed beside it. Steps are at most T/100 of the highest tone,
+* not the plan's T/50: the trapezoidal rule lowers a simulated resonance by ~(w*h)^2/12 of its
+* frequency (0.13 % at T/50), which on the tank's flank moved this figure by up to 0.21 dB on
+* the linear stand-in (0.05 dB at T/100; tests/test_decks.py).
 .param tone_emf=0.8944m
 * KLU: the sparse solver that is ~20 % faster on the whole macro here (this deck has no
 * .noise run, which KLU breaks)
@@ -22,13 +25,15 @@ vgb2 gb2 0 dc 0 sin(0 0 2.0e9 0 0)
 .csparam tone_emf = {tone_emf}
 .control
 let ftarget = 1.8e9
-let fn_band = 1.8
+set bandwave = func_1g8.txt
+set bandmeta = meta_func_1g8.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/func1.sp
 .control
 let ftarget = 2.0e9
-let fn_band = 2.0
+set bandwave = func_2g0.txt
+set bandmeta = meta_func_2g0.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/func1.sp

@@ -17,13 +17,15 @@ vgb1 gb1 0 dc 0 sin(0 0 1.8e9 0 0)
 .csparam pin_dbm = {pin_dbm}
 .control
 let ftarget = 1.8e9
-let ip_band = 1.8
+set bandwave = iip3_1g8.txt
+set bandmeta = meta_iip3_1g8.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/iip3_1.sp
 .control
 let ftarget = 2.0e9
-let ip_band = 2.0
+set bandwave = iip3_2g0.txt
+set bandmeta = meta_iip3_2g0.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/iip3_1.sp

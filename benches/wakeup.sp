@@ -23,13 +23,15 @@ vgen2 gmid 0 dc 0 sin(0 0 1.8e9 850n 0)
 .csparam tone_emf = {tone_emf}
 .control
 let ftarget = 1.8e9
-let wk_band = 1.8
+set bandwave = wake_1g8.txt
+set bandmeta = meta_wake_1g8.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/wake1.sp
 .control
 let ftarget = 2.0e9
-let wk_band = 2.0
+set bandwave = wake_2g0.txt
+set bandmeta = meta_wake_2g0.txt
 .endc
 .include benches/lib/trim.sp
 .include benches/lib/wake1.sp

@@ -137,3 +137,60 @@ def test_planted_oscillating_code_is_caught(tmp_path):
     decay, r = ring(tmp_path, 15)
     assert decay < 1.0  # the stability row (next_decay_db >= 1 dB) fails
     assert r > 1.0  # the ring row (ring_mv <= 1 mV) fails
+
+
+def bench_on_standin(tmp_path, bench, vlim=None):
+    """Run benches/BENCH.sp with the ideal stand-in in place of the macro's files; the
+    stand-in's soft limit vlim made large makes it linear."""
+    text = open(os.path.join(ROOT, "tests/cases/standin_susqen.spice")).read()
+    if vlim is not None:
+        text = text.replace("vlim=0.05", f"vlim={vlim}")
+    (tmp_path / "standin.spice").write_text(text)
+    deck = open(os.path.join(ROOT, f"benches/{bench}.sp")).read()
+    deck = deck.replace(".include spice/sqn_coil.spice", ".param vdd=1.8")
+    deck = deck.replace(".include spice/sqn_core.spice", "")
+    deck = deck.replace(".include spice/susqen.spice", f".include {tmp_path / 'standin.spice'}")
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    run_deck(tmp_path, str(tmp_path / f"{bench}.sp"))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "sqnmeas.py"), bench,
+                        str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return figures(r.stdout)
+
+
+def test_function_bench_on_linear_standin_equals_ac(tmp_path):
+    # linear: the spectrum's selectivity equals the AC rejection at the same codes, within
+    # what the trapezoidal rule's frequency warping leaves at T/100 (0.05 dB here; 0.21 dB at
+    # T/50, which the bench therefore does not use)
+    got = bench_on_standin(tmp_path, "function", vlim=10)
+    for band in ("1g8", "2g0"):
+        assert got[f"sel_lo_{band}_db"] == pytest.approx(got[f"ac_rej_lo_{band}_db"], abs=0.08)
+        assert got[f"sel_hi_{band}_db"] == pytest.approx(got[f"ac_rej_hi_{band}_db"], abs=0.08)
+    assert abs(got["sel_short_db"]) < 0.08
+    # the worse of the four from the closed form (the 1.8 GHz band's high side here)
+    worst = min(min(g[1] - g[0], g[1] - g[2]) for g in (
+        standin_gain_db(np.array([1.6e9, 1.8e9, 2.0e9]), *expected_trim(1.8e9)[:2]),
+        standin_gain_db(np.array([1.8e9, 2.0e9, 2.2e9]), *expected_trim(2.0e9)[:2])))
+    assert got["selectivity_db"] == pytest.approx(worst, abs=0.08)
+
+
+def test_wakeup_bench_on_linear_standin(tmp_path):
+    # the stand-in's LNA follows en through 1 kohm x 20 pF (tau 20 ns); its tank's envelope
+    # time constant is 2C/G; the envelope is the two-pole step 1 - (t1 e^-t/t1 - t2 e^-t/t2)/(t1 - t2)
+    got = bench_on_standin(tmp_path, "wakeup", vlim=10)
+    t1 = 20e-9
+    expect = []
+    for tune, q in ((5, 5), (2, 6)):
+        c = CFIX + sum(cu for i, cu in enumerate(CUNITS) if tune >> i & 1)
+        t2 = 2 * c / (1 / R - 2 * GUNIT * q)
+        t = np.linspace(0, 300e-9, 300001)
+        env = 1 - (t1 * np.exp(-t / t1) - t2 * np.exp(-t / t2)) / (t1 - t2)
+        expect.append(t[np.nonzero(env < 10 ** (-1 / 20))[0][-1]])
+    assert got["wake_1g8_ns"] == pytest.approx(expect[0] * 1e9, abs=1.0)
+    assert got["wake_2g0_ns"] == pytest.approx(expect[1] * 1e9, abs=1.0)
+    assert got["wake_ns"] == pytest.approx(max(expect) * 1e9, abs=1.0)
+    # the wake-up bench steps at T/50: the trapezoidal rule's warping of the tank's resonance
+    # (0.13 % in frequency) leaves ~0.2 dB between the transient's gain and AC on this
+    # stand-in's flank; a gain taken from the wrong reference would be off by decibels
+    assert 0 <= got["start_err_db"] < 0.25
+    assert got["ring_mv"] < 1e-3

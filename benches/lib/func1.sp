@@ -3,7 +3,7 @@
 setplot const
 let fn_flo = ftarget - 200e6
 let fn_fhi = ftarget + 200e6
-let fn_tmax = 1/fn_fhi/50
+let fn_tmax = 1/fn_fhi/100
 alter @vgen[sin] = [ 0 $&tone_emf $&ftarget 0 0 ]
 alter @vgb1[sin] = [ 0 $&tone_emf $&fn_flo 0 0 ]
 alter @vgb2[sin] = [ 0 $&tone_emf $&fn_fhi 0 0 ]
@@ -12,21 +12,12 @@ tran $&fn_tmax 450n 0 $&fn_tmax
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-if fn_band lt 1.9
-  wrdata func_1g8.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_func_1g8.txt
-  echo "t_meas0 350e-9" >> meta_func_1g8.txt
-  echo "t_meas1 450e-9" >> meta_func_1g8.txt
-  echo "ac_rej_lo $&tr_rlo" >> meta_func_1g8.txt
-  echo "ac_rej_hi $&tr_rhi" >> meta_func_1g8.txt
-else
-  wrdata func_2g0.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_func_2g0.txt
-  echo "t_meas0 350e-9" >> meta_func_2g0.txt
-  echo "t_meas1 450e-9" >> meta_func_2g0.txt
-  echo "ac_rej_lo $&tr_rlo" >> meta_func_2g0.txt
-  echo "ac_rej_hi $&tr_rhi" >> meta_func_2g0.txt
-end
+wrdata $bandwave v(out_p) v(out_n)
+echo "ftarget $&ftarget" > $bandmeta
+echo "t_meas0 350e-9" >> $bandmeta
+echo "t_meas1 450e-9" >> $bandmeta
+echo "ac_rej_lo $&tr_rlo" >> $bandmeta
+echo "ac_rej_hi $&tr_rhi" >> $bandmeta
 destroy
 alter @vgen[sin] = [ 0 0 $&ftarget 0 0 ]
 alter @vgb1[sin] = [ 0 0 $&fn_flo 0 0 ]

@@ -11,19 +11,11 @@ tran $&ip_tmax 250n 0 $&ip_tmax
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-if ip_band lt 1.9
-  wrdata iip3_1g8.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_iip3_1g8.txt
-  echo "t_meas0 50e-9" >> meta_iip3_1g8.txt
-  echo "t_meas1 250e-9" >> meta_iip3_1g8.txt
-  echo "pin_dbm $&pin_dbm" >> meta_iip3_1g8.txt
-else
-  wrdata iip3_2g0.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_iip3_2g0.txt
-  echo "t_meas0 50e-9" >> meta_iip3_2g0.txt
-  echo "t_meas1 250e-9" >> meta_iip3_2g0.txt
-  echo "pin_dbm $&pin_dbm" >> meta_iip3_2g0.txt
-end
+wrdata $bandwave v(out_p) v(out_n)
+echo "ftarget $&ftarget" > $bandmeta
+echo "t_meas0 50e-9" >> $bandmeta
+echo "t_meas1 250e-9" >> $bandmeta
+echo "pin_dbm $&pin_dbm" >> $bandmeta
 destroy
 alter @vgen[sin] = [ 0 0 $&ip_f1 0 0 ]
 alter @vgb1[sin] = [ 0 0 $&ip_f2 0 0 ]

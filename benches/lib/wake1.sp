@@ -3,7 +3,6 @@
 setplot const
 let wk_tmax = 1/ftarget/50
 let wk_amp = tone_emf/2
-let wk_name = 0
 alter @vgen[sin] = [ 0 $&tone_emf $&ftarget 50e-9 0 ]
 let wk_m = -tone_emf
 alter @vgen2[sin] = [ 0 $&wk_m $&ftarget 850e-9 0 ]
@@ -12,21 +11,12 @@ tran $&wk_tmax 1.0u 0 $&wk_tmax
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-if wk_band lt 1.9
-  wrdata wake_1g8.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_wake_1g8.txt
-  echo "t_en 50e-9" >> meta_wake_1g8.txt
-  echo "t_off 850e-9" >> meta_wake_1g8.txt
-  echo "amp_avail $&wk_amp" >> meta_wake_1g8.txt
-  echo "gain_ac_db $&tr_gdb0" >> meta_wake_1g8.txt
-else
-  wrdata wake_2g0.txt v(out_p) v(out_n)
-  echo "ftarget $&ftarget" > meta_wake_2g0.txt
-  echo "t_en 50e-9" >> meta_wake_2g0.txt
-  echo "t_off 850e-9" >> meta_wake_2g0.txt
-  echo "amp_avail $&wk_amp" >> meta_wake_2g0.txt
-  echo "gain_ac_db $&tr_gdb0" >> meta_wake_2g0.txt
-end
+wrdata $bandwave v(out_p) v(out_n)
+echo "ftarget $&ftarget" > $bandmeta
+echo "t_en 50e-9" >> $bandmeta
+echo "t_off 850e-9" >> $bandmeta
+echo "amp_avail $&wk_amp" >> $bandmeta
+echo "gain_ac_db $&tr_gdb0" >> $bandmeta
 destroy
 alter @vgen[sin] = [ 0 0 $&ftarget 50e-9 0 ]
 alter @vgen2[sin] = [ 0 0 $&ftarget 850e-9 0 ]

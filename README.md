@@ -46,6 +46,29 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 
 ## Results
 
+### Against the plan's budgets, at typical
+
+Figures from the schematic (`signoff sim signoff/susqen.toml BENCH --corner tt`, tt, 1.8 V,
+27 C; the pd row at 85 C), each after the bench's own trim.
+
+| quantity | plan at tt | bench at tt | note |
+|---|---|---|---|
+| trimmed codes (tune, q) | | 1.8 GHz: 5, 6; 2.0 GHz: 2, 5 | `band_*` |
+| gain at centre | 30 to 36 dB | 30.15 dB (1.8 GHz), 30.74 dB (2.0 GHz) | `band_*` |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.68 / 11.87 dB, 11.31 / 12.64 dB | `band_*` |
+| NF | 2.5 dB | 2.74 dB, 2.87 dB | over the plan: the 12 nH gate coils alone give 1.44 dB (`docs/failures.md`, 20) |
+| next Q code's decay | must not oscillate | 81.3 dB, 81.1 dB per 40 ns | `band_*` |
+| wake-up | <= 150 ns | 88.3 ns (1.8 GHz), 88.5 ns (2.0 GHz) | `wakeup` |
+| start-up by enable, \|tran - AC\| | <= 1 dB | 0.044 dB | `wakeup` |
+| start-up by a supply ramp, \|tran - AC\| | <= 1 dB | 0.048 dB | `startup` |
+| power-down current, 85 C | <= 1 uA (at 1.9 V) | 0.12 uA (1.8 V) | `pd` |
+| supply current | 12 mA | 9.81 mA, 9.72 mA | under the plan: buffer 3.7 mA (plan 4), pair ~0.6 mA at q = 5 to 6, bias 0.36 mA |
+| supply ripple | >= 40 dB | >= 66 dB over 20 mismatch samples | `supply` |
+| selectivity, from power-down, three -60 dBm tones | >= 10 dB | 11.22 dB (2.0 GHz band, low side) | `function` |
+| IIP3 (stretch) | about -35 dBm | -31.6 dBm | `iip3`, misses the -15 dBm stretch row |
+
+### Every row at every corner
+
 RESULTS_TABLE
 
 ## Using it

@@ -84,3 +84,15 @@ schematic unless said otherwise.
     18 ohm at Q = 8, so the two gate coils alone give 1.44 dB, not the 1.3 dB budgeted; the
     input device adds ~0.26 of noise factor, the cascode 0.07, R_b 0.06 (LNA block bench).
     Not fixed: the limit (6 dB) holds with 1.7 dB to spare at ss_hot.
+21. **The function bench read up to 0.35 dB less selectivity than AC at the same codes**
+    (ss_cold, 2.0 GHz band, low side: 10.44 dB against 10.79 dB; `signoff run`, schematic).
+    Not wake-up: the figure was the same over every 100 ns window from 250 ns to 1 us after
+    the edge (probe run of the bench with a 1.05 us transient). Not compression: at -70 dBm
+    tones the shortfall was 0.33 dB, against 0.35 dB at -60 dBm. Cause: the trapezoidal rule
+    lowers a simulated resonance by ~(w*h)^2/12 of its frequency, 0.13 % (2.6 MHz) at steps of
+    T/50, which on the tank's flank shifts the tones' gains; on the linear ideal stand-in the
+    spectrum fell 0.21 dB short of AC at T/50, 0.05 dB at T/100 and 0.013 dB at T/200. Fix: the
+    function bench steps at T/100 of its highest tone; `tests/test_decks.py` holds the bench
+    on the linear stand-in to AC within 0.08 dB. The wake-up and start-up benches keep T/50
+    (their rows allow 1 dB); the same warping is part of their start_err at ss_cold (0.35 and
+    0.40 dB, where the 2.0 GHz trim lands its peak 29 MHz under the target).

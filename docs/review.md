@@ -15,7 +15,7 @@ A second reading of the plan found more cases; they are in `doc/design_review.rs
 | R6 | one pair on a binary tail: gm ~ sqrt(code), code 2 oscillates at ff_cold | `sqn_negres`: 15 unit pairs in binary sections 1:2:4:8, each section on its own tail units: gm linear from code 0 | `benches/blocks/tb_core.sp` (0.59 mS a code at tt); `band_*` rows stable_* at every corner |
 | R7 | one-sided MIM bottom plate turns supply ripple into signal | fixed MIMs as anti-parallel halves, switched units with bottom plates at the switch; bottom-plate estimates in `sqn_core` | `supply` bench, 20 mismatch samples a corner (row supply_ripple); the core's extracted-capacitance row comes with the drawn core (stage 2, pending `core-config`) |
 | R8 | next-code figure a ratio of numerical noise | `measure/sqnmeas.py::decay_db`: burst sized for ~10 mV, fit where the envelope is >= 100x the pre-burst floor, scaled to 40 ns; -99 when no ring or q = 15 | `tests/test_measure.py::test_decay_*` (known rates, growth negative, no ring -99); `tests/test_decks.py::test_stable_code_decays_at_closed_form` |
-| R9 | function bench passing or failing by phase and compression | tones at -60 dBm, steps <= T/50, the AC rejection at the same codes printed beside selectivity (`sel_vs_ac_*_db`) | `function` bench; `tests/test_measure.py::test_selectivity_*` |
+| R9 | function bench passing or failing by phase and compression | tones at -60 dBm, steps <= T/100 (T/50 left 0.2 dB of trapezoidal warping, `docs/failures.md` 21), the AC rejection at the same codes printed beside selectivity (`sel_vs_ac_*_db`) and the project's row function_wake_short | `function` bench; `tests/test_measure.py::test_selectivity_*`; `tests/test_decks.py::test_function_bench_on_linear_standin_equals_ac` |
 | R10 | decayed ring_mv and small pd_ua read as unit slips | both in `as_printed`; a planted oscillating code shows both figures catch a real oscillation | `signoff/susqen.toml`; `tests/test_decks.py::test_planted_oscillating_code_is_caught` |
 | R11 | extraction never simulated with sqn_core as an included parent | stage 2: `sqn_core` becomes the listed cell with its layout key | pending `core-layout`, `core-config` |
 | R12 | NF split and gain contradicted | LNA Lg 12 nH, Ls 0.7 nH, Gm ~ 42 mS; gain cut nowhere | `band_*` rows nf_*, gain_* |
