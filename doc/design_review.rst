@@ -24,8 +24,15 @@ no earlier than 200 ns). The wanted tone and both blockers run from t = 0, so th
 present through the whole wake-up. The bench also prints the AC rejection at the same codes and
 the largest difference between the two (``sel_vs_ac_1g8_db``, ``sel_vs_ac_2g0_db``).
 
-Shown by: ``signoff sim signoff/susqen.toml function --corner tt`` gave selectivity_db 11.22 dB,
-the worse band and side (2.0 GHz band, low side). The AC rejection at the same codes is
-11.31 dB, and the spectrum and AC figures differ by at most 0.16 dB. These figures are from the
-schematic. The rows ``function_typical`` and ``function`` judge this bench, the second at every
-corner.
+The project keeps the case as a row of its own configuration, ``function_wake_short``: the
+AC rejection less the spectrum's selectivity at the same codes, the largest over bands and
+sides, at most 0.2 dB (the plan's agreement between the two). A pair that settles with a lower
+gm after enable opens that gap; a pair that never wakes fails ``function`` itself.
+
+Shown by: ``signoff sim signoff/susqen.toml function`` (schematic, all four corners) gave
+selectivity_db 11.27 dB at tt and 10.44 dB at worst (ss_hot, 1.8 GHz band, high side), and
+function_wake_short at most 0.105 dB (ss_cold, 2.0 GHz band, low side). At steps of T/50 the
+same bench had read 0.35 dB short at ss_cold: the figure did not move between 250 ns and 1 us
+after the edge, nor with tones 10 dB lower, and the cause was the trapezoidal rule's frequency
+warping, so the bench now steps at T/100 (``docs/failures.md``, 21). The wake-up itself leaves
+no measurable shortfall here.

@@ -226,16 +226,20 @@ def _emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def _load(d, stem):
+    """A run's meta_STEM.txt and STEM.txt: (meta, its path, time, differential output)."""
+    mp = os.path.join(d, f"meta_{stem}.txt")
+    meta = read_meta(mp)
+    wp = os.path.join(d, f"{stem}.txt")
+    w = read_wave(wp)
+    return meta, mp, w["time"], diff_out(w, wp)
+
+
 def post_wakeup(d):
     """wakeup bench: per band meta_wake_B.txt and wake_B.txt; worse band printed."""
     worst = {"wake_ns": None, "start_err_db": None, "ring_mv": None}
     for band in ("1g8", "2g0"):
-        mp = os.path.join(d, f"meta_wake_{band}.txt")
-        meta = read_meta(mp)
-        wp = os.path.join(d, f"wake_{band}.txt")
-        w = read_wave(wp)
-        v = diff_out(w, wp)
-        t = w["time"]
+        meta, mp, t, v = _load(d, f"wake_{band}")
         f = need(meta, "ftarget", mp)
         t_en = need(meta, "t_en", mp)
         t_off = need(meta, "t_off", mp)
@@ -252,15 +256,9 @@ def post_wakeup(d):
 
 
 def post_startup(d):
-    mp = os.path.join(d, "meta_start.txt")
-    meta = read_meta(mp)
-    wp = os.path.join(d, "start.txt")
-    w = read_wave(wp)
-    v = diff_out(w, wp)
+    meta, mp, t, v = _load(d, "start")
     f = need(meta, "ftarget", mp)
-    t0 = need(meta, "t_meas0", mp)
-    t1 = need(meta, "t_meas1", mp)
-    a = tone_amp(w["time"], v, f, t0, t1)
+    a = tone_amp(t, v, f, need(meta, "t_meas0", mp), need(meta, "t_meas1", mp))
     if a <= 0:
         raise MeasureError("no output tone")
     g = 20 * math.log10(a / need(meta, "amp_avail", mp))
@@ -275,10 +273,8 @@ def post_decay(d):
     if need(meta, "skip", mp) != 0:
         _emit("next_decay_db", NO_FIGURE)
         return
-    wp = os.path.join(d, "decay.txt")
-    w = read_wave(wp)
-    v = diff_out(w, wp)
-    x = decay_db(w["time"], v, need(meta, "ftarget", mp), need(meta, "t_from", mp),
+    _, _, t, v = _load(d, "decay")
+    x = decay_db(t, v, need(meta, "ftarget", mp), need(meta, "t_from", mp),
                  (need(meta, "floor0", mp), need(meta, "floor1", mp)))
     _emit("next_decay_db", x)
 
@@ -287,13 +283,9 @@ def post_function(d):
     worst = None
     agree = None
     for band in ("1g8", "2g0"):
-        mp = os.path.join(d, f"meta_func_{band}.txt")
-        meta = read_meta(mp)
-        wp = os.path.join(d, f"func_{band}.txt")
-        w = read_wave(wp)
-        v = diff_out(w, wp)
+        meta, mp, t, v = _load(d, f"func_{band}")
         f = need(meta, "ftarget", mp)
-        s_lo, s_hi, s = selectivity(w["time"], v, f, f - 200e6, f + 200e6,
+        s_lo, s_hi, s = selectivity(t, v, f, f - 200e6, f + 200e6,
                                     need(meta, "t_meas0", mp), need(meta, "t_meas1", mp))
         _emit(f"sel_lo_{band}_db", s_lo)
         _emit(f"sel_hi_{band}_db", s_hi)
@@ -311,13 +303,9 @@ def post_function(d):
 def post_iip3(d):
     worst = None
     for band in ("1g8", "2g0"):
-        mp = os.path.join(d, f"meta_iip3_{band}.txt")
-        meta = read_meta(mp)
-        wp = os.path.join(d, f"iip3_{band}.txt")
-        w = read_wave(wp)
-        v = diff_out(w, wp)
+        meta, mp, t, v = _load(d, f"iip3_{band}")
         f = need(meta, "ftarget", mp)
-        lo, hi, x = iip3_dbm(w["time"], v, f - 5e6, f + 5e6, need(meta, "t_meas0", mp),
+        lo, hi, x = iip3_dbm(t, v, f - 5e6, f + 5e6, need(meta, "t_meas0", mp),
                              need(meta, "t_meas1", mp), need(meta, "pin_dbm", mp))
         _emit(f"iip3_{band}_dbm", x)
         worst = x if worst is None else min(worst, x)

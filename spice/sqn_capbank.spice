@@ -24,7 +24,7 @@
 *
 * Unit MIM: 10.8 x 10.8 um  ->  2 fF/um2*116.6 + 0.19 fF/um*43.2 = 0.24 pF (kit tt).
 *   One unit switched in adds ~0.21 pF per side (0.24 pF on, ~0.03 pF left when off),
-*   i.e. 67 to 75 MHz per code near 2 GHz with 2.2 nH per side (brief: ~70 MHz).
+*   i.e. 67 to 75 MHz per code near 2 GHz with 2.2 nH per side (plan: ~70 MHz).
 *   tb_core, tt: 2139 2055 1980 1913 1852 1796 1745 1698 MHz for codes 0..7. The LSB is
 *   as small as the reach 1.70-2.12 GHz (ratio 1.555, plus ~2 % margin) allows with
 *   binary-equal capacitance steps: 7 steps must cover the ratio, and f ~ C^-1/2 makes
@@ -38,9 +38,10 @@ xcb tn b sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
 *  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 70: Ron ~ 11 ohm,
 *  Q_on = 2/(w*Ron*Cu) ~ 60 at 2 GHz with the MIMs' own plate resistance (tb_core: 61 tt,
-*  46 ss 1.7 V 85 C, 111 ff 1.9 V -40 C; brief: >= 40). The kit model has no junction series resistance, so the off-state
-*  Q is high here and the width is bounded instead by the off-state residual capacitance
-*  (Cj + overlap ~ 35 fF per node), which eats tuning ratio.  5 um fingers, nf = 14.
+*  46 ss 1.7 V 85 C, 111 ff 1.9 V -40 C; plan: >= 40). The kit model has no junction
+*  series resistance, so the off-state Q is high here and the width is bounded instead by
+*  the off-state residual capacitance (Cj + overlap ~ 35 fF per node), which eats tuning
+*  ratio.  5 um fingers, nf = 14.
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.875 as=10.875 pd=79.35 ps=79.35
 * ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
 *  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds

@@ -15,7 +15,7 @@
 * the code from code 0 (code 0: no current, gm 0).
 *   per unit pair: tail 100 uA, 50 uA a device, gm 0.59 mS a device (tb_core: tt; 0.51 at
 *   ss 1.7 V 85 C and 0.77 at ff 1.9 V -40 C with the reference held at 50 uA). Set a
-*   little above the brief's ~0.5 mS so that code 15 gives >= 7.5 mS at ss 85 C even
+*   little above the plan's ~0.5 mS so that code 15 gives >= 7.5 mS at ss 85 C even
 *   without the bias current's rise with temperature.
 *   code 15: 1.5 mA tails + 50 uA reference = 1.55 mA (budget <= 2 mA)
 *

@@ -64,7 +64,7 @@ Figures from the schematic (`signoff sim signoff/susqen.toml BENCH --corner tt`,
 | power-down current, 85 C | <= 1 uA (at 1.9 V) | 0.12 uA (1.8 V) | `pd` |
 | supply current | 12 mA | 9.81 mA, 9.72 mA | under the plan: buffer 3.7 mA (plan 4), pair ~0.6 mA at q = 5 to 6, bias 0.36 mA |
 | supply ripple | >= 40 dB | >= 66 dB over 20 mismatch samples | `supply` |
-| selectivity, from power-down, three -60 dBm tones | >= 10 dB | 11.22 dB (2.0 GHz band, low side) | `function` |
+| selectivity, from power-down, three -60 dBm tones | >= 10 dB | 11.27 dB (2.0 GHz band, low side); AC at the same codes 11.31 dB | `function` |
 | IIP3 (stretch) | about -35 dBm | -31.6 dBm | `iip3`, misses the -15 dBm stretch row |
 
 ### Every row at every corner
