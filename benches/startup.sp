@@ -2,10 +2,11 @@
 * The trim at the full supply (AC), then a transient from all nodes at 0 V: vdd ramps 0 to vdd
 * in 2 us with en tied to vdd (through the fixture's 1 kohm), no tone; then for the last 200 ns
 * (2.0 to 2.2 us) a -60 dBm tone at the target; the post compares its gain over 2.1 to 2.2 us
-* with the AC gain at the same codes: start_err_db. A dead or partial start misses by about 20*log(kQE), ~8 dB.
+* with the AC gain at the same codes: start_err_db. A dead or partial start misses by about
+* 20*log(kQE), ~8 dB.
 .param tone_emf=0.8944m ftarget=2.0e9
-* KLU: the sparse solver that is ~20 % faster on the whole macro here (this deck has no
-* .noise run, which KLU breaks)
+* KLU: the sparse solver, 22 % faster than the default in a 2,000-step transient of the
+* whole macro (this deck has no .noise run, which KLU breaks)
 .options klu
 .include spice/sqn_coil.spice
 .include spice/sqn_core.spice

@@ -335,8 +335,8 @@ def post_pd(d):
     _emit("pd_ua", max(lo, hi))
 
 
-POSTS = {"supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup, "decay": post_decay,
-         "function": post_function, "iip3": post_iip3}
+POSTS = {"supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup,
+         "decay": post_decay, "function": post_function, "iip3": post_iip3}
 
 
 def main(argv):

@@ -180,7 +180,8 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     got = bench_on_standin(tmp_path, "wakeup", vlim=10)
     t1 = 20e-9
     expect = []
-    for tune, q in ((5, 5), (2, 6)):
+    for ftarget in (1.8e9, 2.0e9):
+        tune, q = expected_trim(ftarget)[:2]
         c = CFIX + sum(cu for i, cu in enumerate(CUNITS) if tune >> i & 1)
         t2 = 2 * c / (1 / R - 2 * GUNIT * q)
         t = np.linspace(0, 300e-9, 300001)
