@@ -4,10 +4,8 @@
 *        tune2 tune1 tune0   code pins, 1.8 V CMOS (driven through 1 kohm); a higher code
 *                            switches in more capacitance and lowers the frequency
 *        vdd vss
-* Parameter cbp_u: estimate of ONE unit MIM's bottom-plate capacitance to vss, supplied by
-*        the parent (sqn_core) because the switched units' bottom plates sit on internal
-*        nodes. 0 here: the kit's MIM model has no bottom plate; the parent's value is an
-*        estimate that disappears when the core is drawn and extracted.
+* No estimate capacitors: the block is drawn (layout/sqn_core.tcl) and the extraction gives
+*        the MIM bottom plates' and the wires' capacitance; an ideal element would fail LVS.
 *
 * Structure (unit cells so that the layout script only places copies):
 *  - fixed capacitance: 4 MIMs across the tank as anti-parallel halves (bottom plates 2 on tp,
@@ -32,7 +30,7 @@
 
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
-.subckt sqn_capunit tp tn nb g vss cbp_u=0
+.subckt sqn_capunit tp tn nb g vss
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
@@ -54,9 +52,6 @@ xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 *  side (3 % of the coil's 4.8 mS). Differential signal cancels at nb.
 xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
 xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
-* bottom-plate estimate (from the parent; 0 in the block)
-cbpa a vss {cbp_u}
-cbpb b vss {cbp_u}
 .ends sqn_capunit
 
 * ---------------------------------------------------------------------------------------
@@ -72,7 +67,7 @@ xp2 g nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87
 .ends sqn_capdrv
 
 * ---------------------------------------------------------------------------------------
-.subckt sqn_capbank tp tn tune2 tune1 tune0 vdd vss cbp_u=0
+.subckt sqn_capbank tp tn tune2 tune1 tune0 vdd vss
 * fixed capacitance: anti-parallel halves, bottom plates (c1) alternate tn/tp (R7).
 *  4 x 10.6 x 10.6 um = 4 x 0.233 pF = 0.93 pF differential (1.8 pF per side); sets the
 *  top of the band (code 0 ~ 2.14 GHz with the neighbours' loads).
@@ -85,13 +80,13 @@ xd0 tune0 nb0 g0 vdd vss sqn_capdrv
 xd1 tune1 nb1 g1 vdd vss sqn_capdrv
 xd2 tune2 nb2 g2 vdd vss sqn_capdrv
 * bit 0: 1 unit
-xu0_0 tp tn nb0 g0 vss sqn_capunit cbp_u={cbp_u}
+xu0_0 tp tn nb0 g0 vss sqn_capunit
 * bit 1: 2 units
-xu1_0 tp tn nb1 g1 vss sqn_capunit cbp_u={cbp_u}
-xu1_1 tp tn nb1 g1 vss sqn_capunit cbp_u={cbp_u}
+xu1_0 tp tn nb1 g1 vss sqn_capunit
+xu1_1 tp tn nb1 g1 vss sqn_capunit
 * bit 2: 4 units
-xu2_0 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
-xu2_1 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
-xu2_2 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
-xu2_3 tp tn nb2 g2 vss sqn_capunit cbp_u={cbp_u}
+xu2_0 tp tn nb2 g2 vss sqn_capunit
+xu2_1 tp tn nb2 g2 vss sqn_capunit
+xu2_2 tp tn nb2 g2 vss sqn_capunit
+xu2_3 tp tn nb2 g2 vss sqn_capunit
 .ends sqn_capbank
