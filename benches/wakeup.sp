@@ -4,10 +4,11 @@
 * at t = 0), which is that steady state (design review R3, R5); en stays low 50 ns more, then
 * its edge at t_en = 50 ns (100 ps); a -60 dBm tone at the target from t_en to t_en + 800 ns.
 * (The plan's 1 us of en low before the edge is replaced by that operating point: same start,
-* a twentieth of the steps; docs/failures.md gives the comparison run.) measure/sqnmeas.py (post) prints wake_ns (last time the
-* per-cycle envelope is outside +-1 dB of its mean over t_en + 700 to 800 ns), start_err_db
-* (|that mean as gain - AC gain at the same codes|) and ring_mv (peak 100 to 150 ns after the
-* tone stops), the worse band of each.
+* a twentieth of the steps; the failure notes, 19, give the comparison run.)
+* measure/sqnmeas.py (post) prints wake_ns (last time the per-cycle envelope is outside
+* +-1 dB of its mean over t_en + 700 to 800 ns), start_err_db (|that mean as gain - AC gain
+* at the same codes|) and ring_mv (peak 100 to 150 ns after the tone stops), the worse band
+* of each.
 .param tone_emf=0.8944m
 * KLU: the sparse solver, 22 % faster than the default in a 2,000-step transient of the
 * whole macro (this deck has no .noise run, which KLU breaks)

@@ -1,4 +1,5 @@
-* tb_bias -- block bench of sqn_bias at tt (run from /work/main: ngspice -b benches/blocks/tb_bias.sp)
+* tb_bias -- block bench of sqn_bias at one corner, given on the command line:
+*   `make blocks CORNER=ss_cold` (signoff sim signoff/crossings.toml tb_bias --corner ...)
 * Consumers are stand-ins that load each output as the real block will; each output current
 * is sensed in its diode's drain (the current the consumer's mirror copies).
 *   vb  : LNA replica diode nfet w=10 l=0.15 nf=2, two branches 2 kohm poly + 3.3 pF MIM
@@ -7,11 +8,10 @@
 *   vbuf: buffer-sink reference diode nfet w=5 l=0.5 plus 0.5 pF MIM (two sink gates)
 *   vcas: 2 pF MIM plus 0.5 pF (cascode gates)
 * en is driven through 1 kohm with 100 ps edges at the supply's level.
-* Runs: (1) en step at 1.7/1.8/1.9 V after 1 us powered down: currents, voltages, supply and
-* power-down currents, power-down node voltages, 1 % settling, vbn order and overshoot, kick;
-* (2) supply ramp 0 -> 1.8 V in 2 us with en following the supply; (3) small-signal look:
-* 20 mV supply step; (4) power-down current at 85 C, 1.9 V.
-.include build/kit/tt.inc
+* Runs, at the corner's supply and temperature: (1) en step after 1 us powered down:
+* currents, voltages, supply and power-down currents, power-down node voltages, 1 % settling,
+* vbn order and overshoot, kick; (2) supply ramp 0 -> vdd in 2 us with en following the
+* supply; (3) small-signal look: 20 mV supply step.
 .include spice/sqn_bias.spice
 
 xdut en_i vb vcas vbn vbuf vdd 0 sqn_bias
@@ -33,8 +33,9 @@ xcc1 vcas 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcc2 vcas 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * drive: the supply and the en driver (1 kohm, 100 ps edges)
-vdd vdd 0 pwl(0 1.8 10u 1.8)
-ven en 0 pwl(0 0 1u 0 1.0001u 1.8 10u 1.8)
+vdd vdd 0 pwl(0 {vdd} 10u {vdd})
+ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 10u {vdd})
+.csparam vsup = {vdd}
 ren en en_i 1k
 
 .save i(vsb) i(vsn) i(vsf) v(vb) v(vbn) v(vbuf) v(vcas) i(vdd) v(xdut.eni) v(xdut.pdn)
@@ -43,135 +44,116 @@ ren en en_i 1k
 .control
 set num_threads=1
 set wr_singlescale
-echo "bench = tb_bias  corner = tt  temp = 27"
+set vs = "$&vsup"
+* ---------------- (1) en step ----------------
+alter @vdd[pwl] = [ 0 $vs 10u $vs ]
+alter @ven[pwl] = [ 0 0 1u 0 1.0001u $vs 10u $vs ]
+tran 0.1n 1.5u
+let n = length(time) - 1
+* final values (enabled) and power-down values (en low for 1 us)
+let ib = i(vsb)[n]
+let in = i(vsn)[n]
+let if = i(vsf)[n]
+let ibua = ib*1e6
+let inua = in*1e6
+let ifua = if*1e6
+let vbf = v(vb)[n]
+let vbnf = v(vbn)[n]
+let vbuff = v(vbuf)[n]
+let vcasf = v(vcas)[n]
+meas tran idd avg i(vdd) from=1.4u to=1.5u
+meas tran ipd avg i(vdd) from=0.5u to=0.99u
+meas tran pvb find v(vb) at=0.99u
+meas tran pvbn find v(vbn) at=0.99u
+meas tran pvbuf find v(vbuf) at=0.99u
+meas tran pvcas find v(vcas) at=0.99u
+meas tran pvn find v(xdut.vn) at=0.99u
+meas tran pvp find v(xdut.vp) at=0.99u
+let iddua = -idd*1e6
+let ipdna = -ipd*1e9
+let pvbmv = pvb*1e3
+let pvbnmv = pvbn*1e3
+let pvbufmv = pvbuf*1e3
+let pvcasmv = pvcas*1e3
+let pvnmv = pvn*1e3
+let pvpdrop = ($vs - pvp)*1e3
+echo "ib_ua = $&ibua"
+echo "ibn_ua = $&inua"
+echo "ibuf_ua = $&ifua"
+echo "v_vb = $&vbf"
+echo "v_vbn = $&vbnf"
+echo "v_vbuf = $&vbuff"
+echo "v_vcas = $&vcasf"
+echo "idd_ua = $&iddua"
+echo "pd_na = $&ipdna"
+echo "pd_vb_mv = $&pvbmv"
+echo "pd_vbn_mv = $&pvbnmv"
+echo "pd_vbuf_mv = $&pvbufmv"
+echo "pd_vcas_mv = $&pvcasmv"
+echo "pd_vn_mv = $&pvnmv"
+echo "pd_vp_below_vdd_mv = $&pvpdrop"
+* settling to 1 % from the en edge (1 us): diode currents and node voltages
+let e1 = abs(i(vsb)/ib - 1)
+let e2 = abs(i(vsn)/in - 1)
+let e3 = abs(i(vsf)/if - 1)
+let e4 = abs(v(vcas)/vcasf - 1)
+let e5 = abs(v(vb)/vbf - 1)
+let e6 = abs(v(vbn)/vbnf - 1)
+let e7 = abs(v(vbuf)/vbuff - 1)
+unlet t1 t2 t3 t4 t5 t6 t7
+meas tran t1 when e1=0.01 cross=last
+meas tran t2 when e2=0.01 cross=last
+meas tran t3 when e3=0.01 cross=last
+meas tran t4 when e4=0.01 cross=last
+meas tran t5 when e5=0.01 cross=last
+meas tran t6 when e6=0.01 cross=last
+meas tran t7 when e7=0.01 cross=last
+let s1 = (t1-1u)*1e9
+let s2 = (t2-1u)*1e9
+let s3 = (t3-1u)*1e9
+let s4 = (t4-1u)*1e9
+let s5 = (t5-1u)*1e9
+let s6 = (t6-1u)*1e9
+let s7 = (t7-1u)*1e9
+echo "settle_ib_ns = $&s1"
+echo "settle_ibn_ns = $&s2"
+echo "settle_ibuf_ns = $&s3"
+echo "settle_vcas_ns = $&s4"
+echo "settle_vb_ns = $&s5"
+echo "settle_vbn_ns = $&s6"
+echo "settle_vbuf_ns = $&s7"
+* release order: others at the buffered en (eni), vbn at pdn; vbn overshoot after release
+let hv = $vs/2
+meas tran tre when v(xdut.eni)=hv rise=1
+meas tran trn when v(xdut.pdn)=hv fall=1
+let rele = (tre-1u)*1e9
+let reln = (trn-1u)*1e9
+meas tran vbnmax max v(vbn) from=1u to=1.5u
+meas tran ibnmax max i(vsn) from=1u to=1.5u
+let osmv = (vbnmax - vbnf)*1e3
+let ospc = (ibnmax/in - 1)*100
+echo "release_others_ns = $&rele"
+echo "release_vbn_ns = $&reln"
+echo "vbn_overshoot_mv = $&osmv"
+echo "ibn_overshoot_pct = $&ospc"
+* start-up kick: current in its en-gated device
+let ik = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
+meas tran ikpk max ik from=1u to=1.5u
+meas tran ikpd max ik from=0.5u to=0.99u
+let ikpkua = ikpk*1e6
+let ikpdna = ikpd*1e9
+let ikend = ik[n]*1e9
+echo "kick_peak_ua = $&ikpkua"
+echo "kick_end_na = $&ikend"
+echo "kick_pd_na = $&ikpdna"
+set ibref = "$&ib"
+set inref = "$&in"
+set ifref = "$&if"
+set vcref = "$&vcasf"
 
-* ---------------- (1) en step at three supplies ----------------
-foreach lab 1v7 1v8 1v9
-  strcmp f $lab 1v7
-  if $f = 0
-    set vs = 1.7
-  end
-  strcmp f $lab 1v8
-  if $f = 0
-    set vs = 1.8
-  end
-  strcmp f $lab 1v9
-  if $f = 0
-    set vs = 1.9
-  end
-  alter @vdd[pwl] = [ 0 $vs 10u $vs ]
-  alter @ven[pwl] = [ 0 0 1u 0 1.0001u $vs 10u $vs ]
-  tran 0.1n 1.5u
-  let n = length(time) - 1
-  * final values (enabled) and power-down values (en low for 1 us)
-  let ib = i(vsb)[n]
-  let in = i(vsn)[n]
-  let if = i(vsf)[n]
-  let ibua = ib*1e6
-  let inua = in*1e6
-  let ifua = if*1e6
-  let vbf = v(vb)[n]
-  let vbnf = v(vbn)[n]
-  let vbuff = v(vbuf)[n]
-  let vcasf = v(vcas)[n]
-  meas tran idd avg i(vdd) from=1.4u to=1.5u
-  meas tran ipd avg i(vdd) from=0.5u to=0.99u
-  meas tran pvb find v(vb) at=0.99u
-  meas tran pvbn find v(vbn) at=0.99u
-  meas tran pvbuf find v(vbuf) at=0.99u
-  meas tran pvcas find v(vcas) at=0.99u
-  meas tran pvn find v(xdut.vn) at=0.99u
-  meas tran pvp find v(xdut.vp) at=0.99u
-  let iddua = -idd*1e6
-  let ipdna = -ipd*1e9
-  let pvbmv = pvb*1e3
-  let pvbnmv = pvbn*1e3
-  let pvbufmv = pvbuf*1e3
-  let pvcasmv = pvcas*1e3
-  let pvnmv = pvn*1e3
-  let pvpdrop = ($vs - pvp)*1e3
-  echo "ib_ua_$lab = $&ibua"
-  echo "ibn_ua_$lab = $&inua"
-  echo "ibuf_ua_$lab = $&ifua"
-  echo "v_vb_$lab = $&vbf"
-  echo "v_vbn_$lab = $&vbnf"
-  echo "v_vbuf_$lab = $&vbuff"
-  echo "v_vcas_$lab = $&vcasf"
-  echo "idd_ua_$lab = $&iddua"
-  echo "pd_na_$lab = $&ipdna"
-  echo "pd_vb_mv_$lab = $&pvbmv"
-  echo "pd_vbn_mv_$lab = $&pvbnmv"
-  echo "pd_vbuf_mv_$lab = $&pvbufmv"
-  echo "pd_vcas_mv_$lab = $&pvcasmv"
-  echo "pd_vn_mv_$lab = $&pvnmv"
-  echo "pd_vp_below_vdd_mv_$lab = $&pvpdrop"
-  * settling to 1 % from the en edge (1 us): diode currents and node voltages
-  let e1 = abs(i(vsb)/ib - 1)
-  let e2 = abs(i(vsn)/in - 1)
-  let e3 = abs(i(vsf)/if - 1)
-  let e4 = abs(v(vcas)/vcasf - 1)
-  let e5 = abs(v(vb)/vbf - 1)
-  let e6 = abs(v(vbn)/vbnf - 1)
-  let e7 = abs(v(vbuf)/vbuff - 1)
-  unlet t1 t2 t3 t4 t5 t6 t7
-  meas tran t1 when e1=0.01 cross=last
-  meas tran t2 when e2=0.01 cross=last
-  meas tran t3 when e3=0.01 cross=last
-  meas tran t4 when e4=0.01 cross=last
-  meas tran t5 when e5=0.01 cross=last
-  meas tran t6 when e6=0.01 cross=last
-  meas tran t7 when e7=0.01 cross=last
-  let s1 = (t1-1u)*1e9
-  let s2 = (t2-1u)*1e9
-  let s3 = (t3-1u)*1e9
-  let s4 = (t4-1u)*1e9
-  let s5 = (t5-1u)*1e9
-  let s6 = (t6-1u)*1e9
-  let s7 = (t7-1u)*1e9
-  echo "settle_ib_ns_$lab = $&s1"
-  echo "settle_ibn_ns_$lab = $&s2"
-  echo "settle_ibuf_ns_$lab = $&s3"
-  echo "settle_vcas_ns_$lab = $&s4"
-  echo "settle_vb_ns_$lab = $&s5"
-  echo "settle_vbn_ns_$lab = $&s6"
-  echo "settle_vbuf_ns_$lab = $&s7"
-  * release order: others at the buffered en (eni), vbn at pdn; vbn overshoot after release
-  let hv = $vs/2
-  meas tran tre when v(xdut.eni)=hv rise=1
-  meas tran trn when v(xdut.pdn)=hv fall=1
-  let rele = (tre-1u)*1e9
-  let reln = (trn-1u)*1e9
-  meas tran vbnmax max v(vbn) from=1u to=1.5u
-  meas tran ibnmax max i(vsn) from=1u to=1.5u
-  let osmv = (vbnmax - vbnf)*1e3
-  let ospc = (ibnmax/in - 1)*100
-  echo "release_others_ns_$lab = $&rele"
-  echo "release_vbn_ns_$lab = $&reln"
-  echo "vbn_overshoot_mv_$lab = $&osmv"
-  echo "ibn_overshoot_pct_$lab = $&ospc"
-  * start-up kick: current in its en-gated device
-  let ik = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
-  meas tran ikpk max ik from=1u to=1.5u
-  meas tran ikpd max ik from=0.5u to=0.99u
-  let ikpkua = ikpk*1e6
-  let ikpdna = ikpd*1e9
-  let ikend = ik[n]*1e9
-  echo "kick_peak_ua_$lab = $&ikpkua"
-  echo "kick_end_na_$lab = $&ikend"
-  echo "kick_pd_na_$lab = $&ikpdna"
-  * a few waveform points at 1.8 V for the record
-  strcmp f $lab 1v8
-  if $f = 0
-    set ibref = "$&ib"
-    set inref = "$&in"
-    set ifref = "$&if"
-    set vcref = "$&vcasf"
-  end
-end
-
-* ---------------- (2) supply ramp 0 -> 1.8 V in 2 us, en following ----------------
-alter @vdd[pwl] = [ 0 0 2u 1.8 10u 1.8 ]
-alter @ven[pwl] = [ 0 0 2u 1.8 10u 1.8 ]
+* ---------------- (2) supply ramp 0 -> vdd in 2 us, en following ----------------
+alter @vdd[pwl] = [ 0 0 2u $vs 10u $vs ]
+alter @ven[pwl] = [ 0 0 2u $vs 10u $vs ]
 tran 0.5n 4u
 let n = length(time) - 1
 let ik = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
@@ -205,7 +187,6 @@ let ikpkua = ikpk*1e6
 let ikend = ik[n]*1e9
 echo "ramp_kick_peak_ua = $&ikpkua"
 echo "ramp_kick_end_na = $&ikend"
-meas tran vkick when v(vdd)=1.0 rise=1
 let ikth = ikpk/100
 meas tran tkoff when ik=ikth fall=last
 let tkoffns = tkoff*1e9
@@ -214,8 +195,10 @@ echo "ramp_kick_off_at_ns = $&tkoffns"
 * ---------------- (3) step look: 20 mV supply step (100 ps) with the loop running ----------------
 * the loop's own node vn and the vb current, normalised to their final change: a loop near
 * oscillation would ring (overshoot, undershoot below the start, repeated crossings)
-alter @vdd[pwl] = [ 0 1.8 1.5u 1.8 1.5001u 1.82 10u 1.82 ]
-alter @ven[pwl] = [ 0 0 1u 0 1.0001u 1.8 10u 1.8 ]
+let vs2 = vsup + 0.02
+set vs2 = "$&vs2"
+alter @vdd[pwl] = [ 0 $vs 1.5u $vs 1.5001u $vs2 10u $vs2 ]
+alter @ven[pwl] = [ 0 0 1u 0 1.0001u $vs 10u $vs ]
 tran 0.1n 1.8u
 let n = length(time) - 1
 meas tran vna find v(xdut.vn) at=1.499u
@@ -243,25 +226,5 @@ echo "sstep_ib_peak_over_final_pct = $&p3"
 echo "sstep_ib_undershoot_pct = $&p4"
 echo "supply_sens_ib_pct_per_v = $&sens"
 
-* ---------------- (4) power-down current at 85 C, 1.9 V ----------------
-option temp=85
-alter @vdd[pwl] = [ 0 1.9 10u 1.9 ]
-alter @ven[pwl] = [ 0 0 10u 0 ]
-tran 1n 2u
-meas tran ipd avg i(vdd) from=1u to=2u
-let ipdna = -ipd*1e9
-echo "pd_na_85c_1v9 = $&ipdna"
-meas tran pvb find v(vb) at=2u
-meas tran pvbn find v(vbn) at=2u
-meas tran pvbuf find v(vbuf) at=2u
-meas tran pvcas find v(vcas) at=2u
-let m1 = pvb*1e3
-let m2 = pvbn*1e3
-let m3 = pvbuf*1e3
-let m4 = pvcas*1e3
-echo "pd_vb_mv_85c_1v9 = $&m1"
-echo "pd_vbn_mv_85c_1v9 = $&m2"
-echo "pd_vbuf_mv_85c_1v9 = $&m3"
-echo "pd_vcas_mv_85c_1v9 = $&m4"
 .endc
 .end

@@ -1,14 +1,13 @@
 * tb_buffer -- the output buffer alone: driven from a tank-like source (vdd DC, 400 ohm per
 * side), 300 fF per output, 100 uA into vbuf (the bias block's stand-in). Prints the supply
 * current, output DC, gain and its -3 dB frequency, and the input admittance at 1.9 GHz.
-.include build/kit/tt.inc
+* One corner a run, given on the command line: `make blocks CORNER=ss_cold`.
 .include spice/sqn_buffer.spice
-.temp 27
-vvdd vdd 0 1.8
-ven en 0 1.8
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
 ib vdd vbuf 100u
-vinp sip 0 dc 1.8 ac 0.5
-vinn sin 0 dc 1.8 ac -0.5
+vinp sip 0 dc {vdd} ac 0.5
+vinn sin 0 dc {vdd} ac -0.5
 rsp sip in_p 400
 rsn sin in_n 400
 x1 in_p in_n out_p out_n vbuf en vdd 0 sqn_buffer

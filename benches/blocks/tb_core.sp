@@ -1,5 +1,5 @@
-* tb_core -- block bench of sqn_core (bank + pair + DAC) at tt, 1.8 V, 27 C.
-* Run from /work/main:  ngspice -b benches/blocks/tb_core.sp
+* tb_core -- block bench of sqn_core (bank + pair + DAC) at one corner, given on the command
+* line: `make blocks CORNER=ss_cold` (signoff sim signoff/crossings.toml tb_core --corner ...).
 * Instance A: the core on its tank (2 x 2.2 nH sqn_coil to vdd) with stand-ins for the
 *   neighbours on each tank node (bench only): LNA drain 150 fF || 5 kohm, buffer gate
 *   100 fF with -0.15 mS (a G element), 50 uA ideal into vbn (sqn_bias), code pins from DC
@@ -19,15 +19,13 @@
 *                                  itself; q_loaded above it is meaningless)
 *   i_tail_ma_qN                   coil current = tail current (op; no latch in the core)
 *   settle_ns_*                    bit-2 switch node to within 1 % of vdd of its final level
-* Other corners: change the four marked lines (kit include, vsup, .temp, `let vs`).
-.include build/kit/tt.inc
-* corner line 1 of 4 (above); 2 and 3 below; 4 in .control
 .include spice/sqn_coil.spice
 .include spice/sqn_capbank.spice
 .include spice/sqn_negres.spice
 .include spice/sqn_core.spice
-.param vsup=1.8
-.temp 27
+.param vsup={vdd}
+* code-pin high level for the control script
+.csparam vs = {vdd}
 .options savecurrents=0
 
 * supplies: vdd (core logic, loads' AC ground) and vdt (coils: its current = tail current)
@@ -83,16 +81,14 @@ vpc tpc 0 dc {vsup} ac 0.5
 vnc tnc 0 dc {vsup} ac 0.5 180
 vgc gc 0 dc {vsup}
 vnbc nbc 0 dc 0
-xuc0 tpc tnc nbc gc 0 sqn_capunit cbp_u=6.6f
-xuc1 tpc tnc nbc gc 0 sqn_capunit cbp_u=6.6f
-xuc2 tpc tnc nbc gc 0 sqn_capunit cbp_u=6.6f
-xuc3 tpc tnc nbc gc 0 sqn_capunit cbp_u=6.6f
+xuc0 tpc tnc nbc gc 0 sqn_capunit
+xuc1 tpc tnc nbc gc 0 sqn_capunit
+xuc2 tpc tnc nbc gc 0 sqn_capunit
+xuc3 tpc tnc nbc gc 0 sqn_capunit
 
 .control
 set num_threads=1
 set noaskquit
-* code-pin high level: keep equal to vsup above
-let vs = 1.8
 option numdgt=6
 
 * ---------------- tune sweep at q = 0

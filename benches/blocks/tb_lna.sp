@@ -1,30 +1,27 @@
-* tb_lna -- bench of sqn_lna with its parent's surroundings (run from /work/main:
-*   ngspice -b benches/blocks/tb_lna.sp )
+* tb_lna -- bench of sqn_lna with its parent's surroundings, at one corner given on the
+*   command line: `make blocks CORNER=ss_cold` (signoff sim signoff/crossings.toml tb_lna ...)
 * Source: one generator v_s, split by two ideal controlled sources into +v_s/2 and -v_s/2,
 * each through 50 ohm (100 ohm differential, the project's standard source); the available
-* voltage is v_s/2. The 50 ohm resistors sit at 290 K, so NF = total output noise over the
-* part from the two source resistors (the specification's definition).
+* voltage is v_s/2. The 50 ohm resistors are noiseless here and their noise at 290 K is added
+* by calculation (as benches/lib/nf.sp does), whatever the corner's temperature: NF = total
+* output noise over the source's part (the specification's definition).
 * Per side, as in the parent: MIM DC block C_B -> gate coil Lg -> g ; s -> Ls -> vss.
 * Bias block stand-ins: 100 uA ideal current into vb; vcas ideal source through 10 kohm.
 * Drains: into 1.8 V DC sources (AC ground) through 0 V ammeters: short-circuit currents.
 * Gm is the differential-mode drain current (i_dp - i_dn)/2 over v_s/2, so that the gain
 * into a differential tank R_diff is Gm * R_diff.
-.include build/kit/tt.inc
 .include spice/sqn_coil.spice
 .include spice/sqn_lna.spice
-* circuit temperature (C); the source resistors sit at 290 K whatever it is (dtemp)
-.param tckt=27
-.options temp={tckt}
 .options sparse
-.param vsup=1.8 vcasv=1.25 lgv=12n lsv=0.7n cbw=32
+.param vsup={vdd} vcasv=1.25 lgv=12n lsv=0.7n cbw=32
 * C_B = cbw x cbw um MIM (~2.03 fF/um2): 32 x 32 ~ 2.1 pF, resonates Lg + Ls with Cgs_tot
 
 vsig vs 0 dc 0 ac 1
 esp vsp 0 vs 0 0.5
 esn vsn 0 vs 0 -0.5
-rsp vsp ip0 50 dtemp={16.85-tckt}
+rsp vsp ip0 50 noisy=0
 vip ip0 in_p 0
-rsn vsn in_n 50 dtemp={16.85-tckt}
+rsn vsn in_n 50 noisy=0
 
 xcbp in_p a_p sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
 xcbn in_n a_n sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
@@ -119,10 +116,17 @@ echo "zin_diff_1g9_im_ohm = $&imzin_1g9"
 let gt = db(gm_1g9_ms*800)
 echo "gain_800ohm_1g9_db = $&gt"
 * ---------------- noise ----------------
+* the source's output noise at 290 K from the balanced transfer A = v(op,on)/v_s:
+* 4kT0*50*|A|^2 from each side
+setplot const
+let srcn = vector(3)
+ac lin 3 1.8e9 2.0e9 1
+let srcn = 4*1.380649e-23*290*100*(abs(v(op) - v(on))/abs(v(vs)))^2
 noise v(op,on) vsig lin 3 1.8e9 2.0e9 1
-setplot noise1
-let src = onoise_rsp + onoise_rsn
-let nf = 10*log10(onoise_spectrum/src)
+* the spectra's plot is the one before the integrated noise's (sqrnoise: V^2/Hz)
+setplot previous
+let src = srcn
+let nf = 10*log10((onoise_spectrum + src)/src)
 let nf1 = nf[0]
 let nf2 = nf[1]
 let nf3 = nf[2]
@@ -130,7 +134,7 @@ echo "nf_1g8_db = $&nf1"
 echo "nf_1g9_db = $&nf2"
 echo "nf_2g0_db = $&nf3"
 * noise shares at 1.9 GHz, each as its part of the total output noise
-let tot = onoise_spectrum[1]
+let tot = onoise_spectrum[1] + src[1]
 let sh_src = src[1]/tot
 let sh_lg = (onoise_r.xlgp.rw[1] + onoise_r.xlgn.rw[1])/tot
 let sh_ls = (onoise_r.xlsp.rw[1] + onoise_r.xlsn.rw[1])/tot
@@ -205,13 +209,12 @@ echo "gate_settle_1pct_ns = $&tset"
 meas tran vgmax max v(g_p) from=1n to=400n
 let ovs = (vgmax/vgfin - 1)*100
 echo "gate_overshoot_pct = $&ovs"
-* ---------------- power-down leakage: vb and vcas at vss, 85 C (drains at vsup) ----------------
+* ---------------- power-down leakage: vb and vcas at vss, at the corner (drains at vsup) --------
 alter rpd 1
 alter ib dc=0
 alter vcs dc=0
-option temp=85
 op
 let ipd = -(i(vdp)+i(vdn))*1e9
-echo "pd_leak_85c_na = $&ipd"
+echo "pd_leak_na = $&ipd"
 .endc
 .end
