@@ -5,40 +5,56 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: sim test measure-tests signoff pending kit blocks clean
+.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/susqen.toml band_2g0 --corner $(CORNER)
 
 # measurement tests, then the whole sign-off, then the list of what is still open (printed
 # whatever the verdict); the exit status is the tests' and the sign-off's
-test: measure-tests
-	@status=0; $(SIGNOFF) run signoff/susqen.toml || status=$$?; \
+test: measure-tests layout
+	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
+	$(SIGNOFF) run signoff/susqen.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# the drawn core: layout/sqn_core.tcl in Magic with the kit's device generators -> GDS
+layout: build/layout/sqn_core.gds
+build/layout/sqn_core.gds: layout/sqn_core.tcl layout/part_capbank.tcl layout/part_negres.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sqn_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -30 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -30 build/layout/magic.log; exit 1; }
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/susqen.toml
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
-# model cards for the block benches in benches/blocks (run from the project root)
-kit: build/kit/tt.inc build/kit/ss.inc build/kit/ff.inc
-build/kit/%.inc:
-	@mkdir -p build/kit
-	@test -f "$(KIT_LIB)" || { echo "kit library not found: $(KIT_LIB)"; exit 1; }
-	echo '.lib "$(KIT_LIB)" $*' > $@
+# each block's own bench at one corner of signoff/crossings.toml (tt unless CORNER= says)
+BLOCKS := tb_lna tb_bias tb_buffer tb_core
+blocks: layout
+	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) --corner $(CORNER) --out build/blocks/$(CORNER)
 
-# each block's own bench, at typical
-blocks: kit
-	@for b in benches/blocks/tb_*.sp; do echo "== $$b"; ngspice -b $$b 2>&1 | grep ' = ' ; done
+# the code-to-peak table of the whole macro at the four corners (placing the ladder)
+ladder: layout
+	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
+
+# the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
+# every block's bench, both band benches and the wake-up at slow and cold, fast and hot at
+# low supply, and passives against transistors; the table goes to doc/crossings.md
+CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 wakeup \
+	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -1,38 +1,172 @@
-Susqen: second reading of the plan
-==================================
+Susqen design review
+====================
 
-Cases found by reading the plan (Susqen architecture, "Benches and figures") against the
-specification, after the first review round (R1 to R15, kept in ``docs/review.md``). Each case
-that held for the plan is entered here with what was done about it.
+One table for every finding on Susqen: the plan's review (R1 to R15, before any circuit
+existed), a second reading of the plan (C1), and the review of the first cut (R16 on). Each
+row gives the failing case, its severity, the fix (or the reason for none) and the test or run
+that covers it. "Run" names a ``signoff sim`` or ``signoff run`` of ``signoff/susqen.toml``
+unless another configuration is named.
 
-C1. Main function measured only from the enabled operating point
-----------------------------------------------------------------
+Severity: **high**, a row would fail, or pass while the circuit fails; **medium**, a figure
+is measured wrongly or a margin is left to chance; **low**, the work or its record suffers,
+not the circuit.
 
-The specification defines the main function "from power-down", but the plan's ``function``
-bench started from the enabled operating point. A pair bias that settles a little low after a
-real enable lowers the loaded Q: gain falls by less than the 1 dB that ``start_err_db`` allows
-and ``wake_ns`` still passes (it compares the output with its own final value), while the
-wanted-to-blocker improvement can fall under 10 dB. No bench applied blockers after a wake-up,
-so no row would have shown it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
 
-Held for the plan: yes.
-
-Fixed: ``benches/function.sp`` now starts from power-down. The transient's operating point is
-solved with ``en`` low and the trimmed codes set (the powered-down steady state), ``en`` rises
-50 ns later, and the 100 ns spectrum is taken 300 to 400 ns after the edge (the case asks for
-no earlier than 200 ns). The wanted tone and both blockers run from t = 0, so the blockers are
-present through the whole wake-up. The bench also prints the AC rejection at the same codes and
-the largest difference between the two (``sel_vs_ac_1g8_db``, ``sel_vs_ac_2g0_db``).
-
-The project keeps the case as a row of its own configuration, ``function_wake_short``: the
-AC rejection less the spectrum's selectivity at the same codes, the largest over bands and
-sides, at most 0.2 dB (the plan's agreement between the two). A pair that settles with a lower
-gm after enable opens that gap; a pair that never wakes fails ``function`` itself.
-
-Shown by: ``signoff sim signoff/susqen.toml function`` (schematic, all four corners) gave
-selectivity_db 11.27 dB at tt and 10.44 dB at worst (ss_hot, 1.8 GHz band, high side), and
-function_wake_short at most 0.105 dB (ss_cold, 2.0 GHz band, low side). At steps of T/50 the
-same bench had read 0.35 dB short at ss_cold: the figure did not move between 250 ns and 1 us
-after the edge, nor with tones 10 dB lower, and the cause was the trapezoidal rule's frequency
-warping, so the bench now steps at T/100 (``docs/failures.md``, 21). The wake-up itself leaves
-no measurable shortfall here.
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A start-up kick that injects while the loop is dead fires all through power-down
+       (tens of uA, power-down current far over 2 uA); a one-shot kick on the ``en`` edge
+       fires at vdd near 0 on a supply ramp and the loop stays dead.
+     - ``sqn_bias``: kick = ``en`` AND loop-current-low, sensed from a copy of the loop
+       current, ``en`` in series; power-down opens the loop with series switches and pulls
+       vb, vcas, vbn, vbuf to their off rail.
+     - ``pd`` bench (row pd_current, every bias node printed); ``startup`` bench (row
+       startup_supply); ``tb_bias`` (kick current in power-down, ``kick_pd_na``).
+   * - R2
+     - high
+     - The start-up rows, held at gain >= 10 dB, pass on a partial start: with the pair's
+       tail dead the plain tank still gives 12 to 17 dB.
+     - Both start-up rows judge \|transient gain - AC gain at the same codes\|
+       (``start_err_db``), which a dead pair misses by about 8 dB.
+     - ``wakeup`` and ``startup`` benches; ``tests/test_measure.py`` (wake and gain on
+       synthetic envelopes).
+   * - R3
+     - high
+     - Wake-up's final window sat right after the limit point: a slow tail whose true 1 dB
+       point is 255 ns read 198 ns.
+     - Start from the powered-down steady state; tone from the edge to 800 ns after it; final
+       = mean over 700 to 800 ns after the edge.
+     - ``wakeup`` bench; ``tests/test_measure.py::test_wake_*`` (known 1 dB times).
+   * - R4
+     - high
+     - Bias settling budgeted to 5 %, but the loaded Q multiplies a gm error by about 1.7:
+       1 dB of gain allows 1 to 2 % on vbn; a vbn overshoot could cross into oscillation
+       while waking.
+     - Bias to 1 % in 120 ns; LNA gate R_b(C_B + Cgs) <= 15 ns; vbn charged from below and
+       released last.
+     - ``tb_bias`` (settle and release times, vbn overshoot); ``wakeup`` bench (wake_ns,
+       ring_mv) at every corner and at the crossings (``doc/crossings.md``).
+   * - R5
+     - high
+     - From all nodes at 0 V the tank's step to vdd couples through the series MIMs onto the
+       ON switches' S/D and turns them off for 120 to 260 ns.
+     - Wake-up and function start from the powered-down steady state; an ON-state pull-down
+       per bank unit.
+     - ``tb_core`` (``settle_ns_powerup_on``); ``wakeup``, ``function`` benches.
+   * - R6
+     - high
+     - One pair on a binary tail: gm grows as the square root of the code, code 2
+       oscillates at ff_cold.
+     - ``sqn_negres``: 15 unit pairs in binary sections 1:2:4:8, each on its own tail units;
+       gm linear from code 0.
+     - ``tb_core`` (gm per code); rows stable_1g8, stable_2g0 at every corner.
+   * - R7
+     - high
+     - A fixed MIM across the tank puts its whole bottom plate on one node and turns supply
+       ripple (common mode on the tank) into signal; the schematic cannot show it.
+     - Fixed MIMs as anti-parallel halves, bank units with bottom plates at the switch; the
+       drawn core's two tank nodes balanced to 10 fF after extraction.
+     - Row supply_ripple over 20 mismatch samples at each corner; ``signoff/core.toml``, row
+       tank_balance (extracted core, tune codes 0 and 7).
+   * - R8
+     - medium
+     - The next-code stability figure was a ratio of numerical noise once the ring decayed;
+       a ring that never started passed; a trim at q = 15 wrapped to code 0.
+     - Burst sized for about 10 mV; decay fitted where the envelope is >= 100 times the
+       floor, scaled to 40 ns; -99 with no ring or at q = 15.
+     - ``tests/test_measure.py::test_decay_*``;
+       ``tests/test_decks.py::test_stable_code_decays_at_closed_form``.
+   * - R9
+     - medium
+     - The function bench passed or failed by phase and compression (IM3 on the measured
+       bins, -40 dBm tones).
+     - Tones at -60 dBm; steps of T/100; the AC rejection at the same codes printed beside.
+     - ``function`` bench; ``tests/test_measure.py::test_selectivity_*``;
+       ``tests/test_decks.py::test_function_bench_on_linear_standin_equals_ac``.
+   * - R10
+     - medium
+     - A decayed ``ring_mv`` and a small ``pd_ua`` read as unit slips and fail a working
+       circuit.
+     - Both in their benches' ``as_printed``; a planted oscillating code shows both catch a
+       real oscillation.
+     - ``signoff/susqen.toml``; ``tests/test_decks.py::test_planted_oscillating_code_is_caught``.
+   * - R11
+     - high
+     - With ``sqn_core`` an included parent, no row would ever simulate the extracted core.
+     - ``sqn_core`` is the listed cell with its ``layout`` key; ``sqn_capbank`` and
+       ``sqn_negres`` left the list.
+     - ``signoff/susqen.toml``; every row's status reads "on the extracted layout" in the
+       README's table.
+   * - R12
+     - medium
+     - The NF split (coils 0.5 dB) and the gain contradicted each other.
+     - NF re-budgeted (coils 1.3 dB); Lg 12 nH, Ls 0.7 nH; no gain cut before the tank.
+     - Rows nf_1g8, nf_2g0, gain_1g8, gain_2g0; ``tb_lna``.
+   * - R13
+     - high
+     - The buffer's negative input conductance with 300 fF moves gain by 0.9 to 3 dB: a model
+       without it fails model_gain.
+     - The model sums block-measured admittances, the buffer's with its 300 fF.
+     - Open: comes with the model (``signoff/pending``: model); ``tb_buffer`` prints the input
+       admittance.
+   * - R14
+     - low
+     - CI with a re-parse per trim step: 35 to 60 minutes.
+     - Codes by ``alter`` of DC sources, upward q search, three-point sweeps, ``.save`` of the
+       measured nodes.
+     - ``benches/lib/trim.sp``; CI wall time in the README.
+   * - R15
+     - low
+     - Stage 2 too large for one session.
+     - The core already in unit cells with its placement order written.
+     - ``spice/sqn_capbank.spice``, ``spice/sqn_negres.spice``, ``layout/sqn_core.tcl``.
+   * - C1
+     - high
+     - The main function was measured only from the enabled operating point: a pair that
+       settles low after a real enable lowers the loaded Q, and no row would show it.
+     - ``function`` starts from power-down (operating point with ``en`` low, edge at 50 ns,
+       spectrum 300 to 400 ns after it, blockers present throughout); the project's row
+       function_wake_short (AC rejection less the spectrum's, at most 0.2 dB).
+     - ``function`` bench at every corner (row function_wake_short).
+   * - R16
+     - high
+     - The peak rows were a lottery of where the ladder lands: at ss_hot 2.0 GHz fell in an
+       84 MHz top step (36.7 MHz off); at ff_cold 1.8 GHz needed code 7, the bottom of the
+       reach (31.3 MHz off); the drawn core's capacitance would shift every code.
+     - The ladder placed from the extracted core's code-to-peak table at the four corners
+       (``benches/ladder.sp``); each band end inside the reach by >= 10 MHz at every corner,
+       a project row.
+     - ``ladder`` bench (``make ladder``); rows reach_1g8, reach_2g0, peak_1g8, peak_2g0.
+   * - R17
+     - low
+     - The review lived in two files, neither the table with severity and covering run.
+     - This one table; one documents folder, ``doc/``.
+     - This file.
+   * - R18
+     - medium
+     - The bias's boost window and vbn release are RC delays tuned at tt; their spread over
+       the crossings was unknown.
+     - The wake-up run at the crossings; each delay's time per corner in the bias's header.
+     - ``make crossings`` (``doc/crossings.md``); ``tb_bias`` (``release_others_ns``,
+       ``release_vbn_ns``).
+   * - R19
+     - low
+     - Block benches kept identical by copy (``tb_bias`` for ss and ff): a change could leave
+       a copy behind.
+     - One bench a block; the corner is given on the command line (``make blocks
+       CORNER=...``, through ``signoff/crossings.toml``).
+     - ``benches/blocks/``; ``make blocks``.
+   * - R20
+     - high
+     - Ideal capacitors inside leaf blocks (the bank's bottom-plate estimates, the core's
+       wiring estimates) fail LVS once the core is drawn, and would double the extraction's.
+     - Removed from ``sqn_capbank`` and ``sqn_core``; the extraction gives them.
+     - signoff's lvs check of ``sqn_core`` (``signoff/core.toml``).

@@ -33,11 +33,21 @@
 *   ~15 mV and the kick is off (< 1 nA). No kick current can flow in power-down.
 * Boost: for ~50 ns after en (delay node xb) the gates of mbb and mbc (short-L copies,
 *   roughly doubling the charge current) join vp, so vb (7.6 pF of LNA gate network) and
-*   vcas (2.5 pF) are charged in time; the window is tuned at tt only.
+*   vcas (2.5 pF) are charged in time; the window was tuned at tt.
 *   Switching at the gates, not the sources, keeps the boost's end from kicking vp.
 * vbn (design review R4): its pull-down lets go ~67 ns after en (tt) (slow-falling node xd,
 *   long NMOS into a MIM), after the loop and the boost have settled, so the pair DAC's
 *   diode is charged from below by a settled 50 uA and rises without overshoot.
+* The two RC delays per corner (tb_bias through signoff/crossings.toml, schematic, ns after
+*   the en edge; boost end = bst falls, vbn release = pdn falls; settling of the LNA's vb
+*   current and the pair's vbn current to 1 %):
+*                 tt  ss_cold ss_hot ff_cold ff_hot_lv ss_rclow ff_rchigh
+*     boost end   56    62     90     31       55        73       39
+*     vbn release 67    77    108     38       69        86       47
+*     vb to 1 %   96   142    107     65       83        91      117
+*     vbn to 1 %  78    93    121     53       78        94       62
+*   The long nfets slow down hot and in ss (ss_hot: 108 ns); the wake-up row (gain within
+*   1 dB in 200 ns) is judged at every corner and at the crossings (doc/crossings.md).
 * Delays: a long nfet (w=0.5 l=20, ~5 uA) discharges a MIM (xd 9.3x9.3 um, xb 8.7x8.7 um);
 *   (w=0.42 l=20 falls in a bin whose ss model has Pclm < 0: ngspice stops);
 *   a small pfet recharges it at once, so power-down acts within a nanosecond.

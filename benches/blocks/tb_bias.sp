@@ -39,7 +39,7 @@ ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 10u {vdd})
 ren en en_i 1k
 
 .save i(vsb) i(vsn) i(vsf) v(vb) v(vbn) v(vbuf) v(vcas) i(vdd) v(xdut.eni) v(xdut.pdn)
-+ v(vdd) v(xdut.vp) v(xdut.vn) v(xdut.ks) @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
++ v(vdd) v(xdut.vp) v(xdut.vn) v(xdut.ks) v(xdut.bst) @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -126,8 +126,11 @@ echo "settle_vbuf_ns = $&s7"
 let hv = $vs/2
 meas tran tre when v(xdut.eni)=hv rise=1
 meas tran trn when v(xdut.pdn)=hv fall=1
+meas tran tbe when v(xdut.bst)=hv fall=1 from=1u
 let rele = (tre-1u)*1e9
 let reln = (trn-1u)*1e9
+let bste = (tbe-1u)*1e9
+echo "boost_end_ns = $&bste"
 meas tran vbnmax max v(vbn) from=1u to=1.5u
 meas tran ibnmax max i(vsn) from=1u to=1.5u
 let osmv = (vbnmax - vbnf)*1e3
