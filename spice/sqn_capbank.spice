@@ -31,8 +31,8 @@
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
 .subckt sqn_capunit tp tn nb g vss
-xca tp a sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcb tn b sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
 *  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 70: Ron ~ 11 ohm,
 *  Q_on = 2/(w*Ron*Cu) ~ 60 at 2 GHz with the MIMs' own plate resistance (tb_core: 61 tt,
@@ -71,10 +71,10 @@ xp2 g nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87
 * fixed capacitance: anti-parallel halves, bottom plates (c1) alternate tn/tp (R7).
 *  4 x 10.6 x 10.6 um = 4 x 0.233 pF = 0.93 pF differential (1.8 pF per side); sets the
 *  top of the band (code 0 ~ 2.14 GHz with the neighbours' loads).
-xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcf3 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xcf3 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 * drivers
 xd0 tune0 nb0 g0 vdd vss sqn_capdrv
 xd1 tune1 nb1 g1 vdd vss sqn_capdrv
