@@ -15,10 +15,10 @@
 # Units: um. The MIM sides are variables; placement and wiring follow them.
 
 # ---- sizes (the ladder: one edit here and a rebuild) ------------------------------------------
-set cb(mim_u)   12.6   ;# unit MIM side (xca, xcb)
-set cb(mim_f)   9.2   ;# fixed MIM side (xcf*)
+set cb(mim_u)   13.1   ;# unit MIM side (xca, xcb)
+set cb(mim_f)   8.7   ;# fixed MIM side (xcf*)
 set cb(n_fix)   4      ;# fixed MIMs: an even count, half with the bottom plate on each node
-set cb(sw_w)    5.0    ;# switch finger width (W = sw_w * sw_nf = 70)
+set cb(sw_w)    6.8    ;# switch finger width (W = sw_w * sw_nf = 95.2)
 set cb(sw_nf)   14     ;# switch fingers, drawn as two halves of sw_nf/2 (8 + 8 strips: a, b
                        ;# get the same junction area, where one 14-finger device gives 8 + 7)
 set cb(sw_l)    0.15

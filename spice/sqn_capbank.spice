@@ -31,8 +31,8 @@
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
 .subckt sqn_capunit tp tn nb g vss
-xca tp a sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-xcb tn b sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
 *  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 70: Ron ~ 11 ohm,
 *  Q_on = 2/(w*Ron*Cu) ~ 60 at 2 GHz with the MIMs' own plate resistance (tb_core: 61 tt,
@@ -40,7 +40,7 @@ xcb tn b sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 *  series resistance, so the off-state Q is high here and the width is bounded instead by
 *  the off-state residual capacitance (Cj + overlap ~ 35 fF per node), which eats tuning
 *  ratio.  5 um fingers, nf = 14.
-xsw a g b vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.875 as=10.875 pd=79.35 ps=79.35
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=95.2 l=0.15 nf=14 ad=14.79 as=14.79 pd=106.35 ps=106.35
 * ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
 *  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds
 *  ~1 fF junction per node when off.
@@ -71,10 +71,10 @@ xp2 g nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87
 * fixed capacitance: anti-parallel halves, bottom plates (c1) alternate tn/tp (R7).
 *  4 x 10.6 x 10.6 um = 4 x 0.233 pF = 0.93 pF differential (1.8 pF per side); sets the
 *  top of the band (code 0 ~ 2.14 GHz with the neighbours' loads).
-xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-xcf3 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcf3 tn tp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 * drivers
 xd0 tune0 nb0 g0 vdd vss sqn_capdrv
 xd1 tune1 nb1 g1 vdd vss sqn_capdrv

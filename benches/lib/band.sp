@@ -2,6 +2,9 @@
 * after trim.sp; the trim leaves the pins at its codes and its last AC plot current).
 *  gain_db, peak_err_mhz, rej_lo_db, rej_hi_db : from the trim's sweep at the trimmed codes
 *  s11_db       : worst |S11| over 1.8 to 2.0 GHz, differential, 100 ohm reference
+*  reach_margin_mhz: the band end inside the reach at the trimmed q: bd_rsign times (the peak
+*                 of code bd_rcode less the target); the deck sets both (2.0 GHz: code 0, +1;
+*                 1.8 GHz: code 7, -1); negative when the end is out of reach
 *  idd_ma       : mean supply current over 2 to 4 ns of a transient at the trimmed codes
 *                 (before the burst starts), never from `op` alone
 *  next_decay_db: q + 1, a burst of 19 cycles at the target (sized for ~10 mV of ring),
@@ -35,6 +38,70 @@ let bd_b2 = 0
 let bd_b3 = 0
 let bd_tfrom = 0
 let bd_tmax = 0
+* --- reach margin: the band end inside the reach, at the trimmed q (design review R16) ---
+* the deck sets bd_rcode (0 for the 2.0 GHz band, 7 for 1.8 GHz) and bd_rsign (+1: the
+* code's peak less the target; -1: the target less the code's peak). The code's peak is
+* found as the trim finds one (20 MHz steps, then 2 MHz over +-20 MHz, parabola); the tune
+* pins go back to the trimmed code before the noise and transient runs.
+let bd_rb0 = 0
+let bd_rb1 = 0
+let bd_rb2 = 0
+let bd_rg = 0
+let bd_rgmax = 0
+let bd_rix = 0
+let bd_rf0 = 0
+let bd_rf1 = 0
+let bd_rfpk = 0
+let bd_ry0 = 0
+let bd_ry1 = 0
+let bd_ry2 = 0
+let bd_rden = 0
+let reach_margin_mhz = 0
+let bd_rb2 = floor(bd_rcode/4)
+let bd_rb1 = floor((bd_rcode - 4*bd_rb2)/2)
+let bd_rb0 = bd_rcode - 4*bd_rb2 - 2*bd_rb1
+let bd_v = bd_rb2*vhi
+alter vtune2 dc = $&bd_v
+let bd_v = bd_rb1*vhi
+alter vtune1 dc = $&bd_v
+let bd_v = bd_rb0*vhi
+alter vtune0 dc = $&bd_v
+ac lin 51 1.4e9 2.4e9
+let bd_rg = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+let bd_rgmax = vecmax(bd_rg)
+let bd_rix = vecmax((bd_rg ge bd_rgmax) * vector(length(bd_rg)))
+let bd_rf0 = 1.4e9 + bd_rix*20e6 - 20e6
+let bd_rf1 = bd_rf0 + 40e6
+destroy
+setplot const
+ac lin 21 $&bd_rf0 $&bd_rf1
+let bd_rg = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+let bd_rgmax = vecmax(bd_rg)
+let bd_rix = vecmax((bd_rg ge bd_rgmax) * vector(length(bd_rg)))
+let bd_rfpk = bd_rf0 + bd_rix*2e6
+if (bd_rix gt 0) and (bd_rix lt length(bd_rg) - 1)
+  let bd_ry0 = bd_rg[bd_rix - 1]
+  let bd_ry1 = bd_rg[bd_rix]
+  let bd_ry2 = bd_rg[bd_rix + 1]
+  let bd_rden = bd_ry0 - 2*bd_ry1 + bd_ry2
+  if bd_rden lt 0
+    let bd_rfpk = bd_rfpk + 0.5*(bd_ry0 - bd_ry2)/bd_rden*2e6
+  end
+end
+destroy
+setplot const
+let reach_margin_mhz = bd_rsign*(bd_rfpk - ftarget)/1e6
+echo "reach_margin_mhz = $&reach_margin_mhz"
+let bd_rb2 = floor(tune_code/4)
+let bd_rb1 = floor((tune_code - 4*bd_rb2)/2)
+let bd_rb0 = tune_code - 4*bd_rb2 - 2*bd_rb1
+let bd_v = bd_rb2*vhi
+alter vtune2 dc = $&bd_v
+let bd_v = bd_rb1*vhi
+alter vtune1 dc = $&bd_v
+let bd_v = bd_rb0*vhi
+alter vtune0 dc = $&bd_v
+let bd_v = 0
 .endc
 .include benches/lib/nf.sp
 .control

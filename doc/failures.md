@@ -96,3 +96,46 @@ schematic unless said otherwise.
     on the linear stand-in to AC within 0.08 dB. The wake-up and start-up benches keep T/50
     (their rows allow 1 dB); the same warping is part of their start_err at ss_cold (0.35 and
     0.40 dB, where the 2.0 GHz trim lands its peak 29 MHz under the target).
+
+## The drawn core (layout/sqn_core.tcl, part_capbank.tcl, part_negres.tcl)
+
+22. **The first cut's ladder fell out of reach once the core was extracted.** With the first
+    cut's MIMs (unit 10.8 um, fixed 10.6 um), the whole macro's code 0 peaked at 1924 MHz at
+    ss_hot and code 7 at 1771 MHz at ff_cold (`make ladder`, extracted core, trimmed q): the
+    2.0 GHz band was 76 MHz out of reach at ss_hot. Cause: the extraction gives more than the
+    first cut's estimates (40 fF a tank node, 6.6 fF a bottom plate): 208 fF of wiring and
+    coupling on each tank node, of which 38 fF to vss and 70 fF across the tank, and 11.65 fF
+    from each unit MIM's top plate to its bottom plate besides the MIM itself (entry 23).
+    Fix: the ladder placed from the extracted core's code-to-peak table at the four corners:
+    1/f^2 is linear in the code within 4.5 MHz at every corner, two layouts (10.8/10.6 um and
+    13.4/8.9 um) gave each corner's fixed and per-code terms, and the sides were chosen for the
+    smallest worst peak error that stays under 30 MHz when every corner's table moves by
+    +-0.4 %, with both band ends inside the reach: unit 12.6 um, fixed 9.2 um (doc/crossings.md
+    and the README give the table).
+23. **The extraction puts a metal4-to-metal3 capacitance in parallel with every MIM** (84 aF/um2
+    over the plate: 11.65 fF on a 12.6 um unit, about 4.5 % of the MIM). The kit's MIM model
+    already holds the whole plate-to-plate capacitance, and the MIM's top plate lies between
+    the metal4 and the metal3, so this looks like a count of the same capacitance twice; it
+    was not shown (no other extraction was run). It is left in: the rows are judged on what
+    signoff extracts, and the ladder is placed on it. If it is a double count, the silicon's
+    band sits about 2 % higher than the extracted figures (about 40 MHz at 2 GHz), inside the
+    reach margins (59 MHz and more at every corner) but not inside the peak rows' 40 MHz.
+24. **A GDS written after Magic's DRC lost the resistor implant (RPM, 86/20)**, so the bias
+    resistors extracted as res_generic_po and LVS failed. Cause: Magic's DRC loads its own CIF
+    style. Fix: the scripts select `cif ostyle gdsii` and write the GDS before any DRC.
+25. **The kit's MOS generator draws at the origin of the cell being edited**, not at the box,
+    and at L = 0.15 with nf > 1 it contacts the gates alternately top and bottom without joining
+    them. Fix: every device is drawn once into its own cell and placed (getcell); the part
+    scripts join the fingers with poly bars.
+26. **Magic refused via4 inside a part cell under the parent's metal5 strap, and over a MIM's
+    own contact.** Fix: each part draws its own strap segment, and the via4 fields sit on a
+    metal4 extension of each top plate just past the MIM's edge.
+27. **LVS failed a device whose vss reached the net only through the substrate.** Fix: every
+    tap bar is tied to the part's ring in metal, and the top joins the two rings on metal1.
+28. **The planted pair fault stopped being caught once the pair was drawn.** The first cut's
+    fault wired the pair's cross-coupling straight in spice/sqn_negres.spice; with sqn_core
+    listed and extracted, the rows simulate the layout, so the patched schematic changed no
+    figure (`signoff run signoff/susqen.toml --only faults`: rej_hi_2g0 still met). Fix: the
+    circuit fault moved to a block that stays schematic (the bias's vbn mirror drawn as one
+    unit: the pair's gm per code halves, rej_lo_1g8 misses at ss_hot, 8.56 dB), and the drawn
+    core has its own layout fault (a fixed MIM pair flipped sideways, caught by LVS).
