@@ -16,6 +16,7 @@ import sqnmeas as m  # noqa: E402
 
 # the stand-in's values (tests/cases/standin_susqen.spice)
 L, R, CFIX, GUNIT, GM = 2.2e-9, 210.0, 2.53e-12, 0.25e-3, 40e-3
+TRIM_GUARD_DB = 0.2  # the trim's guard over 10 dB (benches/lib/trim.sp)
 CUNITS = (0.2e-12, 0.4e-12, 0.8e-12)  # tune0, tune1, tune2
 
 
@@ -68,7 +69,7 @@ def expected_trim(ftarget):
 
     def qsearch(tune):
         for q in range(16):
-            if min(rej(tune, q)) >= 10:
+            if min(rej(tune, q)) >= 10 + TRIM_GUARD_DB:
                 return q
         raise AssertionError("the stand-in was built to meet")
 
@@ -82,7 +83,8 @@ def expected_trim(ftarget):
     return tune, q, fpk(tune, q), g[it], lo, hi
 
 
-@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9])
+# 1.94 GHz: q = 5 gives 10.05 dB on the stand-in, inside the guard, so the trim must take q = 6
+@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9, 1.94e9])
 @pytest.mark.parametrize("full", [0, 1])
 def test_trim_on_standin(tmp_path, ftarget, full):
     deck = open(os.path.join(ROOT, "tests/cases/trim_standin.sp")).read()

@@ -7,7 +7,10 @@
 * Instance B: the core alone, tank nodes held at vdd by sources carrying +-0.5 V AC:
 *   differential admittance of the core (pair gm = -2 * change of its conductance).
 * Instance C: the largest bank unit (bit 2, 4 unit cells) alone, switched on: its Q.
-* Transient (instance A): bank switch-node bias settling after power-up and code changes.
+* Instance D: the bank's schematic on its own pair of coils, sharing the tune pins: the
+*   transient of its switch-node bias (an inner node that the extracted core does not name;
+*   the schematic lacks the node's ~6 fF of bottom plate, about 2 % of its capacitance).
+* Transient (instance D): bank switch-node bias settling after power-up and code changes.
 * Prints `name = value` lines (the meas lines in between are ngspice's own echo):
 *   f0_mhz_tuneN, q_unloaded_tuneN  q = 0: phase-zero frequency of Zdiff, f0 / 3 dB width
 *   q_bank_unit_bit2_2ghz          Im(Y)/Re(Y) of the bit-2 unit, on, at 2 GHz
@@ -37,9 +40,9 @@ vddb vddb 0 dc {vsup}
 vt0 t0a 0 dc 0
 vt1 t1a 0 dc 0
 vt2 t2a 0 dc 0
-vtp t0a t0s dc 0 pwl(0 0 60n 0 60.1n {vsup} 150n {vsup} 150.1n 0)
-vtq t1a t1s dc 0 pwl(0 0 60n 0 60.1n {vsup} 150n {vsup} 150.1n 0)
-vtr t2a t2s dc 0 pwl(0 0 60n 0 60.1n {vsup} 150n {vsup} 150.1n 0)
+vtp t0a t0s dc 0 pwl(0 0 60n 0 60.1n {vsup} 260n {vsup} 260.1n 0)
+vtq t1a t1s dc 0 pwl(0 0 60n 0 60.1n {vsup} 260n {vsup} 260.1n 0)
+vtr t2a t2s dc 0 pwl(0 0 60n 0 60.1n {vsup} 260n {vsup} 260.1n 0)
 rt0 t0s tune0 1k
 rt1 t1s tune1 1k
 rt2 t2s tune2 1k
@@ -86,6 +89,11 @@ xuc1 tpc tnc nbc gc 0 sqn_capunit
 xuc2 tpc tnc nbc gc 0 sqn_capunit
 xuc3 tpc tnc nbc gc 0 sqn_capunit
 
+
+* ---- instance D: the bank's schematic on its coils (switch-node settling)
+xl1d tpd vddt sqn_coil lval=2.2n
+xl2d tnd vddt sqn_coil lval=2.2n
+xbankd tpd tnd tune2 tune1 tune0 vdd 0 sqn_capbank
 .control
 set num_threads=1
 set noaskquit
@@ -157,10 +165,8 @@ while qc < 16
   if qc = 15
     let vbnv = v(vbn)
     let vs3 = v(xcore.xneg.s3)
-    let vx3 = v(xcore.xneg.xt3_0.x)
     echo "vbn_v_q15 = $&vbnv"
     echo "pair_source_v_q15 = $&vs3"
-    echo "tail_drain_v_q15 = $&vx3"
   end
   destroy all
   ac lin 551 1.6e9 2.15e9
@@ -209,17 +215,17 @@ alter vt2 dc = $&vs
 * power-up: supplies start at 0 (the op of a transient takes the dc value)
 alter vdd dc = 0
 alter vdt dc = 0
-tran 50p 250n 0 50p
-let va = v(xcore.xbank.xu2_0.a)
+tran 50p 400n 0 50p
+let va = v(xbankd.xu2_0.a)
 * settled = within 1 % of the supply of its final level
 let vlo = 0.01*vs
 let vhi = 0.99*vs
 meas tran tpu when va=$&vlo fall=last from=0 to=59n
-meas tran toff when va=$&vhi rise=last from=60n to=149n
-meas tran ton when va=$&vlo fall=last from=150n to=250n
+meas tran toff when va=$&vhi rise=last from=60n to=259n
+meas tran ton when va=$&vlo fall=last from=260n to=400n
 let tpun = (tpu-1n)*1e9
 let toffn = (toff-60n)*1e9
-let tonn = (ton-150n)*1e9
+let tonn = (ton-260n)*1e9
 echo "settle_ns_powerup_on = $&tpun"
 echo "settle_ns_on_to_off = $&toffn"
 echo "settle_ns_off_to_on = $&tonn"

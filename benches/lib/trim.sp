@@ -11,7 +11,11 @@
 * The search (every row is after trim):
 *  1. q = 0: the tune code whose peak lies nearest the target;
 *  2. that tune code: raise q from 0 upward (AC cannot see an unstable code) to the lowest
-*     code with rejection >= 10 dB at both 200 MHz offsets;
+*     code with rejection >= 10 dB at both 200 MHz offsets, with a guard of tr_guard = 0.2 dB:
+*     the main function's row is judged on a transient spectrum, which reads up to 0.2 dB
+*     below the AC rejection at the same codes (the plan's agreement bound, the project's row
+*     function_wake_short); without the guard a trim landing at 10.03 dB in AC gave 9.98 dB
+*     in the function bench at ss_hot (the failure notes, 29);
 *  3. re-pick the tune code at that q; if it moved, redo step 2 once;
 *  4. leave the pins at the codes found and print tune_code and q_code; where no q meets,
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
@@ -67,6 +71,7 @@ let tr_rlo = 0
 let tr_rhi = 0
 let tr_rw = 0
 let tr_gdb0 = 0
+let tr_guard = 0.2
 let tune_code = 0
 let q_code = 0
 dowhile tr_pass lt 2
@@ -172,7 +177,7 @@ dowhile tr_pass lt 2
         let tr_rbest = tr_rw
         let tr_qbest = tr_qc
       end
-      if tr_rw ge 10
+      if tr_rw ge 10 + tr_guard
         let tr_ok = 1
         let tr_qbest = tr_qc
       end

@@ -139,3 +139,10 @@ schematic unless said otherwise.
     circuit fault moved to a block that stays schematic (the bias's vbn mirror drawn as one
     unit: the pair's gm per code halves, rej_lo_1g8 misses at ss_hot, 8.56 dB), and the drawn
     core has its own layout fault (a fixed MIM pair flipped sideways, caught by LVS).
+29. **The main function missed by 0.02 dB at ss_hot after a trim that landed at 10.03 dB.**
+    (`signoff run signoff/susqen.toml`, extracted core with the 12.6/9.2 um ladder: function
+    9.98 dB at ss_hot.) Cause: the trim stops at the first Q code meeting 10 dB in AC, and the
+    function bench's spectrum reads up to 0.2 dB under the AC rejection at the same codes (the
+    plan's agreement bound; trapezoidal warping and the pair's large-signal gm). Fix: the trim
+    asks for 10 dB plus a 0.2 dB guard (benches/lib/trim.sp, tr_guard); the stand-in test at
+    1.94 GHz, where q = 5 lands at 10.05 dB, holds the trim to q = 6.
