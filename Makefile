@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout clean
+.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout layout-png clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
@@ -39,6 +39,10 @@ pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
+# the picture of the drawn core in the documents (KLayout's Python)
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/sqn_core.gds -rd png=doc/sqn_core.png -rd width=560
+
 # each block's own bench at one corner of signoff/crossings.toml (tt unless CORNER= says)
 BLOCKS := tb_lna tb_bias tb_buffer tb_core
 blocks: layout
@@ -55,6 +59,8 @@ CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 wakeup \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
+	  "make crossings on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

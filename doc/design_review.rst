@@ -170,3 +170,30 @@ not the circuit.
        wiring estimates) fail LVS once the core is drawn, and would double the extraction's.
      - Removed from ``sqn_capbank`` and ``sqn_core``; the extraction gives them.
      - signoff's lvs check of ``sqn_core`` (``signoff/core.toml``).
+   * - R21
+     - high
+     - The trim stops at the first Q code meeting 10 dB in AC, but the main function is judged
+       on a transient spectrum that reads up to 0.2 dB lower: a trim landing at 10.03 dB gave
+       9.98 dB of selectivity at ss_hot.
+     - The trim asks for 10 dB plus a 0.2 dB guard (the plan's agreement bound between the
+       spectrum and AC).
+     - ``tests/test_decks.py::test_trim_on_standin`` (1.94 GHz: q = 5 at 10.05 dB must give
+       q = 6); row function at every corner.
+   * - R22
+     - medium
+     - Once the pair was drawn and extracted, the planted circuit fault (the pair wired
+       straight in its schematic) no longer reached any simulation: the fault check could not
+       catch it.
+     - The circuit fault moved to a block that stays schematic (the bias's vbn mirror drawn as
+       one unit, halving the pair's gm per code); the drawn core got its own layout fault.
+     - ``signoff/susqen.toml`` fault vbn_mirror_one_unit (row rej_lo_1g8);
+       ``signoff/core.toml`` fault fixed_mim_sideways (lvs).
+   * - R23
+     - medium
+     - The extraction puts a metal4-to-metal3 capacitance (about 4.5 % of the MIM) in parallel
+       with every MIM, which the MIM's own model may already hold: the extracted band could sit
+       about 2 % under the silicon's.
+     - Not changed: the rows are judged on signoff's extraction and the ladder is placed on it;
+       the reach margins (67 MHz and more) hold a 2 % shift, the peak rows may not. Open until
+       another extraction or a measurement settles it.
+     - ``doc/failures.md``, 23.

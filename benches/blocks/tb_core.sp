@@ -215,7 +215,7 @@ alter vt2 dc = $&vs
 * power-up: supplies start at 0 (the op of a transient takes the dc value)
 alter vdd dc = 0
 alter vdt dc = 0
-tran 50p 400n 0 50p
+tran 0.2n 400n 0 0.2n
 let va = v(xbankd.xu2_0.a)
 * settled = within 1 % of the supply of its final level
 let vlo = 0.01*vs

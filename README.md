@@ -9,10 +9,12 @@ Transceivers*, ch. 5 and 6) and lifts the loaded Q to about 16 to 25. The tuning
 Q code are pins, trimmed by a bench sweep at each corner and band. One 1.8 V supply (1.7 to
 1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
 
-This is the first cut: every analog block as hand-written transistors, designed at the typical
-corner, the trim, and a bench for every row of the specification. CI already runs every row at
-the four corners and the supply row over mismatch, on the schematic; the crossings, the drawn
-core, the model and the datasheet come next (`signoff/pending` lists what is open).
+Every analog block is hand-written transistors; the core (the capacitor bank and the pair with
+its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
+and every row of the specification is judged with that core extracted. CI runs every row at
+the four corners and the supply row over mismatch; the crossings of the ranges were run once
+outside CI (`doc/crossings.md`). The Python model and the datasheet come next
+(`signoff/pending` lists what is open).
 
 ## Block diagram
 
@@ -36,7 +38,7 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `spice/sqn_lna.spice` | two inductively degenerated NMOS cascodes, 3 mA a side, replica-biased |
 | `spice/sqn_capbank.spice` | fixed MIMs as anti-parallel halves, 3 binary MIM-switch-MIM units |
 | `spice/sqn_negres.spice` | cross-coupled pair in binary sections 1:2:4:8 on their own tail units |
-| `spice/sqn_core.spice` | bank + pair + the tank nodes' estimated loads: the core to be drawn |
+| `spice/sqn_core.spice` | bank + pair: the drawn core (its loads come from the extraction) |
 | `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick |
 | `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
 | `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
@@ -44,90 +46,154 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
 | `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
 | `measure/sqnmeas.py` | the transient measurements (envelope, wake-up, decay, spectrum, IIP3) |
+| `layout/sqn_core.tcl` | the drawn core: places the two parts, bridges the tank straps, labels the ports |
+| `layout/part_capbank.tcl` | the bank's layout: fixed MIM rows as anti-parallel halves, seven units in the column 2 1 2 0 2 1 2 |
+| `layout/part_negres.tcl` | the pair's layout: common-centroid pair and tail rows with dummies, the code gates |
+| `benches/ladder.sp` | the whole macro's code-to-peak table (`make ladder`), from which the ladder is placed |
+| `benches/blocks/tb_*.sp` | one bench a block, at the corner given on the command line (`make blocks CORNER=...`) |
+| `benches/core/balance.sp` | the drawn core's tank-node capacitances to ground (`signoff/core.toml`) |
+| `signoff/crossings.toml` | the crossing corners and the block benches, for `make crossings` and `make blocks` |
+
+The drawn core (`make layout`, then `make layout-png` for the picture; 21,784 um2):
+
+![sqn_core](doc/sqn_core.png)
 
 ## Results
 
-### Against the plan's budgets, at typical
+Every figure below comes from signoff runs with the drawn core **extracted** from its layout
+(`layout/sqn_core.tcl`, C only) and the LNA, bias and buffer as **schematics** (signoff's
+status column says "on the schematic" for that reason); the coils are the lumped `sqn_coil`.
 
-Figures from the schematic: the tt corner (1.8 V, 27 C; the pd row at 85 C) of the CI run
-named below, each after the bench's own trim.
+### The ladder, placed on the extracted core
 
-| quantity | plan at tt | bench at tt | note |
-|---|---|---|---|
-| trimmed codes (tune, q) | | 1.8 GHz: 5, 6; 2.0 GHz: 2, 5 | `band_*` |
-| gain at centre | 30 to 36 dB | 30.15 dB (1.8 GHz), 30.74 dB (2.0 GHz) | `band_*` |
-| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.68 / 11.87 dB, 11.31 / 12.64 dB | `band_*` |
-| NF | 2.5 dB | 2.74 dB, 2.87 dB | over the plan: the 12 nH gate coils alone give 1.44 dB (`docs/failures.md`, 20) |
-| next Q code's decay | must not oscillate | 81.3 dB, 81.1 dB per 40 ns | `band_*` |
-| wake-up | <= 150 ns | 88.3 ns (1.8 GHz), 88.5 ns (2.0 GHz) | `wakeup` |
-| start-up by enable, \|tran - AC\| | <= 1 dB | 0.044 dB | `wakeup` |
-| start-up by a supply ramp, \|tran - AC\| | <= 1 dB | 0.048 dB | `startup` |
-| power-down current, 85 C | <= 1 uA (at 1.9 V) | 0.12 uA (1.8 V) | `pd` |
-| supply current | 12 mA | 9.81 mA, 9.72 mA | under the plan: buffer 3.7 mA (plan 4), pair ~0.6 mA at q = 5 to 6, bias 0.36 mA |
-| supply ripple | >= 40 dB | >= 65.4 dB over 20 mismatch samples | `supply` |
-| selectivity, from power-down, three -60 dBm tones | >= 10 dB | 11.27 dB (2.0 GHz band, low side); AC at the same codes 11.31 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -31.6 dBm | `iip3`, misses the -15 dBm stretch row |
+The first cut's ladder (unit MIM 10.8 um, fixed MIMs 10.6 um, 70 um bank switch) was placed on
+the schematic's estimates; drawn and extracted, its code 0 peaked at 1924 MHz at ss_hot, 76 MHz
+under 2.0 GHz (`make ladder`; `doc/failures.md`, 22). The ladder was placed again from the
+extracted core's code-to-peak table at the four corners: unit MIM 13.1 um, four fixed MIMs of
+8.7 um, bank switch 95.2 um (the largest unit's Q at 2 GHz: 57 at tt, 49 to 91 at the
+crossings, `tb_core`). Codes (tune/q) and peak errors after the trim:
+
+| band, corner | first cut (schematic, CI of 545e56c) | now (extracted core, run below) |
+|---|---|---|
+| 1.8 GHz, tt | 5/6, 11.9 MHz | 4/6, 18.0 MHz |
+| 1.8 GHz, ss_cold | 3/6, 28.9 MHz | 3/5, 11.6 MHz |
+| 1.8 GHz, ss_hot | 3/10, 12.9 MHz | 3/11, 7.4 MHz |
+| 1.8 GHz, ff_cold | 7/3, 31.3 MHz (out of reach) | 6/2, 9.4 MHz |
+| 2.0 GHz, tt | 2/5, 1.3 MHz | 2/5, 3.2 MHz |
+| 2.0 GHz, ss_cold | 1/6, 29.2 MHz | 1/5, 15.8 MHz |
+| 2.0 GHz, ss_hot | 0/10, 36.7 MHz | 1/9, 1.5 MHz |
+| 2.0 GHz, ff_cold | 4/2, 4.9 MHz | 3/2, 14.4 MHz |
+
+Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 68 MHz (1.8 GHz,
+ff_cold) and 130 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
+overlaps 1.8 to 2.0 GHz (`ladder` bench, at the 2.0 GHz trim's q): 112 MHz at tt, 111 MHz at
+ss_cold, 131 MHz at ss_hot (code 0 to 1, 2130 to 1999 MHz, which touches the band only at its
+top edge; 110 MHz inside it), 84 MHz at ff_cold. A centre anywhere in the band is therefore met
+within half that step, up to 56 to 66 MHz, between codes; the four corners' centres at 1.8 and
+2.0 GHz land within 18 MHz. The bound for any 3-bit ladder that keeps both band ends 10 MHz
+inside the reach at every corner is about 43 MHz (half of an 86 MHz top step at ss_hot); the
+wider ladder trades that for where the corners land.
 
 ### Every row at every corner
 
-From the schematic: `.ci/run` on a clean clone of commit 9133bb2 (`signoff run
-signoff/susqen.toml`: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
-each; the pd row at 85 C), copied from `build/signoff/susqen/spec/table.md`. Verdict SIGNOFF
-OPEN: the model's row waits for the model; the two stretch rows missed are in `signoff/pending`.
-The last row is the project's own (`signoff/susqen.toml`). CI took 937 s on 8 cores.
+`signoff run signoff/susqen.toml` on commit 71bfa15 with the extracted core (tt, ss_cold,
+ss_hot, ff_cold; the supply row over 20 mismatch samples at each; the pd row at 85 C),
+copied from `build/signoff/susqen/spec/table.md` and given its margin at the worst corner
+(worst less limit for a least, limit less worst for a most). Verdict SIGNOFF OPEN: the model's
+row waits for the model; the two stretch rows missed are in `signoff/pending`. The last three
+rows are the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF
+PASS (DRC clean in the kit's KLayout deck and Magic's full rules, LVS match, the tank nodes'
+capacitances to ground 0.58 fF apart at worst, the planted layout fault caught).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 11.271 | dB | tt | 11.271 | 11.271 | met on the schematic |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.442 | dB | ss_hot | 10.442 | 11.607 | met on the schematic |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.915 | dB | ss_hot | 26.915 | 33.092 | met on the schematic |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 30.247 | dB | ss_hot | 30.247 | 33.287 | met on the schematic |
-| distance of the response's peak from 1.8 GHz | at most 40 | 31.27 | MHz | ff_cold | 11.857 | 31.27 | met on the schematic |
-| distance of the response's peak from 2.0 GHz | at most 40 | 36.706 | MHz | ss_hot | 1.339 | 36.706 | met on the schematic |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 11.042 | dB | ss_hot | 11.042 | 14.544 | met on the schematic |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.414 | dB | ss_hot | 10.414 | 11.867 | met on the schematic |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.793 | dB | ss_cold | 10.793 | 13.366 | met on the schematic |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.847 | dB | ss_hot | 11.847 | 15.073 | met on the schematic |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.143 | dB | ss_hot | 1.5222 | 4.143 | met on the schematic |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3326 | dB | ss_hot | 1.5952 | 4.3326 | met on the schematic |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 40.916 | dB | ff_cold | 40.916 | 108.7 | met on the schematic |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 33.901 | dB | ss_hot | 33.901 | 81.141 | met on the schematic |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 60.734 | dB | ss_cold sample 11 | 60.734 | 92.297 | met on the schematic |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 129 | ns | ss_hot | 57 | 129 | met on the schematic |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9433e-06 | mV | ss_hot | 8.5e-08 | 1.9433e-06 | met on the schematic |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.34832 | dB | ss_cold | 0.044322 | 0.34832 | met on the schematic |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.42585 | dB | ss_cold | 0.048413 | 0.42585 | met on the schematic |
-| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 0.97978 | uA | ff_cold temp=85 | 0.016534 | 0.97978 | met on the schematic |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8139 | mA | tt | 9.8139 | 9.8139 | met on the schematic |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7179 | mA | tt | 9.7179 | 9.7179 | met on the schematic |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 |  | dB |  |  |  | not measured |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -12.079 | dB | ff_cold | -17.02 | -12.079 | met on the schematic (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -9.7972 | dB | ff_cold | -11.896 | -9.7972 | missed on the schematic (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.607 | dBm | tt | -31.607 | -31.607 | missed on the schematic (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.10524 | dB | ss_cold | 0.013725 | 0.10524 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
+|---|---|---|---|---|---|---|---|---|
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.782 | dB | tt | 10.782 | 10.782 | 0.782 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.46 | dB | ss_cold | 10.46 | 11.932 | 0.46 | met |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 27.359 | dB | ss_cold | 27.359 | 31.703 | 17.4 | met |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 28.889 | dB | ss_hot | 28.889 | 33.023 | 18.9 | met |
+| distance of the response's peak from 1.8 GHz | at most 40 | 18.048 | MHz | tt | 7.3776 | 18.048 | 22 | met |
+| distance of the response's peak from 2.0 GHz | at most 40 | 15.809 | MHz | ss_cold | 1.4897 | 15.809 | 24.2 | met |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.975 | dB | ss_cold | 10.975 | 12.389 | 0.975 | met |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.426 | dB | ss_cold | 10.426 | 12.445 | 0.426 | met |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.835 | dB | tt | 10.835 | 12.145 | 0.835 | met |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 12.044 | dB | ff_cold | 12.044 | 12.695 | 2.04 | met |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.1636 | dB | ss_hot | 1.5136 | 4.1636 | 1.84 | met |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.322 | dB | ss_hot | 1.5942 | 4.322 | 1.68 | met |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 79.727 | dB | ff_cold | 79.727 | 112.14 | 78.7 | met |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 67.686 | dB | ff_cold | 67.686 | 87.853 | 66.7 | met |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 58.458 | dB | ss_hot sample 13 | 58.458 | 89.267 | 28.5 | met |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 132 | ns | ss_hot | 58 | 132 | 68 | met |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9474e-06 | mV | ss_hot | 8.11e-08 | 1.9474e-06 | 1 | met |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.10582 | dB | ff_cold | 0.07655 | 0.10582 | 0.894 | met |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.098483 | dB | ss_cold | 0.069202 | 0.098483 | 0.902 | met |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 0.99166 | uA | ff_cold temp=85 | 0.016791 | 0.99166 | 1.01 | met |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8139 | mA | tt | 9.8139 | 9.8139 | 5.19 | met |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7179 | mA | tt | 9.7179 | 9.7179 | 5.28 | met |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 |  | dB |  |  |  |  | not measured |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.355 | dB | ss_cold | -20.874 | -14.355 | 4.36 | met (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -9.5467 | dB | ff_cold | -12.017 | -9.5467 | -0.453 | missed (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.29 | dBm | tt | -31.29 | -31.29 | -16.3 | missed (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.053666 | dB | tt | 0.024249 | 0.053666 | 0.146 | met |
+| 1.8 GHz less the peak of tune code 7 (the bottom of the reach), at the trimmed q | at least 10 | 68.398 | MHz | ff_cold | 68.398 | 271.6 | 58.4 | met |
+| the peak of tune code 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 129.59 | MHz | ss_hot | 129.59 | 361.12 | 120 | met |
+
+At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
+transistors) every binding row of the band and wake-up benches holds too; the table and the
+block benches' figures are in `doc/crossings.md`.
+
+### Against the plan's budgets, at typical
+
+| quantity | plan at tt | bench at tt (run above) | note |
+|---|---|---|---|
+| trimmed codes (tune, q) | | 1.8 GHz: 4, 6; 2.0 GHz: 2, 5 | `band_*` |
+| gain at centre | 30 to 36 dB | 29.65 dB (1.8 GHz), 30.39 dB (2.0 GHz) | `band_*` |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.39 / 11.07 dB, 10.84 / 12.52 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
+| NF | 2.5 dB | 2.75 dB, 2.87 dB | the 12 nH gate coils alone give 1.44 dB (`doc/failures.md`, 20) |
+| next Q code's decay | must not oscillate | 85.0 dB, 85.9 dB per 40 ns | `band_*` |
+| supply current | 12 mA | 9.81 mA, 9.72 mA | |
+| power-down current, 85 C | <= 1 uA | 0.12 uA (tt), 0.99 uA (ff_cold) | `pd` |
+| supply ripple | >= 40 dB | >= 58.5 dB over 80 mismatch samples | `supply` |
+| selectivity from power-down | >= 10 dB | 10.78 dB | `function` |
+| IIP3 (stretch) | about -35 dBm | -31.3 dBm | misses the -15 dBm stretch row |
 
 ## Using it
 
 Two commands on a fresh machine, from the project's root:
 
 - `make sim`: the main job, the 2.0 GHz band bench at typical (`signoff sim
-  signoff/susqen.toml band_2g0 --corner tt`): it trims the codes and prints gain, peak error,
-  rejection at both offsets, S11, NF, supply current and the next Q code's decay.
-- `make test`: what `.ci/run` calls: the measurement tests (pytest), then `signoff run
-  signoff/susqen.toml` on the whole configuration, then the list of what is still open.
+  signoff/susqen.toml band_2g0 --corner tt`, after `make layout`): it trims the codes and
+  prints gain, peak error, rejection at both offsets, S11, NF, supply current, the band end's
+  margin inside the reach and the next Q code's decay.
+- `make test`: what `.ci/run` calls: the measurement tests (pytest), the drawn core's GDS
+  (`make layout`), `signoff run signoff/core.toml` (the core alone: DRC, LVS, extraction, the
+  tank-balance row, the layout fault), `signoff run signoff/susqen.toml` (every row of the
+  specification on the whole macro, the circuit fault), then the list of what is still open.
 
-This project needs these tools on the machine: `ngspice`, the SKY130 kit under `$PDK_ROOT`,
-Python 3 with numpy and pytest (`.ci/run` installs them in `build/venv`), and `signoff`, the
-machine's sign-off command. `signoff` judges every row of the specification at every corner
-and the planted fault; the last line it prints is its verdict. Only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI
-prints.
+Longer runs, outside CI, with their results recorded in the repository:
 
-Block benches for design work are in `benches/blocks/` (`make blocks`, typical corner).
+- `make crossings`: every block's bench, both band benches and the wake-up at the crossings
+  of the ranges; writes `doc/crossings.md` (about half an hour on 8 cores).
+- `make ladder`: the whole macro's code-to-peak table at the four corners, from which the
+  ladder is placed (the MIM sides and the switch width are variables at the top of
+  `layout/part_capbank.tcl` and lines of `spice/sqn_capbank.spice`).
+- `make blocks CORNER=ss_cold`: each block's bench at any corner of `signoff/crossings.toml`.
+- `make layout-png`: the picture of the drawn core, `doc/sqn_core.png`.
+
+This project needs these tools on the machine: `ngspice`, Magic (the kit's device generators
+draw the core), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run`
+installs them in `build/venv`), KLayout for the picture, and `signoff`, the machine's sign-off
+command. `signoff` judges every row of the specification at every corner, the drawn core's
+DRC, LVS and extraction, and the planted faults; the last line it prints is its verdict. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+The macro has no logic block of its own: the codes are pins, and the enable and code gates
+are transistors inside the blocks.
 
 ## Documents
 
-- `docs/review.md`: the review table, findings R1 to R15 of the plan's design review, each
-  with the test, bench figure or run that shows it handled, or the stage that will.
-- `doc/design_review.rst`: cases of a second reading of the plan.
-- `docs/failures.md`: each design failure met on the way, its cause and fix.
+- `doc/design_review.rst`: the review table: every finding (R1 to R15 of the plan's review,
+  C1 of its second reading, R16 on from the review of the first cut and this stage), with its
+  severity, its fix and the test or run that covers it.
+- `doc/failures.md`: each design failure met on the way, its cause and fix.
+- `doc/crossings.md`: the crossings run, generated by `scripts/crossings_doc.py`.
