@@ -197,3 +197,14 @@ not the circuit.
        the reach margins (67 MHz and more) hold a 2 % shift, the peak rows may not. Open until
        another extraction or a measurement settles it.
      - ``doc/failures.md``, 23.
+   * - R24
+     - low
+     - Found at the crossings (``doc/crossings.md``), no row missed: the constant-gm bias
+       doubles its current at ss with low resistors and 85 C, so the supply current reaches
+       14.3 mA there (the row holds it at typical: 9.8 mA); the LNA's vb current settles to
+       1 % in 142 ns at ss_cold (plan: 120 ns), yet the wake-up row reads 105.5 ns there; a
+       bank switch node takes 135 ns to settle after its code turns off at the cold corners
+       (codes are static pins).
+     - None needed for a row; written down for the model stage (the bias current's spread
+       moves the pair's gm per code and the supply current).
+     - ``make crossings``; ``doc/crossings.md``.
