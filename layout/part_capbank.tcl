@@ -3,8 +3,8 @@
 # in binary groups 1, 2, 4, and three drivers sqn_capdrv. Source it under the sky130A magicrc
 # and call sqn_draw_capbank.
 #
-# Contract (layout_contract.md): the cell lies at y >= 0 with its bottom edge at y = 0; the
-# tank's axis is x = 0; tp and tn run over the whole height on metal5 straps at x in [-14,-10]
+# How the parts join (layout/sqn_core.tcl): the cell lies at y >= 0 with its bottom edge at y = 0;
+# the tank's axis is x = 0; tp and tn run over the whole height on metal5 straps at x in [-14,-10]
 # and [10,14]; tune2..0 and vdd reach the top edge (metal3, metal2); a ptap ring (vss) goes round.
 #
 # Floor plan, bottom to top:
@@ -34,7 +34,7 @@ set cb(d_l)     0.15
 # ---- placement -------------------------------------------------------------------------------
 # bit of each unit, bottom to top: the three binary groups share one centroid (the 4th slot)
 set cb(order)   {2 1 2 0 2 1 2}
-set cb(strap)   {10.0 14.0}   ;# metal5 tank straps, |x| range (contract)
+set cb(strap)   {10.0 14.0}   ;# metal5 tank straps, |x| range (the core joins the parts there)
 set cb(ring_w)  0.6           ;# ptap ring width
 set cb(trk_w)   0.5           ;# metal3 track width
 set cb(trk_p)   1.0           ;# metal3 track pitch

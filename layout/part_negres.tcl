@@ -2,9 +2,10 @@
 # pair in binary sections 1:2:4:8 on their own tail units, the reference diode halves, the dummies
 # and the four code gates. Source it under the sky130A magicrc and call sqn_draw_negres.
 #
-# Contract (layout_contract.md): the cell lies at y <= 0 with its top edge at y = 0; the tank's
-# axis is x = 0; tp and tn reach the top edge on metal5 straps at x in [-14,-10] and [10,14];
-# every other port sits on metal1..metal4 at the left or bottom edge; a ptap ring (vss) goes round.
+# How the parts join (layout/sqn_core.tcl): the cell lies at y <= 0 with its top edge at y = 0;
+# the tank's axis is x = 0; tp and tn reach the top edge on metal5 straps at x in [-14,-10] and
+# [10,14]; every other port sits on metal1..metal4 at the left or bottom edge; a ptap ring (vss)
+# goes round.
 #
 # Floor plan, top to bottom:
 #   ring | tank tracks B, A (metal3) | pair row | ptap | s3..s0, gs3..gs0 (metal3) |
@@ -45,7 +46,7 @@ set nr(y_tm) [expr {$nr(y_m) - 2.0}]     ;# ptap under the mirror row
 set nr(y_q)  [expr {$nr(y_m) - 8.5}]     ;# code gates (NMOS row centre)
 set nr(y_en) [expr {$nr(y_q) - 2.0}]     ;# en bus (metal2)
 set nr(y_bot) [expr {$nr(y_q) - 3.0}]    ;# bottom edge
-set nr(strap) {10.0 14.0}                ;# metal5 tank straps, |x| range (contract)
+set nr(strap) {10.0 14.0}                ;# metal5 tank straps, |x| range (the core joins the parts there)
 
 # ---- drawing helpers ---------------------------------------------------------------------------
 proc nr_box {x1 y1 x2 y2} {
