@@ -20,13 +20,17 @@
 * nf+1 strips shared by drain and source):
 *   ad = as = 0.29*W*(nf+1)/(2*nf)      pd = ps = (nf+1)*(wf+0.29)
 *
-* Unit MIM: 10.8 x 10.8 um  ->  2 fF/um2*116.6 + 0.19 fF/um*43.2 = 0.24 pF (kit tt).
-*   One unit switched in adds ~0.21 pF per side (0.24 pF on, ~0.03 pF left when off),
-*   i.e. 67 to 75 MHz per code near 2 GHz with 2.2 nH per side (plan: ~70 MHz).
-*   tb_core, tt: 2139 2055 1980 1913 1852 1796 1745 1698 MHz for codes 0..7. The LSB is
-*   as small as the reach 1.70-2.12 GHz (ratio 1.555, plus ~2 % margin) allows with
-*   binary-equal capacitance steps: 7 steps must cover the ratio, and f ~ C^-1/2 makes
-*   the steps largest at the top of the band.
+* The ladder (design review R16) is placed from the extracted core's code-to-peak table at
+* the four corners (`make ladder`), not from this schematic: the extraction adds ~200 fF of
+* wiring and coupling on each tank node. Unit MIM 13.1 x 13.1 um: 2 fF/um2*171.6 +
+* 0.19 fF/um*52.4 = 0.35 pF (kit tt); fixed MIMs 4 x 8.7 um. Whole macro, extracted core, at
+* the 2.0 GHz trim's q (`ladder` bench): code 0 at 2242 (tt), 2149 (ss_cold), 2130 (ss_hot),
+* 2361 MHz (ff_cold); code 7 at 1628, 1544, 1533, 1732 MHz; each band end lies >= 68 MHz
+* inside the reach, and the trimmed peaks land within 18 MHz of 1.8 and 2.0 GHz. The steps
+* are wider than the narrowest ladder that reaches both ends (84 to 131 MHz against ~86 at
+* the top at ss_hot) so that the four corners' centres fall near codes (README, "The ladder").
+*   tb_core (tank alone, extracted core, q = 0), tt: 2211 2084 1976 1883 1802 1731 1667
+*   1610 MHz for codes 0..7.
 
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
@@ -34,12 +38,12 @@
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
-*  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 70: Ron ~ 11 ohm,
-*  Q_on = 2/(w*Ron*Cu) ~ 60 at 2 GHz with the MIMs' own plate resistance (tb_core: 61 tt,
-*  46 ss 1.7 V 85 C, 111 ff 1.9 V -40 C; plan: >= 40). The kit model has no junction
-*  series resistance, so the off-state Q is high here and the width is bounded instead by
-*  the off-state residual capacitance (Cj + overlap ~ 35 fF per node), which eats tuning
-*  ratio.  5 um fingers, nf = 14.
+*  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 95.2: Ron ~ 8 ohm,
+*  Q_on = 2/(w*Ron*Cu) ~ 57 at 2 GHz with the MIMs' own plate resistance (tb_core, extracted
+*  core: 57 tt, 49 to 91 at the crossings; plan: >= 40; at 70 um with the 13 um unit it fell
+*  to 30 at ss_hot). The kit model has no junction series resistance, so the off-state Q is
+*  high here and the width is bounded instead by the off-state residual capacitance
+*  (Cj + overlap ~ 45 fF per node), which eats tuning ratio. 6.8 um fingers, nf = 14.
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=95.2 l=0.15 nf=14 ad=14.79 as=14.79 pd=106.35 ps=106.35
 * ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
 *  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds
@@ -47,7 +51,8 @@ xsw a g b vss sky130_fd_pr__nfet_01v8 w=95.2 l=0.15 nf=14 ad=14.79 as=14.79 pd=1
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * S/D bias resistors to nb: 50 kohm (res_high_po w=0.35, 51 um). Off-state RC
-*  50 k * (0.24 pF + 0.03 pF + the series path through the tank) ~ 17 ns (1 % in ~80 ns
+*  50 k * (0.35 pF + 0.05 pF + the series path through the tank) ~ 20 ns (1 % in 90 to
+*  136 ns over the crossings, tb_core; the first cut's smaller unit took ~80 ns
 *  after a code turns off; codes are static pins); loss: 7 cells per side -> 0.14 mS per
 *  side (3 % of the coil's 4.8 mS). Differential signal cancels at nb.
 xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
@@ -69,8 +74,8 @@ xp2 g nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87
 * ---------------------------------------------------------------------------------------
 .subckt sqn_capbank tp tn tune2 tune1 tune0 vdd vss
 * fixed capacitance: anti-parallel halves, bottom plates (c1) alternate tn/tp (R7).
-*  4 x 10.6 x 10.6 um = 4 x 0.233 pF = 0.93 pF differential (1.8 pF per side); sets the
-*  top of the band (code 0 ~ 2.14 GHz with the neighbours' loads).
+*  4 x 8.7 x 8.7 um = 4 x 0.158 pF = 0.63 pF differential (1.26 pF per side); sets the
+*  top of the band (code 0 at 2.24 GHz at tt, whole macro, extracted core).
 xcf0 tp tn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xcf1 tn tp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xcf2 tp tn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
