@@ -96,9 +96,10 @@ wider ladder trades that for where the corners land.
 
 ### Every row at every corner
 
-`signoff run signoff/susqen.toml` on commit 71bfa15 with the extracted core (tt, ss_cold,
-ss_hot, ff_cold; the supply row over 20 mismatch samples at each; the pd row at 85 C),
-copied from `build/signoff/susqen/spec/table.md` and given its margin at the worst corner
+`.ci/run` on a clean clone of commit a26b9d2 (`signoff run signoff/susqen.toml` with the
+extracted core: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
+each; the pd row at 85 C; CI took 1290 s on 8 cores, with an empty HOME), copied from
+`build/signoff/susqen/spec/table.md` and given its margin at the worst corner
 (worst less limit for a least, limit less worst for a most). Verdict SIGNOFF OPEN: the model's
 row waits for the model; the two stretch rows missed are in `signoff/pending`. The last three
 rows are the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF
