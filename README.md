@@ -88,11 +88,12 @@ Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 68 MHz 
 ff_cold) and 130 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
 overlaps 1.8 to 2.0 GHz (`ladder` bench, at the 2.0 GHz trim's q): 112 MHz at tt, 111 MHz at
 ss_cold, 131 MHz at ss_hot (code 0 to 1, 2130 to 1999 MHz, which touches the band only at its
-top edge; 110 MHz inside it), 84 MHz at ff_cold. A centre anywhere in the band is therefore met
-within half that step, up to 56 to 66 MHz, between codes; the four corners' centres at 1.8 and
-2.0 GHz land within 18 MHz. The bound for any 3-bit ladder that keeps both band ends 10 MHz
-inside the reach at every corner is about 43 MHz (half of an 86 MHz top step at ss_hot); the
-wider ladder trades that for where the corners land.
+top edge; 110 MHz inside it), 84 MHz at ff_cold. A centre elsewhere in the band is met within
+half the step around it: up to 42 MHz at ff_cold and 55 to 66 MHz at the other corners. The
+bound for any 3-bit ladder that keeps both band ends 10 MHz inside the reach at every corner is
+about 43 MHz (half of an 86 MHz top step at ss_hot); this ladder is wider: it gives up that
+bound between the corners for centres that land within 18 MHz at the four corners, where the
+rows are judged (`doc/failures.md`, 22, gives the search).
 
 ### Every row at every corner
 
