@@ -9,7 +9,24 @@
 * Wire and bottom-plate loads below are ESTIMATES for the schematic (marked "est."); a block
 * that gets drawn drops its own, and extraction replaces them.
 .subckt susqen in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd vss
-* --- input: DC block C_B (2.1 pF: with Lg = 12 nH and the LNA's Cgs it resonates the input at
+* --- input network (sqn_input, below): DC block C_B, gate coil Lg, source coil Ls
+xin in_p in_n g_p g_n s_p s_n vss sqn_input
+* --- tank coils, 2 x 2.2 nH from vdd (the tank's DC feed)
+xltp vdd tp sqn_coil lval=2.2n
+xltn vdd tn sqn_coil lval=2.2n
+* --- wire estimates on the tank nodes and the outputs (sqn_wires, below)
+xwire tp tn out_p out_n vss sqn_wires
+* --- blocks
+xlna g_p g_n s_p s_n tp tn vb vcas en vdd vss sqn_lna
+xcore tp tn tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd vss sqn_core
+xbuf tp tn out_p out_n vbuf en vdd vss sqn_buffer
+xbias en vb vcas vbn vbuf vdd vss sqn_bias
+.ends susqen
+
+* sqn_input -- the LNA's input network, per side: pin -> C_B -> Lg -> gate; source -> Ls -> vss.
+* Its own subcircuit so that the model's LNA run (model/) uses exactly these parts.
+.subckt sqn_input in_p in_n g_p g_n s_p s_n vss
+* DC block C_B (2.1 pF: with Lg = 12 nH and the LNA's Cgs it resonates the input at
 * 1.9 GHz, and R_b*(C_B + Cgs) stays at 15 ns), bottom plate on the source side, where 50 ohm
 * makes its parasitic harmless; then the gate coil Lg and the source coil Ls (sqn_lna header)
 xcbp ip in_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -23,18 +40,15 @@ cbpp in_p vss 45f
 cbpn in_n vss 45f
 cwip in_p vss 30f
 cwin in_n vss 30f
-* --- tank coils, 2 x 2.2 nH from vdd (the tank's DC feed)
-xltp vdd tp sqn_coil lval=2.2n
-xltn vdd tn sqn_coil lval=2.2n
+.ends sqn_input
+
+* sqn_wires -- wire-load ESTIMATES of the parent, on the tank nodes and the outputs (the model's
+* tank and buffer runs use them as the macro does).
+.subckt sqn_wires tp tn out_p out_n vss
 * est.: LNA drain to core, core to buffer gate: 30 fF per tank node (thick metal, ~150 um)
 cwtp tp vss 30f
 cwtn tn vss 30f
-* --- blocks
-xlna g_p g_n s_p s_n tp tn vb vcas en vdd vss sqn_lna
-xcore tp tn tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd vss sqn_core
-xbuf tp tn out_p out_n vbuf en vdd vss sqn_buffer
-xbias en vb vcas vbn vbuf vdd vss sqn_bias
 * est.: buffer output wires to the macro's pins, per side
 cwop out_p vss 20f
 cwon out_n vss 20f
-.ends susqen
+.ends sqn_wires
