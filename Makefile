@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout layout-png clean
+.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout layout-png tables safety datasheet clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
@@ -61,6 +61,32 @@ crossings: layout
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
 	  "make crossings on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+# the model's long records (outside CI, about 25 minutes on 8 cores): block runs at tt
+# (1.8 V), ss (1.7 V, high R and C) and ff (1.9 V, low R and C) from -40 to 85 C, then the
+# tuning table, the trimmed codes against temperature and the safety table
+TEMPS := -40,-15,10,27,35,60,85
+tables: layout
+	$(SIGNOFF) sim signoff/susqen.toml model --corner tt,ss_hot,ff_cold --at temp=$(TEMPS) \
+	  -j 6 --out build/tables 2>&1 | tee build/tables.log
+	$(PYTHON) model/tables.py build/tables doc/model_tables.md \
+	  "make tables on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+# the safety table spot-checked by transients of the whole macro at ff_cold (after tables)
+safety: layout
+	$(PYTHON) scripts/safety.py doc/model_tables.json doc/safety_check.md \
+	  "make safety on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+# the datasheet's plots and tables from the last sign-off run (build/signoff/susqen, made by
+# `make signoff` or CI) and the model's tables (make tables, make safety); its own venv
+# with numpy and matplotlib, which the script imports
+DOCPY := build/venv-doc/bin/python
+$(DOCPY):
+	python3 -m venv build/venv-doc
+	$(DOCPY) -m pip install -q --disable-pip-version-check numpy matplotlib
+datasheet: $(DOCPY)
+	$(DOCPY) scripts/datasheet.py build/signoff/susqen doc \
+	  "signoff run on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -279,6 +279,16 @@ def post_decay(d):
     _emit("next_decay_db", x)
 
 
+def post_safety(d):
+    """safety bench: meta_safety_K.txt and safety_K.txt for K = 1..4; each ring's decay."""
+    for k in (1, 2, 3, 4):
+        meta, mp, t, v = _load(d, f"safety_{k}")
+        x = decay_db(t, v, need(meta, "ftarget", mp), need(meta, "t_from", mp),
+                     (need(meta, "floor0", mp), need(meta, "floor1", mp)))
+        tune, q = int(need(meta, "tune", mp)), int(need(meta, "q", mp))
+        _emit(f"case{k}_t{tune}_q{q}_decay_db", x)
+
+
 def post_function(d):
     worst = None
     agree = None
@@ -335,7 +345,7 @@ def post_pd(d):
     _emit("pd_ua", max(lo, hi))
 
 
-POSTS = {"supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup,
+POSTS = {"safety": post_safety, "supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup,
          "decay": post_decay, "function": post_function, "iip3": post_iip3}
 
 

@@ -29,7 +29,8 @@ Blocks (each run has its own copy of sqn_bias, which the macro shares):
   noise s_vo (V^2/Hz, tank pins held);
 - coil: one tank coil (sqn_coil, 2.2 nH) alone: z = its impedance.
 
-Every sweep is 1.4 to 2.4 GHz in 10 MHz steps (FREQ). A run that fails (ngspice's status,
+Every sweep is 1.2 to 2.6 GHz in 10 MHz steps (FREQ: the tuning table reaches every code's
+peak and its 200 MHz offsets at every corner). A run that fails (ngspice's status,
 an error line in its log, a missing or short output file, a value that does not parse) raises
 BlockRunError: the bench exits non-zero.
 """
@@ -42,7 +43,7 @@ import subprocess
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-F_START, F_STOP, N_FREQ = 1.4e9, 2.4e9, 101
+F_START, F_STOP, N_FREQ = 1.2e9, 2.6e9, 141
 FREQ = np.linspace(F_START, F_STOP, N_FREQ)
 R_M = 1.0                       # noiseless sense resistor of the noise runs, ohm
 TANK_L = "2.2n"                 # the tank coil of spice/susqen.spice
@@ -305,4 +306,9 @@ def run_all(header, netlist, workdir, vdd):
     run_deck(workdir, "buf", deck_buf(header, netlist))
     run_deck(workdir, "core", deck_core(header, netlist, vdd))
     run_deck(workdir, "core_noise", deck_core_noise(header, netlist, vdd))
-    return collect(workdir)
+    blocks = collect(workdir)
+    # the sweeps' text files are all in the returned dict (and in blocks.json): drop them
+    for name in os.listdir(workdir):
+        if name.endswith(".txt") and name.startswith(("lna_", "buf_", "core_", "coil_")):
+            os.remove(os.path.join(workdir, name))
+    return blocks

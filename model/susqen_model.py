@@ -62,7 +62,7 @@ OFFSET = 200e6
 REJ_DB = 10.0
 GUARD_DB = 0.2              # the transistors' trim guard (benches/lib/trim.sp)
 N_TUNE, N_Q = 8, 16
-F_FINE = np.arange(1.4e9, 2.4e9 + 0.5e6, 1e6)
+F_FINE = np.arange(1.2e9, 2.6e9 + 0.5e6, 1e6)
 
 
 class ModelError(Exception):

@@ -265,6 +265,6 @@ def test_block_runs_conventions_on_standin_cells(tmp_path):
     # the kit's coil: 2.2 nH and the m5 strip's resistance (Q = 8 at 1.9 GHz, 27 C, typical)
     z = d["coil"]["z"]
     np.testing.assert_allclose(z.imag / W, 2.2e-9, rtol=1e-4)
-    assert np.real(z[50]) == pytest.approx(2 * math.pi * 1.9e9 * 2.2e-9 / 8, rel=0.05)
+    assert np.real(z[np.argmin(np.abs(F - 1.9e9))]) == pytest.approx(2 * math.pi * 1.9e9 * 2.2e-9 / 8, rel=0.05)
     # the LNA stand-in (20 mS per side behind the input network) injects current into the tank
     assert np.all(np.abs(d["lna"]["gm"]) > 1e-3)

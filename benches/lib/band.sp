@@ -2,6 +2,7 @@
 * after trim.sp; the trim leaves the pins at its codes and its last AC plot current).
 *  gain_db, peak_err_mhz, rej_lo_db, rej_hi_db : from the trim's sweep at the trimmed codes
 *  s11_db       : worst |S11| over 1.8 to 2.0 GHz, differential, 100 ohm reference
+*  response.txt : the gain (dB) from 1.4 to 2.4 GHz at the trimmed codes (for the datasheet)
 *  reach_margin_mhz: the band end inside the reach at the trimmed q: bd_rsign times (the peak
 *                 of code bd_rcode less the target); the deck sets both (2.0 GHz: code 0, +1;
 *                 1.8 GHz: code 7, -1); negative when the end is out of reach
@@ -13,6 +14,12 @@
 * later), so the generator is quiet before 5 ns and after the burst.
 .control
 * --- AC figures at the trimmed codes (the trim's last plot) ---
+* the response at the trimmed codes, kept in the run folder for the datasheet's plot
+let bd_resp = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata response.txt bd_resp
 let bd_zin = v(in_p,in_n)/((v(sp) - v(in_p))/50)
 let bd_s = db(abs((bd_zin - 100)/(bd_zin + 100)))
 let bd_i0 = floor((1.8e9 - 1.4e9)/2e6 + 0.5)

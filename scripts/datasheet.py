@@ -1,0 +1,278 @@
+"""`make datasheet`: Susqen's datasheet (doc/datasheet.md) and its plots (doc/ds_*.png), from
+the last sign-off run of signoff/susqen.toml (its run folder, build/signoff/susqen: the rows'
+values, the band benches' responses, the wake-up waveforms, the model bench's block runs) and
+the model's tables (doc/model_tables.json, `make tables`; doc/safety_check.md, `make
+safety`). The prose is doc/datasheet.in.md; each {{NAME}} in it is replaced here.
+
+Usage: python scripts/datasheet.py RUN_FOLDER DOC_FOLDER "what made the run"
+Fails when a file, a row or a figure that the datasheet needs is missing or cannot be read.
+"""
+import csv
+import glob
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import sqnmeas  # noqa: E402
+import susqen_model as sm  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+FIG = dict(figsize=(5.6, 3.2), dpi=100)
+
+
+class SheetError(Exception):
+    pass
+
+
+def need_file(path):
+    if not os.path.isfile(path):
+        raise SheetError(f"missing {path}")
+    return path
+
+
+def figures(folder):
+    """name = value lines of a run folder's logs (run.log, post.log, command.log)."""
+    vals = {}
+    for log in ("run.log", "post.log", "command.log"):
+        p = os.path.join(folder, log)
+        if os.path.isfile(p):
+            with open(p) as f:
+                for line in f:
+                    m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+                    if m:
+                        try:
+                            vals[m.group(1)] = float(m.group(2))
+                        except ValueError:
+                            pass
+    if not vals:
+        raise SheetError(f"no figures in {folder}")
+    return vals
+
+
+def run_dir(run, bench, corner):
+    return os.path.join(run, "spec", bench, corner)
+
+
+# ----------------------------------------------------------------------------- rows
+def rows_table(run):
+    limits = tomllib.load(open(need_file(os.path.join(ROOT, "signoff", "susqen.limits.toml")), "rb"))
+    project = tomllib.load(open(need_file(os.path.join(ROOT, "signoff", "susqen.toml")), "rb"))
+    specs = limits.get("spec", []) + project.get("spec", [])
+    vals = {}
+    with open(need_file(os.path.join(run, "spec", "values.csv"))) as f:
+        for r in csv.DictReader(f):
+            corner = next((c for c in CORNERS if r["where"].startswith(c)), None)
+            if corner is None:
+                raise SheetError(f"values.csv: unknown place {r['where']!r}")
+            vals.setdefault(r["row"], {}).setdefault(corner, []).append((float(r["value"]), r["netlist"]))
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | worst (corner) | margin | kind |",
+           "|---" * (len(CORNERS) + 5) + "|"]
+    for s in specs:
+        name = s["name"]
+        lo, hi = s.get("min"), s.get("max")
+        unit = s.get("unit", "")
+        limit = (f"≥ {lo:g}" if lo is not None else "") + (f" ≤ {hi:g}" if hi is not None else "")
+        kind = "stretch" if s.get("stretch") else "binding"
+        v = vals.get(name)
+        if not v:
+            out.append(f"| {name} | {limit} {unit} | " + " | ".join("not run" for _ in CORNERS)
+                       + " | not run | | " + kind + " |")
+            continue
+        cells, worst, where, nets = [], None, None, set()
+        for c in CORNERS:
+            if c not in v:
+                cells.append("·")
+                continue
+            xs = [x for x, _ in v[c]]
+            nets |= {n for _, n in v[c]}
+            w = min(xs) if lo is not None else max(xs)
+            cells.append(f"{w:.3g}" + (f" ({len(xs)} samples)" if len(xs) > 1 else ""))
+            if worst is None or (lo is not None and w < worst) or (lo is None and w > worst):
+                worst, where = w, c
+        margin = (worst - lo) if lo is not None else (hi - worst)
+        out.append(f"| {name} | {limit} {unit} | " + " | ".join(cells)
+                   + f" | {worst:.3g} ({where}) | {margin:+.3g} | {kind} |")
+    return "\n".join(out)
+
+
+def codes_table(run):
+    out = ["| band | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for band, label in (("band_1g8", "1.8 GHz"), ("band_2g0", "2.0 GHz")):
+        cells = []
+        for c in CORNERS:
+            f = figures(run_dir(run, band, c))
+            cells.append(f"{int(f['tune_code'])} / {int(f['q_code'])}")
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------- plots
+def read_cols(path):
+    w = sqnmeas.read_wave(need_file(path), min_rows=3)
+    return w
+
+
+def plot_bands(run, doc):
+    fig, ax = plt.subplots(**FIG)
+    for band in ("band_1g8", "band_2g0"):
+        for c in CORNERS:
+            w = read_cols(os.path.join(run_dir(run, band, c), "response.txt"))
+            ax.plot(w["frequency"] / 1e9, w["bd_resp"], color=COLOURS[c], lw=1,
+                    label=c if band == "band_1g8" else None)
+    for f0 in (1.8, 2.0):
+        ax.axvline(f0, color="0.6", lw=0.6, ls=":")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title("Both bands trimmed, every corner (transistors, core extracted)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, "ds_bands.png"))
+    plt.close(fig)
+
+
+def model_at(run, corner):
+    p = need_file(os.path.join(run_dir(run, "model", corner), "blocks.json"))
+    meta = json.load(open(p))["meta"]
+    return sm.Susqen.from_file(p, float(meta["temp"]))
+
+
+def plot_tune_codes(run, doc, tables):
+    m = model_at(run, "tt")
+    f = np.arange(1.4e9, 2.4e9 + 1e6, 2e6)
+    fig, ax = plt.subplots(**FIG)
+    for r in tables["tuning"]["tt"]:
+        t, q = r["tune"], r["q"]
+        ax.plot(f / 1e9, m.gain_db(f, t, q), lw=1, label=f"tune {t}, q {q}")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title("Eight tune codes at tt, each with its own trimmed q (model)", fontsize=9)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, "ds_tune_codes.png"))
+    plt.close(fig)
+
+
+def plot_nf(run, doc):
+    fig, ax = plt.subplots(**FIG)
+    f = np.arange(1.6e9, 2.2e9 + 1e6, 2e6)
+    for c in ("tt", "ss_hot"):
+        m = model_at(run, c)
+        for band, f0, ls in (("band_1g8", 1.8e9, "-"), ("band_2g0", 2.0e9, "--")):
+            fig_ = figures(run_dir(run, band, c))
+            t, q = int(fig_["tune_code"]), int(fig_["q_code"])
+            ax.plot(f / 1e9, m.nf_db(f, t, q), color=COLOURS[c], ls=ls, lw=1,
+                    label=f"{c}, {f0 / 1e9:.1f} GHz codes {t}/{q} (model)")
+            ax.plot([f0 / 1e9], [fig_["nf_db"]], "o", color=COLOURS[c], ms=4)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("NF (dB)")
+    ax.set_title("NF: lines the model, dots the transistors' .noise at the centre", fontsize=9)
+    ax.legend(fontsize=6)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, "ds_nf.png"))
+    plt.close(fig)
+
+
+def plot_wakeup(run, doc):
+    fig, ax = plt.subplots(**FIG)
+    for c in ("tt", "ss_hot", "ff_cold"):
+        d = run_dir(run, "wakeup", c)
+        meta, mp, t, v = sqnmeas._load(d, "wake_2g0")
+        f0 = sqnmeas.need(meta, "ftarget", mp)
+        t_en = sqnmeas.need(meta, "t_en", mp)
+        amp = sqnmeas.need(meta, "amp_avail", mp)
+        tc, env = sqnmeas.cycle_envelope(t, v, f0, t_en, sqnmeas.need(meta, "t_off", mp))
+        ax.plot((tc - t_en) * 1e9, 20 * np.log10(np.maximum(env, 1e-12) / amp), color=COLOURS[c],
+                lw=1, label=c)
+    ax.set_xlabel("time from the enable edge (ns)")
+    ax.set_ylabel("per-cycle gain (dB)")
+    ax.set_ylim(0, 40)
+    ax.set_title("Wake-up at 2.0 GHz, trimmed codes (transistors, core extracted)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, "ds_wakeup.png"))
+    plt.close(fig)
+
+
+def plot_qtemp(doc, tables):
+    fig, ax = plt.subplots(**FIG)
+    for proc, col in (("tt", "k"), ("ss", "tab:red"), ("ff", "tab:green")):
+        rows = tables["temperature"][proc]
+        temps = [r["temp"] for r in rows]
+        for band, ls in (("1.8 GHz", "-"), ("2.0 GHz", "--")):
+            ax.plot(temps, [r[band]["q"] for r in rows], color=col, ls=ls, marker="o", ms=3, lw=1,
+                    label=f"{proc} {band} trim")
+            osc = [r[band]["q_osc"] if r[band]["q_osc"] is not None else np.nan for r in rows]
+            ax.plot(temps, osc, color=col, ls=ls, marker="x", ms=4, lw=0.6, alpha=0.6)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("Q code")
+    ax.set_title("Trimmed Q code (o) and lowest oscillating code (x), model", fontsize=9)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, "ds_qtemp.png"))
+    plt.close(fig)
+
+
+def section(md_path, title):
+    """The part of a generated Markdown file under '## title', up to the next heading."""
+    text = open(need_file(md_path)).read()
+    m = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", text, re.S | re.M)
+    if not m:
+        raise SheetError(f"{md_path}: no section '{title}'")
+    return m.group(1).strip()
+
+
+def main(argv):
+    run, doc, made_by = argv[1:4]
+    tables = json.load(open(need_file(os.path.join(doc, "model_tables.json"))))
+    plot_bands(run, doc)
+    plot_tune_codes(run, doc, tables)
+    plot_nf(run, doc)
+    plot_wakeup(run, doc)
+    plot_qtemp(doc, tables)
+    subs = {
+        "MADE_BY": made_by,
+        "ROWS": rows_table(run),
+        "CODES": codes_table(run),
+        "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),
+        "QTEMP": section(os.path.join(doc, "model_tables.md"), "Trimmed codes against temperature"),
+        "SAFETY": section(os.path.join(doc, "model_tables.md"), "Safety table"),
+        "SAFETY_CHECK": open(need_file(os.path.join(doc, "safety_check.md"))).read().split("\n", 2)[2].strip(),
+        "TABLES_MADE_BY": re.search(r"from (.*?)\. Every", open(os.path.join(doc, "model_tables.md")).read(),
+                                    re.S).group(1).replace("\n", " "),
+    }
+    text = open(need_file(os.path.join(doc, "datasheet.in.md"))).read()
+    for k, v in subs.items():
+        text = text.replace("{{" + k + "}}", v)
+    left = re.findall(r"\{\{[A-Z_]+\}\}", text)
+    if left:
+        raise SheetError(f"datasheet.in.md: no value for {left}")
+    with open(os.path.join(doc, "datasheet.md"), "w") as f:
+        f.write(text)
+    print("datasheet: wrote doc/datasheet.md and doc/ds_*.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (SheetError, sm.ModelError, sqnmeas.MeasureError, KeyError) as e:
+        print(f"datasheet: {e!r}", file=sys.stderr)
+        sys.exit(1)

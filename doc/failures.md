@@ -146,3 +146,21 @@ schematic unless said otherwise.
     plan's agreement bound; trapezoidal warping and the pair's large-signal gm). Fix: the trim
     asks for 10 dB plus a 0.2 dB guard (benches/lib/trim.sp, tr_guard); the stand-in test at
     1.94 GHz, where q = 5 lands at 10.05 dB, holds the trim to q = 6.
+
+## The model (model/)
+
+30. **The model's S11 read -17 dB where the transistors read -10.4 dB** (2.0 GHz band, tt,
+    `signoff sim signoff/susqen.toml model` against `band_2g0`). Cause: the LNA's input
+    impedance was taken with its drains held at AC ground, and the tank's swing, 30 dB above
+    the input, comes back to the gates through the cascode's and the input device's
+    gate-drain capacitances. Fix: the LNA's block runs record the input's voltage and current
+    per volt of source EMF and per volt of tank swing, and the model closes the loop with
+    v_d = Gm (v_s/2) / Y_tank: -10.43 dB against the transistors' -10.42 dB (tt) and -9.56
+    against -9.55 dB (ff_cold).
+31. **Two candidates for the model's circuit fault were caught by no row.** The LNA's replica
+    drawn as 1/60 of the input devices (6 mA a side instead of 3): supply current 14.6 mA at
+    tt, under 15 (`band_2g0`, tt, on a patched copy). The replica drawn as 1/15 (1.5 mA a
+    side): NF 5.43 and 5.29 dB at ss_hot, under 6. Not a design failure: the macro holds a
+    factor of two on the LNA's current with every row met. The fault kept is a factor of
+    four (the bias's vb mirror drawn as one unit: NF 7.64 and 7.71 dB at ss_hot), which the
+    row nf_1g8 catches.
