@@ -151,7 +151,7 @@ def test_window_outside_record_fails():
 
 def test_post_cli_fails_on_empty_dir(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
-    for kind in ("wakeup", "startup", "decay", "function", "iip3"):
+    for kind in ("wakeup", "startup", "decay", "function", "iip3", "safety"):
         r = subprocess.run([sys.executable, script, kind, str(tmp_path)],
                            capture_output=True, text=True)
         assert r.returncode != 0, kind
@@ -232,3 +232,31 @@ def test_function_worse_band_both_orders(tmp_path, first):
     # shortfall against the AC rejection (10 dB in the metas): the bad band's low side,
     # 10 - 10.46 dB, is the largest (least negative)
     assert v["sel_short_db"] == pytest.approx(10 + 20 * math.log10(0.3), abs=0.03)
+
+
+def write_ring(d, k, f, rate, tune, q):
+    """A ring from 10 ns on, growing (rate > 0) or dying (rate < 0) at rate nepers per s."""
+    t = np.arange(0, 80e-9 + 1e-12, 1 / f / 50)
+    a = np.where(t > 10e-9, 1e-3 * np.exp(rate * (t - 10e-9)), 0.0)
+    v = a * np.sin(2 * math.pi * f * t)
+    np.savetxt(d / f"safety_{k}.txt", np.column_stack([t, v / 2, -v / 2]),
+               header="time v(out_p) v(out_n)", comments=" ")
+    (d / f"meta_safety_{k}.txt").write_text(
+        f"ftarget {f}\nt_from 12e-9\nfloor0 1e-9\nfloor1 4.5e-9\ntune {tune}\nq {q}\n")
+
+
+def test_safety_rings_known_and_signed(tmp_path):
+    # 2.5e7 /s over 40 ns is 1 neper: 8.686 dB per 40 ns
+    write_ring(tmp_path, 1, 1.8e9, -2.5e7, 6, 5)
+    write_ring(tmp_path, 2, 1.8e9, +2.5e7, 6, 6)
+    write_ring(tmp_path, 3, 2.0e9, -5.0e7, 3, 4)
+    write_ring(tmp_path, 4, 2.0e9, +1.25e7, 3, 5)
+    rc, v = run_post("safety", tmp_path)
+    assert rc == 0
+    assert v["case1_t6_q5_decay_db"] == pytest.approx(8.686, rel=0.02)
+    assert v["case2_t6_q6_decay_db"] == pytest.approx(-8.686, rel=0.02)
+    assert v["case3_t3_q4_decay_db"] == pytest.approx(17.37, rel=0.02)
+    assert v["case4_t3_q5_decay_db"] == pytest.approx(-4.343, rel=0.02)
+    (tmp_path / "safety_4.txt").unlink()
+    rc, v = run_post("safety", tmp_path)
+    assert rc != 0
