@@ -1,7 +1,7 @@
 * sqn_lna -- Susqen LNA: two single-ended inductively degenerated NMOS cascodes, no tail
 * (reference thesis, Christensen, "Low Power RF Filtering for CMOS Transceivers", ch. 2:
 * input match and noise of the inductively degenerated cascode LNA; ch. 6: the front end). One side per input; the parent carries, per side,
-*   in -> MIM DC block C_B (2.1 pF) -> gate coil Lg (sqn_coil 12n) -> g ; s -> Ls (sqn_coil 0.7n)
+*   in -> MIM DC block C_B (2.1 pF) -> gate coil Lg (sqn_coil 11.8n) -> g ; s -> Ls (sqn_coil 0.9n)
 *   -> vss ;
 *   d -> tank node (tp / tn, DC at vdd through the tank coils).
 *
@@ -23,12 +23,21 @@
 * node x sits under the same vcas), so each side runs 30 x 100 uA = 3 mA (reference thesis
 * ch. 2; design review: a plain Vds = Vgs mirror would err by +15..30 % at L = 0.15).
 *
-* Match (per side, 1.9 GHz): Re Zin = wT_eff*Ls + R_Lg + R_Ls = 29 + 17.9 + 1.0 ~ 48 ohm,
-* wT_eff = gm/Cgs_tot ~ 41e9 rad/s including overlap and Cgd of m1 (w = 600);
-* C_B in the parent resonates the rest of Lg + Ls. The external gate-source capacitance of
-* the thesis (sec. 2.4) is not needed: with this kit the 3 mA device, sized for gm, already
-* lands at wT_eff*Ls ~ 29 ohm, and added Cgs only lowered Gm and raised NF in the sweep.
-* Why Lg = 12n and Ls = 0.7n (top of their ranges): the gate RC (R_b*(C_B + Cgs) <= 15 ns)
+* Match (per side, 1.9 GHz): Re Zin = wT_eff*Ls + R_Lg + R_Ls = 37 + 17.6 + 1.3 ~ 56 ohm
+* (block bench at tt: 55.4 ohm), wT_eff = gm/Cgs_tot ~ 41e9 rad/s including overlap and Cgd
+* of m1 (w = 600); C_B in the parent resonates the rest of Lg + Ls. The external gate-source
+* capacitance of the thesis (sec. 2.4) is not needed: with this kit the 3 mA device, sized
+* for gm, already lands at wT_eff*Ls ~ 37 ohm, and added Cgs only lowered Gm and raised NF.
+* Why Re Zin is centred above 50 ohm: in the macro the tank reaches the gate through m1's
+* Cgd, and below the tank's resonance (across the band with the codes trimmed for 2.0 GHz)
+* its inductive side takes 4 to 9 ohm a side off Re Zin; the gate coil's loss falls to
+* about 11 ohm at ff_cold (res low, -40 C). At 48 ohm (Lg 12n, Ls 0.7n) the 2.0 GHz trim's
+* S11 missed -10 dB at ff_cold (Re Zin 37 ohm a side) and ss_cold (the lowest input
+* resonance, 1.85 GHz). Ls 0.9n adds 6 to 7 ohm a side; Lg fell by the same 0.2 nH, so
+* Lg + Ls, C_B and the gate's RC stay. An AC sweep at the trimmed codes put the flat optimum
+* there: Lg 11.6 to 12n with Ls 0.85 to 1.0n gave -10.8 to -11.7 dB at the worst corner.
+* Cost: Gm -8 % (0.5 to 0.7 dB of gain), NF up to +0.1 dB (ss_hot).
+* Why Lg + Ls = 12.7n (top of the plan's range): the gate RC (R_b*(C_B + Cgs) <= 15 ns)
 * wants C_B small, i.e. more L; a larger R_b then lowers its noise more than the 1.6 ohm of
 * extra coil loss adds.
 * Gm from the available voltage v_s/2 to the differential drain current ~ wT_eff/(100*w0).
@@ -42,7 +51,7 @@
 
 .subckt sqn_lna g_p g_n s_p s_n d_p d_n vb vcas en vdd vss
 * input device: w = 600 (wf 3.33 x 180): gm ~ 46 mS at 3 mA (gm/Id ~ 15, where gm flattens
-* with W) and Cgs_tot ~ 0.8 pF, which gives wT_eff*Ls ~ 29 ohm at Ls = 0.7 nH with no added
+* with W) and Cgs_tot ~ 0.8 pF, which gives wT_eff*Ls ~ 37 ohm at Ls = 0.9 nH with no added
 * gate-source capacitance. The large Cgs_tot lets C_B shrink to 2.1 pF: less charge for the
 * 100 uA bias at wake-up (gate 1 % in ~80 ns, against ~100 ns at w = 540 with C_B = 2.9 pF)
 * and a larger R_b, at the same NF (w = 450 needed a 130 fF gate-source MIM, worse NF)

@@ -26,15 +26,18 @@ xbias en vb vcas vbn vbuf vdd vss sqn_bias
 * sqn_input -- the LNA's input network, per side: pin -> C_B -> Lg -> gate; source -> Ls -> vss.
 * Its own subcircuit so that the model's LNA run (model/) uses exactly these parts.
 .subckt sqn_input in_p in_n g_p g_n s_p s_n vss
-* DC block C_B (2.1 pF: with Lg = 12 nH and the LNA's Cgs it resonates the input at
+* DC block C_B (2.1 pF: with Lg + Ls = 12.7 nH and the LNA's Cgs it resonates the input near
 * 1.9 GHz, and R_b*(C_B + Cgs) stays at 15 ns), bottom plate on the source side, where 50 ohm
-* makes its parasitic harmless; then the gate coil Lg and the source coil Ls (sqn_lna header)
+* makes its parasitic harmless; then the gate coil Lg and the source coil Ls (sqn_lna header).
+* Lg 11.8 nH, Ls 0.9 nH (not 12 and 0.7): the same sum, so C_B and the gate's RC stay, with
+* Re Zin about 6 ohm a side higher, which the tank's pull below its resonance and the cold
+* corners' lower coil loss take back (sqn_lna header; S11 -11.7 dB at worst, ff_cold)
 xcbp ip in_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcbn in in_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xlgp ip g_p sqn_coil lval=12n
-xlgn in g_n sqn_coil lval=12n
-xlsp s_p vss sqn_coil lval=0.7n
-xlsn s_n vss sqn_coil lval=0.7n
+xlgp ip g_p sqn_coil lval=11.8n
+xlgn in g_n sqn_coil lval=11.8n
+xlsp s_p vss sqn_coil lval=0.9n
+xlsn s_n vss sqn_coil lval=0.9n
 * est.: C_B bottom plate (2 % of 2.1 pF + perimeter) and the pad-to-C_B wire, per side
 cbpp in_p vss 45f
 cbpn in_n vss 45f

@@ -13,7 +13,7 @@
 .include spice/sqn_coil.spice
 .include spice/sqn_lna.spice
 .options sparse
-.param vsup={vdd} vcasv=1.25 lgv=12n lsv=0.7n cbw=32
+.param vsup={vdd} vcasv=1.25 lgv=11.8n lsv=0.9n cbw=32
 * C_B = cbw x cbw um MIM (~2.03 fF/um2): 32 x 32 ~ 2.1 pF, resonates Lg + Ls with Cgs_tot
 
 vsig vs 0 dc 0 ac 1
