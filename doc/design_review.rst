@@ -108,7 +108,8 @@ not the circuit.
    * - R12
      - medium
      - The NF split (coils 0.5 dB) and the gain contradicted each other.
-     - NF re-budgeted (coils 1.3 dB); Lg 12 nH, Ls 0.7 nH; no gain cut before the tank.
+     - NF re-budgeted (coils 1.3 dB); Lg 12 nH, Ls 0.7 nH (later 11.8 and 0.9 nH for S11,
+       R27); no gain cut before the tank.
      - Rows nf_1g8, nf_2g0, gain_1g8, gain_2g0; ``tb_lna``.
    * - R13
      - high

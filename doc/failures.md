@@ -164,3 +164,28 @@ schematic unless said otherwise.
     factor of two on the LNA's current with every row met. The fault kept is a factor of
     four (the bias's vb mirror drawn as one unit: NF 7.64 and 7.71 dB at ss_hot), which the
     row nf_1g8 catches.
+
+## Stretch rows
+
+32. **S11 with the codes trimmed for 2.0 GHz missed -10 dB at ff_cold (-9.55 dB) and ss_cold
+    (-9.97 dB)** (`signoff sim signoff/susqen.toml band_2g0`, extracted core, schematic LNA,
+    commit e25ecd5; tt -10.42, ss_hot -12.02 dB; the 1.8 GHz band -14.36 dB at worst). Cause:
+    the worst point was the band's top edge, next to the tank's peak. The tank reaches the gate
+    through the input device's Cgd, and below its resonance (with this trim, the whole band)
+    takes 4 to 9 ohm a side off Re Zin: at 1.9 GHz, differential, 98.5 ohm in the LNA's block
+    bench (drains grounded) against 86.0 in the macro at tt; 89.4 and 73.5 at ff_cold; 100.3
+    and 82.7 at ss_cold; 110.3 and 102.0 at ss_hot. At ff_cold the gate coil's loss is also
+    lowest (res low, -40 C): Re Zin was 74 ohm at 2.0 GHz, where -10 dB allows 52 ohm of
+    reactance, and it had 55. At ss_cold the input resonance is the lowest (1.85 GHz, against
+    1.87 at tt and ss_hot and 1.91 at ff_cold): 90 + 63j at 2.0 GHz.
+    Attempt 1 (met): Ls 0.9 nH and Lg 11.8 nH instead of 0.7 and 12, so Lg + Ls, C_B and the
+    gate's RC stay and Re Zin rises 6 to 7 ohm a side (block bench at 1.9 GHz: 110.7 ohm at
+    tt, 103.2 at ff_cold). An AC sweep at the trimmed codes chose it (Lg 11.6 to 12 nH with
+    Ls 0.85 to 1.0 nH: -10.8 to -11.7 dB at the worst corner; a smaller C_B instead, 29 um,
+    gave -9.3 dB at ff_cold, where Re Zin and not the resonance limits). Band benches at
+    e8af669 (extracted core, schematic LNA): s11_2g0 -11.88 (tt), -11.83 (ss_cold), -13.10
+    (ss_hot), -11.68 dB (ff_cold), now limited by the bottom edge at ff_cold and the top edge
+    elsewhere; s11_1g8 -17.74, -17.05, -16.29, -17.35 dB. Same codes at every corner, every
+    binding row of both benches met; gain 0.5 to 0.7 dB lower, NF up to 0.1 dB higher (4.38 dB
+    at ss_hot); function at ss_cold 10.39 dB (was 10.46); wake-up at ss_hot 132 ns (was 132).
+    The earlier entries 5 and 20 give the match as it was before this change.
