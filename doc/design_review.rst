@@ -2,7 +2,8 @@ Susqen design review
 ====================
 
 One table for every finding on Susqen: the plan's review (R1 to R15, before any circuit
-existed), a second reading of the plan (C1), and the review of the first cut (R16 on). Each
+existed), a second reading of the plan (C1), the review of the first cut (R16 to R24) and
+the model's stage with the stretch rows (R25 on). Each
 row gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that covers it. "Run" names a ``signoff sim`` or ``signoff run`` of ``signoff/susqen.toml``
 unless another configuration is named.
@@ -209,3 +210,47 @@ not the circuit.
      - None needed for a row; written down for the model stage (the bias current's spread
        moves the pair's gm per code and the supply current).
      - ``make crossings``; ``doc/crossings.md``.
+   * - R25
+     - medium
+     - The model's first S11 took the LNA's input impedance with its drains held, and read
+       -17 dB where the whole macro reads -10.4 dB (2.0 GHz, tt): the tank's swing, 30 dB above
+       the input, comes back to the gates through the gate-drain capacitances.
+     - The LNA's block runs record the input's voltage and current per volt of source and per
+       volt of tank swing; the model closes the loop through Y_tank.
+     - ``tests/test_model.py`` (S11 with the feedback, closed form); the model bench's
+       model_2g0_s11_db against band_2g0's s11_db; ``doc/failures.md``, 30.
+   * - R26
+     - low
+     - The model's circuit fault must move a figure of the model and be caught by a row; the
+       LNA's replica at 1/60 (6 mA a side) and at 1/15 (1.5 mA) were caught by none: the macro
+       holds a factor of two on the LNA's current.
+     - The fault kept moves the LNA's current by a factor of four (the bias's vb mirror drawn
+       as one unit): the model's Gm, gain and NF move, and nf_1g8 misses at ss_hot (7.6 dB).
+     - ``signoff/susqen.toml`` fault vb_mirror_one_unit (row nf_1g8); ``doc/failures.md``, 31.
+   * - R27
+     - low
+     - Stretch row s11_2g0 missed at ff_cold (-9.55 dB) and ss_cold (-9.97 dB): below its
+       resonance the tank takes 4 to 9 ohm a side off the LNA's Re Zin, and at ff_cold the gate
+       coil's loss is lowest.
+     - Re Zin centred above 50 ohm: Lg 11.8 nH, Ls 0.9 nH (Lg + Ls, C_B and the gate RC
+       unchanged); worst -11.68 dB (ff_cold), every binding row still met.
+     - Rows s11_1g8, s11_2g0 (stretch); ``doc/failures.md``, 32.
+   * - R28
+     - medium
+     - The model's supply coupling comes from block runs without mismatch: it gives the
+       coupling through the drawn core's asymmetry (77 to 95 dB of rejection), not the
+       specification's row, which is judged over mismatch samples (worst 58 dB).
+     - Stated in the model's header and in the datasheet; the supply row stays on the
+       transistors with its mismatch samples.
+     - Row supply_ripple (transistors, 20 samples a corner); model_*_psr_db (model bench).
+   * - R29
+     - medium
+     - A Q code trimmed hot oscillates cold: at ss the 1.8 GHz band trims to q 11 at 85 C, and
+       tune code 3's lowest oscillating code at -40 C is 11; at tt, q 8 at 85 C against 8 at
+       -40 C; at ff, q 5 at 85 C against 6 at -40 C. Every row holds after a trim at its own
+       corner, but a part trimmed once and then cooled would oscillate.
+     - The Q code must follow the die's temperature: the datasheet gives the trimmed codes
+       against temperature and the safety table (lowest oscillating code per tune code,
+       corner and temperature), spot-checked on the transistors at ff_cold.
+     - ``make tables`` (``doc/model_tables.md``), ``make safety`` (``doc/safety_check.md``);
+       the datasheet.
