@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks crossings ladder layout layout-png clean
+.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout layout-png clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
@@ -47,6 +47,11 @@ layout-png: layout
 BLOCKS := tb_lna tb_bias tb_buffer tb_core
 blocks: layout
 	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) --corner $(CORNER) --out build/blocks/$(CORNER)
+
+# each block's IIP3 and their cascade against the whole macro's, at one corner (tt unless
+# CORNER= says; about 15 minutes a corner): benches/blocks/tb_iip3_blocks.sp
+iip3-blocks: layout
+	$(SIGNOFF) sim signoff/crossings.toml tb_iip3_blocks --corner $(CORNER) --out build/iip3-blocks/$(CORNER)
 
 # the code-to-peak table of the whole macro at the four corners (placing the ladder)
 ladder: layout

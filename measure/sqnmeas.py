@@ -20,6 +20,9 @@ Definitions (the specification, "Definitions used by the rows"; the plan's bench
   its shortfall against the AC rejection at the same codes (positive when the transient after
   a wake-up is less selective than AC), the largest over sides and bands;
 - IIP3: from two tones, Pin + (P_fund - P_im3)/2 at the output, the worse side;
+- block IIP3 (tb_iip3_blocks): each block's in its own input's unit, A_in*sqrt(tone/product)
+  the worse side, referred to the macro's input through the small-signal gains before it,
+  and the cascade 1/A^2 = sum of 1/A_referred^2 (products added in phase);
 - the worse of two: the lower supply rejection of the two bands, the higher power-down
   current of the two code settings.
 """
@@ -216,6 +219,40 @@ def iip3_dbm(t, v, f1, f2, t0, t1, pin_dbm):
     return lo, hi, min(lo, hi)
 
 
+def block_iip3(t, v, f1, f2, t0, t1, a_in):
+    """A block's IIP3 in its own input's unit (peak amplitude of one tone): a_in, the amplitude
+    of each input tone, times sqrt(tone / product) at the output, the worse of the two
+    third-order products 2f1-f2 and 2f2-f1."""
+    if not f1 < f2:
+        raise MeasureError("tones must be given low then high")
+    if not a_in > 0:
+        raise MeasureError("no input amplitude")
+    a1 = tone_amp(t, v, f1, t0, t1)
+    a2 = tone_amp(t, v, f2, t0, t1)
+    i_lo = tone_amp(t, v, 2 * f1 - f2, t0, t1)
+    i_hi = tone_amp(t, v, 2 * f2 - f1, t0, t1)
+    if min(a1, a2, i_lo, i_hi) <= 0:
+        raise MeasureError("a tone or product is missing at the output")
+    return min(a_in * math.sqrt(a1 / i_lo), a_in * math.sqrt(a2 / i_hi))
+
+
+def avail_dbm(a, r=100.0):
+    """Available power (dBm) of a source of resistance r whose available voltage (EMF/2) has
+    the peak amplitude a."""
+    if not a > 0:
+        raise MeasureError("no amplitude")
+    return 10 * math.log10(a * a / (2 * r) / 1e-3)
+
+
+def cascade_iip3(a_lna, i_core, v_buf, g1, g2):
+    """The three blocks' IIP3s referred to the macro's input (available voltage, peak):
+    (LNA, core / g1, buffer / (g1 g2), cascade), the cascade being 1/A^2 = sum 1/A_k^2."""
+    if min(a_lna, i_core, v_buf, g1, g2) <= 0:
+        raise MeasureError("a block's IIP3 or a gain is not positive")
+    refs = (a_lna, i_core / g1, v_buf / (g1 * g2))
+    return refs + (1.0 / math.sqrt(sum(1.0 / a ** 2 for a in refs)),)
+
+
 def dbm_to_emf(p_dbm, r=100.0):
     """Peak EMF of a source of resistance r whose available power is p_dbm."""
     return math.sqrt(8 * r * 1e-3 * 10 ** (p_dbm / 10))
@@ -312,6 +349,51 @@ def post_iip3(d):
     _emit("iip3_dbm", worst)
 
 
+def post_iip3_blocks(d):
+    """tb_iip3_blocks: per band meta_iip3b_B.txt and iip3b_B.txt (the macro's output, the
+    LNA's drain currents, the core's tank, the buffer's output); per band each block's IIP3
+    referred to the macro's input, the core's and the buffer's in their own units, the
+    cascade and the macro's own; the band with the lower macro IIP3 printed again unsuffixed."""
+    worst = None
+    for band in ("1g8", "2g0"):
+        mp = os.path.join(d, f"meta_iip3b_{band}.txt")
+        meta = read_meta(mp)
+        wp = os.path.join(d, f"iip3b_{band}.txt")
+        w = read_wave(wp)
+        cols = ("v(out_p)", "v(out_n)", "i(vmlp)", "i(vmln)", "v(xc.tp)", "v(xc.tn)",
+                "v(bo_p)", "v(bo_n)")
+        for k in cols:
+            if k not in w:
+                raise MeasureError(f"{wp}: no column {k}")
+        t = w["time"]
+        f = need(meta, "ftarget", mp)
+        f1, f2 = f - 5e6, f + 5e6
+        t0, t1 = need(meta, "t_meas0", mp), need(meta, "t_meas1", mp)
+        va, g1, g2 = need(meta, "va", mp), need(meta, "g1", mp), need(meta, "g2", mp)
+        a_lna = block_iip3(t, (w["i(vmlp)"] - w["i(vmln)"]) / 2, f1, f2, t0, t1, va)
+        i_core = block_iip3(t, w["v(xc.tp)"] - w["v(xc.tn)"], f1, f2, t0, t1,
+                            need(meta, "ic", mp))
+        v_buf = block_iip3(t, w["v(bo_p)"] - w["v(bo_n)"], f1, f2, t0, t1,
+                           need(meta, "vbuf", mp))
+        r_lna, r_core, r_buf, r_cas = cascade_iip3(a_lna, i_core, v_buf, g1, g2)
+        _, _, macro = iip3_dbm(t, w["v(out_p)"] - w["v(out_n)"], f1, f2, t0, t1,
+                               need(meta, "pin_dbm", mp))
+        fig = {"iip3_lna_dbm": avail_dbm(r_lna), "iip3_core_dbm": avail_dbm(r_core),
+               "iip3_buf_dbm": avail_dbm(r_buf), "iip3_cascade_dbm": avail_dbm(r_cas),
+               "iip3_macro_dbm": macro, "iip3_core_ma": i_core * 1e3, "iip3_buf_v": v_buf,
+               "g1_ms": g1 * 1e3, "g2_ohm": g2, "g3_db": 20 * math.log10(need(meta, "g3", mp)),
+               "standin_r_ohm": need(meta, "standin_r", mp),
+               "standin_c_pf": need(meta, "standin_c", mp) * 1e12,
+               "match_db": need(meta, "match_db", mp)}
+        for k, x in fig.items():
+            _emit(f"{k}_{band}", x)
+        if worst is None or macro < worst["iip3_macro_dbm"]:
+            worst = fig
+    for k in ("iip3_lna_dbm", "iip3_core_dbm", "iip3_buf_dbm", "iip3_cascade_dbm",
+              "iip3_macro_dbm"):
+        _emit(k, worst[k])
+
+
 def post_supply(d):
     """supply bench: meta_supply.txt holds each band's psr (dB); the worse is the lower."""
     mp = os.path.join(d, "meta_supply.txt")
@@ -336,7 +418,8 @@ def post_pd(d):
 
 
 POSTS = {"supply": post_supply, "pd": post_pd, "wakeup": post_wakeup, "startup": post_startup,
-         "decay": post_decay, "function": post_function, "iip3": post_iip3}
+         "decay": post_decay, "function": post_function, "iip3": post_iip3,
+         "iip3_blocks": post_iip3_blocks}
 
 
 def main(argv):

@@ -106,6 +106,46 @@ def test_iip3_both_orders(ilo, ihi):
     assert x == pytest.approx(-40 + 20 * math.log10(0.1 / 3e-3) / 2, abs=0.05)
 
 
+def test_block_iip3_of_a_cubic():
+    # y = a1*x - a3*x^3 driven by two tones of amplitude A: IIP3 amplitude sqrt(4 a1 / (3 a3))
+    f1, f2 = 1.995e9, 2.005e9
+    t = np.arange(0, 200e-9 + 1e-12, 1 / f2 / 50)
+    a1, a3, amp = 40e-3, 0.5, 1e-3
+    x = amp * (np.cos(2 * math.pi * f1 * t) + np.cos(2 * math.pi * f2 * t))
+    got = m.block_iip3(t, a1 * x - a3 * x ** 3, f1, f2, 0, 200e-9, amp)
+    assert got == pytest.approx(math.sqrt(4 * a1 / (3 * a3)), rel=2e-3)
+
+
+@pytest.mark.parametrize("ilo,ihi", [(1e-3, 4e-3), (4e-3, 1e-3)])
+def test_block_iip3_worse_side_both_orders(ilo, ihi):
+    f1, f2 = 1.795e9, 1.805e9
+    t = np.arange(0, 200e-9 + 1e-12, 1 / f2 / 50)
+    v = (0.1 * np.cos(2 * math.pi * f1 * t) + 0.1 * np.cos(2 * math.pi * f2 * t)
+         + ilo * np.cos(2 * math.pi * (2 * f1 - f2) * t)
+         + ihi * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    assert m.block_iip3(t, v, f1, f2, 0, 200e-9, 0.02) == pytest.approx(0.02 * 5.0, rel=2e-3)
+
+
+def test_cascade_iip3_known():
+    # referred: LNA 1 V, core 2 mA / 40 mS = 50 mV, buffer 4 V / (40 mS * 1000 ohm) = 100 mV
+    r_lna, r_core, r_buf, r_cas = m.cascade_iip3(1.0, 2e-3, 4.0, 40e-3, 1000.0)
+    assert (r_lna, r_core, r_buf) == pytest.approx((1.0, 0.05, 0.1), rel=1e-9)
+    assert r_cas == pytest.approx(1 / math.sqrt(1 + 400 + 100), rel=1e-9)
+    # three equal referred figures: the cascade lies 4.77 dB under each
+    r = m.cascade_iip3(0.1, 4e-3, 4.0, 40e-3, 1000.0)
+    assert m.avail_dbm(r[3]) == pytest.approx(m.avail_dbm(0.1) - 10 * math.log10(3), abs=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.cascade_iip3(1.0, 2e-3, 4.0, 0.0, 1000.0)
+
+
+def test_avail_dbm():
+    # -45 dBm available from 100 ohm: EMF 5.03 mV peak, available voltage 2.515 mV
+    assert m.avail_dbm(m.dbm_to_emf(-45) / 2) == pytest.approx(-45.0, abs=1e-9)
+    assert m.avail_dbm(2.515e-3) == pytest.approx(-45.0, abs=0.01)
+    with pytest.raises(m.MeasureError):
+        m.avail_dbm(0.0)
+
+
 def test_dbm_to_emf():
     # -60 dBm available from 100 ohm: EMF peak 0.894 mV
     assert m.dbm_to_emf(-60) == pytest.approx(0.8944e-3, rel=1e-3)
@@ -151,7 +191,7 @@ def test_window_outside_record_fails():
 
 def test_post_cli_fails_on_empty_dir(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
-    for kind in ("wakeup", "startup", "decay", "function", "iip3"):
+    for kind in ("wakeup", "startup", "decay", "function", "iip3", "iip3_blocks"):
         r = subprocess.run([sys.executable, script, kind, str(tmp_path)],
                            capture_output=True, text=True)
         assert r.returncode != 0, kind
@@ -232,3 +272,63 @@ def test_function_worse_band_both_orders(tmp_path, first):
     # shortfall against the AC rejection (10 dB in the metas): the bad band's low side,
     # 10 - 10.46 dB, is the largest (least negative)
     assert v["sel_short_db"] == pytest.approx(10 + 20 * math.log10(0.3), abs=0.03)
+
+
+def write_iip3b(d, band, f, p_macro):
+    """One band of tb_iip3_blocks: va 2.5 mV; LNA output 40 mS * va with products 90 dB under
+    (IIP3 = va * 10^(90/40)); core 0.1 mA in, 1000 ohm, products 30 dB under; buffer 0.1 V in,
+    gain 0.8, products 60 dB under; the macro's products set for an IIP3 of p_macro dBm."""
+    f1, f2 = f - 5e6, f + 5e6
+    t = np.linspace(0, 250e-9, 25001)
+
+    def two(a, rel_db):
+        im = a * 10 ** (-rel_db / 20)
+        return (a * (np.cos(2 * math.pi * f1 * t) + np.cos(2 * math.pi * f2 * t))
+                + im * (np.cos(2 * math.pi * (2 * f1 - f2) * t)
+                        + np.cos(2 * math.pi * (2 * f2 - f1) * t)))
+    out = two(0.08, 2 * (p_macro + 45))
+    lna = two(40e-3 * 2.5e-3, 90)
+    core = two(0.1, 30)
+    buf = two(0.08, 60)
+    np.savetxt(d / f"iip3b_{band}.txt",
+               np.column_stack([t, out / 2, -out / 2, lna, -lna, core / 2, -core / 2,
+                                buf / 2, -buf / 2]),
+               header="time v(out_p) v(out_n) i(vmlp) i(vmln) v(xc.tp) v(xc.tn) v(bo_p) v(bo_n)",
+               comments=" ")
+    (d / f"meta_iip3b_{band}.txt").write_text(
+        f"ftarget {f}\nt_meas0 50e-9\nt_meas1 250e-9\npin_dbm -45\nva 2.5e-3\nic 0.1e-3\n"
+        f"vbuf 0.1\ng1 40e-3\ng2 1000\ng3 0.8\nstandin_r 700\nstandin_c 2.75e-12\n"
+        f"match_db 0.01\n")
+
+
+@pytest.mark.parametrize("p1,p2", [(-31.0, -33.0), (-33.0, -31.0)])
+def test_iip3_blocks_post_both_orders(tmp_path, p1, p2):
+    write_iip3b(tmp_path, "1g8", 1.8e9, p1)
+    write_iip3b(tmp_path, "2g0", 2.0e9, p2)
+    rc, v = run_post("iip3_blocks", tmp_path)
+    assert rc == 0
+    lna = m.avail_dbm(2.5e-3 * 10 ** (90 / 40))
+    core = m.avail_dbm(0.1e-3 * 10 ** (30 / 40) / 40e-3)
+    buf = m.avail_dbm(0.1 * 10 ** (60 / 40) / (40e-3 * 1000))
+    cas = -10 * math.log10(sum(10 ** (-x / 10) for x in (lna, core, buf)))
+    for band in ("1g8", "2g0"):
+        assert v[f"iip3_lna_dbm_{band}"] == pytest.approx(lna, abs=0.02)
+        assert v[f"iip3_core_dbm_{band}"] == pytest.approx(core, abs=0.02)
+        assert v[f"iip3_buf_dbm_{band}"] == pytest.approx(buf, abs=0.02)
+        assert v[f"iip3_cascade_dbm_{band}"] == pytest.approx(cas, abs=0.02)
+        assert v[f"iip3_core_ma_{band}"] == pytest.approx(0.1 * 10 ** (30 / 40), rel=1e-3)
+        assert v[f"g3_db_{band}"] == pytest.approx(20 * math.log10(0.8), abs=1e-6)
+    assert v["iip3_macro_dbm_1g8"] == pytest.approx(p1, abs=0.02)
+    assert v["iip3_macro_dbm_2g0"] == pytest.approx(p2, abs=0.02)
+    assert v["iip3_macro_dbm"] == pytest.approx(-33.0, abs=0.02)
+    assert v["iip3_core_dbm"] == pytest.approx(core, abs=0.02)
+
+
+def test_iip3_blocks_post_missing_column_fails(tmp_path):
+    write_iip3b(tmp_path, "1g8", 1.8e9, -31.0)
+    write_iip3b(tmp_path, "2g0", 2.0e9, -31.0)
+    p = tmp_path / "iip3b_2g0.txt"
+    lines = p.read_text().splitlines()
+    p.write_text("\n".join([lines[0].replace("v(xc.tp)", "v(xc.tq)")] + lines[1:]) + "\n")
+    rc, v = run_post("iip3_blocks", tmp_path)
+    assert rc != 0
