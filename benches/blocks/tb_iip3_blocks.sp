@@ -34,6 +34,17 @@
 * products, the usual bound). Figures per band: iip3_{lna,core,buf,cascade,macro}_dbm_BAND
 * (referred), iip3_core_ma_BAND and iip3_buf_v_BAND (own input, peak), the gains, the
 * stand-in's values and how well its drain swing matched the macro's tank (match_db_BAND).
+* At tt (`make iip3-blocks` on commit 9eb53d7: extracted core, the other blocks schematic),
+* referred to the macro's input, dBm (1.8 / 2.0 GHz; codes 4/6 and 2/5):
+*   LNA +1.3 / 0.0   core -31.2 / -31.3   buffer -10.4 / -12.4
+*   cascade -31.2 / -31.3   macro, same run -31.2 / -31.3 (the iip3 bench: -31.2 / -31.3)
+*   own inputs: core 0.54 / 0.48 mA, buffer 4.95 / 4.30 V; g1 43.8 / 39.6 mS,
+*   g2 835 / 1015 ohm; stand-in within 0.003 dB of the macro's tank.
+* The core limits: the cross-coupled pair, whose gates sit on the tank, works into the
+* Q-enhanced impedance. The same core at q = 0 driven to the same tank swing gives products
+* about 55 dB lower (exploratory run), so the bank, the LNA's drains and the buffer's gates
+* do not count. The LNA's products rise 12 dB for 6 dB more drive (exploratory run at
+* -39 dBm): its figure is not a numerical floor.
 .param tone_emf=5.030m pin_dbm=-45
 * KLU: as the iip3 bench (no .noise here)
 .options klu
