@@ -254,3 +254,14 @@ not the circuit.
        corner and temperature), spot-checked on the transistors at ff_cold.
      - ``make tables`` (``doc/model_tables.md``), ``make safety`` (``doc/safety_check.md``);
        the datasheet.
+   * - R30
+     - low
+     - Stretch row iip3 missed: -31.1 dBm at tt against -15 dBm. The block IIP3 bench names the
+       pair (its gates on the tank): core -31.3 dBm referred to the input, LNA 0 dBm, buffer
+       -12.4 dBm. Three attempts: less LNA Gm into the tank (-31.5 dBm), the pair at twice the
+       current per unit (-33.1 dBm), a capacitive divider at the pair's gates, kCD = 0.25, on
+       the core's schematic (-22.6 dBm).
+     - None kept: -15 dBm needs kCD near 0.1 with ten times the pair's current, against the
+       supply current and NF rows, and then a divider into the buffer. The row stays pending
+       with its best figure and the three records.
+     - Row iip3 (stretch); ``make iip3-blocks``; ``doc/failures.md``, 33 to 35.

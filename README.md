@@ -13,8 +13,11 @@ Every analog block is hand-written transistors; the core (the capacitor bank and
 its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
 and every row of the specification is judged with that core extracted. CI runs every row at
 the four corners and the supply row over mismatch; the crossings of the ranges were run once
-outside CI (`doc/crossings.md`). The Python model and the datasheet come next
-(`signoff/pending` lists what is open).
+outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
+(`model/`) takes its parameters from block runs at each corner and agrees with the whole
+macro within 0.03 dB on gain at the centre; it gives the tuning table, the Q code against
+temperature and the safety table. The datasheet is `doc/datasheet.md`; `signoff/pending`
+lists what is open.
 
 ## Block diagram
 
@@ -51,8 +54,15 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `layout/part_negres.tcl` | the pair's layout: common-centroid pair and tail rows with dummies, the code gates |
 | `benches/ladder.sp` | the whole macro's code-to-peak table (`make ladder`), from which the ladder is placed |
 | `benches/blocks/tb_*.sp` | one bench a block, at the corner given on the command line (`make blocks CORNER=...`) |
+| `benches/blocks/tb_iip3_blocks.sp` | each block's IIP3 referred to the input and their cascade, beside the whole macro's (`make iip3-blocks`) |
 | `benches/core/balance.sp` | the drawn core's tank-node capacitances to ground (`signoff/core.toml`) |
 | `signoff/crossings.toml` | the crossing corners and the block benches, for `make crossings` and `make blocks` |
+| `model/susqen_model.py` | the model: the front end's equations (LNA Norton source, tank admittance, buffer), its trim, loop gain, NF, supply coupling, S11 |
+| `model/blockruns.py` | the model's block runs: each block alone in ngspice at the corner, through signoff's netlists |
+| `model/bench.py` | the model's command bench `model`: block runs, the model's trim, the whole macro at the model's codes, `gain_err_db` |
+| `model/tables.py` | the tuning table, the Q code against temperature and the safety table (`make tables`) |
+| `benches/safety.sp`, `scripts/safety.py` | the safety table spot-checked by transients of the whole macro at ff_cold (`make safety`) |
+| `scripts/datasheet.py`, `doc/datasheet.in.md` | the datasheet and its plots (`make datasheet`) |
 
 The drawn core (`make layout`, then `make layout-png` for the picture; 21,784 um2):
 
@@ -143,6 +153,40 @@ At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives a
 transistors) every binding row of the band and wake-up benches holds too; the table and the
 block benches' figures are in `doc/crossings.md`.
 
+### The model against the transistors
+
+`model/susqen_model.py` is the front end as its equations (the thesis's ch. 2, 5 and 6): the
+LNA as a Norton source (its Gm from the available source voltage, its output admittance, its
+input's voltage and current per volt of source and of tank swing, its output noise), the tank
+as the sum of the block-measured differential admittances (coil, LNA, the drawn core at each
+of the 128 code pairs, the buffer with its 300 fF), the buffer's gain, each block's noise
+current, and each block's common-mode and supply transfers. Its parameters come from block
+runs that its command bench `model` makes at the same corner through the netlists that
+signoff hands over (`model/blockruns.py`; the core extracted). The model runs the
+specification's trim itself; the bench then runs the whole macro's AC at the model's codes
+and prints `gain_err_db` (row model_gain, at most 1 dB).
+
+From `signoff run signoff/susqen.toml` on commit fb8e215 (extracted core; the transistors'
+figures from the band benches at their own trim, which picked the same codes at every corner):
+
+| band, corner | model's codes (transistors' trim) | gain, model / transistors (dB) | error (dB) | NF, model / transistors (dB) | S11, model / transistors (dB) | loaded Q (model) | loop gain at q + 1 (model) | lowest oscillating q (model) | supply rejection, no mismatch (model, dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.8 GHz, tt | 4/6 (4/6) | 28.98 / 28.98 | 0.008 | 2.79 / 2.80 | -17.74 / -17.74 | 17.2 | 0.72 | 10 | 79 |
+| 2.0 GHz, tt | 2/5 (2/5) | 29.93 / 29.92 | 0.015 | 2.89 / 2.90 | -11.89 / -11.88 | 18.0 | 0.72 | 9 | 77 |
+| 1.8 GHz, ss_cold | 3/5 (3/5) | 26.75 / 26.74 | 0.006 | 2.28 / 2.28 | -17.05 / -17.05 | 14.3 | 0.57 | 11 | 94 |
+| 2.0 GHz, ss_cold | 1/5 (1/5) | 29.21 / 29.20 | 0.006 | 2.41 / 2.41 | -11.84 / -11.83 | 19.9 | 0.70 | 9 | 93 |
+| 1.8 GHz, ss_hot | 3/11 (3/11) | 27.17 / 27.14 | 0.026 | 4.25 / 4.26 | -16.28 / -16.29 | 15.5 | 0.76 | none | 93 |
+| 2.0 GHz, ss_hot | 1/9 (1/9) | 28.44 / 28.42 | 0.027 | 4.38 / 4.38 | -13.10 / -13.09 | 18.1 | 0.78 | 13 | 92 |
+| 1.8 GHz, ff_cold | 6/2 (6/2) | 30.98 / 30.97 | 0.003 | 1.53 / 1.53 | -17.34 / -17.35 | 17.3 | 0.57 | 6 | 92 |
+| 2.0 GHz, ff_cold | 3/2 (3/2) | 32.43 / 32.43 | 0.001 | 1.59 / 1.60 | -11.67 / -11.67 | 20.3 | 0.67 | 5 | 89 |
+
+The model's supply rejection comes from block runs without mismatch (the drawn core's own
+asymmetry only); the specification's supply row is judged on the transistors over mismatch
+samples (worst 58 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
+The model's longer records (`make tables`, `make safety`) are in `doc/model_tables.md` and
+`doc/safety_check.md`; one finding from them: a Q code trimmed at 85 C can oscillate at
+-40 C, so the Q code must follow the die's temperature (R29; the datasheet's tables).
+
 ### Against the plan's budgets, at typical
 
 | quantity | plan at tt | bench at tt (run above) | note |
@@ -156,7 +200,7 @@ block benches' figures are in `doc/crossings.md`.
 | power-down current, 85 C | <= 1 uA | 0.12 uA (tt), 0.99 uA (ff_cold) | `pd` |
 | supply ripple | >= 40 dB | >= 58.5 dB over 80 mismatch samples | `supply` |
 | selectivity from power-down | >= 10 dB | 10.78 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -31.3 dBm | misses the -15 dBm stretch row |
+| IIP3 (stretch) | about -35 dBm | -31.3 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
 
 ## Using it
 
@@ -179,7 +223,16 @@ Longer runs, outside CI, with their results recorded in the repository:
   ladder is placed (the MIM sides and the switch width are variables at the top of
   `layout/part_capbank.tcl` and lines of `spice/sqn_capbank.spice`).
 - `make blocks CORNER=ss_cold`: each block's bench at any corner of `signoff/crossings.toml`.
+- `make iip3-blocks CORNER=tt`: each block's IIP3 referred to the input, the cascade and the
+  whole macro's, in one transient (about 13 minutes).
 - `make layout-png`: the picture of the drawn core, `doc/sqn_core.png`.
+- `make tables`: the model's block runs at tt, ss and ff from -40 to 85 C (about 10 minutes on
+  8 cores), then `doc/model_tables.md`: the tuning table, the trimmed codes against
+  temperature and the safety table.
+- `make safety`: the safety table's oscillation codes at ff_cold checked by transients of the
+  whole macro; writes `doc/safety_check.md`.
+- `make datasheet`: `doc/datasheet.md` and its plots `doc/ds_*.png`, from the last sign-off
+  run in `build/signoff/susqen` and the two records above (its own venv with matplotlib).
 
 This project needs these tools on the machine: `ngspice`, Magic (the kit's device generators
 draw the core), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run`
@@ -199,3 +252,8 @@ are transistors inside the blocks.
   severity, its fix and the test or run that covers it.
 - `doc/failures.md`: each design failure met on the way, its cause and fix.
 - `doc/crossings.md`: the crossings run, generated by `scripts/crossings_doc.py`.
+- `doc/datasheet.md`: the datasheet (generated by `scripts/datasheet.py` from
+  `doc/datasheet.in.md`).
+- `doc/model_tables.md`: the model's tuning table, codes against temperature and safety table
+  (generated by `model/tables.py`); `doc/safety_check.md`, its spot check on the transistors
+  (generated by `scripts/safety.py`).

@@ -189,3 +189,43 @@ schematic unless said otherwise.
     binding row of both benches met; gain 0.5 to 0.7 dB lower, NF up to 0.1 dB higher (4.38 dB
     at ss_hot); function at ss_cold 10.39 dB (was 10.46); wake-up at ss_hot 132 ns (was 132).
     The earlier entries 5 and 20 give the match as it was before this change.
+
+The stretch row iip3. The block bench (`make iip3-blocks`, tt, extracted core) names the
+limit: referred to the input, LNA +1.3 / 0.0 dBm, core -31.2 / -31.3 dBm, buffer -10.4 /
+-12.4 dBm (1.8 / 2.0 GHz), cascade -31.2 / -31.3 dBm against the macro's -31.2 / -31.3 dBm in
+the same run. The pair, its gates on the tank (kCD = 1), works into the Q-enhanced impedance;
+the trim fixes the loaded Q by rejection, so only the LNA's Gm into the tank or the pair's own
+linearity can move it. -15 dBm needs 18 to 20 dB on the core. NF bounds the first: at ss_hot
+2.0 GHz the tank side (core, tank coils, buffer) is 0.33 of the noise factor (F = 2.70,
+.noise shares), so NF <= 6 dB allows at most about 7 dB less Gm. The row's bench drives -45
+dBm a tone, where the Q-enhanced tank is already compressed about 1.4 dB: at 6 dB less drive
+the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figure is near
+-33 dBm, the review's expected -35 dBm.
+
+33. **Less LNA transconductance into the tank (iip3, attempt 1).** Each cascode split 15 + 15
+    fingers, half to the tank and half to vdd; the input side and its match untouched: 6 dB
+    less Gm into the tank. iip3 at tt (extracted core): -26.9 dBm at 2.0 GHz (+4.4 dB, q 5),
+    -31.5 dBm at 1.8 GHz (q 8 instead of 6): worse band -31.5 dBm. Causes: half the cascode
+    drain capacitance left the tank, the ladder rose about 1 % and the 1.8 GHz trim bought its
+    rejection with two more Q codes; less LNA loading raised the tank's Q at the same code, so
+    6 dB of Gm gave 4.4 dB. With the NF bound this lever ends near -25 dBm. Not kept.
+34. **The pair at twice the current per unit (iip3, attempt 2).** sqn_bias's vbn mirror 4
+    units instead of 2 (200 uA a tail unit; the tails keep their headroom: 2.82 mA at q 15 at
+    tt, 1.92 mA at ss_cold, twice the present). iip3 at tt: -29.8 dBm at 1.8 GHz (q 4 instead
+    of 6), -33.1 dBm at 2.0 GHz (q 4 instead of 5): worse band -33.1 dBm. Cause: the larger
+    overdrive gains about 1.5 dB in moderate inversion, and the doubled Q step lands the
+    2.0 GHz trim on a higher loaded Q than it needs. Not kept.
+35. **The pair's gates through a capacitive divider, kCD = 0.25, gm rescaled (iip3, attempt
+    3; inside the drawn core: schematic only, not drawn).** Per side 0.6 pF (MIM 17.3 um) from
+    the tank to the gates, 1.4 pF (26.5 um) to vss, gates held at vdd through 50 kohm; unit
+    pair 16 um and tail unit 400 uA (4x); measured kCD 0.249, gm 0.47 mS a code a device (0.59
+    before); the fixed MIMs 6.8 um (8.7) to keep the ladder. iip3 at tt, schematic core:
+    -22.6 dBm at 1.8 GHz, -21.5 dBm at 2.0 GHz, against -33.3 / -31.2 dBm for the present
+    core's schematic: +10.7 / +9.7 dB of the 12 dB that 1/kCD gives. Before the fixed MIMs
+    were trimmed the divider's 0.24 pF had moved the ladder down and the 2.0 GHz trim needed
+    q 9: -24.4 dBm. Cause of the miss: -15 dBm needs kCD near 0.1 with gm x10 (the pair at 5
+    to 7 mA at the trimmed code at tt: the supply at or over its 15 mA row; the pair's noise
+    x10, about 5.8 dB NF at ss_hot by the thesis's tank-noise expression, not run) and a
+    capacitive divider into the buffer, which would limit next. Not kept. Not tried: source
+    degeneration of the pair (a core change), which would buy more IIP3 per unit of current
+    than kCD.
