@@ -91,7 +91,7 @@ $(DOCPY):
 	$(DOCPY) -m pip install -q --disable-pip-version-check numpy matplotlib
 datasheet: $(DOCPY)
 	$(DOCPY) scripts/datasheet.py build/signoff/susqen doc \
-	  "signoff run on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+	  "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ values, the band benches' responses, the wake-up waveforms, the model bench's bl
 the model's tables (doc/model_tables.json, `make tables`; doc/safety_check.md, `make
 safety`). The prose is doc/datasheet.in.md; each {{NAME}} in it is replaced here.
 
-Usage: python scripts/datasheet.py RUN_FOLDER DOC_FOLDER "what made the run"
+Usage: python scripts/datasheet.py RUN_FOLDER DOC_FOLDER "the tree, e.g. commit abc1234"
+The run must be of this tree: every input that signoff's report lists must equal its file.
 Fails when a file, a row or a figure that the datasheet needs is missing or cannot be read.
 """
 import csv
@@ -84,7 +85,8 @@ def rows_table(run):
         name = s["name"]
         lo, hi = s.get("min"), s.get("max")
         unit = s.get("unit", "")
-        limit = (f"≥ {lo:g}" if lo is not None else "") + (f" ≤ {hi:g}" if hi is not None else "")
+        limit = " ".join(x for x in (f"≥ {lo:g}" if lo is not None else "",
+                                      f"≤ {hi:g}" if hi is not None else "") if x)
         kind = "stretch" if s.get("stretch") else "binding"
         v = vals.get(name)
         if not v:
@@ -239,8 +241,27 @@ def section(md_path, title):
     return m.group(1).strip()
 
 
+def run_made_by(run, tree):
+    """Names the run: signoff's verdict, and that every input it lists (other than built
+    files) equals this tree's file; a run of other files fails."""
+    rep = json.load(open(need_file(os.path.join(run, "report.json"))))
+    import hashlib
+    differ = []
+    for path, digest in rep["inputs"].items():
+        if path.startswith("build/"):
+            continue
+        full = os.path.join(ROOT, path)
+        if not os.path.isfile(full) or hashlib.sha256(open(full, "rb").read()).hexdigest() != digest:
+            differ.append(path)
+    if differ:
+        raise SheetError(f"the run in {run} is not of this tree: {differ[:5]}")
+    return (f"run of `signoff run signoff/susqen.toml` whose every listed input equals the file "
+            f"of {tree} (verdict {rep['verdict']})")
+
+
 def main(argv):
-    run, doc, made_by = argv[1:4]
+    run, doc, tree = argv[1:4]
+    made_by = run_made_by(run, tree)
     tables = json.load(open(need_file(os.path.join(doc, "model_tables.json"))))
     plot_bands(run, doc)
     plot_tune_codes(run, doc, tables)
