@@ -194,7 +194,7 @@ The model's longer records (`make tables`, `make safety`) are in `doc/model_tabl
 | trimmed codes (tune, q) | | 1.8 GHz: 4, 6; 2.0 GHz: 2, 5 | `band_*` |
 | gain at centre | 30 to 36 dB | 29.65 dB (1.8 GHz), 30.39 dB (2.0 GHz) | `band_*` |
 | rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.39 / 11.07 dB, 10.84 / 12.52 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
-| NF | 2.5 dB | 2.75 dB, 2.87 dB | the 12 nH gate coils alone give 1.44 dB (`doc/failures.md`, 20) |
+| NF | 2.5 dB | 2.75 dB, 2.87 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
 | next Q code's decay | must not oscillate | 85.0 dB, 85.9 dB per 40 ns | `band_*` |
 | supply current | 12 mA | 9.81 mA, 9.72 mA | |
 | power-down current, 85 C | <= 1 uA | 0.12 uA (tt), 0.99 uA (ff_cold) | `pd` |
