@@ -203,9 +203,8 @@ def selectivity(t, v, f_want, f_lo, f_hi, t0, t1, in_ratio_db=0.0):
     return s_lo, s_hi, min(s_lo, s_hi)
 
 
-def iip3_dbm(t, v, f1, f2, t0, t1, pin_dbm):
-    """IIP3 (dBm, available power per tone at the input) from two tones f1 < f2; the worse of
-    the two third-order products 2f1-f2 and 2f2-f1."""
+def two_tones(t, v, f1, f2, t0, t1):
+    """Amplitudes of the tones f1 < f2 and of the third-order products 2f1-f2 and 2f2-f1."""
     if not f1 < f2:
         raise MeasureError("tones must be given low then high")
     a1 = tone_amp(t, v, f1, t0, t1)
@@ -214,6 +213,13 @@ def iip3_dbm(t, v, f1, f2, t0, t1, pin_dbm):
     i_hi = tone_amp(t, v, 2 * f2 - f1, t0, t1)
     if min(a1, a2, i_lo, i_hi) <= 0:
         raise MeasureError("a tone or product is missing at the output")
+    return a1, a2, i_lo, i_hi
+
+
+def iip3_dbm(t, v, f1, f2, t0, t1, pin_dbm):
+    """IIP3 (dBm, available power per tone at the input) from two tones f1 < f2; the worse of
+    the two third-order products 2f1-f2 and 2f2-f1."""
+    a1, a2, i_lo, i_hi = two_tones(t, v, f1, f2, t0, t1)
     lo = pin_dbm + 20 * math.log10(a1 / i_lo) / 2
     hi = pin_dbm + 20 * math.log10(a2 / i_hi) / 2
     return lo, hi, min(lo, hi)
@@ -223,16 +229,9 @@ def block_iip3(t, v, f1, f2, t0, t1, a_in):
     """A block's IIP3 in its own input's unit (peak amplitude of one tone): a_in, the amplitude
     of each input tone, times sqrt(tone / product) at the output, the worse of the two
     third-order products 2f1-f2 and 2f2-f1."""
-    if not f1 < f2:
-        raise MeasureError("tones must be given low then high")
     if not a_in > 0:
         raise MeasureError("no input amplitude")
-    a1 = tone_amp(t, v, f1, t0, t1)
-    a2 = tone_amp(t, v, f2, t0, t1)
-    i_lo = tone_amp(t, v, 2 * f1 - f2, t0, t1)
-    i_hi = tone_amp(t, v, 2 * f2 - f1, t0, t1)
-    if min(a1, a2, i_lo, i_hi) <= 0:
-        raise MeasureError("a tone or product is missing at the output")
+    a1, a2, i_lo, i_hi = two_tones(t, v, f1, f2, t0, t1)
     return min(a_in * math.sqrt(a1 / i_lo), a_in * math.sqrt(a2 / i_hi))
 
 

@@ -108,12 +108,16 @@ VIN = "v(in_p,in_n)"
 IIN = "((v(sp) - v(in_p)) - (v(sn) - v(in_n)))/100"
 
 
+def _lna_with_source(acmag):
+    """The balanced source (noiseless 50 ohm a side), the parent's input network, the LNA."""
+    return (f"vgen gen 0 dc 0 ac {acmag}\nesp sp 0 gen 0 0.5\nesn sn 0 gen 0 -0.5\n"
+            "rsp sp in_p 50 noisy=0\nrsn sn in_n 50 noisy=0\n"
+            "xin in_p in_n g_p g_n s_p s_n 0 sqn_input\n"
+            "xlna g_p g_n s_p s_n tp tn vb vcas en vdd 0 sqn_lna\n")
+
+
 def deck_lna(header, netlist):
-    src = ("vgen gen 0 dc 0 ac 0\nesp sp 0 gen 0 0.5\nesn sn 0 gen 0 -0.5\n"
-           "rsp sp in_p 50 noisy=0\nrsn sn in_n 50 noisy=0\n"
-           "xin in_p in_n g_p g_n s_p s_n 0 sqn_input\n"
-           "xlna g_p g_n s_p s_n tp tn vb vcas en vdd 0 sqn_lna\n")
-    s = _head("lna", header, netlist) + src + _tank_drive() + CTRL_HEAD
+    s = _head("lna", header, netlist) + _lna_with_source(0) + _tank_drive() + CTRL_HEAD
     s += _three_drives("lna", _write_complex("vi", VIN, "lna_RUN_vin.txt")
                        + _write_complex("ii", IIN, "lna_RUN_iin.txt"))
     # the signal: v_gen = 1 V EMF, tank pins held; gm = i_d(out of the block)/(v_gen/2)
@@ -127,17 +131,13 @@ def deck_lna(header, netlist):
 
 
 def deck_lna_noise(header, netlist):
-    src = ("vgen gen 0 dc 0 ac 1\nesp sp 0 gen 0 0.5\nesn sn 0 gen 0 -0.5\n"
-           "rsp sp in_p 50 noisy=0\nrsn sn in_n 50 noisy=0\n"
-           "xin in_p in_n g_p g_n s_p s_n 0 sqn_input\n"
-           "xlna g_p g_n s_p s_n tp tn vb vcas en vdd 0 sqn_lna\n")
-    s = _head("lna noise", header, netlist) + src + _tank_sense() + CTRL_HEAD
+    s = _head("lna noise", header, netlist) + _lna_with_source(1) + _tank_sense() + CTRL_HEAD
     s += f"noise v(tp,tn) vgen {NSWEEP}\nsetplot noise1\n"
     s += "let sn = onoise_spectrum^2\nwrdata lna_noise.txt sn\n.endc\n.end\n"
     return s
 
 
-def _codes(t, q, vhi="{vdd}"):
+def _codes(t, q):
     bits = [(f"vt{k}", t >> k & 1) for k in (2, 1, 0)] + [(f"vq{k}", q >> k & 1) for k in (3, 2, 1, 0)]
     return bits
 

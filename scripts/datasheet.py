@@ -127,6 +127,18 @@ def read_cols(path):
     return w
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, legend):
+    """Labels, title, legend and grid of a datasheet plot; writes it to path."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.legend(**legend)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_bands(run, doc):
     fig, ax = plt.subplots(**FIG)
     for band in ("band_1g8", "band_2g0"):
@@ -136,14 +148,9 @@ def plot_bands(run, doc):
                     label=c if band == "band_1g8" else None)
     for f0 in (1.8, 2.0):
         ax.axvline(f0, color="0.6", lw=0.6, ls=":")
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("Both bands trimmed, every corner (transistors, core extracted)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(doc, "ds_bands.png"))
-    plt.close(fig)
+    finish(fig, ax, "frequency (GHz)", "gain (dB)",
+           "Both bands trimmed, every corner (transistors, core extracted)",
+           os.path.join(doc, "ds_bands.png"), legend=dict(fontsize=7))
 
 
 def model_at(run, corner):
@@ -159,14 +166,9 @@ def plot_tune_codes(run, doc, tables):
     for r in tables["tuning"]["tt"]:
         t, q = r["tune"], r["q"]
         ax.plot(f / 1e9, m.gain_db(f, t, q), lw=1, label=f"tune {t}, q {q}")
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("Eight tune codes at tt, each with its own trimmed q (model)", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(doc, "ds_tune_codes.png"))
-    plt.close(fig)
+    finish(fig, ax, "frequency (GHz)", "gain (dB)",
+           "Eight tune codes at tt, each with its own trimmed q (model)",
+           os.path.join(doc, "ds_tune_codes.png"), legend=dict(fontsize=6, ncol=2))
 
 
 def plot_nf(run, doc):
@@ -180,14 +182,9 @@ def plot_nf(run, doc):
             ax.plot(f / 1e9, m.nf_db(f, t, q), color=COLOURS[c], ls=ls, lw=1,
                     label=f"{c}, {f0 / 1e9:.1f} GHz codes {t}/{q} (model)")
             ax.plot([f0 / 1e9], [fig_["nf_db"]], "o", color=COLOURS[c], ms=4)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("NF (dB)")
-    ax.set_title("NF: lines the model, dots the transistors' .noise at the centre", fontsize=9)
-    ax.legend(fontsize=6)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(doc, "ds_nf.png"))
-    plt.close(fig)
+    finish(fig, ax, "frequency (GHz)", "NF (dB)",
+           "NF: lines the model, dots the transistors' .noise at the centre",
+           os.path.join(doc, "ds_nf.png"), legend=dict(fontsize=6))
 
 
 def plot_wakeup(run, doc):
@@ -201,15 +198,10 @@ def plot_wakeup(run, doc):
         tc, env = sqnmeas.cycle_envelope(t, v, f0, t_en, sqnmeas.need(meta, "t_off", mp))
         ax.plot((tc - t_en) * 1e9, 20 * np.log10(np.maximum(env, 1e-12) / amp), color=COLOURS[c],
                 lw=1, label=c)
-    ax.set_xlabel("time from the enable edge (ns)")
-    ax.set_ylabel("per-cycle gain (dB)")
     ax.set_ylim(0, 40)
-    ax.set_title("Wake-up at 2.0 GHz, trimmed codes (transistors, core extracted)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(doc, "ds_wakeup.png"))
-    plt.close(fig)
+    finish(fig, ax, "time from the enable edge (ns)", "per-cycle gain (dB)",
+           "Wake-up at 2.0 GHz, trimmed codes (transistors, core extracted)",
+           os.path.join(doc, "ds_wakeup.png"), legend=dict(fontsize=7))
 
 
 def plot_qtemp(doc, tables):
@@ -222,14 +214,9 @@ def plot_qtemp(doc, tables):
                     label=f"{proc} {band} trim")
             osc = [r[band]["q_osc"] if r[band]["q_osc"] is not None else np.nan for r in rows]
             ax.plot(temps, osc, color=col, ls=ls, marker="x", ms=4, lw=0.6, alpha=0.6)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("Q code")
-    ax.set_title("Trimmed Q code (o) and lowest oscillating code (x), model", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(doc, "ds_qtemp.png"))
-    plt.close(fig)
+    finish(fig, ax, "temperature (C)", "Q code",
+           "Trimmed Q code (o) and lowest oscillating code (x), model",
+           os.path.join(doc, "ds_qtemp.png"), legend=dict(fontsize=6, ncol=2))
 
 
 def section(md_path, title):
