@@ -85,69 +85,71 @@ crossings, `tb_core`). Codes (tune/q) and peak errors after the trim:
 
 | band, corner | first cut (schematic, CI of 545e56c) | now (extracted core, run below) |
 |---|---|---|
-| 1.8 GHz, tt | 5/6, 11.9 MHz | 4/6, 18.0 MHz |
-| 1.8 GHz, ss_cold | 3/6, 28.9 MHz | 3/5, 11.6 MHz |
-| 1.8 GHz, ss_hot | 3/10, 12.9 MHz | 3/11, 7.4 MHz |
-| 1.8 GHz, ff_cold | 7/3, 31.3 MHz (out of reach) | 6/2, 9.4 MHz |
-| 2.0 GHz, tt | 2/5, 1.3 MHz | 2/5, 3.2 MHz |
-| 2.0 GHz, ss_cold | 1/6, 29.2 MHz | 1/5, 15.8 MHz |
-| 2.0 GHz, ss_hot | 0/10, 36.7 MHz | 1/9, 1.5 MHz |
-| 2.0 GHz, ff_cold | 4/2, 4.9 MHz | 3/2, 14.4 MHz |
+| 1.8 GHz, tt | 5/6, 11.9 MHz | 4/6, 18.8 MHz |
+| 1.8 GHz, ss_cold | 3/6, 28.9 MHz | 3/5, 12.1 MHz |
+| 1.8 GHz, ss_hot | 3/10, 12.9 MHz | 3/11, 7.0 MHz |
+| 1.8 GHz, ff_cold | 7/3, 31.3 MHz (out of reach) | 6/2, 8.4 MHz |
+| 2.0 GHz, tt | 2/5, 1.3 MHz | 2/5, 2.5 MHz |
+| 2.0 GHz, ss_cold | 1/6, 29.2 MHz | 1/5, 16.2 MHz |
+| 2.0 GHz, ss_hot | 0/10, 36.7 MHz | 1/9, 1.1 MHz |
+| 2.0 GHz, ff_cold | 4/2, 4.9 MHz | 3/2, 15.4 MHz |
 
-Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 68 MHz (1.8 GHz,
-ff_cold) and 130 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
-overlaps 1.8 to 2.0 GHz (`ladder` bench, at the 2.0 GHz trim's q): 112 MHz at tt, 111 MHz at
+Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 67.5 MHz (1.8 GHz,
+ff_cold) and 129.7 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
+overlaps 1.8 to 2.0 GHz (`ladder` bench, at the 2.0 GHz trim's q, run before the input match
+was re-centred): 112 MHz at tt, 111 MHz at
 ss_cold, 131 MHz at ss_hot (code 0 to 1, 2130 to 1999 MHz, which touches the band only at its
 top edge; 110 MHz inside it), 84 MHz at ff_cold. A centre elsewhere in the band is met within
 half the step around it: up to 42 MHz at ff_cold and 55 to 66 MHz at the other corners. The
 bound for any 3-bit ladder that keeps both band ends 10 MHz inside the reach at every corner is
 about 43 MHz (half of an 86 MHz top step at ss_hot); this ladder is wider: it gives up that
-bound between the corners for centres that land within 18 MHz at the four corners, where the
+bound between the corners for centres that land within 19 MHz at the four corners, where the
 rows are judged (`doc/failures.md`, 22, gives the search).
 
 ### Every row at every corner
 
-`.ci/run` on a clean clone of commit a26b9d2 (`signoff run signoff/susqen.toml` with the
+`.ci/run` on a clean clone of commit 7f67427 (`signoff run signoff/susqen.toml` with the
 extracted core: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
-each; the pd row at 85 C; CI took 1290 s on 8 cores, with an empty HOME), copied from
-`build/signoff/susqen/spec/table.md` and given its margin at the worst corner
-(worst less limit for a least, limit less worst for a most). Verdict SIGNOFF OPEN: the model's
-row waits for the model; the two stretch rows missed are in `signoff/pending`. The last three
-rows are the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF
-PASS (DRC clean in the kit's KLayout deck and Magic's full rules, LVS match, the tank nodes'
-capacitances to ground 0.58 fF apart at worst, the planted layout fault caught).
+each; the pd row at 85 C; the model's row from its command bench; CI took 1478 s on 8 cores,
+with an empty HOME), copied from `build/signoff/susqen/spec/table.md` and given its margin at
+the worst corner (worst less limit for a least, limit less worst for a most). Verdict SIGNOFF
+PASS; the stretch row iip3 is missed and printed (`signoff/pending`). The last three rows are
+the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF PASS (DRC
+clean in the kit's KLayout deck and Magic's full rules, LVS match, the tank nodes'
+capacitances to ground 0.58 fF apart at worst, the planted layout fault caught). The
+datasheet (`doc/datasheet.md`) gives every row at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.782 | dB | tt | 10.782 | 10.782 | 0.782 | met |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.46 | dB | ss_cold | 10.46 | 11.932 | 0.46 | met |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 27.359 | dB | ss_cold | 27.359 | 31.703 | 17.4 | met |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 28.889 | dB | ss_hot | 28.889 | 33.023 | 18.9 | met |
-| distance of the response's peak from 1.8 GHz | at most 40 | 18.048 | MHz | tt | 7.3776 | 18.048 | 22 | met |
-| distance of the response's peak from 2.0 GHz | at most 40 | 15.809 | MHz | ss_cold | 1.4897 | 15.809 | 24.2 | met |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.975 | dB | ss_cold | 10.975 | 12.389 | 0.975 | met |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.426 | dB | ss_cold | 10.426 | 12.445 | 0.426 | met |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.835 | dB | tt | 10.835 | 12.145 | 0.835 | met |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 12.044 | dB | ff_cold | 12.044 | 12.695 | 2.04 | met |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.1636 | dB | ss_hot | 1.5136 | 4.1636 | 1.84 | met |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.322 | dB | ss_hot | 1.5942 | 4.322 | 1.68 | met |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 79.727 | dB | ff_cold | 79.727 | 112.14 | 78.7 | met |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 67.686 | dB | ff_cold | 67.686 | 87.853 | 66.7 | met |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 58.458 | dB | ss_hot sample 13 | 58.458 | 89.267 | 28.5 | met |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 132 | ns | ss_hot | 58 | 132 | 68 | met |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9474e-06 | mV | ss_hot | 8.11e-08 | 1.9474e-06 | 1 | met |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.10582 | dB | ff_cold | 0.07655 | 0.10582 | 0.894 | met |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.098483 | dB | ss_cold | 0.069202 | 0.098483 | 0.902 | met |
-| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 0.99166 | uA | ff_cold temp=85 | 0.016791 | 0.99166 | 1.01 | met |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8139 | mA | tt | 9.8139 | 9.8139 | 5.19 | met |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7179 | mA | tt | 9.7179 | 9.7179 | 5.28 | met |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 |  | dB |  |  |  |  | not measured |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.355 | dB | ss_cold | -20.874 | -14.355 | 4.36 | met (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -9.5467 | dB | ff_cold | -12.017 | -9.5467 | -0.453 | missed (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.29 | dBm | tt | -31.29 | -31.29 | -16.3 | missed (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.053666 | dB | tt | 0.024249 | 0.053666 | 0.146 | met |
-| 1.8 GHz less the peak of tune code 7 (the bottom of the reach), at the trimmed q | at least 10 | 68.398 | MHz | ff_cold | 68.398 | 271.6 | 58.4 | met |
-| the peak of tune code 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 129.59 | MHz | ss_hot | 129.59 | 361.12 | 120 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 11.07 | dB | tt | 11.07 | 11.07 | 1.07 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.394 | dB | ss_cold | 10.394 | 12.056 | 0.394 | met on the schematic |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.743 | dB | ss_cold | 26.743 | 30.974 | 16.7 | met on the schematic |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 28.417 | dB | ss_hot | 28.417 | 32.433 | 18.4 | met on the schematic |
+| distance of the response's peak from 1.8 GHz | at most 40 | 18.784 | MHz | tt | 6.9598 | 18.784 | 21.2 | met on the schematic |
+| distance of the response's peak from 2.0 GHz | at most 40 | 16.214 | MHz | ss_cold | 1.1048 | 16.214 | 23.8 | met on the schematic |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 11.04 | dB | ss_cold | 11.04 | 12.482 | 1.04 | met on the schematic |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.358 | dB | ss_cold | 10.358 | 12.467 | 0.358 | met on the schematic |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 11.141 | dB | tt | 11.141 | 12.471 | 1.14 | met on the schematic |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 12.017 | dB | ff_cold | 12.017 | 12.667 | 2.02 | met on the schematic |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.2576 | dB | ss_hot | 1.5309 | 4.2576 | 1.74 | met on the schematic |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3835 | dB | ss_hot | 1.5959 | 4.3835 | 1.62 | met on the schematic |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 78.029 | dB | ff_cold | 78.029 | 110.88 | 77 | met on the schematic |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 64.242 | dB | ff_cold | 64.242 | 86.275 | 63.2 | met on the schematic |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 57.843 | dB | ss_hot sample 13 | 57.843 | 89.466 | 27.8 | met on the schematic |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 132 | ns | ss_hot | 57.5 | 132 | 68 | met on the schematic |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.884e-06 | mV | ss_hot | 7.79e-08 | 1.884e-06 | 1 | met on the schematic |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.098993 | dB | ff_cold | 0.082808 | 0.098993 | 0.901 | met on the schematic |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.12002 | dB | ff_cold | 0.064806 | 0.12002 | 0.88 | met on the schematic |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 0.99166 | uA | ff_cold temp=85 | 0.016791 | 0.99166 | 1.01 | met on the schematic |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.726 | mA | tt | 9.726 | 9.726 | 5.27 | met on the schematic |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.63 | mA | tt | 9.63 | 9.63 | 5.37 | met on the schematic |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.026796 | dB | ss_hot | 0.0030406 | 0.026796 | 0.973 | met on the schematic |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.286 | dB | ss_hot | -17.74 | -16.286 | 6.29 | met on the schematic (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.675 | dB | ff_cold | -13.095 | -11.675 | 1.68 | met on the schematic (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.087 | dBm | tt | -31.087 | -31.087 | -16.1 | missed on the schematic (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.050992 | dB | tt | 0.019755 | 0.050992 | 0.149 | met on the schematic |
+| 1.8 GHz less the peak of tune code 7 (the bottom of the reach), at the trimmed q | at least 10 | 67.536 | MHz | ff_cold | 67.536 | 271.62 | 57.5 | met on the schematic |
+| the peak of tune code 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 129.72 | MHz | ss_hot | 129.72 | 361.35 | 120 | met on the schematic |
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
 transistors) every binding row of the band and wake-up benches holds too; the table and the
@@ -166,8 +168,8 @@ signoff hands over (`model/blockruns.py`; the core extracted). The model runs th
 specification's trim itself; the bench then runs the whole macro's AC at the model's codes
 and prints `gain_err_db` (row model_gain, at most 1 dB).
 
-From `signoff run signoff/susqen.toml` on commit fb8e215 (extracted core; the transistors'
-figures from the band benches at their own trim, which picked the same codes at every corner):
+From the CI run above (commit 7f67427, extracted core; the transistors' figures from the
+band benches at their own trim, which picked the same codes at every corner):
 
 | band, corner | model's codes (transistors' trim) | gain, model / transistors (dB) | error (dB) | NF, model / transistors (dB) | S11, model / transistors (dB) | loaded Q (model) | loop gain at q + 1 (model) | lowest oscillating q (model) | supply rejection, no mismatch (model, dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -192,15 +194,15 @@ The model's longer records (`make tables`, `make safety`) are in `doc/model_tabl
 | quantity | plan at tt | bench at tt (run above) | note |
 |---|---|---|---|
 | trimmed codes (tune, q) | | 1.8 GHz: 4, 6; 2.0 GHz: 2, 5 | `band_*` |
-| gain at centre | 30 to 36 dB | 29.65 dB (1.8 GHz), 30.39 dB (2.0 GHz) | `band_*` |
-| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.39 / 11.07 dB, 10.84 / 12.52 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
-| NF | 2.5 dB | 2.75 dB, 2.87 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
-| next Q code's decay | must not oscillate | 85.0 dB, 85.9 dB per 40 ns | `band_*` |
-| supply current | 12 mA | 9.81 mA, 9.72 mA | |
+| gain at centre | 30 to 36 dB | 28.98 dB (1.8 GHz), 29.92 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.48 / 11.03 dB, 11.14 / 12.53 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
+| NF | 2.5 dB | 2.80 dB, 2.90 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
+| next Q code's decay | must not oscillate | 83.1 dB, 83.2 dB per 40 ns | `band_*` |
+| supply current | 12 mA | 9.73 mA, 9.63 mA | |
 | power-down current, 85 C | <= 1 uA | 0.12 uA (tt), 0.99 uA (ff_cold) | `pd` |
-| supply ripple | >= 40 dB | >= 58.5 dB over 80 mismatch samples | `supply` |
-| selectivity from power-down | >= 10 dB | 10.78 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -31.3 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
+| supply ripple | >= 40 dB | >= 57.8 dB over 80 mismatch samples | `supply` |
+| selectivity from power-down | >= 10 dB | 11.07 dB | `function` |
+| IIP3 (stretch) | about -35 dBm | -31.1 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
 
 ## Using it
 
@@ -243,7 +245,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 `signoff/pending`, which CI prints.
 
 The macro has no logic block of its own: the codes are pins, and the enable and code gates
-are transistors inside the blocks.
+are transistors inside the blocks, so no digital flow (RTL, synthesis, place and route)
+applies to it.
 
 ## Documents
 
