@@ -5,7 +5,8 @@ drawn core extracted). Every run is AC or .noise only.
 
 What each run measures (conventions used by the model, model/susqen_model.py):
 - the tank nodes tp, tn carry v_p = v_c + v_d/2 and v_n = v_c - v_d/2, driven by two
-  controlled sources from a DC node at vdd (the tank's DC through its coils);
+  controlled sources from a DC node at vdd (the tank's DC through its coils; in the macro the
+  coils' resistance drops about 15 mV of it, which the runs leave out);
 - a block's currents I_p, I_n flow into the block at its tank pins; its differential current
   is i_d = (I_p - I_n)/2 and its common-mode current i_c = I_p + I_n;
 - three AC drives, one at a time: v_d = 1 (run "dm"), v_c = 1 ("cm"), vdd = 1 ("sup");

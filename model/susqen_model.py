@@ -24,7 +24,9 @@ All tank quantities are differential: v_d = v_p - v_n, i_d = (i_p - i_n)/2, Y = 
 3. Gain from the available source voltage to the differential output (the specification's
    definition):
        H(f) = A_buf(f) * Gm(f) / Y_tank(f),     gain_db = 20 log10 |H|
-4. Peak: the maximum of |H| (1 MHz grid, parabola through the three points about it).
+4. Peak: the maximum of |H| (1 MHz grid over 1.2 to 2.6 GHz, parabola through the three
+   points about it; the transistors' trim searches 1.4 to 2.4 GHz, which holds every code
+   near either band).
    Loaded Q of the tank at its resonance f_r (Im Y_tank = 0):
        Q_L = (f_r / 2) * (d Im Y_tank / df) / Re Y_tank
 5. Loop gain of the pair (ch. 5, Q-enhancement): at f_r of code q,

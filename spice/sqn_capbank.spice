@@ -25,8 +25,9 @@
 * wiring and coupling on each tank node. Unit MIM 13.1 x 13.1 um: 2 fF/um2*171.6 +
 * 0.19 fF/um*52.4 = 0.35 pF (kit tt); fixed MIMs 4 x 8.7 um. Whole macro, extracted core, at
 * the 2.0 GHz trim's q (`ladder` bench): code 0 at 2242 (tt), 2149 (ss_cold), 2130 (ss_hot),
-* 2361 MHz (ff_cold); code 7 at 1628, 1544, 1533, 1732 MHz; each band end lies >= 68 MHz
-* inside the reach, and the trimmed peaks land within 18 MHz of 1.8 and 2.0 GHz. The steps
+* 2361 MHz (ff_cold); code 7 at 1628, 1544, 1533, 1732 MHz (`ladder`, before the input match
+* was re-centred); with it, each band end lies >= 67.5 MHz inside the reach and the trimmed
+* peaks land within 19 MHz of 1.8 and 2.0 GHz (band benches, CI of 7f67427). The steps
 * are wider than the narrowest ladder that reaches both ends (84 to 131 MHz against ~86 at
 * the top at ss_hot) so that the four corners' centres fall near codes (README, "The ladder").
 *   tb_core (tank alone, extracted core, q = 0), tt: 2211 2084 1976 1883 1802 1731 1667

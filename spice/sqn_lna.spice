@@ -24,8 +24,9 @@
 * ch. 2; design review: a plain Vds = Vgs mirror would err by +15..30 % at L = 0.15).
 *
 * Match (per side, 1.9 GHz): Re Zin = wT_eff*Ls + R_Lg + R_Ls = 37 + 17.6 + 1.3 ~ 56 ohm
-* (block bench at tt: 55.4 ohm), wT_eff = gm/Cgs_tot ~ 41e9 rad/s including overlap and Cgd
-* of m1 (w = 600); C_B in the parent resonates the rest of Lg + Ls. The external gate-source
+* (block bench at tt: 55.4 ohm), wT_eff ~ 41e9 rad/s as that measured Re Zin gives it (m1,
+* w = 600; gm/Cgs of the device alone, 46 mS / 0.8 pF, would give 57e9: the overlap and Cgd
+* seen at the gate lower it); C_B in the parent resonates the rest of Lg + Ls. The external gate-source
 * capacitance of the thesis (sec. 2.4) is not needed: with this kit the 3 mA device, sized
 * for gm, already lands at wT_eff*Ls ~ 37 ohm, and added Cgs only lowered Gm and raised NF.
 * Why Re Zin is centred above 50 ohm: in the macro the tank reaches the gate through m1's
@@ -51,7 +52,7 @@
 
 .subckt sqn_lna g_p g_n s_p s_n d_p d_n vb vcas en vdd vss
 * input device: w = 600 (wf 3.33 x 180): gm ~ 46 mS at 3 mA (gm/Id ~ 15, where gm flattens
-* with W) and Cgs_tot ~ 0.8 pF, which gives wT_eff*Ls ~ 37 ohm at Ls = 0.9 nH with no added
+* with W) and Cgs ~ 0.8 pF; with overlap and Cgd, wT_eff*Ls ~ 37 ohm at Ls = 0.9 nH with no added
 * gate-source capacitance. The large Cgs_tot lets C_B shrink to 2.1 pF: less charge for the
 * 100 uA bias at wake-up (gate 1 % in ~80 ns, against ~100 ns at w = 540 with C_B = 2.9 pF)
 * and a larger R_b, at the same NF (w = 450 needed a 130 fF gate-source MIM, worse NF)

@@ -93,13 +93,19 @@ def test_selectivity_worse_side_both_orders(lo, hi):
     assert s == pytest.approx(-20 * math.log10(0.3), abs=0.02)
 
 
-@pytest.mark.parametrize("ilo,ihi", [(1e-3, 3e-3), (3e-3, 1e-3)])
-def test_iip3_both_orders(ilo, ihi):
-    f1, f2 = 1.995e9, 2.005e9
+def two_tone_signal(f1, f2, ilo, ihi):
+    """Tones of 0.1 at f1 < f2 and third-order products ilo at 2f1-f2, ihi at 2f2-f1."""
     t = np.arange(0, 200e-9 + 1e-12, 1 / f2 / 50)
     v = (0.1 * np.cos(2 * math.pi * f1 * t) + 0.1 * np.cos(2 * math.pi * f2 * t)
          + ilo * np.cos(2 * math.pi * (2 * f1 - f2) * t)
          + ihi * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    return t, v
+
+
+@pytest.mark.parametrize("ilo,ihi", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_iip3_both_orders(ilo, ihi):
+    f1, f2 = 1.995e9, 2.005e9
+    t, v = two_tone_signal(f1, f2, ilo, ihi)
     lo, hi, x = m.iip3_dbm(t, v, f1, f2, 0, 200e-9, -40.0)
     assert lo == pytest.approx(-40 + 20 * math.log10(0.1 / ilo) / 2, abs=0.05)
     assert hi == pytest.approx(-40 + 20 * math.log10(0.1 / ihi) / 2, abs=0.05)
@@ -119,10 +125,7 @@ def test_block_iip3_of_a_cubic():
 @pytest.mark.parametrize("ilo,ihi", [(1e-3, 4e-3), (4e-3, 1e-3)])
 def test_block_iip3_worse_side_both_orders(ilo, ihi):
     f1, f2 = 1.795e9, 1.805e9
-    t = np.arange(0, 200e-9 + 1e-12, 1 / f2 / 50)
-    v = (0.1 * np.cos(2 * math.pi * f1 * t) + 0.1 * np.cos(2 * math.pi * f2 * t)
-         + ilo * np.cos(2 * math.pi * (2 * f1 - f2) * t)
-         + ihi * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    t, v = two_tone_signal(f1, f2, ilo, ihi)
     assert m.block_iip3(t, v, f1, f2, 0, 200e-9, 0.02) == pytest.approx(0.02 * 5.0, rel=2e-3)
 
 
