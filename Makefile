@@ -6,16 +6,16 @@ PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout layout-png tables safety datasheet clean
+.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout extracted layout-png tables safety datasheet clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
-sim: layout
+sim: extracted
 	$(SIGNOFF) sim signoff/susqen.toml band_2g0 --corner $(CORNER)
 
 # measurement tests, then the whole sign-off, then the list of what is still open (printed
 # whatever the verdict); the exit status is the tests' and the sign-off's
-test: measure-tests layout
+test: measure-tests extracted
 	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/susqen.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -28,10 +28,19 @@ build/layout/sqn_core.gds: layout/sqn_core.tcl layout/part_capbank.tcl layout/pa
 	  || { tail -30 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -30 build/layout/magic.log; exit 1; }
 
+# the netlist that signoff/susqen.toml simulates for the drawn core (its key `extracted`):
+# signoff's own extraction of the core (C only), with each transistor's parallel fingers
+# written as one device of m fingers (layout/merge_fingers.py); signoff matches it against the
+# schematic again and holds it to Magic's capacitance
+extracted: build/extracted/sqn_core.merged.spice
+build/extracted/sqn_core.merged.spice: build/layout/sqn_core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml sqn_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sqn_core.spice $@
+
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/susqen.toml
 
@@ -45,23 +54,23 @@ layout-png: layout
 
 # each block's own bench at one corner of signoff/crossings.toml (tt unless CORNER= says)
 BLOCKS := tb_lna tb_bias tb_buffer tb_core
-blocks: layout
+blocks: extracted
 	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) --corner $(CORNER) --out build/blocks/$(CORNER)
 
 # each block's IIP3 and their cascade against the whole macro's, at one corner (tt unless
 # CORNER= says; about 15 minutes a corner): benches/blocks/tb_iip3_blocks.sp
-iip3-blocks: layout
+iip3-blocks: extracted
 	$(SIGNOFF) sim signoff/crossings.toml tb_iip3_blocks --corner $(CORNER) --out build/iip3-blocks/$(CORNER)
 
 # the code-to-peak table of the whole macro at the four corners (placing the ladder)
-ladder: layout
+ladder: extracted
 	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
 
 # the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
 # every block's bench, both band benches and the wake-up at slow and cold, fast and hot at
 # low supply, and passives against transistors; the table goes to doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
-crossings: layout
+crossings: extracted
 	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 wakeup \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
@@ -71,14 +80,14 @@ crossings: layout
 # (1.8 V), ss (1.7 V, high R and C) and ff (1.9 V, low R and C) from -40 to 85 C, then the
 # tuning table, the trimmed codes against temperature and the safety table
 TEMPS := -40,-15,10,27,35,60,85
-tables: layout
+tables: extracted
 	$(SIGNOFF) sim signoff/susqen.toml model --corner tt,ss_hot,ff_cold --at temp=$(TEMPS) \
 	  -j 6 --out build/tables 2>&1 | tee build/tables.log
 	$(PYTHON) model/tables.py build/tables doc/model_tables.md \
 	  "make tables on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 # the safety table spot-checked by transients of the whole macro at ff_cold (after tables)
-safety: layout
+safety: extracted
 	$(PYTHON) scripts/safety.py doc/model_tables.json doc/safety_check.md \
 	  "make safety on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 

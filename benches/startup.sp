@@ -22,8 +22,17 @@ vgen gen 0 dc 0 ac 1 sin(0 {tone_emf} {ftarget} 2.0u 0)
 setplot const
 let su_tmax = 1/ftarget/50
 let su_amp = tone_emf/2
-save v(out_p) v(out_n) v(gen)
-tran $&su_tmax 2.2u 0 $&su_tmax
+let su_tfine = 1.99e-6
+save v(out_p) v(out_n)
+* two phases in one run: the ramp and the bias's start, with no RF anywhere, under ngspice's
+* own step control (nostepsizelimit: the step bounded by the error control and a fiftieth of
+* the run); from 10 ns before the tone to the end the step is held at tstep, T/50 of the tone
+set nostepsizelimit
+stop when time > $&su_tfine
+tran $&su_tmax 2.2u
+unset nostepsizelimit
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

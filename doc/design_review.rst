@@ -3,8 +3,9 @@ Susqen design review
 
 One table for every finding on Susqen: the plan's review (R1 to R15, before any circuit
 existed), a second reading of the plan (C1), the review of the first cut (R16 to R24) and
-the model's stage with the stretch rows (R25 on). Each
-row gives the failing case, its severity, the fix (or the reason for none) and the test or run
+the model's stage with the stretch rows (R25 to R30), and the review of the drawn core and
+the model (R31 on: the sign-off's cost, the wiring resistance, and the later stages' faults,
+open until those stages). Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that covers it. "Run" names a ``signoff sim`` or ``signoff run`` of ``signoff/susqen.toml``
 unless another configuration is named.
 
@@ -104,8 +105,10 @@ not the circuit.
      - With ``sqn_core`` an included parent, no row would ever simulate the extracted core.
      - ``sqn_core`` is the listed cell with its ``layout`` key; ``sqn_capbank`` and
        ``sqn_negres`` left the list.
-     - ``signoff/susqen.toml``; every row's status reads "on the extracted layout" in the
-       README's table.
+     - ``signoff/susqen.toml``; each run's ``cells.spice`` holds the extracted core. The
+       status column of signoff's table (and the README's) reads "on the schematic" on every
+       row, because the LNA, bias and buffer stay schematics and a row is named by its
+       least-drawn block.
    * - R12
      - medium
      - The NF split (coils 0.5 dB) and the gain contradicted each other.
@@ -117,8 +120,9 @@ not the circuit.
      - The buffer's negative input conductance with 300 fF moves gain by 0.9 to 3 dB: a model
        without it fails model_gain.
      - The model sums block-measured admittances, the buffer's with its 300 fF.
-     - Open: comes with the model (``signoff/pending``: model); ``tb_buffer`` prints the input
-       admittance.
+     - Row model_gain (the model bench at every corner; worst 0.03 dB); ``tb_buffer`` prints
+       the input admittance; ``tests/test_model.py`` (the buffer's admittance in the tank's
+       sum).
    * - R14
      - low
      - CI with a re-parse per trim step: 35 to 60 minutes.
@@ -265,3 +269,81 @@ not the circuit.
        supply current and NF rows, and then a divider into the buffer. The row stays pending
        with its best figure and the three records.
      - Row iip3 (stretch); ``make iip3-blocks``; ``doc/failures.md``, 33 to 35.
+   * - R31
+     - high
+     - "Tunable from 1.8 to 2.0 GHz" holds at the band ends only: the 3-bit ladder's steps
+       inside the band are 95 to 131 MHz, so a centre between two codes lands up to half a
+       step off (the band bench's trim pointed at 1.95 GHz: 43.8 MHz off at tt, 50.8 MHz at
+       ss_cold with 8.96 dB of rejection on the low side).
+     - Open: a 2-bit fine bank beside the 3-bit bank, the trim over 32 tune words and channel
+       rows at every corner (the next stage).
+     - Not yet built.
+   * - R32
+     - high
+     - CI cost about 430 CPU-minutes (function 22 to 25 minutes a corner, wake-up 28 to 30,
+       start-up 28, the supply row 57 in all) and two wake-up runs passed their 30-minute
+       time-out; on a 2-core machine CI would pass its 120-minute limit.
+     - The drawn core's parallel fingers merged for simulation (``layout/merge_fingers.py``:
+       316 fingers as 98 devices, the same netlist otherwise; signoff matches it and holds its
+       capacitance); the function and start-up benches under ngspice's own step control where
+       no row reads (before the function's window, through the start-up's ramp); the wake-up
+       stepped at T/25 with its tone where the trapezoidal rule maps it onto the centre.
+       Figures unchanged at tt, old against new deck (``doc/failures.md``, 36).
+     - ``.ci/run`` prints every run's time (``scripts/run_times.py``,
+       ``tests/test_run_times.py``) and the CPU time of all it ran; the README's results name
+       the CI run and its CPU-minutes; ``tests/test_merge.py``.
+   * - R33
+     - medium
+     - The extraction is C only: the core's tank straps and joins carry no resistance in any
+       row, though an ohm in series in the tank is worth a quarter of the coil's loss.
+     - Estimated by hand from the layout and by Magic's resistance extraction once outside CI:
+       0.29 to 0.53 ohm a side, the core's unloaded Q down 8 % (code 0) to 13 % (code 7), over
+       the 3 % bar: the parent holds ``sqn_straps`` (0.51 ohm of the kit's metal5 resistor a
+       side, marked as an estimate) between the tank node and the core, the model's core block
+       too; the trim takes it up (one Q code more at tt).
+     - Every row; ``tests/test_model.py`` (the model's core block behind the straps, nodal
+       closed form); ``doc/failures.md``, 40.
+   * - R34
+     - high
+     - Automatic Q tuning against a replica tank would put an oscillator in the receive band:
+       a replica at the edge of oscillation drives about 1.2 mA through its coils, and a
+       coupling of 0.001 to a tank coil puts about 0.5 mV on the tank, as large as a -88 dBm
+       wanted signal.
+     - Open (a later stage): the calibration uses the main tank itself while the receiver is
+       idle; no replica is built.
+     - Not yet built.
+   * - R35
+     - high
+     - A later Q calibration's detector would misread the oscillation code: the pair limits
+       its own amplitude, growth from a small kick takes about 400 ns at ff_cold, a candidate
+       after an oscillating one still rings, and "no code oscillates" has no result.
+     - Open (a later stage): quench before each candidate, decide on growth, wait sized at
+       ff_cold, q_osc = 16 when none oscillates.
+     - Not yet built.
+   * - R36
+     - high
+     - A trim or calibration holds only at its own temperature: the lowest oscillating code
+       moves 3 to 4 codes over -40 to 85 C (R29).
+     - Open (a later stage): the pair's bias given the temperature slope of the tank's loss, so
+       that a code trimmed once holds over temperature.
+     - Not yet built.
+   * - R37
+     - medium
+     - A 2 us calibration transient with cosimulated logic would take about 37 minutes of one
+       core, over the CI budget of R32.
+     - Open (a later stage): a calibration of about 0.6 us, one corner in CI.
+     - Not yet built.
+   * - R38
+     - high
+     - Drawing the bias would disarm both circuit faults, which patch its schematic: the
+       extraction would be simulated instead.
+     - Open (a later stage): faults planted in size variables read by both the layout script
+       and the schematic.
+     - Not yet built.
+   * - R39
+     - medium
+     - Cosimulated logic draws no supply current: its leakage and a clock left running would
+       reach neither the power-down nor the supply-current row.
+     - Open (a later stage): the clock gated inside, the logic behind a header switch, its
+       routed netlist as the kit's cells in those benches.
+     - Not yet built.

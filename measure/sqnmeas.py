@@ -8,7 +8,7 @@ parse, or too short a record raises MeasureError, and the command exits non-zero
 
 Definitions (the specification, "Definitions used by the rows"; the plan's bench list):
 - per-cycle envelope: the amplitude of the fundamental over each whole period of the tone,
-  from a one-bin Fourier sum on a uniform resampling of that period;
+  from a least-squares fit of a tone and an offset to the record's samples in that period;
 - wake-up: the last time, after the enable edge, that the per-cycle envelope lies outside
   +-1 dB of its mean over 700 to 800 ns after the edge; start error: |that mean as gain less
   the AC gain at the same codes|;
@@ -125,28 +125,49 @@ def tone_amp(t, v, f, t0, t1, per_period=64):
     return float(2.0 * abs(np.mean(vu * np.exp(-2j * math.pi * f * tu))))
 
 
-def cycle_envelope(t, v, f, t0, t1):
-    """Per-cycle envelope: (centre times, amplitudes) over the whole periods in [t0, t1]."""
+def cycle_envelope(t, v, f, t0, t1, min_per_cycle=8):
+    """Per-cycle envelope: (centre times, amplitudes) over the whole periods in [t0, t1], each
+    the amplitude of a least-squares fit of a*cos + b*sin + c at f to the record's own samples
+    in that period: exact for a sampled tone whatever the step (a resampling by straight lines
+    would read a tone stepped at T/25 0.046 dB low). A period with fewer than min_per_cycle
+    samples fails."""
     period = 1.0 / f
     ncyc = int(math.floor((t1 - t0) / period + 1e-9))
     if ncyc < 1:
         raise MeasureError("window shorter than one period")
-    n = ncyc * 64
-    tu, vu = _uniform(t, v, t0, t0 + ncyc * period, n)
-    rot = (vu * np.exp(-2j * math.pi * f * tu)).reshape(ncyc, 64)
-    amps = 2.0 * np.abs(rot.mean(axis=1))
+    t_end = t0 + ncyc * period
+    if t0 < t[0] - 1e-15 or t_end > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:.4g}..{t_end:.4g} s lies outside the record "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    sel = (t >= t0) & (t < t_end)
+    ts, vs = t[sel], v[sel]
+    k = np.minimum(np.floor((ts - t0) * f).astype(int), ncyc - 1)
+    if np.min(np.bincount(k, minlength=ncyc)) < min_per_cycle:
+        raise MeasureError(f"fewer than {min_per_cycle} samples in a period of {f:.6g} Hz")
+    ph = 2 * math.pi * f * (ts - t0)
+    basis = (np.cos(ph), np.sin(ph), np.ones_like(ph))
+    ata = np.empty((ncyc, 3, 3))
+    atb = np.empty((ncyc, 3))
+    for i in range(3):
+        atb[:, i] = np.bincount(k, basis[i] * vs, minlength=ncyc)
+        for j in range(i, 3):
+            ata[:, i, j] = ata[:, j, i] = np.bincount(k, basis[i] * basis[j], minlength=ncyc)
+    coef = np.linalg.solve(ata, atb[..., None])[..., 0]
+    amps = np.hypot(coef[:, 0], coef[:, 1])
     centres = t0 + (np.arange(ncyc) + 0.5) * period
     return centres, amps
 
 
 # ----------------------------------------------------------------------------- figures
-def wake(t, v, f, t_en, amp_avail, final=(700e-9, 800e-9), tol_db=1.0):
+def wake(t, v, f, t_en, amp_avail, final=(700e-9, 800e-9), tol_db=1.0, t_stop=None):
     """Wake-up time (s after the edge) and the final gain (dB from the available amplitude).
     Wake-up is the end of the last cycle whose envelope lies outside +-tol_db of the mean
-    envelope over the final window; 0 when none does."""
+    envelope over the final window; 0 when none does. With t_stop (the tone's end, when it
+    stops before the final window's end), the cycles end there."""
     if amp_avail <= 0:
         raise MeasureError("no input amplitude")
-    tc, env = cycle_envelope(t, v, f, t_en, t_en + final[1])
+    t_end = t_en + final[1] if t_stop is None else min(t_en + final[1], t_stop)
+    tc, env = cycle_envelope(t, v, f, t_en, t_end)
     fin = (tc >= t_en + final[0]) & (tc <= t_en + final[1])
     if np.count_nonzero(fin) < 8:
         raise MeasureError("too few cycles in the final window")
@@ -277,9 +298,14 @@ def post_wakeup(d):
     for band in ("1g8", "2g0"):
         meta, mp, t, v = _load(d, f"wake_{band}")
         f = need(meta, "ftarget", mp)
+        # the tone's frequency in the simulation, which the held step maps onto the centre
+        # (benches/lib/wake1.sp): the envelope is taken over its periods
+        ft = need(meta, "ftone", mp)
+        if not 0.9 * f < ft <= f:
+            raise MeasureError(f"{mp}: tone {ft:.6g} Hz is not a held step's image of the centre {f:.6g} Hz")
         t_en = need(meta, "t_en", mp)
         t_off = need(meta, "t_off", mp)
-        t_w, g = wake(t, v, f, t_en, need(meta, "amp_avail", mp))
+        t_w, g = wake(t, v, ft, t_en, need(meta, "amp_avail", mp), t_stop=t_off)
         err = abs(g - need(meta, "gain_ac_db", mp))
         r = ring_mv(t, v, t_off + 100e-9, t_off + 150e-9)
         _emit(f"wake_{band}_ns", t_w * 1e9)

@@ -24,7 +24,8 @@ Blocks (each run has its own copy of sqn_bias, which the macro shares):
   voltage, injected into the tank (sign: current out of the block); the input's
   differential voltage and current (vin_, iin_) in runs "sig" and "dm", so that the model
   finds the input impedance with the tank's swing fed back through the cascode (S11);
-- core: sqn_core at every tune code (0..7) and Q code (0..15);
+- core: sqn_core behind the parent's strap estimate (sqn_straps) at every tune code (0..7)
+  and Q code (0..15);
 - buf: sqn_buffer with the parent's wire estimates (sqn_wires) and 300 fF per output; its
   gains a_d, a_dc, a_dr (v(out_p) - v(out_n) per unit drive of each run) and its output
   noise s_vo (V^2/Hz, tank pins held);
@@ -146,7 +147,8 @@ def _codes(t, q):
 def _core_pins():
     pins = "".join(f"vt{k} tune{k} 0 0\n" for k in (2, 1, 0))
     pins += "".join(f"vq{k} q{k} 0 0\n" for k in (3, 2, 1, 0))
-    return pins + "xcore tp tn tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core\n"
+    return pins + ("xstrap tp tn tpk tnk sqn_straps\n"
+                   "xcore tpk tnk tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core\n")
 
 
 def _set_codes(t, q, vdd):

@@ -228,6 +228,26 @@ def section(md_path, title):
     return m.group(1).strip()
 
 
+def coils():
+    """The coils line, read from the netlists that every bench simulates: the tank, gate and
+    source coils' inductances in spice/susqen.spice and the Q that spice/sqn_coil.spice sizes
+    their loss for."""
+    top = open(need_file(os.path.join(ROOT, "spice", "susqen.spice"))).read()
+    coil = open(need_file(os.path.join(ROOT, "spice", "sqn_coil.spice"))).read()
+    lval = {}
+    for name, what in (("xltp", "tank"), ("xlgp", "gate"), ("xlsp", "source")):
+        m = re.search(rf"^{name}\s+\S+\s+\S+\s+sqn_coil\s+lval=([0-9.]+)n\s*$", top, re.M)
+        if not m:
+            raise SheetError(f"spice/susqen.spice: no coil {name} with lval in nH")
+        lval[what] = m.group(1)
+    m = re.search(r"^\.param rq = \{2\*3\.14159265\*([0-9.e]+)\*lval/([0-9.]+)\}", coil, re.M)
+    if not m:
+        raise SheetError("spice/sqn_coil.spice: no loss sized as 2*pi*f*lval/Q")
+    f_ghz, q = float(m.group(1)) / 1e9, m.group(2)
+    return (f"six, lumped and outside the drawn core: 2 x {lval['tank']} nH tank, 2 x {lval['gate']} nH "
+            f"gate, 2 x {lval['source']} nH source, Q = {q} at {f_ghz:g} GHz")
+
+
 def run_made_by(run, tree):
     """Names the run: signoff's verdict, and that every input it lists (other than built
     files) equals this tree's file; a run of other files fails."""
@@ -257,6 +277,7 @@ def main(argv):
     plot_qtemp(doc, tables)
     subs = {
         "MADE_BY": made_by,
+        "COILS": coils(),
         "ROWS": rows_table(run),
         "CODES": codes_table(run),
         "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),

@@ -192,8 +192,9 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     assert got["wake_1g8_ns"] == pytest.approx(expect[0] * 1e9, abs=1.0)
     assert got["wake_2g0_ns"] == pytest.approx(expect[1] * 1e9, abs=1.0)
     assert got["wake_ns"] == pytest.approx(max(expect) * 1e9, abs=1.0)
-    # the wake-up bench steps at T/50: the trapezoidal rule's warping of the tank's resonance
-    # (0.13 % in frequency) leaves ~0.2 dB between the transient's gain and AC on this
-    # stand-in's flank; a gain taken from the wrong reference would be off by decibels
-    assert 0 <= got["start_err_db"] < 0.25
+    # the wake-up bench steps at T/25 with its tone put where the trapezoidal rule's warping
+    # maps it onto the centre: the transient's gain equals AC's (5e-5 dB here; the plan's T/50
+    # with the tone at the centre left 0.17 dB, and T/25 so would leave about 0.7 dB on this
+    # stand-in's flank); a gain taken from the wrong reference would be off by decibels
+    assert 0 <= got["start_err_db"] < 0.01
     assert got["ring_mv"] < 1e-3

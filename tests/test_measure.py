@@ -37,7 +37,27 @@ def test_wake_rising(tau):
     t_w, g = m.wake(t, v, F, t_en, amp_avail=1e-3)
     expect = -tau * math.log(1 - 10 ** (-1 / 20))  # 2.22 tau
     assert t_w == pytest.approx(expect, abs=1.0e-9)
-    assert g == pytest.approx(20.0, abs=0.02)  # linear resampling at T/50: -0.011 dB
+    assert g == pytest.approx(20.0, abs=0.002)
+
+
+@pytest.mark.parametrize("per", [25, 50])
+def test_wake_gain_exact_at_the_benchs_step(per):
+    # the wake-up bench steps at T/25 of its tone: the per-cycle fit reads the tone's gain
+    # exactly there (a resampling by straight lines read 0.046 dB low, a factor of 2 in
+    # amplitude 6 dB), and the wake-up time as at a fine step
+    f, t_en, tau = 1.79e9, 50e-9, 20e-9
+    t = np.arange(0, t_en + 810e-9, 1 / f / per)
+    a = np.where(t > t_en, 10e-3 * (1 - np.exp(-(t - t_en) / tau)), 0.0)
+    v = a * np.sin(2 * math.pi * f * (t - t_en)) + 0.3e-3
+    t_w, g = m.wake(t, v, f, t_en, amp_avail=1e-3)
+    assert g == pytest.approx(20.0, abs=0.002)
+    assert t_w == pytest.approx(-tau * math.log(1 - 10 ** (-1 / 20)), abs=1.0e-9)
+
+
+def test_cycle_envelope_needs_samples_in_each_period():
+    t = np.arange(0, 100e-9, 1 / F / 5)
+    with pytest.raises(m.MeasureError):
+        m.cycle_envelope(t, np.sin(2 * math.pi * F * t), F, 0, 90e-9)
 
 
 def test_wake_overshoot_from_above():
@@ -232,15 +252,19 @@ def test_pd_current_into_the_supply_fails(tmp_path):
     assert rc != 0 and "pd_ua" not in v
 
 
-def write_wake(d, band, f, tau):
-    t_en, t_off = 50e-9, 850e-9
-    t = np.arange(0, 1.0e-6 + DT / 4, 1 / f / 50)
+def write_wake(d, band, f, tau, ftone=None):
+    # as the bench writes it: the tone at ftone (the held step's pre-image of the centre,
+    # 0.5 % under it at T/25), stopped after a whole number of its periods at t_off
+    ft = f * 0.99475 if ftone is None else ftone
+    t_en = 50e-9
+    t_off = t_en + math.floor(800e-9 * ft) / ft
+    t = np.arange(0, 1.0e-6 + DT / 4, 1 / f / 25)
     a = np.where((t > t_en) & (t < t_off), 10e-3 * (1 - np.exp(-(t - t_en) / tau)), 0.0)
-    v = a * np.sin(2 * math.pi * f * t)
+    v = a * np.sin(2 * math.pi * ft * (t - t_en))
     np.savetxt(d / f"wake_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
                header="time v(out_p) v(out_n)", comments=" ")
     (d / f"meta_wake_{band}.txt").write_text(
-        f"ftarget {f}\nt_en {t_en}\nt_off {t_off}\namp_avail 1e-3\ngain_ac_db 20.3\n")
+        f"ftarget {f}\nt_en {t_en}\nftone {ft}\nt_off {t_off}\namp_avail 1e-3\ngain_ac_db 20.3\n")
 
 
 @pytest.mark.parametrize("tau1,tau2", [(20e-9, 40e-9), (40e-9, 20e-9)])
@@ -250,8 +274,20 @@ def test_wakeup_worse_band_both_orders(tmp_path, tau1, tau2):
     rc, v = run_post("wakeup", tmp_path)
     assert rc == 0
     assert v["wake_ns"] == pytest.approx(-40 * math.log(1 - 10 ** (-1 / 20)), abs=1.0)
-    assert v["start_err_db"] == pytest.approx(0.3, abs=0.02)
+    assert v["start_err_db"] == pytest.approx(0.3, abs=0.002)
     assert v["ring_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("ftone", [None, 2.1e9, 1.5e9])
+def test_wakeup_tone_off_the_centres_image_fails(tmp_path, ftone):
+    # no ftone in the meta, or one that no held step maps onto the centre, must fail
+    write_wake(tmp_path, "1g8", 1.8e9, 20e-9)
+    write_wake(tmp_path, "2g0", 2.0e9, 20e-9, ftone=ftone)
+    if ftone is None:
+        p = tmp_path / "meta_wake_2g0.txt"
+        p.write_text("".join(l for l in p.read_text().splitlines(True) if not l.startswith("ftone")))
+    rc, v = run_post("wakeup", tmp_path)
+    assert rc != 0 and "wake_ns" not in v
 
 
 def write_func(d, band, f, lo, hi):

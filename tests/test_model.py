@@ -238,6 +238,73 @@ def kit_header(tmp_path):
     return str(p)
 
 
+def strap_ohms(tmp_path, header):
+    """The parent's strap estimate (sqn_straps in spice/susqen.spice) as ngspice has it at
+    the header's corner: the DC resistance of one side."""
+    deck = (f"* one strap\n.include {header}\n.include {ROOT}/spice/susqen.spice\n"
+            "v1 a 0 dc 1\nx1 a 0 b 0 sqn_straps\nvb b 0 dc 0\n.control\nop\n"
+            "let r = 1/abs(i(v1))\nprint r\n.endc\n.end\n")
+    (tmp_path / "strap.sp").write_text(deck)
+    import subprocess
+    r = subprocess.run(["ngspice", "-b", "strap.sp"], cwd=tmp_path, capture_output=True, text=True)
+    m = __import__("re").search(r"^r = ([-+0-9.eE]+)", r.stdout, __import__("re").M)
+    assert r.returncode == 0 and m, r.stdout[-1500:]
+    return float(m.group(1))
+
+
+def core_behind_straps(f, q, rs, r1=1e3, r2=2e3, c=1e-12, g=1e-4, r_m=None):
+    """The stand-in core (tests/cases/model_standin_cells.spice) behind a series resistance
+    rs on each tank pin, by nodal analysis: the d/c matrix entries, or with r_m (the noise
+    run's sense resistors) the differential Norton noise current s_id = S_v/(4 r_m^2)."""
+    out = []
+    for fk in np.atleast_1d(f):
+        w = 2 * np.pi * fk
+        gs = 1 / rs
+        # nodes: 0 P, 1 N, 2 p', 3 n', 4 r (vdd)
+        y = np.zeros((5, 5), complex)
+
+        def branch(a, b, yy):
+            y[a, a] += yy
+            y[b, b] += yy
+            y[a, b] -= yy
+            y[b, a] -= yy
+
+        branch(0, 2, gs)
+        branch(1, 3, gs)
+        branch(2, 3, 1j * w * c - q * g)
+        y[2, 2] += 1 / r1
+        branch(2, 4, 1 / r2)
+        if r_m is None:
+            e, i = [0, 1, 4], [2, 3]
+            yx = y[np.ix_(e, e)] - y[np.ix_(e, i)] @ np.linalg.solve(y[np.ix_(i, i)], y[np.ix_(i, e)])
+            res = {}
+            for run, v in (("d", [0.5, -0.5, 0]), ("c", [1, 1, 0]), ("r", [0, 0, 1])):
+                cur = yx @ np.array(v, complex)
+                res["y_d" + run] = (cur[0] - cur[1]) / 2
+                res["y_c" + run] = cur[0] + cur[1]
+            out.append(res)
+        else:
+            # noise: vdd and the sense resistors' far ends at AC ground
+            yn = y[:4, :4].copy()
+            yn[0, 0] += 1 / r_m
+            yn[1, 1] += 1 / r_m
+            z = np.linalg.inv(yn)
+            kt4 = 4 * K * 300.15
+            srcs = [((0, 2), kt4 * gs), ((1, 3), kt4 * gs), ((2, None), kt4 / r1), ((2, None), kt4 / r2)]
+            sv = 0.0
+            for (a, b), s in srcs:
+                inj = np.zeros(4, complex)
+                inj[a] += 1
+                if b is not None:
+                    inj[b] -= 1
+                v = z @ inj
+                sv += abs(v[0] - v[1]) ** 2 * s
+            out.append(sv / (4 * r_m ** 2))
+    if r_m is None:
+        return {k: np.array([o[k] for o in out]) for k in out[0]}
+    return np.array(out)
+
+
 def test_block_runs_conventions_on_standin_cells(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: this check cannot run")
@@ -245,18 +312,22 @@ def test_block_runs_conventions_on_standin_cells(tmp_path):
     cells = os.path.join(ROOT, "tests", "cases", "model_standin_cells.spice")
     d = blockruns.run_all(header, cells, str(tmp_path), 1.8)
     r1, r2, c, g = 1e3, 2e3, 1e-12, 1e-4
+    # the core block is the core behind the parent's strap estimate (about half an ohm a side)
+    rs = strap_ohms(tmp_path, header)
+    assert 0.3 < rs < 0.8
     core = d["core"]
     for q in (0, 5, 15):
-        np.testing.assert_allclose(core[f"0,{q}"]["y_dd"], 1j * W * c - q * g + (1 / r1 + 1 / r2) / 4,
-                                   rtol=1e-4)
+        exp = core_behind_straps(F, q, rs)
+        np.testing.assert_allclose(core[f"0,{q}"]["y_dd"], exp["y_dd"], rtol=1e-4)
+        # the straps move y_dd by more than the tolerance: a core run without them is caught
+        assert np.max(np.abs(exp["y_dd"] / (1j * W * c - q * g + (1 / r1 + 1 / r2) / 4) - 1)) > 1e-3
     c0 = core["0,0"]
-    np.testing.assert_allclose(c0["y_cd"], (1 / r1 + 1 / r2) / 2 + 0 * W, rtol=1e-4)
-    np.testing.assert_allclose(c0["y_dc"], (1 / r1 + 1 / r2) / 2 + 0 * W, rtol=1e-4)
-    np.testing.assert_allclose(c0["y_cc"], (1 / r1 + 1 / r2) + 0 * W, rtol=1e-4)
-    np.testing.assert_allclose(c0["y_dr"], -1 / (2 * r2) + 0 * W, rtol=1e-4)
-    np.testing.assert_allclose(c0["y_cr"], -1 / r2 + 0 * W, rtol=1e-4)
-    # thermal noise of r1 and r2 at node p: s_id = 4 k T (1/r1 + 1/r2) / 4
-    np.testing.assert_allclose(c0["s_id"], K * 300.15 * (1 / r1 + 1 / r2), rtol=0.01)
+    exp = core_behind_straps(F, 0, rs)
+    for k in ("y_cd", "y_dc", "y_cc", "y_dr", "y_cr"):
+        np.testing.assert_allclose(c0[k], exp[k], rtol=1e-4, err_msg=k)
+    # r1 and r2 alone would give s_id = 4 k T (1/r1 + 1/r2) / 4 at node p; the straps add their
+    # own thermal noise through the core's capacitance
+    np.testing.assert_allclose(c0["s_id"], core_behind_straps(F, 0, rs, r_m=blockruns.R_M), rtol=0.01)
     buf = d["buf"]
     np.testing.assert_allclose(buf["a_d"], 0.5 + 0 * W, rtol=1e-4)
     np.testing.assert_allclose(buf["y_dd"], 1j * W * (100e-15 + 30e-15) / 2, rtol=1e-3)

@@ -11,7 +11,9 @@ Q code are pins, trimmed by a bench sweep at each corner and band. One 1.8 V sup
 
 Every analog block is hand-written transistors; the core (the capacitor bank and the pair with
 its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
-and every row of the specification is judged with that core extracted. CI runs every row at
+and every row of the specification is judged with that core extracted (its parallel fingers
+merged into one device each for simulation, and its straps' resistance, which the extraction
+leaves out, held in the parent as a marked estimate). CI runs every row at
 the four corners and the supply row over mismatch; the crossings of the ranges were run once
 outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
 (`model/`) takes its parameters from block runs at each corner and agrees with the whole
@@ -45,13 +47,14 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick |
 | `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
 | `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
-| `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads |
+| `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads, the core's strap resistance (`sqn_straps`, estimated) |
 | `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
 | `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
 | `measure/sqnmeas.py` | the transient measurements (envelope, wake-up, decay, spectrum, IIP3) |
 | `layout/sqn_core.tcl` | the drawn core: places the two parts, bridges the tank straps, labels the ports |
 | `layout/part_capbank.tcl` | the bank's layout: fixed MIM rows as anti-parallel halves, seven units in the column 2 1 2 0 2 1 2 |
 | `layout/part_negres.tcl` | the pair's layout: common-centroid pair and tail rows with dummies, the code gates |
+| `layout/merge_fingers.py` | the core's extraction with each transistor's parallel fingers written as one device (`make extracted`), which every bench simulates |
 | `benches/ladder.sp` | the whole macro's code-to-peak table (`make ladder`), from which the ladder is placed |
 | `benches/blocks/tb_*.sp` | one bench a block, at the corner given on the command line (`make blocks CORNER=...`) |
 | `benches/blocks/tb_iip3_blocks.sp` | each block's IIP3 referred to the input and their cascade, beside the whole macro's (`make iip3-blocks`) |
@@ -63,6 +66,7 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `model/tables.py` | the tuning table, the Q code against temperature and the safety table (`make tables`) |
 | `benches/safety.sp`, `scripts/safety.py` | the safety table spot-checked by transients of the whole macro at ff_cold (`make safety`) |
 | `scripts/datasheet.py`, `doc/datasheet.in.md` | the datasheet and its plots (`make datasheet`) |
+| `scripts/run_times.py` | every simulation run's time from signoff's run folders, their sum and the longest (printed by `.ci/run`) |
 
 The drawn core (`make layout`, then `make layout-png` for the picture; 21,784 um2):
 
@@ -209,13 +213,16 @@ The model's longer records (`make tables`, `make safety`) are in `doc/model_tabl
 Two commands on a fresh machine, from the project's root:
 
 - `make sim`: the main job, the 2.0 GHz band bench at typical (`signoff sim
-  signoff/susqen.toml band_2g0 --corner tt`, after `make layout`): it trims the codes and
+  signoff/susqen.toml band_2g0 --corner tt`, after `make extracted`): it trims the codes and
   prints gain, peak error, rejection at both offsets, S11, NF, supply current, the band end's
   margin inside the reach and the next Q code's decay.
 - `make test`: what `.ci/run` calls: the measurement tests (pytest), the drawn core's GDS
-  (`make layout`), `signoff run signoff/core.toml` (the core alone: DRC, LVS, extraction, the
-  tank-balance row, the layout fault), `signoff run signoff/susqen.toml` (every row of the
-  specification on the whole macro, the circuit fault), then the list of what is still open.
+  (`make layout`) and its extraction with the fingers merged (`make extracted`: `signoff
+  extract`, then `layout/merge_fingers.py`), `signoff run signoff/core.toml` (the core alone:
+  DRC, LVS, extraction, the tank-balance row, the layout fault), `signoff run
+  signoff/susqen.toml` (every row of the specification on the whole macro, the circuit
+  faults), then the list of what is still open. `.ci/run` then prints every simulation run's
+  time, the longest, their sum and the CPU time of all it ran.
 
 Longer runs, outside CI, with their results recorded in the repository:
 

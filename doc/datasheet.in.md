@@ -28,7 +28,7 @@ loaded Q from 5 to 13 to about 16 to 25.
 | supply current | about 10 mA at the trimmed codes (table of rows) |
 | power-down current | at most 2 uA at 85 C (table of rows) |
 | drawn core | `sqn_core` (bank, pair, DAC), 21,784 um2; the LNA, bias and buffer are schematics |
-| coils | six, lumped and outside the drawn core: 2 x 2.2 nH tank, 2 x 12 nH gate, 2 x 0.7 nH source, Q = 8 at 1.9 GHz |
+| coils | {{COILS}} |
 
 ## Pins
 
@@ -123,3 +123,20 @@ The spot check on the transistors (`make safety`):
 ## Layout of the core
 
 ![sqn_core](sqn_core.png)
+
+What the extraction adds, and is counted in every row: Magic's extraction of the core (C only)
+holds, between the plates of each 13.1 um unit MIM, about 16.5 fF in parallel with the MIM
+(about 96 aF/um2, most of it metal4 over metal3 across the plate): about 4.5 % of the unit's
+0.35 pF, and likewise over the fixed MIMs, which lowers the band by about 2 % of its frequency.
+Every row is judged on that extraction and the ladder is placed on it. Whether the kit's MIM
+model already holds part of it (a double count, which would put the silicon's band about 2 %
+higher) is not settled (design review R23); the reach rows' margins (67 MHz and more at each
+band end) hold such a shift.
+
+The extraction has no wiring resistance. The core's tank straps (metal5, fed from their bottom
+end), the MIMs' joins and the bank switches' contacts put 0.29 to 0.53 ohm in series with each
+tank node (by hand from the layout, and Magic's resistance extraction run once outside CI:
+design review R33), which took the core's unloaded Q down 8 % (tune code 0) to 13 % (code 7).
+Every row is judged with that loss in place: the parent holds it as a marked estimate,
+`sqn_straps`, 0.51 ohm of the kit's metal5 resistor a side (at least the drawn figure at every
+code the band uses), and the trim takes it up (one Q code more at typical).

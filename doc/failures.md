@@ -93,9 +93,11 @@ schematic unless said otherwise.
     T/50, which on the tank's flank shifts the tones' gains; on the linear ideal stand-in the
     spectrum fell 0.21 dB short of AC at T/50, 0.05 dB at T/100 and 0.013 dB at T/200. Fix: the
     function bench steps at T/100 of its highest tone; `tests/test_decks.py` holds the bench
-    on the linear stand-in to AC within 0.08 dB. The wake-up and start-up benches keep T/50
-    (their rows allow 1 dB); the same warping is part of their start_err at ss_cold (0.35 and
-    0.40 dB, where the 2.0 GHz trim lands its peak 29 MHz under the target).
+    on the linear stand-in to AC within 0.08 dB. The wake-up and start-up benches kept T/50
+    (their rows allow 1 dB); the same warping was part of their start_err at ss_cold (0.35 and
+    0.40 dB, where the 2.0 GHz trim lands its peak 29 MHz under the target). The wake-up bench
+    has since put its tone where the warping maps it onto the centre (38); the start-up bench
+    keeps T/50 and that error.
 
 ## The drawn core (layout/sqn_core.tcl, part_capbank.tcl, part_negres.tcl)
 
@@ -229,3 +231,69 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     capacitive divider into the buffer, which would limit next. Not kept. Not tried: source
     degeneration of the pair (a core change), which would buy more IIP3 per unit of current
     than kCD.
+
+## The sign-off's cost (design review R32, R33)
+
+36. **CI cost about 430 CPU-minutes and two wake-up runs passed their 30-minute time-out**
+    (clean-clone CI of fb2fe53, 8 cores: function 22 to 25 minutes a corner, wake-up 28 to 30,
+    start-up 28, the supply row's 80 runs 57 in all). Causes, from ngspice's `rusage` on a
+    10 ns transient of the whole macro at tt: 71 % of a step was device evaluation, and 418 of
+    the macro's 493 devices were the drawn core's, because Magic's extraction writes every
+    gate stripe of a multi-finger transistor as a device of its own; and the long transients
+    held an RF step where no row reads (the start-up bench's 2 us ramp at T/50 with no RF until
+    its last 200 ns; the function bench's first 300 ns at T/100). Fixes: (a) the core's
+    parallel fingers merged for simulation (`layout/merge_fingers.py`, 316 fingers as 98
+    devices with m and mult; AC at the trimmed codes within 0.0002 dB of the fingers', the
+    10 ns transient 3.5 times faster); (b) two phases in one run (`stop when`, `resume`, the
+    step bound switched by `nostepsizelimit`): ngspice's own step control before the
+    function's window and through the start-up's ramp; (c) the wake-up stepped at T/25 with its
+    tone at the frequency that the trapezoidal rule maps onto the centre (38). Old and new
+    deck at tt, one after the other on this machine class under the same load (`signoff sim
+    signoff/susqen.toml BENCH --corner tt`, the core extracted, before R33's estimate; run
+    time from the run folder, seconds):
+
+    | bench | old | new | figures, old / new |
+    |---|---|---|---|
+    | function | 1238 | 190 | selectivity 11.0705 / 11.0705 dB; sel_short 0.050992 / 0.051006 dB |
+    | wakeup (T/50, merged core) | 1458 | 535 | wake 89.5 / 89.5 ns; start_err 0.0934 / 0.0935 dB; ring 5.364e-7 / 5.362e-7 mV |
+    | wakeup (T/25, tone pre-warped) | | 224 (alone) | wake 89.5 / 89.47 ns; start_err 0.0934 / 0.0244 dB (38); ring 5.364e-7 / 5.379e-7 mV |
+    | startup | 1372 | 80 | start_err 0.081635 / 0.081669 dB |
+    | supply (one sample) | 34 | 12 | psr 77.043 / 77.043 dB |
+    | band_1g8 | 75 | 33 | every figure within its last digit (s11 -17.740 / -17.737 dB) |
+    | iip3 | 475 | 181 | -31.087 / -31.087 dBm |
+    | model (command) | 244 | 97 | gain_err 0.015137 / 0.015136 dB |
+    | pd | 9 | 8 | 0.12479 / 0.12479 uA |
+
+    On the linear stand-in (`tests/test_decks.py`) the function bench's four selectivities
+    moved by at most 0.0001 dB.
+37. **The first merge moved the 2.0 GHz peak by 6 MHz and the gain by up to 0.5 dB.** Cause:
+    it wrote the first finger's junction areas for every finger of a device, and the end
+    fingers carry twice an inner finger's drain or source area. Fix: ad, as, pd and ps summed
+    over the fingers, each finger taken in the merged device's orientation, and divided by m;
+    `tests/test_merge.py` holds both orientations to the sum, and the merged device to its
+    fingers in ngspice (current, capacitance, and a mismatch spread of the fingers' mean).
+38. **The wake-up's start_err carried the trapezoidal rule's warping** (0.13 % of frequency at
+    T/50: 0.17 dB on the linear stand-in, 0.35 dB at ss_cold in the run of failure 21), and at
+    T/25 would have carried about 0.7 dB. Fix: with the step held at h the rule maps a tone at
+    f exactly onto the linear circuit's response at tan(pi f h)/(pi h) (the bilinear
+    transform), so the bench puts its tone at atan(pi f0 h)/(pi h) for the centre f0, and the
+    post takes the envelope over that tone's periods with a least-squares fit per period
+    (a resampling by straight lines read a tone stepped at T/25 0.046 dB low). On the stand-in
+    start_err fell from 0.17 dB to 5e-5 dB; at tt on the macro from 0.093 to 0.024 dB. The
+    rows' figure moves by that error, not by a change of the circuit.
+39. **The wake-up's tone did not stop** (0.065 mV of it 100 ns after t_off on the stand-in,
+    first try of 38). Cause: `$&` substitution into `alter` carries five digits, so the
+    stopping source's delay and frequency were off by 0.14 ps and 1 kHz. Fix: the sources
+    take their values as a vector (`alter @vgen[sin] = wk_sin`), which keeps every digit; the
+    step is rounded to 0.1 fs so the `tran` line reads it whole. Also tried: error-controlled
+    steps after the tone stops (the ring window): 7 uV of numerical ringing on the stand-in,
+    where the tank decays to pV, and more CPU, not less; that window keeps the held step.
+40. **The extraction held no wiring resistance** (design review R33). By hand from the layout
+    (kit's sheet and via resistances) 0.31 / 0.24 ohm (tp / tn) at tune code 0 and 0.49 /
+    0.44 at code 7; Magic's resistance extraction of the core, once outside CI, 0.33 / 0.26
+    and 0.53 / 0.48 ohm; on the core's own tank at tt its unloaded Q fell from 9.55 to 8.78
+    (code 0) and from 6.54 to 5.70 (code 7), 8 to 13 %, over the 3 % bar. Fix: the parent
+    holds the estimate `sqn_straps`, 0.51 ohm of the kit's metal5 resistor on each side
+    between the tank node and the core's pins (the sum of both sides at least the drawn
+    core's at every code the band uses), and the model's core block holds it too; the trim
+    takes one Q code more at tt (1.8 GHz 4/7, 2.0 GHz 2/6).
