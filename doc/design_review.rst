@@ -202,7 +202,8 @@ not the circuit.
      - Not changed: the rows are judged on signoff's extraction and the ladder is placed on it;
        the reach margins (67 MHz and more) hold a 2 % shift, the peak rows may not. Open until
        another extraction or a measurement settles it.
-     - ``doc/failures.md``, 23.
+     - ``doc/failures.md``, 23; the datasheet states its size (about 16.5 fF, 4.5 % of each
+       unit MIM, about 2 % of the band) and that every row counts it.
    * - R24
      - low
      - Found at the crossings (``doc/crossings.md``), no row missed: the constant-gm bias
@@ -300,7 +301,8 @@ not the circuit.
        0.29 to 0.53 ohm a side, the core's unloaded Q down 8 % (code 0) to 13 % (code 7), over
        the 3 % bar: the parent holds ``sqn_straps`` (0.51 ohm of the kit's metal5 resistor a
        side, marked as an estimate) between the tank node and the core, the model's core block
-       too; the trim takes it up (one Q code more at tt).
+       too; the trim takes it up (one Q code more at tt). Open: the pair's own gate and drain
+       paths (57 to 495 ohm in Magic's extraction), compared with the pair off only.
      - Every row; ``tests/test_model.py`` (the model's core block behind the straps, nodal
        closed form); ``doc/failures.md``, 40.
    * - R34

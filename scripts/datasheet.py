@@ -192,7 +192,7 @@ def plot_wakeup(run, doc):
     for c in ("tt", "ss_hot", "ff_cold"):
         d = run_dir(run, "wakeup", c)
         meta, mp, t, v = sqnmeas._load(d, "wake_2g0")
-        f0 = sqnmeas.need(meta, "ftarget", mp)
+        f0 = sqnmeas.need(meta, "ftone", mp)  # the tone as simulated (benches/lib/wake1.sp)
         t_en = sqnmeas.need(meta, "t_en", mp)
         amp = sqnmeas.need(meta, "amp_avail", mp)
         tc, env = sqnmeas.cycle_envelope(t, v, f0, t_en, sqnmeas.need(meta, "t_off", mp))

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import sqnmeas as m  # noqa: E402
 
 F = 2.0e9
-DT = 1.0 / F / 50  # the benches' largest step, T/50
+DT = 1.0 / F / 50  # the band and start-up benches' step, T/50 (the wake-up bench's is T/25, below)
 
 
 def grid(t1, t0=0.0):

@@ -17,7 +17,7 @@ leaves out, held in the parent as a marked estimate). CI runs every row at
 the four corners and the supply row over mismatch; the crossings of the ranges were run once
 outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
 (`model/`) takes its parameters from block runs at each corner and agrees with the whole
-macro within 0.03 dB on gain at the centre; it gives the tuning table, the Q code against
+macro within 0.04 dB on gain at the centre; it gives the tuning table, the Q code against
 temperature and the safety table. The datasheet is `doc/datasheet.md`; `signoff/pending`
 lists what is open.
 
@@ -75,8 +75,11 @@ The drawn core (`make layout`, then `make layout-png` for the picture; 21,784 um
 ## Results
 
 Every figure below comes from signoff runs with the drawn core **extracted** from its layout
-(`layout/sqn_core.tcl`, C only) and the LNA, bias and buffer as **schematics** (signoff's
-status column says "on the schematic" for that reason); the coils are the lumped `sqn_coil`.
+(`layout/sqn_core.tcl`, C only; simulated with each transistor's parallel fingers written as
+one device, `layout/merge_fingers.py`, which moves no figure: `doc/failures.md`, 36), the
+core's strap resistance as the parent's estimate `sqn_straps` (0.51 ohm a side; design review
+R33), and the LNA, bias and buffer as **schematics** (signoff's status column says "on the
+schematic" for that reason); the coils are the lumped `sqn_coil`.
 
 ### The ladder, placed on the extracted core
 
@@ -87,19 +90,22 @@ extracted core's code-to-peak table at the four corners: unit MIM 13.1 um, four 
 8.7 um, bank switch 95.2 um (the largest unit's Q at 2 GHz: 57 at tt, 49 to 91 at the
 crossings, `tb_core`). Codes (tune/q) and peak errors after the trim:
 
-| band, corner | first cut (schematic, CI of 545e56c) | now (extracted core, run below) |
-|---|---|---|
-| 1.8 GHz, tt | 5/6, 11.9 MHz | 4/6, 18.8 MHz |
-| 1.8 GHz, ss_cold | 3/6, 28.9 MHz | 3/5, 12.1 MHz |
-| 1.8 GHz, ss_hot | 3/10, 12.9 MHz | 3/11, 7.0 MHz |
-| 1.8 GHz, ff_cold | 7/3, 31.3 MHz (out of reach) | 6/2, 8.4 MHz |
-| 2.0 GHz, tt | 2/5, 1.3 MHz | 2/5, 2.5 MHz |
-| 2.0 GHz, ss_cold | 1/6, 29.2 MHz | 1/5, 16.2 MHz |
-| 2.0 GHz, ss_hot | 0/10, 36.7 MHz | 1/9, 1.1 MHz |
-| 2.0 GHz, ff_cold | 4/2, 4.9 MHz | 3/2, 15.4 MHz |
+| band, corner | first cut (schematic, CI of 545e56c) | extracted core (CI of 7f67427) | with the straps' estimate (CI of d83ce73) |
+|---|---|---|---|
+| 1.8 GHz, tt | 5/6, 11.9 MHz | 4/6, 18.8 MHz | 4/7, 14.3 MHz |
+| 1.8 GHz, ss_cold | 3/6, 28.9 MHz | 3/5, 12.1 MHz | 3/7, 7.1 MHz |
+| 1.8 GHz, ss_hot | 3/10, 12.9 MHz | 3/11, 7.0 MHz | 3/13, 16.9 MHz |
+| 1.8 GHz, ff_cold | 7/3, 31.3 MHz (out of reach) | 6/2, 8.4 MHz | 6/2, 9.2 MHz |
+| 2.0 GHz, tt | 2/5, 1.3 MHz | 2/5, 2.5 MHz | 2/6, 7.2 MHz |
+| 2.0 GHz, ss_cold | 1/6, 29.2 MHz | 1/5, 16.2 MHz | 1/6, 12.2 MHz |
+| 2.0 GHz, ss_hot | 0/10, 36.7 MHz | 1/9, 1.1 MHz | 1/11, 11.5 MHz |
+| 2.0 GHz, ff_cold | 4/2, 4.9 MHz | 3/2, 15.4 MHz | 3/2, 14.2 MHz |
 
-Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 67.5 MHz (1.8 GHz,
-ff_cold) and 129.7 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
+The straps' loss takes one or two Q codes more (more at the hot corner, where the metal's
+resistance is highest), and the higher q moves the peaks by up to 10 MHz (ss_hot).
+
+Band ends inside the reach (project rows reach_1g8, reach_2g0): at least 68.1 MHz (1.8 GHz,
+ff_cold) and 118.3 MHz (2.0 GHz, ss_hot). The widest step between neighbouring codes whose span
 overlaps 1.8 to 2.0 GHz (`ladder` bench, at the 2.0 GHz trim's q, run before the input match
 was re-centred): 112 MHz at tt, 111 MHz at
 ss_cold, 131 MHz at ss_hot (code 0 to 1, 2130 to 1999 MHz, which touches the band only at its
@@ -107,15 +113,15 @@ top edge; 110 MHz inside it), 84 MHz at ff_cold. A centre elsewhere in the band 
 half the step around it: up to 42 MHz at ff_cold and 55 to 66 MHz at the other corners. The
 bound for any 3-bit ladder that keeps both band ends 10 MHz inside the reach at every corner is
 about 43 MHz (half of an 86 MHz top step at ss_hot); this ladder is wider: it gives up that
-bound between the corners for centres that land within 19 MHz at the four corners, where the
+bound between the corners for centres that land within 17 MHz at the four corners, where the
 rows are judged (`doc/failures.md`, 22, gives the search).
 
 ### Every row at every corner
 
-`.ci/run` on a clean clone of commit 7f67427 (`signoff run signoff/susqen.toml` with the
+`.ci/run` on a clean clone of commit d83ce73 (`signoff run signoff/susqen.toml` with the
 extracted core: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
-each; the pd row at 85 C; the model's row from its command bench; CI took 1478 s on 8 cores,
-with an empty HOME), copied from `build/signoff/susqen/spec/table.md` and given its margin at
+each; the pd row at 85 C; the model's row from its command bench; with an empty HOME; what CI
+cost is below), copied from `build/signoff/susqen/spec/table.md` and given its margin at
 the worst corner (worst less limit for a least, limit less worst for a most). Verdict SIGNOFF
 PASS; the stretch row iip3 is missed and printed (`signoff/pending`). The last three rows are
 the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF PASS (DRC
@@ -125,35 +131,72 @@ datasheet (`doc/datasheet.md`) gives every row at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 11.07 | dB | tt | 11.07 | 11.07 | 1.07 | met on the schematic |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.394 | dB | ss_cold | 10.394 | 12.056 | 0.394 | met on the schematic |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.743 | dB | ss_cold | 26.743 | 30.974 | 16.7 | met on the schematic |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 28.417 | dB | ss_hot | 28.417 | 32.433 | 18.4 | met on the schematic |
-| distance of the response's peak from 1.8 GHz | at most 40 | 18.784 | MHz | tt | 6.9598 | 18.784 | 21.2 | met on the schematic |
-| distance of the response's peak from 2.0 GHz | at most 40 | 16.214 | MHz | ss_cold | 1.1048 | 16.214 | 23.8 | met on the schematic |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 11.04 | dB | ss_cold | 11.04 | 12.482 | 1.04 | met on the schematic |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.358 | dB | ss_cold | 10.358 | 12.467 | 0.358 | met on the schematic |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 11.141 | dB | tt | 11.141 | 12.471 | 1.14 | met on the schematic |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 12.017 | dB | ff_cold | 12.017 | 12.667 | 2.02 | met on the schematic |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.2576 | dB | ss_hot | 1.5309 | 4.2576 | 1.74 | met on the schematic |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3835 | dB | ss_hot | 1.5959 | 4.3835 | 1.62 | met on the schematic |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 78.029 | dB | ff_cold | 78.029 | 110.88 | 77 | met on the schematic |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 64.242 | dB | ff_cold | 64.242 | 86.275 | 63.2 | met on the schematic |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 57.843 | dB | ss_hot sample 13 | 57.843 | 89.466 | 27.8 | met on the schematic |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 132 | ns | ss_hot | 57.5 | 132 | 68 | met on the schematic |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.884e-06 | mV | ss_hot | 7.79e-08 | 1.884e-06 | 1 | met on the schematic |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.098993 | dB | ff_cold | 0.082808 | 0.098993 | 0.901 | met on the schematic |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.12002 | dB | ff_cold | 0.064806 | 0.12002 | 0.88 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.903 | dB | tt | 10.903 | 10.903 | 0.903 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.303 | dB | ss_hot | 10.303 | 11.708 | 0.303 | met on the schematic |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.664 | dB | ss_hot | 26.664 | 29.499 | 16.7 | met on the schematic |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 29.04 | dB | ss_hot | 29.04 | 31.069 | 19 | met on the schematic |
+| distance of the response's peak from 1.8 GHz | at most 40 | 16.945 | MHz | ss_hot | 7.0607 | 16.945 | 23.1 | met on the schematic |
+| distance of the response's peak from 2.0 GHz | at most 40 | 14.226 | MHz | ff_cold | 7.2185 | 14.226 | 25.8 | met on the schematic |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.349 | dB | ss_hot | 10.349 | 12.151 | 0.349 | met on the schematic |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 11.074 | dB | tt | 11.074 | 12.051 | 1.07 | met on the schematic |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.963 | dB | tt | 10.963 | 11.874 | 0.963 | met on the schematic |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 10.817 | dB | ff_cold | 10.817 | 13.691 | 0.817 | met on the schematic |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3624 | dB | ss_hot | 1.5479 | 4.3624 | 1.64 | met on the schematic |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.4833 | dB | ss_hot | 1.6086 | 4.4833 | 1.52 | met on the schematic |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 88.739 | dB | tt | 88.739 | 98.924 | 87.7 | met on the schematic |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 75.384 | dB | ss_hot | 75.384 | 84.832 | 74.4 | met on the schematic |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 57.36 | dB | ss_cold sample 19 | 57.36 | 92.924 | 27.4 | met on the schematic |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 132.69 | ns | ss_hot | 56.796 | 132.69 | 67.3 | met on the schematic |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.8929e-06 | mV | ss_hot | 7.8e-08 | 1.8929e-06 | 1 | met on the schematic |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.037591 | dB | ss_hot | 0.014868 | 0.037591 | 0.962 | met on the schematic |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.17814 | dB | ss_hot | 0.057513 | 0.17814 | 0.822 | met on the schematic |
 | supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 0.99166 | uA | ff_cold temp=85 | 0.016791 | 0.99166 | 1.01 | met on the schematic |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.726 | mA | tt | 9.726 | 9.726 | 5.27 | met on the schematic |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.63 | mA | tt | 9.63 | 9.63 | 5.37 | met on the schematic |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.026796 | dB | ss_hot | 0.0030406 | 0.026796 | 0.973 | met on the schematic |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.286 | dB | ss_hot | -17.74 | -16.286 | 6.29 | met on the schematic (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.675 | dB | ff_cold | -13.095 | -11.675 | 1.68 | met on the schematic (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.087 | dBm | tt | -31.087 | -31.087 | -16.1 | missed on the schematic (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.050992 | dB | tt | 0.019755 | 0.050992 | 0.149 | met on the schematic |
-| 1.8 GHz less the peak of tune code 7 (the bottom of the reach), at the trimmed q | at least 10 | 67.536 | MHz | ff_cold | 67.536 | 271.62 | 57.5 | met on the schematic |
-| the peak of tune code 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 129.72 | MHz | ss_hot | 129.72 | 361.35 | 120 | met on the schematic |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.822 | mA | tt | 9.822 | 9.822 | 5.18 | met on the schematic |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.726 | mA | tt | 9.726 | 9.726 | 5.27 | met on the schematic |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.035493 | dB | ss_hot | 0.002119 | 0.035493 | 0.965 | met on the schematic |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.079 | dB | ss_hot | -18.044 | -16.079 | 6.08 | met on the schematic (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.727 | dB | ff_cold | -12.737 | -11.727 | 1.73 | met on the schematic (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.697 | dBm | tt | -31.697 | -31.697 | -16.7 | missed on the schematic (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.079045 | dB | ss_hot | 0.033617 | 0.079045 | 0.121 | met on the schematic |
+| 1.8 GHz less the peak of tune code 7 (the bottom of the reach), at the trimmed q | at least 10 | 68.116 | MHz | ff_cold | 68.116 | 279.65 | 58.1 | met on the schematic |
+| the peak of tune code 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 118.27 | MHz | ss_hot | 118.27 | 359.88 | 108 | met on the schematic |
+
+Against the run of 7f67427 (the table this one replaces), the figures moved for two reasons,
+both recorded: the straps' loss (R33) takes one or two Q codes more, so the gains, peaks,
+rejections and NF moved by up to about 1.5 dB, 10 MHz and 0.1 dB (the function row's worst
+10.39 dB at ss_cold became 10.30 dB at ss_hot, where the trim now lands at 10.35 dB on the low
+side); and the wake-up bench's start error lost the trapezoidal rule's warping (its tone is
+put where the rule maps it onto the centre, `doc/failures.md`, 38: worst 0.10 dB became
+0.04 dB). The bench changes themselves move no figure: old and new decks side by side at tt
+before R33's estimate, `doc/failures.md`, 36.
+
+### What CI costs
+
+`.ci/run` prints each simulation run's time (from signoff's run folders,
+`scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
+above (d83ce73, 8 cores, runs 8 at a time): 14.3 minutes of wall time, **94 CPU-minutes** in
+all (91.5 user, 2.7 system; the runs' own sum 92.2), the longest run 5.3 minutes
+(function, ff_cold). The run before it (fb2fe53, same machine class) took about 430
+CPU-minutes and ended SIGNOFF FAIL on two wake-up runs' 30-minute time-out.
+
+| bench | runs | per run, before (CI of fb2fe53) | per run, now (CI of d83ce73) | CPU-minutes now |
+|---|---|---|---|---|
+| function | 4 | 22 to 25 min | 4.0 to 5.3 min | 18.3 |
+| wakeup (two bands) | 4 | 28 to 30 min | 4.8 to 5.1 min | 19.6 |
+| startup | 4 | 28 min | 1.2 to 1.6 min | 5.8 |
+| supply (20 samples a corner) | 80 | 0.3 to 1 min | 0.2 to 0.55 min | 27.9 |
+| model | 4 | 4 to 10 min | 1.5 to 3.7 min | 8.8 |
+| band_1g8, band_2g0 | 8 | 1 to 2 min | 0.5 to 0.8 min | 5.1 |
+| iip3 | 1 | 8 min | 2.8 min | 2.8 |
+| pd | 4 | | 0.05 min | 0.2 |
+| faults (band_1g8, two faults) | 8 | | 0.1 to 0.6 min | 3.7 |
+| core (balance, layout fault) | 4 | | 0.05 min | 0.2 |
+
+Where it came from (`doc/failures.md`, 36): the core's parallel fingers merged for simulation
+(a step of the whole macro 3.5 times cheaper), ngspice's own step control where no row reads
+(the function bench before its window, the start-up bench through its 2 us ramp), and the
+wake-up stepped at T/25 with its tone at the centre's pre-image under the trapezoidal rule.
+Each bench's `minutes` in `signoff/susqen.toml` is at least three times its longest run here.
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
 transistors) every binding row of the band and wake-up benches holds too; the table and the
@@ -172,41 +215,45 @@ signoff hands over (`model/blockruns.py`; the core extracted). The model runs th
 specification's trim itself; the bench then runs the whole macro's AC at the model's codes
 and prints `gain_err_db` (row model_gain, at most 1 dB).
 
-From the CI run above (commit 7f67427, extracted core; the transistors' figures from the
-band benches at their own trim, which picked the same codes at every corner):
+From the CI run above (commit d83ce73, extracted core with the straps' estimate, which the
+model's core block holds too; the transistors' figures from the band benches at their own
+trim, which picked the same codes at every corner):
 
 | band, corner | model's codes (transistors' trim) | gain, model / transistors (dB) | error (dB) | NF, model / transistors (dB) | S11, model / transistors (dB) | loaded Q (model) | loop gain at q + 1 (model) | lowest oscillating q (model) | supply rejection, no mismatch (model, dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.8 GHz, tt | 4/6 (4/6) | 28.98 / 28.98 | 0.008 | 2.79 / 2.80 | -17.74 / -17.74 | 17.2 | 0.72 | 10 | 79 |
-| 2.0 GHz, tt | 2/5 (2/5) | 29.93 / 29.92 | 0.015 | 2.89 / 2.90 | -11.89 / -11.88 | 18.0 | 0.72 | 9 | 77 |
-| 1.8 GHz, ss_cold | 3/5 (3/5) | 26.75 / 26.74 | 0.006 | 2.28 / 2.28 | -17.05 / -17.05 | 14.3 | 0.57 | 11 | 94 |
-| 2.0 GHz, ss_cold | 1/5 (1/5) | 29.21 / 29.20 | 0.006 | 2.41 / 2.41 | -11.84 / -11.83 | 19.9 | 0.70 | 9 | 93 |
-| 1.8 GHz, ss_hot | 3/11 (3/11) | 27.17 / 27.14 | 0.026 | 4.25 / 4.26 | -16.28 / -16.29 | 15.5 | 0.76 | none | 93 |
-| 2.0 GHz, ss_hot | 1/9 (1/9) | 28.44 / 28.42 | 0.027 | 4.38 / 4.38 | -13.10 / -13.09 | 18.1 | 0.78 | 13 | 92 |
-| 1.8 GHz, ff_cold | 6/2 (6/2) | 30.98 / 30.97 | 0.003 | 1.53 / 1.53 | -17.34 / -17.35 | 17.3 | 0.57 | 6 | 92 |
-| 2.0 GHz, ff_cold | 3/2 (3/2) | 32.43 / 32.43 | 0.001 | 1.59 / 1.60 | -11.67 / -11.67 | 20.3 | 0.67 | 5 | 89 |
+| 1.8 GHz, tt | 4/7 (4/7) | 28.79 / 28.78 | 0.010 | 2.84 / 2.85 | -18.05 / -18.04 | 16.4 | 0.73 | 11 | 78 |
+| 2.0 GHz, tt | 2/6 (2/6) | 29.94 / 29.93 | 0.017 | 2.94 / 2.95 | -11.86 / -11.85 | 18.2 | 0.76 | 10 | 79 |
+| 1.8 GHz, ss_cold | 3/7 (3/7) | 27.95 / 27.95 | 0.008 | 2.33 / 2.33 | -17.10 / -17.10 | 16.3 | 0.68 | 12 | 94 |
+| 2.0 GHz, ss_cold | 1/6 (1/6) | 29.27 / 29.26 | 0.008 | 2.45 / 2.45 | -11.82 / -11.82 | 19.6 | 0.73 | 10 | 85 |
+| 1.8 GHz, ss_hot | 3/13 (3/13) | 26.69 / 26.66 | 0.028 | 4.35 / 4.36 | -16.08 / -16.08 | 15.3 | 0.78 | none | 93 |
+| 2.0 GHz, ss_hot | 1/11 (1/11) | 29.08 / 29.04 | 0.036 | 4.48 / 4.48 | -12.74 / -12.74 | 19.9 | 0.83 | 15 | 91 |
+| 1.8 GHz, ff_cold | 6/2 (6/2) | 29.50 / 29.50 | 0.002 | 1.54 / 1.55 | -17.92 / -17.93 | 14.6 | 0.51 | 6 | 92 |
+| 2.0 GHz, ff_cold | 3/2 (3/2) | 31.07 / 31.07 | 0.001 | 1.61 / 1.61 | -11.73 / -11.73 | 17.1 | 0.60 | 5 | 89 |
 
 The model's supply rejection comes from block runs without mismatch (the drawn core's own
 asymmetry only); the specification's supply row is judged on the transistors over mismatch
-samples (worst 58 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
+samples (worst 57 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
 The model's longer records (`make tables`, `make safety`) are in `doc/model_tables.md` and
 `doc/safety_check.md`; one finding from them: a Q code trimmed at 85 C can oscillate at
--40 C, so the Q code must follow the die's temperature (R29; the datasheet's tables).
+-40 C, so the Q code must follow the die's temperature (R29; the datasheet's tables). Both
+were made again with the straps' estimate: the transistors' spot check at ff_cold now finds
+the model's oscillation codes one code early (their rings decay slowly, where the model's
+loop gain is 1 % over 1), an error on the safe side (`doc/failures.md`, 41).
 
 ### Against the plan's budgets, at typical
 
 | quantity | plan at tt | bench at tt (run above) | note |
 |---|---|---|---|
-| trimmed codes (tune, q) | | 1.8 GHz: 4, 6; 2.0 GHz: 2, 5 | `band_*` |
-| gain at centre | 30 to 36 dB | 28.98 dB (1.8 GHz), 29.92 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
-| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.48 / 11.03 dB, 11.14 / 12.53 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
-| NF | 2.5 dB | 2.80 dB, 2.90 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
-| next Q code's decay | must not oscillate | 83.1 dB, 83.2 dB per 40 ns | `band_*` |
-| supply current | 12 mA | 9.73 mA, 9.63 mA | |
+| trimmed codes (tune, q) | | 1.8 GHz: 4, 7; 2.0 GHz: 2, 6 | `band_*` |
+| gain at centre | 30 to 36 dB | 28.78 dB (1.8 GHz), 29.93 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 12.15 / 11.07 dB, 10.96 / 12.74 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
+| NF | 2.5 dB | 2.85 dB, 2.95 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
+| next Q code's decay | must not oscillate | 88.7 dB, 82.0 dB per 40 ns | `band_*` |
+| supply current | 12 mA | 9.82 mA, 9.73 mA | |
 | power-down current, 85 C | <= 1 uA | 0.12 uA (tt), 0.99 uA (ff_cold) | `pd` |
-| supply ripple | >= 40 dB | >= 57.8 dB over 80 mismatch samples | `supply` |
-| selectivity from power-down | >= 10 dB | 11.07 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -31.1 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
+| supply ripple | >= 40 dB | >= 57.4 dB over 80 mismatch samples | `supply` |
+| selectivity from power-down | >= 10 dB | 10.90 dB | `function` |
+| IIP3 (stretch) | about -35 dBm | -31.7 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
 
 ## Using it
 

@@ -120,6 +120,11 @@ The spot check on the transistors (`make safety`):
 
 {{SAFETY_CHECK}}
 
+Where the transistors' ring at the model's code decays slowly (a few dB per 40 ns), the model's
+loop gain there lies within about 1 % of 1 and the ring is read at an amplitude where the pair
+limits its own gm by about 2 %: the table errs one code on the safe side (`doc/failures.md`,
+41).
+
 ## Layout of the core
 
 ![sqn_core](sqn_core.png)
@@ -130,7 +135,7 @@ holds, between the plates of each 13.1 um unit MIM, about 16.5 fF in parallel wi
 0.35 pF, and likewise over the fixed MIMs, which lowers the band by about 2 % of its frequency.
 Every row is judged on that extraction and the ladder is placed on it. Whether the kit's MIM
 model already holds part of it (a double count, which would put the silicon's band about 2 %
-higher) is not settled (design review R23); the reach rows' margins (67 MHz and more at each
+higher) is not settled (design review R23); the reach rows' margins (68 MHz and more at each
 band end) hold such a shift.
 
 The extraction has no wiring resistance. The core's tank straps (metal5, fed from their bottom
@@ -138,5 +143,5 @@ end), the MIMs' joins and the bank switches' contacts put 0.29 to 0.53 ohm in se
 tank node (by hand from the layout, and Magic's resistance extraction run once outside CI:
 design review R33), which took the core's unloaded Q down 8 % (tune code 0) to 13 % (code 7).
 Every row is judged with that loss in place: the parent holds it as a marked estimate,
-`sqn_straps`, 0.51 ohm of the kit's metal5 resistor a side (at least the drawn figure at every
-code the band uses), and the trim takes it up (one Q code more at typical).
+`sqn_straps`, 0.51 ohm of the kit's metal5 resistor a side (the two sides' sum at least the
+drawn core's at every code the band uses), and the trim takes it up (one Q code more at typical).

@@ -296,4 +296,16 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     holds the estimate `sqn_straps`, 0.51 ohm of the kit's metal5 resistor on each side
     between the tank node and the core's pins (the sum of both sides at least the drawn
     core's at every code the band uses), and the model's core block holds it too; the trim
-    takes one Q code more at tt (1.8 GHz 4/7, 2.0 GHz 2/6).
+    takes one Q code more at tt (1.8 GHz 4/7, 2.0 GHz 2/6). Not covered: the resistance
+    extraction was simulated with the pair off only; the pair's gates and drains sit 57 to
+    495 ohm (poly gates and contacts) from the ports there, which no row simulates.
+41. **The safety table's spot check disagreed after R33's estimate** (`make safety`, ff_cold,
+    extracted core with the straps: `doc/safety_check.md`). At the model's lowest
+    oscillating code (tune 6 / q 6 for 1.8 GHz, tune 3 / q 5 for 2.0 GHz) the transistors'
+    kicked ring decays by 2.1 and 2.8 dB per 40 ns instead of growing (before the straps: -0.84
+    and -0.63 dB, growing); the code below decays by 32 and 46 dB. Cause: the model's loop gain
+    at those codes is 1.012 and 1.007 (`model/susqen_model.py`, the block runs of `make
+    tables` at -40 C), 1 % over the threshold, and the ring is read at the burst's amplitude,
+    where the pair's own limiting takes about 2 % of its gm (design review R35). Not changed:
+    the table errs one code on the safe side there (a part kept under the model's code does not
+    oscillate on the transistors); `make safety` exits non-zero and its record stands.
