@@ -176,21 +176,24 @@ before R33's estimate, `doc/failures.md`, 36.
 `scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
 above (d83ce73, 8 cores, runs 8 at a time): 14.3 minutes of wall time, **94 CPU-minutes** in
 all (91.5 user, 2.7 system; the runs' own sum 92.2), the longest run 5.3 minutes
-(function, ff_cold). The run before it (fb2fe53, same machine class) took about 430
-CPU-minutes and ended SIGNOFF FAIL on two wake-up runs' 30-minute time-out.
+(function, ff_cold). A second clean-clone CI run, of bcc3d40 (documents and a comment changed;
+the same row table to the last digit), on the same machine: 15.7 minutes, **98 CPU-minutes**
+(95.2 user, 2.9 system; the runs' sum 104.3, wall times under contention), the longest run
+5.9 minutes (wakeup, ff_cold). The run before these (fb2fe53, same machine class) took about
+430 CPU-minutes and ended SIGNOFF FAIL on two wake-up runs' 30-minute time-out.
 
-| bench | runs | per run, before (CI of fb2fe53) | per run, now (CI of d83ce73) | CPU-minutes now |
+| bench | runs | per run, before (CI of fb2fe53) | per run, now (CI of d83ce73; of bcc3d40) | minutes of runs now |
 |---|---|---|---|---|
-| function | 4 | 22 to 25 min | 4.0 to 5.3 min | 18.3 |
-| wakeup (two bands) | 4 | 28 to 30 min | 4.8 to 5.1 min | 19.6 |
-| startup | 4 | 28 min | 1.2 to 1.6 min | 5.8 |
-| supply (20 samples a corner) | 80 | 0.3 to 1 min | 0.2 to 0.55 min | 27.9 |
-| model | 4 | 4 to 10 min | 1.5 to 3.7 min | 8.8 |
-| band_1g8, band_2g0 | 8 | 1 to 2 min | 0.5 to 0.8 min | 5.1 |
-| iip3 | 1 | 8 min | 2.8 min | 2.8 |
-| pd | 4 | | 0.05 min | 0.2 |
-| faults (band_1g8, two faults) | 8 | | 0.1 to 0.6 min | 3.7 |
-| core (balance, layout fault) | 4 | | 0.05 min | 0.2 |
+| function | 4 | 22 to 25 min | 4.0 to 5.3; 4.2 to 5.4 min | 18.3; 18.5 |
+| wakeup (two bands) | 4 | 28 to 30 min | 4.8 to 5.1; 5.6 to 5.9 min | 19.6; 23.0 |
+| startup | 4 | 28 min | 1.2 to 1.6; 1.6 to 2.0 min | 5.8; 7.1 |
+| supply (20 samples a corner) | 80 | 0.3 to 1 min | 0.2 to 0.55; 0.2 to 0.7 min | 27.9; 32.8 |
+| model | 4 | 4 to 10 min | 1.5 to 3.7; 1.7 to 4.0 min | 8.8; 9.4 |
+| band_1g8, band_2g0 | 8 | 1 to 2 min | 0.5 to 0.8; 0.5 to 0.9 min | 5.1; 5.4 |
+| iip3 | 1 | 8 min | 2.8; 2.6 min | 2.8; 2.6 |
+| pd | 4 | | 0.05 min | 0.2; 0.2 |
+| faults (band_1g8, two faults) | 8 | | 0.1 to 0.6; 0.1 to 0.9 min | 3.7; 5.2 |
+| core (balance, layout fault) | 4 | | 0.05 min | 0.1; 0.1 |
 
 Where it came from (`doc/failures.md`, 36): the core's parallel fingers merged for simulation
 (a step of the whole macro 3.5 times cheaper), ngspice's own step control where no row reads
