@@ -239,7 +239,8 @@ not the circuit.
        coil's loss is lowest.
      - Re Zin centred above 50 ohm: Lg 11.8 nH, Ls 0.9 nH (Lg + Ls, C_B and the gate RC
        unchanged); worst -11.68 dB (ff_cold), every binding row still met.
-     - Rows s11_1g8, s11_2g0 (stretch); ``doc/failures.md``, 32.
+     - Rows s11_1g8, s11_2g0 (stretch); ``doc/failures.md``, 32; the datasheet's coils line
+       is read from ``spice/susqen.spice`` by its generator (it had kept 12 and 0.7 nH).
    * - R28
      - medium
      - The model's supply coupling comes from block runs without mismatch: it gives the
