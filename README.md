@@ -179,7 +179,9 @@ all (91.5 user, 2.7 system; the runs' own sum 92.2), the longest run 5.3 minutes
 (function, ff_cold). A second clean-clone CI run, of bcc3d40 (documents and a comment changed;
 the same row table to the last digit), on the same machine: 15.7 minutes, **98 CPU-minutes**
 (95.2 user, 2.9 system; the runs' sum 104.3, wall times under contention), the longest run
-5.9 minutes (wakeup, ff_cold). The run before these (fb2fe53, same machine class) took about
+5.9 minutes (wakeup, ff_cold); a third, of b4cc302 (the review table changed): 12.6 minutes,
+**82 CPU-minutes**, the longest run 5.6 minutes (wakeup, ff_cold), the same row table again.
+The spread, 82 to 98 CPU-minutes for the same work, is this machine's from run to run. The run before these (fb2fe53, same machine class) took about
 430 CPU-minutes and ended SIGNOFF FAIL on two wake-up runs' 30-minute time-out.
 
 | bench | runs | per run, before (CI of fb2fe53) | per run, now (CI of d83ce73; of bcc3d40) | minutes of runs now |
