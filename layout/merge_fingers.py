@@ -78,9 +78,11 @@ def merge(text):
     if not any(l.lower().startswith(".subckt") for l in lines):
         raise NetlistError("no .subckt in the netlist")
     out, groups, order = [], {}, []
-    n_in = 0
+    n_in = n_out = 0
 
     def flush():
+        nonlocal n_out
+        n_out += len(order)
         for key in order:
             devs = groups[key]
             name, d, g, s, b, model, p0 = devs[0]
@@ -116,13 +118,7 @@ def merge(text):
         groups[key].append(f)
     if order:
         raise NetlistError("transistors after the last .ends")
-    n_out = sum(1 for l in out if _fet_or_none(l))
     return "\n".join(out) + "\n", n_in, n_out
-
-
-def _fet_or_none(line):
-    t = line.split()
-    return bool(t) and t[0][0] in "xX" and any(w.startswith(FET) for w in t)
 
 
 def main(argv):

@@ -107,10 +107,14 @@ def diff_out(wave, path="wave"):
 
 
 # ----------------------------------------------------------------------------- tones
-def _uniform(t, v, t0, t1, n):
+def _inside(t, t0, t1):
     if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
         raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the record "
                            f"{t[0]:.4g}..{t[-1]:.4g} s")
+
+
+def _uniform(t, v, t0, t1, n):
+    _inside(t, t0, t1)
     tu = t0 + (t1 - t0) * (np.arange(n) + 0.5) / n
     return tu, np.interp(tu, t, v)
 
@@ -136,9 +140,7 @@ def cycle_envelope(t, v, f, t0, t1, min_per_cycle=8):
     if ncyc < 1:
         raise MeasureError("window shorter than one period")
     t_end = t0 + ncyc * period
-    if t0 < t[0] - 1e-15 or t_end > t[-1] + 1e-15:
-        raise MeasureError(f"window {t0:.4g}..{t_end:.4g} s lies outside the record "
-                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    _inside(t, t0, t_end)
     sel = (t >= t0) & (t < t_end)
     ts, vs = t[sel], v[sel]
     k = np.minimum(np.floor((ts - t0) * f).astype(int), ncyc - 1)

@@ -13,7 +13,9 @@ agreement figure (model/bench.py), each against a stand-in with a closed-form an
 import copy
 import math
 import os
+import re
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -245,9 +247,8 @@ def strap_ohms(tmp_path, header):
             "v1 a 0 dc 1\nx1 a 0 b 0 sqn_straps\nvb b 0 dc 0\n.control\nop\n"
             "let r = 1/abs(i(v1))\nprint r\n.endc\n.end\n")
     (tmp_path / "strap.sp").write_text(deck)
-    import subprocess
     r = subprocess.run(["ngspice", "-b", "strap.sp"], cwd=tmp_path, capture_output=True, text=True)
-    m = __import__("re").search(r"^r = ([-+0-9.eE]+)", r.stdout, __import__("re").M)
+    m = re.search(r"^r = ([-+0-9.eE]+)", r.stdout, re.M)
     assert r.returncode == 0 and m, r.stdout[-1500:]
     return float(m.group(1))
 
