@@ -5,10 +5,11 @@
 * followers into the mixer), sqn_bias (self-biased mirror, power-down, start-up kick), and the
 * six lumped coils (sqn_coil, Q = 8 at 1.9 GHz), which stay outside the drawn core.
 * Pins: in_p in_n (100 ohm differential source, DC-blocked here), out_p out_n (300 fF each),
-* en (high runs), tune2..0 (higher code, lower frequency), q3..0 (pair gm ~ code), vdd, vss.
+* en (high runs), tune2..0 and ftune1..0 (the tune word 4*tune + ftune: a higher word, a lower
+* frequency), q3..0 (pair gm ~ code), vdd, vss.
 * Wire and bottom-plate loads below are ESTIMATES for the schematic (marked "est."); a block
 * that gets drawn drops its own, and extraction replaces them.
-.subckt susqen in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd vss
+.subckt susqen in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd vss
 * --- input network (sqn_input, below): DC block C_B, gate coil Lg, source coil Ls
 xin in_p in_n g_p g_n s_p s_n vss sqn_input
 * --- tank coils, 2 x 2.2 nH from vdd (the tank's DC feed)
@@ -20,7 +21,7 @@ xwire tp tn out_p out_n vss sqn_wires
 xlna g_p g_n s_p s_n tp tn vb vcas en vdd vss sqn_lna
 * --- the drawn core behind its straps' resistance (sqn_straps, below: est.)
 xstrap tp tn tpk tnk sqn_straps
-xcore tpk tnk tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd vss sqn_core
+xcore tpk tnk tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vbn en vdd vss sqn_core
 xbuf tp tn out_p out_n vbuf en vdd vss sqn_buffer
 xbias en vb vcas vbn vbuf vdd vss sqn_bias
 .ends susqen

@@ -16,6 +16,8 @@ rsn sn in_n 50 noisy=0
 vtune2 t2s 0 0
 vtune1 t1s 0 0
 vtune0 t0s 0 0
+vftune1 f1s 0 0
+vftune0 f0s 0 0
 vq3 q3s 0 0
 vq2 q2s 0 0
 vq1 q1s 0 0
@@ -23,11 +25,13 @@ vq0 q0s 0 0
 rtune2 t2s tune2 1k
 rtune1 t1s tune1 1k
 rtune0 t0s tune0 1k
+rftune1 f1s ftune1 1k
+rftune0 f0s ftune0 1k
 rq3 q3s q3 1k
 rq2 q2s q2 1k
 rq1 q1s q1 1k
 rq0 q0s q0 1k
 ren ens en 1k
-xdut in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd 0 susqen
+xdut in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd 0 susqen
 clp out_p 0 300f
 cln out_n 0 300f

@@ -1,0 +1,35 @@
+* sqn_finebank -- 2-bit fine bank across the Susqen tank, a quarter of the coarse unit a step
+*
+* The tune word T = 4*tune + ftune steps the tank's capacitance uniformly: each fine unit is the
+* coarse unit cell (sqn_capunit) at a quarter of its capacitance, so four fine steps make one
+* coarse step. Bit 0 is one fine unit, bit 1 two, separate instances so that the weights track.
+* The drivers are the bank's own cell (sqn_capdrv, spice/sqn_capbank.spice).
+
+* fine unit: MIM - switch - MIM, bottom plates at the switch (a, b)
+.subckt sqn_fineunit tp tn nb g vss
+* 6.45 um: 2 fF/um2*41.6 + 0.19 fF/um*25.8 = 88 fF, a quarter of the coarse MIM's 353 fF
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45
+* a quarter of the coarse switch (95.2 um), so Ron*C and the on-state Q stay the coarse
+* unit's; 6 fingers of 4 um, drawn as two halves of 3 so that a and b get equal junctions
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03
+* on-state pull-downs, as in the coarse unit (R5)
+xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the coarse unit's 50 kohm: a quarter of its node capacitance, so the bias settles four
+* times faster, and the same loss a cell (3 fine cells add 0.06 mS a side)
+xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+.ends sqn_fineunit
+
+.subckt sqn_finebank tp tn ftune1 ftune0 vdd vss
+xd0 ftune0 nb0 g0 vdd vss sqn_capdrv
+xd1 ftune1 nb1 g1 vdd vss sqn_capdrv
+
+* bit 0: 1 fine unit
+xf0_0 tp tn nb0 g0 vss sqn_fineunit
+
+* bit 1: 2 fine units
+xf1_0 tp tn nb1 g1 vss sqn_fineunit
+xf1_1 tp tn nb1 g1 vss sqn_fineunit
+.ends sqn_finebank
