@@ -4,7 +4,7 @@ simulation.
     python3 layout/merge_fingers.py build/extracted/sqn_core.spice build/extracted/sqn_core.merged.spice
 
 Magic extracts every gate stripe of a multi-finger transistor as a device of its own: the drawn
-core's 418 devices hold 316 transistor fingers that merge into 98 devices. In ngspice each
+core's 496 devices hold 352 transistor fingers that merge into 115 devices. In ngspice each
 finger costs one BSIM4 evaluation (with its body-resistance network) a Newton iteration, and
 they are two thirds of the whole macro's simulation time. Fingers whose four terminals, model,
 w, l and other sizes are equal are one device electrically: this writes them as one instance

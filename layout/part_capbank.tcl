@@ -1,17 +1,22 @@
-# part_capbank.tcl -- Magic procs that draw sqn_capbank (spice/sqn_capbank.spice): the tank's
-# fixed MIMs as anti-parallel halves, seven switched units sqn_capunit (MIM - NMOS switch - MIM)
-# in binary groups 1, 2, 4, and three drivers sqn_capdrv. Source it under the sky130A magicrc
-# and call sqn_draw_capbank.
+# part_capbank.tcl -- Magic procs that draw the tank's capacitor banks in one cell, sqn_capbank:
+# the coarse bank (spice/sqn_capbank.spice: fixed MIMs as anti-parallel halves, seven switched
+# units sqn_capunit, MIM - NMOS switch - MIM, in binary groups 1, 2, 4) and the fine bank
+# (spice/sqn_finebank.spice: three units sqn_fineunit, a quarter of the coarse unit, in groups
+# 1, 2), with one driver sqn_capdrv a bit. Source it under the sky130A magicrc and call
+# sqn_draw_capbank. (LVS flattens the core, so one cell may hold both schematic blocks.)
 #
 # How the parts join (layout/sqn_core.tcl): the cell lies at y >= 0 with its bottom edge at y = 0;
 # the tank's axis is x = 0; tp and tn run over the whole height on metal5 straps at x in [-14,-10]
-# and [10,14]; tune2..0 and vdd reach the top edge (metal3, metal2); a ptap ring (vss) goes round.
+# and [10,14]; tune2..0, ftune1..0 and vdd reach the top edge (metal3, metal2); a ptap ring (vss)
+# goes round.
 #
 # Floor plan, bottom to top:
 #   ring | fixed rows (a MIM pair each) | units (column) | metal3 tracks | drivers | ring
 # Every unit is mirrored about x = 0: the tp-side MIM at x < 0 under the tp strap, the tn-side
 # MIM at x > 0, the switch on the axis, the bias resistors outside the MIMs, the nb buses
-# (metal2) outside the resistors, the g buses (metal4) on the axis.
+# (metal2) outside the resistors, the g buses (metal4) on the axis. The fine unit is drawn by
+# the same proc from its own MIM side and switch size, at the coarse unit's pitch and columns
+# (pull-downs, MIM inner edge, resistors, buses): only its switch and its MIMs are smaller.
 # Units: um. The MIM sides are variables; placement and wiring follow them.
 
 # ---- sizes (the ladder: one edit here and a rebuild) ------------------------------------------
@@ -22,6 +27,9 @@ set cb(sw_w)    6.8    ;# switch finger width (W = sw_w * sw_nf = 95.2)
 set cb(sw_nf)   14     ;# switch fingers, drawn as two halves of sw_nf/2 (8 + 8 strips: a, b
                        ;# get the same junction area, where one 14-finger device gives 8 + 7)
 set cb(sw_l)    0.15
+set cb(fmim_u)  6.45   ;# fine unit (sqn_fineunit): MIM side, a quarter of the unit MIM's C
+set cb(fsw_w)   4.0    ;#   switch finger width (W = fsw_w * fsw_nf = 24, a quarter of sw)
+set cb(fsw_nf)  6      ;#   switch fingers, two halves of 3 (4 + 4 strips: a, b alike)
 set cb(pd_w)    1.0    ;# ON-state pull-downs xpa, xpb
 set cb(r_w)     0.35   ;# bias resistors xra, xrb: res_high_po 0.35 x 51 um,
 set cb(r_l)     51.0   ;#   folded in an even number of series segments to fit a unit's height
@@ -32,16 +40,20 @@ set cb(dp2_w)   4.0    ;#   PMOS, 2 fingers
 set cb(d_l)     0.15
 
 # ---- placement -------------------------------------------------------------------------------
-# bit of each unit, bottom to top: the three binary groups share one centroid (the 4th slot)
-set cb(order)   {2 1 2 0 2 1 2}
+# the bits: code pin and unit cell of each (0..2 the coarse bank, 3 and 4 the fine bank)
+set cb(pins)    {tune0 tune1 tune2 ftune0 ftune1}
+set cb(cells)   {sqn_capunit sqn_capunit sqn_capunit sqn_fineunit sqn_fineunit}
+# bit of each unit, bottom to top: bits 1, 2 and 4 centred on the column's middle, bits 0 and 3
+# in the two slots either side of it
+set cb(order)   {4 2 1 2 0 3 2 1 2 4}
 set cb(strap)   {10.0 14.0}   ;# metal5 tank straps, |x| range (the core joins the parts there)
 set cb(ring_w)  0.6           ;# ptap ring width
 set cb(trk_w)   0.5           ;# metal3 track width
 set cb(trk_p)   1.0           ;# metal3 track pitch
 set cb(bus_w)   0.5           ;# nb bus (metal2) and g bus (metal4) width
 set cb(bus_p)   1.0           ;# nb bus pitch
-set cb(gbus_x)  {-1.5 0.0 1.5} ;# g bus centres of bits 0, 1, 2 on the axis
-set cb(drv_w)   6.6           ;# driver cell width (the three abut)
+set cb(gbus_x)  {-3.0 -1.5 0.0 1.5 3.0} ;# g bus centres of bits 0..4 on the axis
+set cb(drv_w)   6.6           ;# driver cell width (the five abut)
 set cb(drv_h)   10.0          ;# driver cell height (vss rail at 0, vdd rail at the top)
 set cb(fix_gap) 0.6           ;# fixed rows to the ring and to the units
 
@@ -126,20 +138,24 @@ proc cb_mim {side xc yc {orient ""}} {
 }
 
 # ---- derived geometry --------------------------------------------------------------------------
+# a unit's switch of nf fingers of w, as two halves: strip pitch 0.48 (L = 0.15 with alternating
+# gate contacts). Returns nfh (fingers a half), hx (half centre |x|, nsdm 0.38 apart), xo (outer
+# strip |x|), xg1 xg2 (gate metal1 verticals |x|), ys (switch centre)
+proc cb_switch {w nf} {
+    set nfh [expr {$nf / 2}]
+    set hx  [cb_g [expr {$nfh * 0.24 + 0.47}]]
+    set xo  [expr {$hx + $nfh * 0.24}]
+    set xg1 [cb_g [expr {$xo + 0.35}]]
+    return [list $nfh $hx $xo $xg1 [expr {$xg1 + 0.3}] [cb_g [expr {1.4 + $w / 2.0}]]]
+}
 proc cb_geometry {} {
     global cb
     set s $cb(mim_u)
-    # switch halves: strip pitch 0.48 (L = 0.15 with alternating gate contacts)
-    set cb(nfh)   [expr {$cb(sw_nf) / 2}]
-    set cb(hx)    [cb_g [expr {$cb(nfh) * 0.24 + 0.47}]]       ;# half centre |x| (nsdm 0.38 apart)
-    set cb(xo)    [expr {$cb(hx) + $cb(nfh) * 0.24}]           ;# outer strip |x|
-    set cb(xg1)   [cb_g [expr {$cb(xo) + 0.35}]]                ;# gate metal1 verticals |x|
-    set cb(xg2)   [expr {$cb(xg1) + 0.3}]
-    set cb(xpd)   [cb_g [expr {$cb(xg2) + 0.75}]]              ;# pull-down centre |x|
+    # the columns follow the coarse unit (the larger); the fine unit is drawn into them
+    lassign [cb_switch $cb(sw_w) $cb(sw_nf)] - - - - xg2
+    set cb(xpd)   [cb_g [expr {$xg2 + 0.75}]]                  ;# pull-down centre |x|
     set cb(gc)    [cb_g [expr {$cb(xpd) + 1.32}]]              ;# MIM capm inner edge |x|
     set cb(P_u)   [cb_g [expr {$s + 1.6}]]                     ;# unit pitch (capm.11: 1.34 to the next plate)
-    set cb(ys)    [cb_g [expr {1.4 + $cb(sw_w) / 2.0}]]        ;# switch centre
-    set cb(ym)    [cb_g [expr {$cb(P_u) / 2.0}]]               ;# MIM centre
     # bias resistor: an even number of segments that fit between the unit's rails
     set lmax [expr {$cb(P_u) - 5.26}]
     set n [expr {int(ceil($cb(r_l) / $lmax))}]
@@ -150,7 +166,8 @@ proc cb_geometry {} {
     set cb(xr)    [cb_g [expr {$cb(gc) + $s + 0.2 + 1.0 + $cb(r_hw)}]]   ;# resistor centre |x|
     set cb(yr)    [cb_g [expr {($cb(P_u) + 0.5) / 2.0}]]
     set cb(xnb0)  [cb_g [expr {$cb(xr) + $cb(r_hw) + 1.0}]]   ;# innermost nb bus centre |x|
-    set cb(xU)    [cb_g [expr {$cb(xnb0) + 2 * $cb(bus_p) + $cb(bus_w) / 2.0 + 0.6}]]  ;# ring inner |x|
+    set kmax [expr {[llength $cb(pins)] - 1}]                  ;# outermost nb bus
+    set cb(xU)    [cb_g [expr {$cb(xnb0) + $kmax * $cb(bus_p) + $cb(bus_w) / 2.0 + 0.6}]]  ;# ring inner |x|
     set cb(xU)    [expr {max($cb(xU), [cb_fix_reach] + 0.8)}]
 }
 # how far the fixed rows reach in |x|
@@ -160,13 +177,13 @@ proc cb_fix_reach {} {
 }
 
 # ---- unit cell parts ---------------------------------------------------------------------------
-# switch half: nfh fingers of sw_w, strips alternately a, b (both halves alike)
-proc cb_cell_swhalf {} {
+# switch half: nfh fingers of w, strips alternately a, b (both halves alike)
+proc cb_cell_swhalf {cell w nfh} {
     global cb
-    cb_edit sqn_capbank_swh
+    cb_edit $cell
     box values 0 0 0 0
     set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set p w $cb(sw_w); dict set p l $cb(sw_l); dict set p nf $cb(nfh); dict set p guard 0
+    dict set p w $w; dict set p l $cb(sw_l); dict set p nf $nfh; dict set p guard 0
     sky130::sky130_fd_pr__nfet_01v8_draw $p
 }
 # bias resistor: r_n segments of r_seg in series (li jumpers alternately at the top and the
@@ -196,21 +213,25 @@ proc cb_cell_res {} {
     cb_rect [expr {$xa-0.2}] [expr {-$hl-1.85}] [expr {$xa+0.2}] [expr {-$hl-0.25}] m3
 }
 
-# ---- unit cell: sqn_capunit --------------------------------------------------------------------
-# Origin on the tank axis at the unit's bottom. Pins for the parent: g on a metal3 bar across the
-# axis at y = cb(yg) (a via3 to the bit's metal4 bus); nb on metal1 stubs at y = cb(ynb) over the
-# bus region on both sides (a via1 to the bit's metal2 bus); the vss rail (metal1, y 0..0.5)
-# runs to the ring.
-proc cb_cell_unit {} {
+# ---- unit cell: sqn_capunit, sqn_fineunit ------------------------------------------------------
+# One proc draws both: cell, its MIM side s, its switch's finger width w and finger count nf.
+# Origin on the tank axis at the unit's bottom; pitch, pull-downs, MIM inner edge, resistors
+# and stubs are the coarse unit's (cb_geometry), and the MIMs' bottom edges line up with the
+# coarse MIMs'. Pins for the parent: g on a metal3 bar across the axis at y = cb(yg,cell) (a
+# via3 to the bit's metal4 bus); nb on metal1 stubs at y = cb(ynb) over the bus region on both
+# sides (a via1 to the bit's metal2 bus); the vss rail (metal1, y 0..0.5) runs to the ring.
+proc cb_cell_unit {cell s w nf} {
     global cb
-    set s $cb(mim_u); set w $cb(sw_w); set ys $cb(ys); set hw [expr {$w / 2.0}]
-    cb_edit sqn_capunit
+    lassign [cb_switch $w $nf] nfh hx xo xg1 xg2 ys
+    set hw [expr {$w / 2.0}]
+    set ym [cb_g [expr {($cb(P_u) - $cb(mim_u) + $s) / 2.0}]]   ;# MIM centre
+    cb_cell_swhalf ${cell}_swh $w $nfh
+    cb_edit $cell
     # switch: two halves side by side
-    cb_place sqn_capbank_swh [expr {-$cb(hx)}] $ys
-    cb_place sqn_capbank_swh $cb(hx) $ys
-    set nfh $cb(nfh)
+    cb_place ${cell}_swh [expr {-$hx}] $ys
+    cb_place ${cell}_swh $hx $ys
     set sa {}; set sb {}
-    foreach xc [list [expr {-$cb(hx)}] $cb(hx)] {
+    foreach xc [list [expr {-$hx}] $hx] {
         for {set i 0} {$i <= $nfh} {incr i} {
             set x [expr {$xc + ($i - $nfh / 2.0) * 0.48}]
             if {$i % 2 == 0} {lappend sa $x} else {lappend sb $x}
@@ -219,10 +240,10 @@ proc cb_cell_unit {} {
     # gate bars (metal1) over the generator's alternating poly contacts, joined at both sides
     set yb1 [expr {$ys - $hw - 0.39}]; set yb2 [expr {$ys - $hw - 0.16}]
     set yt1 [expr {$ys + $hw + 0.16}]; set yt2 [expr {$ys + $hw + 0.39}]
-    cb_rect [expr {-$cb(xg2)}] $yb1 $cb(xg2) $yb2 m1
-    cb_rect [expr {-$cb(xg2)}] $yt1 $cb(xg2) $yt2 m1
-    cb_rect [expr {-$cb(xg2)}] $yb1 [expr {-$cb(xg1)}] $yt2 m1
-    cb_rect $cb(xg1) $yb1 $cb(xg2) $yt2 m1
+    cb_rect [expr {-$xg2}] $yb1 $xg2 $yb2 m1
+    cb_rect [expr {-$xg2}] $yt1 $xg2 $yt2 m1
+    cb_rect [expr {-$xg2}] $yb1 [expr {-$xg1}] $yt2 m1
+    cb_rect $xg1 $yb1 $xg2 $yt2 m1
     # S/D combs (metal2): a over the upper half, b over the lower half
     set ya1 [expr {$ys + 0.3}]; set ya2 [expr {$ys + $hw - 0.3}]
     set yb_1 [expr {$ys - $hw + 0.3}]; set yb_2 [expr {$ys - 0.3}]
@@ -251,37 +272,38 @@ proc cb_cell_unit {} {
         set xd [expr {$xc + $sg * 0.22}]; set xs [expr {$xc - $sg * 0.22}]
         cb_via 1 [expr {$xd-0.13}] [expr {$yp-$pdh+0.1}] [expr {$xd+0.13}] [expr {$yp+$pdh-0.1}]
         cb_rect [expr {$xs-0.085}] 0.3 [expr {$xs+0.085}] [expr {$yp-$pdh+0.1}] li
-        set x1 [expr {min($xc - 0.145, $sg * $cb(xg1))}]
-        set x2 [expr {max($xc + 0.145, $sg * $cb(xg1))}]
+        set x1 [expr {min($xc - 0.145, $sg * $xg1)}]
+        set x2 [expr {max($xc + 0.145, $sg * $xg1)}]
         cb_rect $x1 [expr {$yp+$pdh+0.16}] $x2 [expr {$yp+$pdh+0.39}] m1
     }
     # vss rail: metal1 over the whole width, substrate contacts under the switch
     cb_rect [expr {-$cb(xU)}] 0 $cb(xU) 0.5 m1
     cb_rect [expr {-$cb(xpd)-0.4}] 0.085 [expr {$cb(xpd)+0.4}] 0.415 li
-    cb_rect [expr {-$cb(xo)}] 0.045 $cb(xo) 0.455 psd
-    cb_rect [expr {-$cb(xo)+0.12}] 0.165 [expr {$cb(xo)-0.12}] 0.335 psc
+    cb_rect [expr {-$xo}] 0.045 $xo 0.455 psd
+    cb_rect [expr {-$xo+0.12}] 0.165 [expr {$xo-0.12}] 0.335 psc
     cb_rect [expr {-$cb(xpd)-0.3}] 0.165 [expr {$cb(xpd)+0.3}] 0.335 mcon
     # g pin: metal1 pad on the top gate bar, via1, via2 up to the metal3 bar across the g buses
-    set cb(yg) [expr {$ys + $hw + 0.55}]
-    cb_rect -0.3 $yt1 0.3 [expr {$cb(yg)+0.25}] m1
-    cb_stack 1 3 -0.14 [expr {$cb(yg)-0.14}] 0.14 [expr {$cb(yg)+0.14}]
+    set yg [expr {$ys + $hw + 0.55}]
+    set cb(yg,$cell) $yg
+    cb_rect -0.3 $yt1 0.3 [expr {$yg+0.25}] m1
+    cb_stack 1 3 -0.14 [expr {$yg-0.14}] 0.14 [expr {$yg+0.14}]
     set xgb [expr {[lindex $cb(gbus_x) end] + $cb(bus_w) / 2.0 + 0.3}]
-    cb_rect [expr {-$xgb}] [expr {$cb(yg)-0.3}] $xgb [expr {$cb(yg)+0.3}] m3
+    cb_rect [expr {-$xgb}] [expr {$yg-0.3}] $xgb [expr {$yg+0.3}] m3
     # MIMs: tp side (left) as drawn, tn side mirrored; the bottom-plate contact columns face the
     # axis on both, so a and b see the same metal
     set xm [expr {$cb(gc) + $s / 2.0}]
-    cb_mim $s [expr {-$xm}] $cb(ym)
-    cb_mim $s $xm $cb(ym) h
+    cb_mim $s [expr {-$xm}] $ym
+    cb_mim $s $xm $ym h
     # top plates to the straps. Magic has no via4 over the MIM contact, so each top plate's
     # metal4 goes on past the capm's top edge under its strap and a via4 row sits there; the
     # via4s are the parent's (Magic refuses a subcell's via4 under the parent's metal5 strap)
     lassign $cb(strap) sx1 sx2
     set vx1 [expr {max($sx1 + 0.15, $cb(gc) + 0.2)}]
     set vx2 [expr {min($sx2 - 0.15, $cb(gc) + $s - 0.2)}]
-    set vy1 [expr {$cb(ym) + $s / 2.0}]; set vy2 [expr {$vy1 + 1.18}]
+    set vy1 [expr {$ym + $s / 2.0}]; set vy2 [expr {$vy1 + 1.18}]
     cb_rect [expr {-$vx2}] [expr {$vy1-0.3}] [expr {-$vx1}] [expr {$vy2+0.02}] m4
     cb_rect $vx1 [expr {$vy1-0.3}] $vx2 [expr {$vy2+0.02}] m4
-    set cb(u_v4) [list [list [expr {-$vx2}] $vy1 [expr {-$vx1}] $vy2] [list $vx1 $vy1 $vx2 $vy2]]
+    set cb(u_v4,$cell) [list [list [expr {-$vx2}] $vy1 [expr {-$vx1}] $vy2] [list $vx1 $vy1 $vx2 $vy2]]
     # bias resistors outside the MIMs (tn side mirrored); a reaches the plate on metal3
     set hl [expr {$cb(r_seg) / 2.0}]
     set xa [expr {$cb(xr) - ($cb(r_n) - 1) / 2.0 * 0.83}]   ;# |x| of terminal a
@@ -391,9 +413,9 @@ proc sqn_draw_capbank {} {
     }
     cb_geometry
     cb_edit sqn_capbank
-    cb_cell_swhalf
     cb_cell_res
-    cb_cell_unit
+    cb_cell_unit sqn_capunit $cb(mim_u) $cb(sw_w) $cb(sw_nf)
+    cb_cell_unit sqn_fineunit $cb(fmim_u) $cb(fsw_w) $cb(fsw_nf)
     cb_cell_fix
     cb_cell_drv
     cb_edit sqn_capbank
@@ -416,17 +438,19 @@ proc sqn_draw_capbank {} {
     # units in the column, bit order cb(order)
     set yu0 [cb_g [expr {$y + $cb(fix_gap) - 0.4}]]
     set nu [llength $cb(order)]
+    set nb [llength $cb(pins)]
     set i 0
     foreach bit $cb(order) {
         set yu [expr {$yu0 + $i * $cb(P_u)}]
-        cb_place sqn_capunit 0 $yu
-        foreach v $cb(u_v4) {
+        set cell [lindex $cb(cells) $bit]
+        cb_place $cell 0 $yu
+        foreach v $cb(u_v4,$cell) {
             lassign $v x1 y1 x2 y2
             cb_via 4 $x1 [expr {$yu+$y1}] $x2 [expr {$yu+$y2}]
         }
         # g: via3 onto the bit's metal4 bus
         set xg [lindex $cb(gbus_x) $bit]
-        set yg [expr {$yu + $cb(yg)}]
+        set yg [expr {$yu + $cb(yg,$cell)}]
         cb_via 3 [expr {$xg-0.16}] [expr {$yg-0.16}] [expr {$xg+0.16}] [expr {$yg+0.16}]
         # nb: via1 onto the bit's metal2 bus on both sides
         set xb [expr {$cb(xnb0) + $bit * $cb(bus_p)}]
@@ -437,16 +461,17 @@ proc sqn_draw_capbank {} {
         incr i
     }
     set yu_top [expr {$yu0 + $nu * $cb(P_u)}]
-    # metal3 tracks over the column: nb0 nb1 nb2 g0 g1 g2 upwards
+    # metal3 tracks over the column: nb0..nb4, then g0..g4 upwards
     set yc0 [expr {$yu_top + 0.6}]
     set ytrk {}
-    for {set k 0} {$k < 6} {incr k} {lappend ytrk [expr {$yc0 + $k * $cb(trk_p) + $cb(trk_w) / 2.0}]}
-    set yd0 [cb_g [expr {$yc0 + 6 * $cb(trk_p) + 0.3}]]
+    for {set k 0} {$k < 2 * $nb} {incr k} {lappend ytrk [expr {$yc0 + $k * $cb(trk_p) + $cb(trk_w) / 2.0}]}
+    set yd0 [cb_g [expr {$yc0 + 2 * $nb * $cb(trk_p) + 0.3}]]
     set H $cb(drv_h)
-    set xd0 [expr {-1.5 * $cb(drv_w)}]
+    set xd0 [expr {-$nb / 2.0 * $cb(drv_w)}]
     set bw [expr {$cb(bus_w) / 2.0}]; set tw [expr {$cb(trk_w) / 2.0}]
     set ybus0 [expr {$yu0 + 0.6}]
-    for {set k 0} {$k < 3} {incr k} {
+    set yg0 [expr {min($cb(yg,sqn_capunit), $cb(yg,sqn_fineunit))}]   ;# the lower g pin
+    for {set k 0} {$k < $nb} {incr k} {
         set xb [expr {$cb(xnb0) + $k * $cb(bus_p)}]
         set yt [lindex $ytrk $k]
         # nb bus pair (metal2) up to track k, the track joins them
@@ -459,10 +484,10 @@ proc sqn_draw_capbank {} {
         set xdn [expr {$xd0 + $k * $cb(drv_w) + 2.65}]
         cb_rect [expr {$xdn-0.2}] [expr {$yt-0.2}] [expr {$xdn+0.2}] $yd0 m2
         cb_via 2 [expr {$xdn-0.14}] [expr {$yt-0.14}] [expr {$xdn+0.14}] [expr {$yt+0.14}]
-        # g bus (metal4) from the lowest unit up to track 3+k; driver k's g stub down to it
+        # g bus (metal4) from the lowest unit up to track nb+k; driver k's g stub down to it
         set xg [lindex $cb(gbus_x) $k]
-        set ytg [lindex $ytrk [expr {3 + $k}]]
-        cb_rect [expr {$xg-$bw}] [expr {$yu0 + $cb(yg) - 0.5}] [expr {$xg+$bw}] [expr {$ytg+$tw}] m4
+        set ytg [lindex $ytrk [expr {$nb + $k}]]
+        cb_rect [expr {$xg-$bw}] [expr {$yu0 + $yg0 - 0.5}] [expr {$xg+$bw}] [expr {$ytg+$tw}] m4
         cb_via 3 [expr {$xg-0.16}] [expr {$ytg-0.16}] [expr {$xg+0.16}] [expr {$ytg+0.16}]
         set xdg [expr {$xd0 + $k * $cb(drv_w) + 5.65}]
         cb_rect [expr {$xdg-0.2}] [expr {$ytg-0.2}] [expr {$xdg+0.2}] $yd0 m2
@@ -494,14 +519,14 @@ proc sqn_draw_capbank {} {
     lassign $cb(strap) sx1 sx2
     cb_rect [expr {-$sx2}] 0 [expr {-$sx1}] $ytop m5
     cb_rect $sx1 0 $sx2 $ytop m5
-    # ports: tune (metal3) and vdd (metal2) at the top edge
+    # ports: tune, ftune (metal3) and vdd (metal2) at the top edge
     set cb(ports) {}
     cb_port tp m5 [expr {-$sx2}] 0 [expr {-$sx1}] 1.0
     cb_port tn m5 $sx1 0 $sx2 1.0
-    for {set k 2} {$k >= 0} {incr k -1} {
+    for {set k [expr {$nb - 1}]} {$k >= 0} {incr k -1} {
         set xt [expr {$xd0 + $k * $cb(drv_w) + 1.45}]
         cb_rect [expr {$xt-0.2}] [expr {$yd0+$H-0.1}] [expr {$xt+0.2}] $ytop m3
-        cb_port tune$k m3 [expr {$xt-0.2}] [expr {$ytop-0.4}] [expr {$xt+0.2}] $ytop
+        cb_port [lindex $cb(pins) $k] m3 [expr {$xt-0.2}] [expr {$ytop-0.4}] [expr {$xt+0.2}] $ytop
     }
     set xv [expr {$xd1 - 0.6}]
     cb_via 1 [expr {$xv-0.13}] [expr {$yd0+$H-0.38}] [expr {$xv+0.13}] [expr {$yd0+$H-0.12}]

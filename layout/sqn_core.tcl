@@ -1,10 +1,11 @@
-# sqn_core.tcl -- draws Susqen's core, sqn_core (spice/sqn_core.spice): the bank sqn_capbank
-# above the pair and its DAC sqn_negres, joined on the tank's axis. `make layout` runs it:
+# sqn_core.tcl -- draws Susqen's core, sqn_core (spice/sqn_core.spice): the coarse and fine
+# banks (one cell, sqn_capbank) above the pair and its DAC sqn_negres, joined on the tank's
+# axis. `make layout` runs it:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sqn_core.tcl
 # and it writes build/layout/sqn_core.gds (never committed).
 #
 # The two parts are drawn by their own procs (layout/part_capbank.tcl, layout/part_negres.tcl),
-# each a cell of unit cells placed in the order that its SPICE file writes, with the tank nodes
+# each a cell of unit cells drawn once and placed as copies in a matched order, with the tank nodes
 # on two metal5 straps at x = -12 (tp) and x = +12 (tn) over its whole height. Here the straps
 # are bridged, the two substrate rings joined, vdd brought from the pair's bottom edge to the
 # bank's top edge round the right side on metal4, and every port labelled in the top cell.
@@ -60,10 +61,11 @@ core_pin tn metal5  $s0 -0.5  $s1 [expr {$yb + 0.5}]
 foreach {x0 x1} {-28 -18 18 28} { core_rect $x0 -0.6 $x1 [expr {$yb + 0.6}] metal1 }
 core_pin vss metal1 -28 -0.6 -18 [expr {$yb + 0.6}]
 
-# the bank's code pins (metal3) at its top edge, extended up (positions from the part)
+# the banks' code pins tune2..0, ftune1..0 (metal3) at the bank's top edge, extended up
+# (positions from the part)
 foreach pin $cb(ports) {
     lassign $pin name layer x0 y0 x1 y1
-    if {[string match tune* $name]} {
+    if {[string match *tune* $name]} {
         core_pin $name $layer $x0 [expr {$yb + $y0}] $x1 [expr {$yb + $y1 + $core(pin)}]
     } elseif {$name eq "vdd"} {
         set bvdd [list $x0 $x1]
@@ -76,8 +78,8 @@ foreach {name xc} {q3 -7.2 q2 -2.8 q1 1.6 q0 6.0 en -9.0} {
 # vbn (metal2) at the pair's left edge, extended left
 core_pin vbn metal2 [expr {$nx0 - $core(pin)}] -19.055 [expr {$nx0 + 0.5}] -18.695
 
-# vdd: the pair's pin (metal3, x = 9.4, bottom edge) and the bank's (metal2, x = 9.1 to 9.5,
-# top edge) joined by a metal4 path round the right side, outside both parts
+# vdd: the pair's pin (metal3, x = 9.4, bottom edge) and the bank's (metal2, at the driver
+# row's right end, top edge) joined by a metal4 path round the right side, outside both parts
 set w $core(vdd_w)
 set xv $core(vdd_x)
 set yl [expr {$ybot - $core(pin) - 1.0}]        ;# below the pair's pins
