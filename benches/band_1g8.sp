@@ -1,7 +1,7 @@
 * band_1g8 -- Susqen with its centre trimmed to 1.8 GHz: the trim, then gain, peak error,
 * rejection at both 200 MHz offsets, S11, NF (.noise), supply current and the next Q code's
 * decay (the specification's rows gain, peak, rej_lo, rej_hi, nf, stable, supply_current, s11),
-* and the band end's margin inside the reach (reach_margin_mhz, 1.8 GHz less code 7's peak)
+* and the band end's margin inside the reach (reach_margin_mhz, 1.8 GHz less word 31's peak)
 .param ftarget=1.8e9 bamp=1m
 .include spice/sqn_coil.spice
 .include spice/sqn_core.spice
@@ -14,8 +14,8 @@ vgen2 gmid 0 dc 0 sin(0 {-bamp} {ftarget} {5n + 19/ftarget} 0)
 .csparam ftarget = {ftarget}
 .control
 let tr_full = 1
-* reach margin (1.8 GHz less code 7's peak, at the trimmed q)
-let bd_rcode = 7
+* reach margin (1.8 GHz less word 31's peak, at the trimmed q)
+let bd_rword = 31
 let bd_rsign = -1
 .endc
 .include benches/lib/trim.sp

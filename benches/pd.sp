@@ -24,6 +24,8 @@ destroy
 alter vtune2 dc = $&vhi
 alter vtune1 dc = $&vhi
 alter vtune0 dc = $&vhi
+alter vftune1 dc = $&vhi
+alter vftune0 dc = $&vhi
 alter vq3 dc = $&vhi
 alter vq2 dc = $&vhi
 alter vq1 dc = $&vhi

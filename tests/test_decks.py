@@ -17,7 +17,7 @@ import sqnmeas as m  # noqa: E402
 # the stand-in's values (tests/cases/standin_susqen.spice)
 L, R, CFIX, GUNIT, GM = 2.2e-9, 210.0, 2.53e-12, 0.25e-3, 40e-3
 TRIM_GUARD_DB = 0.2  # the trim's guard over 10 dB (benches/lib/trim.sp)
-CUNITS = (0.2e-12, 0.4e-12, 0.8e-12)  # tune0, tune1, tune2
+CUNITS = (0.05e-12, 0.1e-12, 0.2e-12, 0.4e-12, 0.8e-12)  # ftune0, ftune1, tune0, tune1, tune2
 
 
 def run_deck(tmp_path, deck):
@@ -44,8 +44,12 @@ def figures(out):
     return vals
 
 
-def standin_gain_db(f, tune, q):
-    c = CFIX + sum(cu for i, cu in enumerate(CUNITS) if tune >> i & 1)
+def standin_c(word):
+    return CFIX + sum(cu for i, cu in enumerate(CUNITS) if word >> i & 1)
+
+
+def standin_gain_db(f, word, q):
+    c = standin_c(word)
     w = 2 * math.pi * np.asarray(f)
     y = 1 / (1j * w * L) + 1j * w * c + 1 / R - 2 * GUNIT * q
     return 20 * np.log10(0.5 * GM * np.abs(1 / y))
@@ -57,11 +61,15 @@ def expected_trim(ftarget):
     dense = np.linspace(1.4e9, 2.4e9, 200001)
     it = int(round((ftarget - 1.4e9) / 2e6))
 
-    def fpk(tune, q):
-        return dense[np.argmax(standin_gain_db(dense, tune, q))]
+    def fpk(word, q):
+        return dense[np.argmax(standin_gain_db(dense, word, q))]
 
     def pick(q):
-        return min(range(8), key=lambda t: abs(fpk(t, q) - ftarget))
+        # the coarse words first, then the words about the nearest; the first measured wins a tie
+        coarse = min(range(0, 32, 4), key=lambda w: abs(fpk(w, q) - ftarget))
+        near = [w for w in (coarse - 3, coarse - 2, coarse - 1, coarse + 1, coarse + 2, coarse + 3)
+                if 0 <= w <= 31]
+        return min([coarse] + near, key=lambda w: abs(fpk(w, q) - ftarget))
 
     def rej(tune, q):
         g = standin_gain_db(grid, tune, q)
@@ -83,8 +91,10 @@ def expected_trim(ftarget):
     return tune, q, fpk(tune, q), g[it], lo, hi
 
 
-# 1.94 GHz: q = 5 gives 10.05 dB on the stand-in, inside the guard, so the trim must take q = 6
-@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9, 1.94e9])
+# 1.9 GHz lies between two coarse words: the nearest coarse word is 12 (1918 MHz), the trim
+# must take word 13 (1903 MHz); at 2.0 and 1.82 GHz the code below the trimmed q gives 10.16
+# and 10.06 dB, inside the guard
+@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9, 1.9e9, 1.82e9])
 @pytest.mark.parametrize("full", [0, 1])
 def test_trim_on_standin(tmp_path, ftarget, full):
     deck = open(os.path.join(ROOT, "tests/cases/trim_standin.sp")).read()
@@ -95,7 +105,9 @@ def test_trim_on_standin(tmp_path, ftarget, full):
     out = run_deck(tmp_path, str(p))
     got = figures(out)
     tune, q, fpk, g0, lo, hi = expected_trim(ftarget)
-    assert got["tune_code"] == tune
+    assert got["tune_word"] == tune
+    assert got["tune_code"] == tune // 4
+    assert got["ftune_code"] == tune % 4
     assert got["q_code"] == q
     assert got["fpk"] == pytest.approx(fpk, abs=0.5e6)
     assert got["gdb0"] == pytest.approx(g0, abs=0.01)
@@ -184,7 +196,7 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     expect = []
     for ftarget in (1.8e9, 2.0e9):
         tune, q = expected_trim(ftarget)[:2]
-        c = CFIX + sum(cu for i, cu in enumerate(CUNITS) if tune >> i & 1)
+        c = standin_c(tune)
         t2 = 2 * c / (1 / R - 2 * GUNIT * q)
         t = np.linspace(0, 300e-9, 300001)
         env = 1 - (t1 * np.exp(-t / t1) - t2 * np.exp(-t / t2)) / (t1 - t2)
@@ -198,3 +210,35 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     # stand-in's flank); a gain taken from the wrong reference would be off by decibels
     assert 0 <= got["start_err_db"] < 0.01
     assert got["ring_mv"] < 1e-3
+
+
+def channels_on_standin(tmp_path, targets):
+    text = open(os.path.join(ROOT, "tests/cases/standin_susqen.spice")).read()
+    (tmp_path / "standin.spice").write_text(text)
+    deck = open(os.path.join(ROOT, "benches/channels.sp")).read()
+    deck = deck.replace(".include spice/sqn_coil.spice", ".param vdd=1.8")
+    deck = deck.replace(".include spice/sqn_core.spice", "")
+    deck = deck.replace(".include spice/susqen.spice", f".include {tmp_path / 'standin.spice'}")
+    for old, new in zip(("1.85e9", "1.90e9", "1.95e9"), targets):
+        deck = deck.replace(f"let ftarget = {old}", f"let ftarget = {new:.6g}")
+    (tmp_path / "channels.sp").write_text(deck)
+    return figures(run_deck(tmp_path, str(tmp_path / "channels.sp")))
+
+
+# the worst of the three channels is picked in every order of the centres
+@pytest.mark.parametrize("targets", [(1.85e9, 1.90e9, 1.95e9), (1.95e9, 1.85e9, 1.90e9)])
+def test_channels_on_standin(tmp_path, targets):
+    got = channels_on_standin(tmp_path, targets)
+    errs, rejs = [], []
+    for ftarget in targets:
+        tune, q, fpk, g0, lo, hi = expected_trim(ftarget)
+        key = f"{ftarget / 1e6:.0f}"
+        assert got[f"word_{key}"] == tune
+        assert got[f"q_{key}"] == q
+        assert got[f"peak_err_{key}_mhz"] == pytest.approx(abs(fpk - ftarget) / 1e6, abs=0.5)
+        assert got[f"rej_lo_{key}_db"] == pytest.approx(lo, abs=0.01)
+        assert got[f"rej_hi_{key}_db"] == pytest.approx(hi, abs=0.01)
+        errs.append(abs(fpk - ftarget) / 1e6)
+        rejs.append(min(lo, hi))
+    assert got["channel_peak_mhz"] == pytest.approx(max(errs), abs=0.5)
+    assert got["channel_rej_db"] == pytest.approx(min(rejs), abs=0.01)

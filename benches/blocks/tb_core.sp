@@ -1,4 +1,4 @@
-* tb_core -- block bench of sqn_core (bank + pair + DAC) at one corner, given on the command
+* tb_core -- block bench of sqn_core (banks + pair + DAC) at one corner, given on the command
 * line: `make blocks CORNER=ss_cold` (signoff sim signoff/crossings.toml tb_core --corner ...).
 * Instance A: the core on its tank (2 x 2.2 nH sqn_coil to vdd) with stand-ins for the
 *   neighbours on each tank node (bench only): LNA drain 150 fF || 5 kohm, buffer gate
@@ -7,14 +7,18 @@
 * Instance B: the core alone, tank nodes held at vdd by sources carrying +-0.5 V AC:
 *   differential admittance of the core (pair gm = -2 * change of its conductance).
 * Instance C: the largest bank unit (bit 2, 4 unit cells) alone, switched on: its Q.
+* Instance E: one fine unit (sqn_finebank) alone, switched on: its Q.
 * Instance D: the bank's schematic on its own pair of coils, sharing the tune pins: the
 *   transient of its switch-node bias (an inner node that the extracted core does not name;
 *   the schematic lacks the node's ~6 fF of bottom plate, about 2 % of its capacitance).
 * Transient (instance D): bank switch-node bias settling after power-up and code changes.
 * Prints `name = value` lines (the meas lines in between are ngspice's own echo):
-*   f0_mhz_tuneN, q_unloaded_tuneN  q = 0: phase-zero frequency of Zdiff, f0 / 3 dB width
+*   f0_mhz_wordN, q_unloaded_wordN  q = 0, tune word N = 4*tune + ftune (0..31): phase-zero
+*                                  frequency of Zdiff, f0 / 3 dB width
+*   step_max_mhz                   the widest step between neighbouring words
 *   q_bank_unit_bit2_2ghz          Im(Y)/Re(Y) of the bit-2 unit, on, at 2 GHz
-*   tune_code_1g9                  the code nearest 1.9 GHz, used for the q sweep
+*   q_fine_unit_2ghz               the same for one fine unit
+*   tune_word_1g9                  the word nearest 1.9 GHz, used for the q sweep
 *   g_core_ms_qN                   Re(Ydiff) of the core alone at 1.9 GHz
 *   gm_dev_ms_qN                   gm per pair device = -2 (g_core(q) - g_core(0))
 *   q_loaded_qN, g_net_ms_qN       on the tank: f0 / 3 dB width; Re(1/Zdiff) at f0
@@ -24,6 +28,7 @@
 *   settle_ns_*                    bit-2 switch node to within 1 % of vdd of its final level
 .include spice/sqn_coil.spice
 .include spice/sqn_capbank.spice
+.include spice/sqn_finebank.spice
 .include spice/sqn_negres.spice
 .include spice/sqn_core.spice
 .param vsup={vdd}
@@ -46,6 +51,10 @@ vtr t2a t2s dc 0 pwl(0 0 60n 0 60.1n {vsup} 260n {vsup} 260.1n 0)
 rt0 t0s tune0 1k
 rt1 t1s tune1 1k
 rt2 t2s tune2 1k
+vf0 f0s 0 dc 0
+vf1 f1s 0 dc 0
+rf0 f0s ftune0 1k
+rf1 f1s ftune1 1k
 vq0 q0s 0 dc 0
 vq1 q1s 0 dc 0
 vq2 q2s 0 dc 0
@@ -69,14 +78,14 @@ cbuf_n tn vdd 100f
 gbuf_p tp vdd tp vdd -0.15m
 gbuf_n tn vdd tn vdd -0.15m
 ibn vdd vbn dc 50u
-xcore tp tn tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core
+xcore tp tn tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core
 iac tn tp dc 0 ac 1
 
 * ---- instance B: core alone, tank nodes driven differentially
 vpb tpb 0 dc {vsup} ac 0.5
 vnb tnb 0 dc {vsup} ac 0.5 180
 ibnb vddb vbnb dc 50u
-xcoreb tpb tnb tune2 tune1 tune0 q3 q2 q1 q0 vbnb en vddb 0 sqn_core
+xcoreb tpb tnb tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vbnb en vddb 0 sqn_core
 
 * ---- instance C: largest bank unit (bit 2 = 4 unit cells), on; gate/nb at the levels its
 *      in-block driver gives (ideal here: they carry no differential signal)
@@ -89,6 +98,11 @@ xuc1 tpc tnc nbc gc 0 sqn_capunit
 xuc2 tpc tnc nbc gc 0 sqn_capunit
 xuc3 tpc tnc nbc gc 0 sqn_capunit
 
+* ---- instance E: one fine unit, on
+vpe tpe 0 dc {vsup} ac 0.5
+vne tne 0 dc {vsup} ac 0.5 180
+xue tpe tne nbc gc 0 sqn_fineunit
+
 
 * ---- instance D: the bank's schematic on its coils (switch-node settling)
 xl1d tpd vddt sqn_coil lval=2.2n
@@ -99,14 +113,20 @@ set num_threads=1
 set noaskquit
 option numdgt=6
 
-* ---------------- tune sweep at q = 0
+* ---------------- word sweep at q = 0
 let fbest = 0
 let cbest = 0
+let fprev = 0
+let stmax = 0
 let tc = 0
-while tc < 8
-  let b0 = tc - 2*floor(tc/2)
-  let b1 = floor(tc/2) - 2*floor(tc/4)
-  let b2 = floor(tc/4)
+while tc < 32
+  let f0b = tc - 2*floor(tc/2)
+  let f1b = floor(tc/2) - 2*floor(tc/4)
+  let b0 = floor(tc/4) - 2*floor(tc/8)
+  let b1 = floor(tc/8) - 2*floor(tc/16)
+  let b2 = floor(tc/16)
+  alter vf0 dc = $&f0b*$&vs
+  alter vf1 dc = $&f1b*$&vs
   alter vt0 dc = $&b0*$&vs
   alter vt1 dc = $&b1*$&vs
   alter vt2 dc = $&b2*$&vs
@@ -121,14 +141,24 @@ while tc < 8
   meas ac fhi when zm=z3 fall=last
   let q0u = f0/(fhi-flo)
   let f0m = f0/1e6
-  echo "f0_mhz_tune$&tc = $&f0m"
-  echo "q_unloaded_tune$&tc = $&q0u"
+  echo "f0_mhz_word$&tc = $&f0m"
+  echo "q_unloaded_word$&tc = $&q0u"
   if tc = 0
     let yc = (i(vnc)-i(vpc))/2
     let qc = imag(yc)/real(yc)
     meas ac q_unit4 find qc at=2e9
     echo "q_bank_unit_bit2_2ghz = $&q_unit4"
+    let ye = (i(vne)-i(vpe))/2
+    let qe = imag(ye)/real(ye)
+    meas ac q_fine find qe at=2e9
+    echo "q_fine_unit_2ghz = $&q_fine"
   end
+  if tc > 0
+    if fprev - f0m > stmax
+      let stmax = fprev - f0m
+    end
+  end
+  let fprev = f0m
   if abs(f0-1.9e9) < abs(fbest-1.9e9)
     let fbest = f0
     let cbest = tc
@@ -137,13 +167,18 @@ while tc < 8
   let tc = tc + 1
 end
 let fbm = fbest/1e6
-echo "tune_code_1g9 = $&cbest"
-echo "f0_mhz_code_1g9 = $&fbm"
+echo "step_max_mhz = $&stmax"
+echo "tune_word_1g9 = $&cbest"
+echo "f0_mhz_word_1g9 = $&fbm"
 
-* ---------------- q sweep at the 1.9 GHz code
-let b0 = cbest - 2*floor(cbest/2)
-let b1 = floor(cbest/2) - 2*floor(cbest/4)
-let b2 = floor(cbest/4)
+* ---------------- q sweep at the 1.9 GHz word
+let f0b = cbest - 2*floor(cbest/2)
+let f1b = floor(cbest/2) - 2*floor(cbest/4)
+let b0 = floor(cbest/4) - 2*floor(cbest/8)
+let b1 = floor(cbest/8) - 2*floor(cbest/16)
+let b2 = floor(cbest/16)
+alter vf0 dc = $&f0b*$&vs
+alter vf1 dc = $&f1b*$&vs
 alter vt0 dc = $&b0*$&vs
 alter vt1 dc = $&b1*$&vs
 alter vt2 dc = $&b2*$&vs
@@ -204,7 +239,9 @@ while qc < 16
 end
 echo "q_code_first_osc = $&qosc"
 
-* ---------------- bank bias settling (transient, q = 0, tune code 7 then 0 then 7)
+* ---------------- bank bias settling (transient, q = 0, tune code 7 then 0 then 7, ftune 0)
+alter vf0 dc = 0
+alter vf1 dc = 0
 alter vq0 dc = 0
 alter vq1 dc = 0
 alter vq2 dc = 0

@@ -83,7 +83,7 @@ iinjl tl_n tl_p dc 0 ac 0
 * --- core: a second macro at the same code pins, input at rest, current into its tank
 rcip cin_p 0 50
 rcin cin_n 0 50
-xc cin_p cin_n co_p co_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd 0 susqen
+xc cin_p cin_n co_p co_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd 0 susqen
 clcp co_p 0 300f
 clcn co_n 0 300f
 ic1 xc.tn xc.tp dc 0 ac 1 sin(0 0 1.8e9 0 0)

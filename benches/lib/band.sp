@@ -4,8 +4,8 @@
 *  s11_db       : worst |S11| over 1.8 to 2.0 GHz, differential, 100 ohm reference
 *  response.txt : the gain (dB) from 1.4 to 2.4 GHz at the trimmed codes (for the datasheet)
 *  reach_margin_mhz: the band end inside the reach at the trimmed q: bd_rsign times (the peak
-*                 of code bd_rcode less the target); the deck sets both (2.0 GHz: code 0, +1;
-*                 1.8 GHz: code 7, -1); negative when the end is out of reach
+*                 of word bd_rword less the target); the deck sets both (2.0 GHz: word 0, +1;
+*                 1.8 GHz: word 31, -1); negative when the end is out of reach
 *  idd_ma       : mean supply current over 2 to 4 ns of a transient at the trimmed codes
 *                 (before the burst starts), never from `op` alone
 *  next_decay_db: q + 1, a burst of 19 cycles at the target (sized for ~10 mV of ring),
@@ -27,7 +27,9 @@ let bd_i1 = floor((2.0e9 - 1.4e9)/2e6 + 0.5)
 let bd_s11 = vecmax(bd_s[bd_i0,bd_i1])
 let gain_db = tr_gdb0
 let peak_err_mhz = abs(tr_fpk - ftarget)/1e6
+echo "tune_word = $&tune_word"
 echo "tune_code = $&tune_code"
+echo "ftune_code = $&ftune_code"
 echo "q_code = $&q_code"
 echo "gain_db = $&gain_db"
 echo "peak_err_mhz = $&peak_err_mhz"
@@ -46,10 +48,10 @@ let bd_b3 = 0
 let bd_tfrom = 0
 let bd_tmax = 0
 * --- reach margin: the band end inside the reach, at the trimmed q (design review R16) ---
-* the deck sets bd_rcode (0 for the 2.0 GHz band, 7 for 1.8 GHz) and bd_rsign (+1: the
-* code's peak less the target; -1: the target less the code's peak). The code's peak is
+* the deck sets bd_rword (word 0 for the 2.0 GHz band, 31 for 1.8 GHz) and bd_rsign (+1: the
+* word's peak less the target; -1: the target less the word's peak). The word's peak is
 * found as the trim finds one (20 MHz steps, then 2 MHz over +-20 MHz, parabola); the tune
-* pins go back to the trimmed code before the noise and transient runs.
+* pins go back to the trimmed word before the noise and transient runs.
 let bd_rb0 = 0
 let bd_rb1 = 0
 let bd_rb2 = 0
@@ -64,15 +66,13 @@ let bd_ry1 = 0
 let bd_ry2 = 0
 let bd_rden = 0
 let reach_margin_mhz = 0
-let bd_rb2 = floor(bd_rcode/4)
-let bd_rb1 = floor((bd_rcode - 4*bd_rb2)/2)
-let bd_rb0 = bd_rcode - 4*bd_rb2 - 2*bd_rb1
-let bd_v = bd_rb2*vhi
+* word 0 or 31: every tune pin low or every one high
+let bd_v = vhi*(bd_rword gt 0)
 alter vtune2 dc = $&bd_v
-let bd_v = bd_rb1*vhi
 alter vtune1 dc = $&bd_v
-let bd_v = bd_rb0*vhi
 alter vtune0 dc = $&bd_v
+alter vftune1 dc = $&bd_v
+alter vftune0 dc = $&bd_v
 ac lin 51 1.4e9 2.4e9
 let bd_rg = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
 let bd_rgmax = vecmax(bd_rg)
@@ -108,6 +108,11 @@ let bd_v = bd_rb1*vhi
 alter vtune1 dc = $&bd_v
 let bd_v = bd_rb0*vhi
 alter vtune0 dc = $&bd_v
+let bd_rb1 = floor(ftune_code/2)
+let bd_v = bd_rb1*vhi
+alter vftune1 dc = $&bd_v
+let bd_v = (ftune_code - 2*bd_rb1)*vhi
+alter vftune0 dc = $&bd_v
 let bd_v = 0
 .endc
 .include benches/lib/nf.sp

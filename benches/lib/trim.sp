@@ -1,23 +1,25 @@
 * trim.sp -- the Susqen trim, written once and included by every bench that needs codes.
 *
 * Contract with the including deck:
-*  - code pins are driven from DC sources vtune2 vtune1 vtune0 vq3 vq2 vq1 vq0 through
-*    1 kohm each; this script changes them with `alter` only (no reset, no re-parse), so one
+*  - code pins are driven from DC sources vtune2 vtune1 vtune0 vftune1 vftune0 vq3 vq2 vq1
+*    vq0 through 1 kohm each; this script changes them with `alter` only (no reset, no re-parse), so one
 *    run keeps one mismatch sample;
 *  - the generator is `vgen` (AC 1 V EMF, node gen); the outputs are out_p/out_n;
 *  - the fixture sets `.csparam vhi = {vdd}` (the code pins' high level) and tr_full = 0; the
 *    deck sets, before including this file, the vector ftarget (Hz), and tr_full = 1 where it
 *    needs the full last sweep.
 * The search (every row is after trim):
-*  1. q = 0: the tune code whose peak lies nearest the target;
-*  2. that tune code: raise q from 0 upward (AC cannot see an unstable code) to the lowest
+*  1. q = 0: the tune word (T = 4*tune + ftune, 0 to 31) whose peak lies nearest the target:
+*     the peaks of the 8 coarse words 4*tune (ftune = 0), then of the words 4c-3 .. 4c+3 about
+*     the nearest of them, 4c (a word measured earlier wins a tie);
+*  2. that word: raise q from 0 upward (AC cannot see an unstable code) to the lowest
 *     code with rejection >= 10 dB at both 200 MHz offsets, with a guard of tr_guard = 0.2 dB:
 *     the main function's row is judged on a transient spectrum, which reads up to 0.2 dB
 *     below the AC rejection at the same codes (the plan's agreement bound, the project's row
 *     function_wake_short); without the guard a trim landing at 10.03 dB in AC gave 9.98 dB
 *     in the function bench at ss_hot (the failure notes, 29);
-*  3. re-pick the tune code at that q; if it moved, redo step 2 once;
-*  4. leave the pins at the codes found and print tune_code and q_code; where no q meets,
+*  3. re-pick the word at that q (as in step 1); if it moved, redo step 2 once;
+*  4. leave the pins at the codes found and print the word and q_code; where no q meets,
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
 * Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
 *  - a peak: 1.4 to 2.4 GHz in 20 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
@@ -28,7 +30,7 @@
 *    parabola), rejection and the callers' S11; otherwise the three points of the q search.
 * Every vector is recomputed (not `meas`) on each sweep, so no stale value survives a loop
 * turn.
-* Leaves: tune_code, q_code, tr_gdb0 (gain at target, dB), tr_fpk (Hz), tr_rlo, tr_rhi (dB),
+* Leaves: tune_word, tune_code (its coarse part), ftune_code (its fine part), q_code, tr_gdb0 (gain at target, dB), tr_fpk (Hz), tr_rlo, tr_rhi (dB),
 * tr_ok (1 when the rejection met), and the last AC plot at the trimmed codes.
 .control
 setplot const
@@ -51,6 +53,9 @@ let tr_b0 = 0
 let tr_b1 = 0
 let tr_b2 = 0
 let tr_b3 = 0
+let tr_b4 = 0
+let tr_k = 0
+let tr_cbest = 0
 let tr_v = 0
 let tr_besterr = 1e12
 let tr_g = 0
@@ -72,10 +77,12 @@ let tr_rhi = 0
 let tr_rw = 0
 let tr_gdb0 = 0
 let tr_guard = 0.2
+let tune_word = 0
 let tune_code = 0
+let ftune_code = 0
 let q_code = 0
 dowhile tr_pass lt 2
-  * --- steps 1 and 3: tune code nearest the target at the present q ---
+  * --- steps 1 and 3: the tune word nearest the target at the present q ---
   let tr_b3 = floor(tr_qc/8)
   let tr_b2 = floor((tr_qc - 8*tr_b3)/4)
   let tr_b1 = floor((tr_qc - 8*tr_b3 - 4*tr_b2)/2)
@@ -89,46 +96,62 @@ dowhile tr_pass lt 2
   let tr_v = tr_b0*vhi
   alter vq0 dc = $&tr_v
   let tr_besterr = 1e12
-  let tr_tc = 0
-  dowhile tr_tc lt 8
-    let tr_b2 = floor(tr_tc/4)
-    let tr_b1 = floor((tr_tc - 4*tr_b2)/2)
-    let tr_b0 = tr_tc - 4*tr_b2 - 2*tr_b1
-    let tr_v = tr_b2*vhi
-    alter vtune2 dc = $&tr_v
-    let tr_v = tr_b1*vhi
-    alter vtune1 dc = $&tr_v
-    let tr_v = tr_b0*vhi
-    alter vtune0 dc = $&tr_v
-    ac lin 51 1.4e9 2.4e9
-    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-    let tr_gmax = vecmax(tr_g)
-    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-    let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
-    let tr_f1 = tr_f0 + 40e6
-    destroy
-    ac lin 21 $&tr_f0 $&tr_f1
-    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-    let tr_gmax = vecmax(tr_g)
-    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-    let tr_fpk = tr_f0 + tr_ix*tr_fstep
-    if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
-      let tr_y0 = tr_g[tr_ix - 1]
-      let tr_y1 = tr_g[tr_ix]
-      let tr_y2 = tr_g[tr_ix + 1]
-      let tr_den = tr_y0 - 2*tr_y1 + tr_y2
-      if tr_den lt 0
-        let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+  * the 8 coarse words (ftune 0), then the 6 words about the nearest of them
+  let tr_k = 0
+  dowhile tr_k lt 14
+    let tr_tc = 4*tr_k
+    if tr_k ge 8
+      if tr_k eq 8
+        let tr_cbest = tr_tbest
       end
+      let tr_tc = tr_cbest + tr_k - 11 + (tr_k ge 11)
     end
-    let tr_err = abs(tr_fpk - ftarget)
-    if tr_err lt tr_besterr
-      let tr_besterr = tr_err
-      let tr_tbest = tr_tc
-      let tr_fbest = tr_fpk
+    if (tr_tc ge 0) and (tr_tc le 31)
+      let tr_b4 = floor(tr_tc/16)
+      let tr_b3 = floor((tr_tc - 16*tr_b4)/8)
+      let tr_b2 = floor((tr_tc - 16*tr_b4 - 8*tr_b3)/4)
+      let tr_b1 = floor((tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2)/2)
+      let tr_b0 = tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+      let tr_v = tr_b4*vhi
+      alter vtune2 dc = $&tr_v
+      let tr_v = tr_b3*vhi
+      alter vtune1 dc = $&tr_v
+      let tr_v = tr_b2*vhi
+      alter vtune0 dc = $&tr_v
+      let tr_v = tr_b1*vhi
+      alter vftune1 dc = $&tr_v
+      let tr_v = tr_b0*vhi
+      alter vftune0 dc = $&tr_v
+      ac lin 51 1.4e9 2.4e9
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_gmax = vecmax(tr_g)
+      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+      let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
+      let tr_f1 = tr_f0 + 40e6
+      destroy
+      ac lin 21 $&tr_f0 $&tr_f1
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_gmax = vecmax(tr_g)
+      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+      let tr_fpk = tr_f0 + tr_ix*tr_fstep
+      if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+        let tr_y0 = tr_g[tr_ix - 1]
+        let tr_y1 = tr_g[tr_ix]
+        let tr_y2 = tr_g[tr_ix + 1]
+        let tr_den = tr_y0 - 2*tr_y1 + tr_y2
+        if tr_den lt 0
+          let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
+        end
+      end
+      let tr_err = abs(tr_fpk - ftarget)
+      if tr_err lt tr_besterr
+        let tr_besterr = tr_err
+        let tr_tbest = tr_tc
+        let tr_fbest = tr_fpk
+      end
+      destroy
     end
-    destroy
-    let tr_tc = tr_tc + 1
+    let tr_k = tr_k + 1
   end
   let tr_moved = 1
   if tr_pass gt 0
@@ -137,15 +160,21 @@ dowhile tr_pass lt 2
     end
   end
   let tr_tsel = tr_tbest
-  let tr_b2 = floor(tr_tsel/4)
-  let tr_b1 = floor((tr_tsel - 4*tr_b2)/2)
-  let tr_b0 = tr_tsel - 4*tr_b2 - 2*tr_b1
-  let tr_v = tr_b2*vhi
+  let tr_b4 = floor(tr_tsel/16)
+  let tr_b3 = floor((tr_tsel - 16*tr_b4)/8)
+  let tr_b2 = floor((tr_tsel - 16*tr_b4 - 8*tr_b3)/4)
+  let tr_b1 = floor((tr_tsel - 16*tr_b4 - 8*tr_b3 - 4*tr_b2)/2)
+  let tr_b0 = tr_tsel - 16*tr_b4 - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+  let tr_v = tr_b4*vhi
   alter vtune2 dc = $&tr_v
-  let tr_v = tr_b1*vhi
+  let tr_v = tr_b3*vhi
   alter vtune1 dc = $&tr_v
-  let tr_v = tr_b0*vhi
+  let tr_v = tr_b2*vhi
   alter vtune0 dc = $&tr_v
+  let tr_v = tr_b1*vhi
+  alter vftune1 dc = $&tr_v
+  let tr_v = tr_b0*vhi
+  alter vftune0 dc = $&tr_v
   * --- step 2: q upward to the lowest code meeting 10 dB on both sides ---
   if tr_moved gt 0
     let tr_qc = 0
@@ -228,10 +257,12 @@ else
   let tr_gdb0 = tr_g[1]
   let tr_rlo = tr_g[1] - tr_g[0]
   let tr_rhi = tr_g[1] - tr_g[2]
-  * the peak: that of the chosen tune code in the last tune pass (at the q of that pass)
+  * the peak: that of the chosen word in the last tune pass (at the q of that pass)
   let tr_fpk = tr_fbest
 end
-let tune_code = tr_tsel
+let tune_word = tr_tsel
+let tune_code = floor(tr_tsel/4)
+let ftune_code = tr_tsel - 4*tune_code
 let q_code = tr_qc
-echo "trim: target $&ftarget Hz, tune $&tune_code, q $&q_code, ok $&tr_ok"
+echo "trim: target $&ftarget Hz, word $&tune_word, q $&q_code, ok $&tr_ok"
 .endc

@@ -12,7 +12,9 @@ let tr_full = 1
 .endc
 .include benches/lib/trim.sp
 .control
+echo "tune_word = $&tune_word"
 echo "tune_code = $&tune_code"
+echo "ftune_code = $&ftune_code"
 echo "q_code = $&q_code"
 echo "fpk = $&tr_fpk"
 echo "gdb0 = $&tr_gdb0"
