@@ -1,12 +1,13 @@
 * safety -- spot check of the model's safety table on the transistors (make safety; no row).
-* Two tune codes (st1, st2), each at the Q code that the model names as the lowest to
-* oscillate (sq1, sq2; loop gain >= 1) and at the code below it: a burst of 19 cycles at the
-* code's peak (sf1, sf2, from the model), then the ring's growth or decay over 80 ns. The post
-* (measure/sqnmeas.py safety) fits each ring: decay in dB per 40 ns, negative when it grows.
+* Two tune words (st1, st2; T = 4*tune + ftune), each at the Q code that the model names as
+* the lowest to oscillate (sq1, sq2; loop gain >= 1) and at the code below it: a burst of 19
+* cycles at the word's peak (sf1, sf2, from the model), then the ring's growth or decay over
+* 80 ns. The post (measure/sqnmeas.py safety) fits each ring: decay in dB per 40 ns, negative
+* when it grows; it names each case by the word as "tune".
 * The make target sets the six parameters from the model's tables (--at); the defaults below
 * are placeholders that the target always overrides. Cases 1 to 4: (st1, sq1 - 1), (st1, sq1),
 * (st2, sq2 - 1), (st2, sq2); each writes safety_K.txt and meta_safety_K.txt.
-.param st1=6 sq1=6 sf1=1.8e9 st2=3 sq2=5 sf2=2.0e9 bamp=1m
+.param st1=24 sq1=6 sf1=1.8e9 st2=12 sq2=5 sf2=2.0e9 bamp=1m
 .include spice/sqn_coil.spice
 .include spice/sqn_core.spice
 .include spice/susqen.spice
@@ -48,15 +49,21 @@ dowhile sa_k lt 4
   let sa_q = sa_qv[sa_k]
   let sa_f = sa_fv[sa_k]
   * the code pins (as benches/lib/trim.sp sets them)
-  let sa_b2 = floor(sa_t/4)
-  let sa_b1 = floor((sa_t - 4*sa_b2)/2)
-  let sa_b0 = sa_t - 4*sa_b2 - 2*sa_b1
-  let sa_v = sa_b2*vhi
+  let sa_b4 = floor(sa_t/16)
+  let sa_b3 = floor((sa_t - 16*sa_b4)/8)
+  let sa_b2 = floor((sa_t - 16*sa_b4 - 8*sa_b3)/4)
+  let sa_b1 = floor((sa_t - 16*sa_b4 - 8*sa_b3 - 4*sa_b2)/2)
+  let sa_b0 = sa_t - 16*sa_b4 - 8*sa_b3 - 4*sa_b2 - 2*sa_b1
+  let sa_v = sa_b4*vhi
   alter vtune2 dc = $&sa_v
-  let sa_v = sa_b1*vhi
+  let sa_v = sa_b3*vhi
   alter vtune1 dc = $&sa_v
-  let sa_v = sa_b0*vhi
+  let sa_v = sa_b2*vhi
   alter vtune0 dc = $&sa_v
+  let sa_v = sa_b1*vhi
+  alter vftune1 dc = $&sa_v
+  let sa_v = sa_b0*vhi
+  alter vftune0 dc = $&sa_v
   let sa_b3 = floor(sa_q/8)
   let sa_b2 = floor((sa_q - 8*sa_b3)/4)
   let sa_b1 = floor((sa_q - 8*sa_b3 - 4*sa_b2)/2)

@@ -4,7 +4,8 @@ and figures for both bands (model/susqen_model.py), then the whole macro's AC on
 transistors at the model's codes, and the agreement of the two gains at the centre.
 
 Prints `name = value` lines only for figures:
-  model_<band>_<figure>   the model's figures at its trim (susqen_model.Susqen.figures)
+  model_<band>_<figure>   the model's figures at its trim (susqen_model.Susqen.figures:
+                          the tune word, its tune and ftune, the q code, ...)
   tr_<band>_gain_db, tr_<band>_rej_lo_db, tr_<band>_rej_hi_db
                           the transistors (whole macro, drawn core extracted) at those codes
   gain_err_<band>_db      |model gain - transistor gain| at the centre
@@ -40,9 +41,12 @@ def macro_deck(header, netlist, codes, vdd):
          "vvdd vdd 0 {vdd}\nven ens 0 {vdd}\nvgen gen 0 dc 0 ac 1\n")
     s += blockruns.CTRL_HEAD
     for band, f0 in BANDS:
-        t, q = codes[band]
+        word, q = codes[band]
+        tune, ftune = susqen_model.word_bits(word)
         for k in (2, 1, 0):
-            s += f"alter vtune{k} dc = {vdd * (t >> k & 1):g}\n"
+            s += f"alter vtune{k} dc = {vdd * (tune >> k & 1):g}\n"
+        for k in (1, 0):
+            s += f"alter vftune{k} dc = {vdd * (ftune >> k & 1):g}\n"
         for k in (3, 2, 1, 0):
             s += f"alter vq{k} dc = {vdd * (q >> k & 1):g}\n"
         s += f"ac lin 3 {f0 - 200e6:g} {f0 + 200e6:g}\n"
@@ -92,7 +96,7 @@ def main():
                                   "vdd": vdd, "temp": temp})
     model = susqen_model.Susqen.from_file(path, temp)
     figs = {band: model.figures(f0) for band, f0 in BANDS}
-    codes = {band: (figs[band]["tune"], figs[band]["q"]) for band, _ in BANDS}
+    codes = {band: (figs[band]["word"], figs[band]["q"]) for band, _ in BANDS}
     blockruns.run_deck(workdir, "macro", macro_deck(header, netlist, codes, vdd))
     tr = {}
     for band, _ in BANDS:

@@ -24,14 +24,17 @@ Blocks (each run has its own copy of sqn_bias, which the macro shares):
   voltage, injected into the tank (sign: current out of the block); the input's
   differential voltage and current (vin_, iin_) in runs "sig" and "dm", so that the model
   finds the input impedance with the tank's swing fed back through the cascode (S11);
-- core: sqn_core behind the parent's strap estimate (sqn_straps) at every tune code (0..7)
-  and Q code (0..15);
+- core: sqn_core behind the parent's strap estimate (sqn_straps), with the bank and the pair
+  taken apart to keep the bench short: every tune word T = 4 tune + ftune (0..31) with the
+  pair off (q = 0), and every Q code 1..15 at the reference word T_REF; the core's results
+  are keyed "T,q" for exactly those 47 pairs, and the reference word goes with them
+  (blocks["core_ref"]), from which the model composes the other pairs;
 - buf: sqn_buffer with the parent's wire estimates (sqn_wires) and 300 fF per output; its
   gains a_d, a_dc, a_dr (v(out_p) - v(out_n) per unit drive of each run) and its output
   noise s_vo (V^2/Hz, tank pins held);
 - coil: one tank coil (sqn_coil, 2.2 nH) alone: z = its impedance.
 
-Every sweep is 1.2 to 2.6 GHz in 10 MHz steps (FREQ: the tuning table reaches every code's
+Every sweep is 1.2 to 2.8 GHz in 10 MHz steps (FREQ: the tuning table reaches every word's
 peak and its 200 MHz offsets at every corner). A run that fails (ngspice's status,
 an error line in its log, a missing or short output file, a value that does not parse) raises
 BlockRunError: the bench exits non-zero.
@@ -45,11 +48,13 @@ import subprocess
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-F_START, F_STOP, N_FREQ = 1.2e9, 2.6e9, 141
+F_START, F_STOP, N_FREQ = 1.2e9, 2.8e9, 161
 FREQ = np.linspace(F_START, F_STOP, N_FREQ)
 R_M = 1.0                       # noiseless sense resistor of the noise runs, ohm
 TANK_L = "2.2n"                 # the tank coil of spice/susqen.spice
-N_TUNE, N_Q = 8, 16
+N_WORD, N_Q = 32, 16
+T_REF = 16                      # the word of the pair's runs (tune 4, ftune 0)
+CORE_RUNS = [(w, 0) for w in range(N_WORD)] + [(T_REF, q) for q in range(1, N_Q)]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -139,38 +144,39 @@ def deck_lna_noise(header, netlist):
     return s
 
 
-def _codes(t, q):
-    bits = [(f"vt{k}", t >> k & 1) for k in (2, 1, 0)] + [(f"vq{k}", q >> k & 1) for k in (3, 2, 1, 0)]
-    return bits
+def _codes(word, q):
+    tune, ftune = word >> 2, word & 3
+    return ([(f"vt{k}", tune >> k & 1) for k in (2, 1, 0)]
+            + [(f"vf{k}", ftune >> k & 1) for k in (1, 0)]
+            + [(f"vq{k}", q >> k & 1) for k in (3, 2, 1, 0)])
 
 
 def _core_pins():
     pins = "".join(f"vt{k} tune{k} 0 0\n" for k in (2, 1, 0))
+    pins += "".join(f"vf{k} ftune{k} 0 0\n" for k in (1, 0))
     pins += "".join(f"vq{k} q{k} 0 0\n" for k in (3, 2, 1, 0))
     return pins + ("xstrap tp tn tpk tnk sqn_straps\n"
-                   "xcore tpk tnk tune2 tune1 tune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core\n")
+                   "xcore tpk tnk tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vbn en vdd 0 sqn_core\n")
 
 
-def _set_codes(t, q, vdd):
-    return "".join(f"alter {src} dc = {vdd * b:g}\n" for src, b in _codes(t, q))
+def _set_codes(word, q, vdd):
+    return "".join(f"alter {src} dc = {vdd * b:g}\n" for src, b in _codes(word, q))
 
 
 def deck_core(header, netlist, vdd):
     s = _head("core", header, netlist) + _core_pins() + _tank_drive() + CTRL_HEAD
-    for t in range(N_TUNE):
-        for q in range(N_Q):
-            s += _set_codes(t, q, vdd) + _three_drives(f"core_t{t}_q{q}")
+    for word, q in CORE_RUNS:
+        s += _set_codes(word, q, vdd) + _three_drives(f"core_w{word}_q{q}")
     return s + ".endc\n.end\n"
 
 
 def deck_core_noise(header, netlist, vdd):
     s = _head("core noise", header, netlist) + _core_pins() + _tank_sense() + CTRL_HEAD
-    for t in range(N_TUNE):
-        for q in range(N_Q):
-            s += _set_codes(t, q, vdd)
-            s += f"noise v(tp,tn) vt {NSWEEP}\nsetplot noise1\n"
-            s += f"let sn = onoise_spectrum^2\nwrdata core_t{t}_q{q}_noise.txt sn\n"
-            s += "setplot const\ndestroy all\n"
+    for word, q in CORE_RUNS:
+        s += _set_codes(word, q, vdd)
+        s += f"noise v(tp,tn) vt {NSWEEP}\nsetplot noise1\n"
+        s += f"let sn = onoise_spectrum^2\nwrdata core_w{word}_q{q}_noise.txt sn\n"
+        s += "setplot const\ndestroy all\n"
     return s + ".endc\n.end\n"
 
 
@@ -273,13 +279,12 @@ def collect(workdir):
         buf[name] = _cplx(os.path.join(workdir, f"buf_{run}_a.txt"))
     buf["s_vo"] = _real(os.path.join(workdir, "buf_noise.txt"))
     core = {}
-    for t in range(N_TUNE):
-        for q in range(N_Q):
-            c = _matrix(workdir, f"core_t{t}_q{q}")
-            c["s_id"] = _real(os.path.join(workdir, f"core_t{t}_q{q}_noise.txt")) / (4 * R_M ** 2)
-            core[f"{t},{q}"] = c
+    for word, q in CORE_RUNS:
+        c = _matrix(workdir, f"core_w{word}_q{q}")
+        c["s_id"] = _real(os.path.join(workdir, f"core_w{word}_q{q}_noise.txt")) / (4 * R_M ** 2)
+        core[f"{word},{q}"] = c
     coil = {"z": _cplx(os.path.join(workdir, "coil_z.txt"))}
-    return {"freq": FREQ, "lna": lna, "buf": buf, "core": core, "coil": coil}
+    return {"freq": FREQ, "lna": lna, "buf": buf, "core": core, "core_ref": T_REF, "coil": coil}
 
 
 def _jsonable(x):

@@ -2,14 +2,14 @@
 each corner and temperature (blocks.json in each run folder of `signoff sim ... model`), with
 the model's equations (model/susqen_model.py):
 
-1. the tuning table: every tune code at each of the four corners of the specification, with
-   its Q code trimmed about its own peak (the trim's rule: the lowest q with 10 dB + guard at
-   both 200 MHz offsets from that code's q = 0 peak), the peak frequency, the tank's loaded
-   Q and the gain there;
-2. the trimmed codes (tune/q) against temperature for both bands at tt (1.8 V), ss (1.7 V,
+1. the tuning table: every tune word T = 4 tune + ftune (0..31) at each of the four corners of
+   the specification, with its Q code trimmed about its own peak (the trim's rule: the lowest
+   q with 10 dB + guard at both 200 MHz offsets from that word's q = 0 peak), the peak
+   frequency, the tank's loaded Q and the gain there;
+2. the trimmed word and Q code against temperature for both bands at tt (1.8 V), ss (1.7 V,
    high R and C) and ff (1.9 V, low R and C), -40 to 85 C, with the oscillation code of the
-   trimmed tune code;
-3. the safety table: for each tune code, the lowest Q code whose loop gain reaches 1, at each
+   trimmed word;
+3. the safety table: for each word, the lowest Q code whose loop gain reaches 1, at each
    corner and temperature run.
 
 Usage: python3 model/tables.py RUN_FOLDER OUT.md "what made the runs"
@@ -48,12 +48,14 @@ def load_runs(folder):
     return runs
 
 
-def tune_row(m, t):
-    f0 = m.peak(t, 0)
-    q, ok = m.q_search(f0, t)
-    fpk = m.peak(t, q)
-    return {"tune": t, "q": q, "ok": ok, "f_mhz": fpk / 1e6, "loaded_q": m.loaded_q(t, q),
-            "gain_db": float(m.gain_db(fpk, t, q)), "q_osc": m.oscillation_code(t)}
+def word_row(m, word):
+    f0 = m.peak(word, 0)
+    q, ok = m.q_search(f0, word)
+    fpk = m.peak(word, q)
+    tune, ftune = sm.word_bits(word)
+    return {"word": word, "tune": tune, "ftune": ftune, "q": q, "ok": ok, "f_mhz": fpk / 1e6,
+            "loaded_q": m.loaded_q(word, q), "gain_db": float(m.gain_db(fpk, word, q)),
+            "q_osc": m.oscillation_code(word)}
 
 
 def osc_text(q):
@@ -68,18 +70,20 @@ def build(folder):
         if not hits:
             raise sm.ModelError(f"no run for the corner {name} ({proc}, {temp} C)")
         m = runs[hits[0]]
-        out["tuning"][name] = [tune_row(m, t) for t in range(sm.N_TUNE)]
+        out["tuning"][name] = [word_row(m, w) for w in range(sm.N_WORD)]
     for proc in ("tt", "ss", "ff"):
         for key in sorted(k for k in runs if k[0] == proc):
             m = runs[key]
             row = {"temp": key[1], "vdd": key[2]}
             for band, f0 in BANDS:
-                t, q, ok = m.trim(f0)
-                row[band] = {"tune": t, "q": q, "ok": ok, "q_osc": m.oscillation_code(t),
-                             "loop_gain_next": m.loop_gain(t, q + 1) if q < sm.N_Q - 1 else None}
+                word, q, ok = m.trim(f0)
+                tune, ftune = sm.word_bits(word)
+                row[band] = {"word": word, "tune": tune, "ftune": ftune, "q": q, "ok": ok,
+                             "q_osc": m.oscillation_code(word),
+                             "loop_gain_next": m.loop_gain(word, q + 1) if q < sm.N_Q - 1 else None}
             out["temperature"].setdefault(proc, []).append(row)
             out["safety"].setdefault(proc, []).append(
-                {"temp": key[1], "vdd": key[2], "q_osc": [m.oscillation_code(t) for t in range(sm.N_TUNE)]})
+                {"temp": key[1], "vdd": key[2], "q_osc": [m.oscillation_code(w) for w in range(sm.N_WORD)]})
     return out
 
 
@@ -91,25 +95,26 @@ def markdown(tab, made_by):
          "simulation of the whole macro. The model's agreement with the whole macro is the",
          "specification's row model_gain (CI).", "",
          "## Tuning table", "",
-         "Each tune code with its Q code trimmed about its own peak (lowest q with 10 dB + 0.2 dB",
-         "of rejection at both 200 MHz offsets), at the specification's four corners: peak (MHz),",
-         "the tank's loaded Q, the gain at the peak (dB), the trimmed q and the lowest Q code that",
-         "oscillates (loop gain >= 1).", ""]
+         "Each tune word (4 tune + ftune; a higher word, a lower frequency) with its Q code trimmed",
+         "about its own peak (lowest q with 10 dB + 0.2 dB of rejection at both 200 MHz offsets),",
+         "at the specification's four corners: peak (MHz), the tank's loaded Q, the gain at the",
+         "peak (dB), the trimmed q and the lowest Q code that oscillates (loop gain >= 1).", ""]
     names = [n for n, _, _ in LOCKED]
-    s.append("| tune | " + " | ".join(f"{n}: MHz / Q_L / dB / q / osc" for n in names) + " |")
-    s.append("|---" * (len(names) + 1) + "|")
-    for t in range(sm.N_TUNE):
+    s.append("| word | tune, ftune | " + " | ".join(f"{n}: MHz / Q_L / dB / q / osc" for n in names) + " |")
+    s.append("|---" * (len(names) + 2) + "|")
+    for w in range(sm.N_WORD):
         cells = []
         for n in names:
-            r = tab["tuning"][n][t]
+            r = tab["tuning"][n][w]
             q = f"{r['q']}" if r["ok"] else f"{r['q']} (10 dB not met)"
             cells.append(f"{r['f_mhz']:.1f} / {r['loaded_q']:.1f} / {r['gain_db']:.1f} / {q} / {osc_text(r['q_osc'])}")
-        s.append(f"| {t} | " + " | ".join(cells) + " |")
+        tune, ftune = sm.word_bits(w)
+        s.append(f"| {w} | {tune}, {ftune} | " + " | ".join(cells) + " |")
     s += ["", "## Trimmed codes against temperature", "",
-          "The specification's trim (as the transistors' benches run it) on the model at each",
-          "temperature: tune/q, and the lowest oscillating Q code of that tune code (its margin",
-          "above the trim in brackets). tt at 1.8 V; ss at 1.7 V with high R and C; ff at 1.9 V",
-          "with low R and C.", ""]
+          "The specification's trim over the 32 words (as the transistors' benches run it) on the",
+          "model at each temperature: word/q, and the lowest oscillating Q code of that word (its",
+          "margin above the trim in brackets). tt at 1.8 V; ss at 1.7 V with high R and C; ff at",
+          "1.9 V with low R and C.", ""]
     procs = [p for p in ("tt", "ss", "ff") if p in tab["temperature"]]
     head = "| temp (C) | " + " | ".join(f"{p} {b}" for p in procs for b, _ in BANDS) + " |"
     s += [head, "|---" * (1 + 2 * len(procs)) + "|"]
@@ -126,17 +131,17 @@ def markdown(tab, made_by):
                 miss = "" if c["ok"] else ", 10 dB not met"
                 osc = c["q_osc"]
                 margin = "" if osc is None else f" ({osc - c['q']:+d})"
-                cells.append(f"{c['tune']}/{c['q']}{miss}, osc {osc_text(osc)}{margin}")
+                cells.append(f"{c['word']}/{c['q']}{miss}, osc {osc_text(osc)}{margin}")
         s.append(f"| {temp:g} | " + " | ".join(cells) + " |")
     s += ["", "## Safety table", "",
-          "For each tune code, the lowest Q code whose loop gain reaches 1 (the pair's negative",
+          "For each tune word, the lowest Q code whose loop gain reaches 1 (the pair's negative",
           "conductance cancels the whole tank loss at the tank's resonance): a code at or above it",
           "oscillates. \"none\": no code up to 15 does.", ""]
     cols = [(p, r) for p in procs for r in tab["safety"][p]]
-    s.append("| tune | " + " | ".join(f"{p} {r['temp']:g} C" for p, r in cols) + " |")
+    s.append("| word | " + " | ".join(f"{p} {r['temp']:g} C" for p, r in cols) + " |")
     s.append("|---" * (len(cols) + 1) + "|")
-    for t in range(sm.N_TUNE):
-        s.append(f"| {t} | " + " | ".join(osc_text(r["q_osc"][t]) for _, r in cols) + " |")
+    for w in range(sm.N_WORD):
+        s.append(f"| {w} | " + " | ".join(osc_text(r["q_osc"][w]) for _, r in cols) + " |")
     return "\n".join(s) + "\n"
 
 

@@ -110,13 +110,24 @@ def rows_table(run):
     return "\n".join(out)
 
 
+def trimmed_codes(figs):
+    """(tune word, q) that a band bench's trim printed."""
+    word = int(figs["tune_word"])
+    tune, ftune = sm.word_bits(word)
+    if (tune, ftune) != (int(figs["tune_code"]), int(figs["ftune_code"])):
+        raise SheetError(f"tune word {word} is not tune {figs['tune_code']:g}, ftune {figs['ftune_code']:g}")
+    return word, int(figs["q_code"])
+
+
 def codes_table(run):
-    out = ["| band | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    out = ["| band: word (tune, ftune) / q | " + " | ".join(CORNERS) + " |",
+           "|---" * (len(CORNERS) + 1) + "|"]
     for band, label in (("band_1g8", "1.8 GHz"), ("band_2g0", "2.0 GHz")):
         cells = []
         for c in CORNERS:
-            f = figures(run_dir(run, band, c))
-            cells.append(f"{int(f['tune_code'])} / {int(f['q_code'])}")
+            word, q = trimmed_codes(figures(run_dir(run, band, c)))
+            tune, ftune = sm.word_bits(word)
+            cells.append(f"{word} ({tune}, {ftune}) / {q}")
         out.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(out)
 
@@ -159,16 +170,20 @@ def model_at(run, corner):
     return sm.Susqen.from_file(p, float(meta["temp"]))
 
 
-def plot_tune_codes(run, doc, tables):
-    m = model_at(run, "tt")
-    f = np.arange(1.4e9, 2.4e9 + 1e6, 2e6)
+def plot_tune_codes(doc, tables):
     fig, ax = plt.subplots(**FIG)
-    for r in tables["tuning"]["tt"]:
-        t, q = r["tune"], r["q"]
-        ax.plot(f / 1e9, m.gain_db(f, t, q), lw=1, label=f"tune {t}, q {q}")
-    finish(fig, ax, "frequency (GHz)", "gain (dB)",
-           "Eight tune codes at tt, each with its own trimmed q (model)",
-           os.path.join(doc, "ds_tune_codes.png"), legend=dict(fontsize=6, ncol=2))
+    for c in CORNERS:
+        rows = tables["tuning"][c]
+        if [r["word"] for r in rows] != list(range(sm.N_WORD)):
+            raise SheetError(f"model_tables.json: the tuning table at {c} is not the {sm.N_WORD} words")
+        ax.plot([r["word"] for r in rows], [r["f_mhz"] / 1e3 for r in rows], color=COLOURS[c],
+                marker="o", ms=2.5, lw=0.8, label=c)
+    for f0 in (1.8, 2.0):
+        ax.axhline(f0, color="0.6", lw=0.6, ls=":")
+    ax.set_xticks(range(0, sm.N_WORD, 4))
+    finish(fig, ax, "tune word (4 tune + ftune)", "peak (GHz)",
+           "Peak of every tune word at its own trimmed q (model)",
+           os.path.join(doc, "ds_tune_codes.png"), legend=dict(fontsize=7))
 
 
 def plot_nf(run, doc):
@@ -178,9 +193,9 @@ def plot_nf(run, doc):
         m = model_at(run, c)
         for band, f0, ls in (("band_1g8", 1.8e9, "-"), ("band_2g0", 2.0e9, "--")):
             fig_ = figures(run_dir(run, band, c))
-            t, q = int(fig_["tune_code"]), int(fig_["q_code"])
-            ax.plot(f / 1e9, m.nf_db(f, t, q), color=COLOURS[c], ls=ls, lw=1,
-                    label=f"{c}, {f0 / 1e9:.1f} GHz codes {t}/{q} (model)")
+            word, q = trimmed_codes(fig_)
+            ax.plot(f / 1e9, m.nf_db(f, word, q), color=COLOURS[c], ls=ls, lw=1,
+                    label=f"{c}, {f0 / 1e9:.1f} GHz word {word}, q {q} (model)")
             ax.plot([f0 / 1e9], [fig_["nf_db"]], "o", color=COLOURS[c], ms=4)
     finish(fig, ax, "frequency (GHz)", "NF (dB)",
            "NF: lines the model, dots the transistors' .noise at the centre",
@@ -271,7 +286,7 @@ def main(argv):
     made_by = run_made_by(run, tree)
     tables = json.load(open(need_file(os.path.join(doc, "model_tables.json"))))
     plot_bands(run, doc)
-    plot_tune_codes(run, doc, tables)
+    plot_tune_codes(doc, tables)
     plot_nf(run, doc)
     plot_wakeup(run, doc)
     plot_qtemp(doc, tables)

@@ -1,14 +1,18 @@
 """The model (model/susqen_model.py), its block runs (model/blockruns.py) and its bench's
 agreement figure (model/bench.py), each against a stand-in with a closed-form answer:
 - the equations on block data made here from an ideal tank (coil L, a conductance, a bank of
-  capacitors, a pair of -g per Q code, an ideal LNA and buffer): gain, peak, loaded Q, loop
-  gain, oscillation code, NF, supply coupling, S11, to within a few hundredths of a dB (a
-  factor of 2 anywhere moves a figure by 3 or 6 dB);
-- the trim's rule with rejections unequal in both orders (the worse side must decide);
-- the worse band of the agreement, in both orders;
+  capacitors over the 32 tune words, a pair of -g per Q code run at one reference word, an
+  ideal LNA and buffer): gain, peak, loaded Q, loop gain, oscillation code, NF, supply
+  coupling, S11, to within a few hundredths of a dB (a factor of 2 anywhere moves a figure by
+  3 or 6 dB);
+- the trim's rule: rejections unequal in both orders (the worse side must decide), the word
+  search (coarse words, then the words about the nearest, ties, the ends of the range) and
+  the second pass;
+- the worse band of the agreement, in both orders; the macro deck's code pins;
 - missing and garbled block results, which must fail;
 - the block runs' conventions in ngspice, on stand-in cells with closed-form admittances
-  (tests/cases/model_standin_cells.spice) and the kit's coil.
+  (tests/cases/model_standin_cells.spice) and the kit's coil, and the word that the trim
+  picks on them between two coarse words.
 """
 import copy
 import math
@@ -30,8 +34,10 @@ import susqen_model as sm  # noqa: E402
 F = blockruns.FREQ
 W = 2 * np.pi * F
 K = 1.380649e-23
-# the stand-in tank: per unit of differential admittance (i_d = (i_p - i_n)/2 over v_d)
+# the stand-in tank: per unit of differential admittance (i_d = (i_p - i_n)/2 over v_d); DC is
+# the coarse unit, a word step is a quarter of it
 L, G, C0, DC, GU, GM, A = 2.2e-9, 1.05e-3, 1.2e-12, 0.12e-12, 0.1e-3, 40e-3, 0.8
+REF = 16
 
 
 def cx(a):
@@ -43,9 +49,14 @@ def zero_matrix():
     return {k: cx(0) for k in sm.MATRIX}
 
 
-def standin(gm_slope=0.0, s_lna=0.0, s_core=0.0, s_buf=0.0, lna_dr=0.0, core_dc=0.0,
-            lna_cc=0.0, zin=100.0, vin_dm=0.0):
-    """Block data of the ideal stand-in in the layout of blockruns.save()."""
+def c_word(word):
+    return C0 + word * DC / 4
+
+
+def standin(gm_slope=0.0, s_lna=0.0, s_core=0.0, s_pair=0.0, s_buf=0.0, lna_dr=0.0,
+            core_dc=0.0, lna_cc=0.0, zin=100.0, vin_dm=0.0, ref=REF):
+    """Block data of the ideal stand-in in the layout of blockruns.save(): the core at every
+    word with the pair off, and at every Q code at the word ref."""
     gm = GM * (F / 1.9e9) ** gm_slope
     lna = zero_matrix()
     lna.update(y_dd=cx(G), y_dr=cx(lna_dr), y_cc=cx(lna_cc), gm=cx(gm),
@@ -54,48 +65,61 @@ def standin(gm_slope=0.0, s_lna=0.0, s_core=0.0, s_buf=0.0, lna_dr=0.0, core_dc=
     buf = zero_matrix()
     buf.update(a_d=cx(A), a_c=cx(0), a_r=cx(0), s_vo=np.full(F.shape, s_buf).tolist())
     core = {}
-    for t in range(8):
-        for q in range(16):
-            c = zero_matrix()
-            c["y_dd"] = cx(1j * W * (C0 + t * DC) - q * GU)
-            c["y_dc"] = cx(core_dc)
-            c["s_id"] = np.full(F.shape, s_core).tolist()
-            core[f"{t},{q}"] = c
-    return {"freq": F.tolist(), "lna": lna, "buf": buf, "core": core,
+    for word, q in [(w, 0) for w in range(32)] + [(ref, q) for q in range(1, 16)]:
+        c = zero_matrix()
+        c["y_dd"] = cx(1j * W * c_word(word) - q * GU)
+        c["y_dc"] = cx(core_dc)
+        c["s_id"] = np.full(F.shape, s_core + q * s_pair).tolist()
+        core[f"{word},{q}"] = c
+    return {"freq": F.tolist(), "lna": lna, "buf": buf, "core": core, "core_ref": ref,
             "coil": {"z": cx(1j * W * L)}}
 
 
-def f_res(t):
+def f_res(word):
     # Y = 1/(2 j w L) + j w C: resonance at w^2 = 1/(2 L C)
-    return 1 / (2 * math.pi * math.sqrt(2 * L * (C0 + t * DC)))
+    return 1 / (2 * math.pi * math.sqrt(2 * L * c_word(word)))
 
 
-def y_closed(f, t, q, gm_slope=0.0):
+def y_closed(f, word, q, gm_slope=0.0):
     w = 2 * math.pi * f
-    return 1 / (2j * w * L) + 1j * w * (C0 + t * DC) + G - q * GU
+    return 1 / (2j * w * L) + 1j * w * c_word(word) + G - q * GU
 
 
-def gain_closed(f, t, q, gm_slope=0.0):
-    return 20 * math.log10(A * GM * (f / 1.9e9) ** gm_slope / abs(y_closed(f, t, q)))
+def gain_closed(f, word, q, gm_slope=0.0):
+    return 20 * math.log10(A * GM * (f / 1.9e9) ** gm_slope / abs(y_closed(f, word, q)))
+
+
+def peak_closed(word, q, gm_slope=0.0):
+    f = np.arange(1.3e9, 2.5e9, 0.02e6)
+    g = 20 * np.log10(A * GM * (f / 1.9e9) ** gm_slope / np.abs(y_closed(f, word, q)))
+    return f[np.argmax(g)]
 
 
 # ----------------------------------------------------------------------------- equations
-def test_gain_peak_and_q_at_resonance():
-    m = sm.Susqen(standin(), 27)
-    for t, q in ((0, 0), (3, 5), (7, 9)):
-        fr = f_res(t)
-        assert m.gain_db(fr, t, q) == pytest.approx(20 * math.log10(A * GM / (G - q * GU)), abs=0.01)
-        assert abs(m.peak(t, q) - fr) < 0.3e6
-        assert m.resonance(t, q) == pytest.approx(fr, abs=0.05e6)
-        assert m.loaded_q(t, q) == pytest.approx(2 * math.pi * fr * (C0 + t * DC) / (G - q * GU), rel=0.01)
+@pytest.mark.parametrize("ref", [REF, 5])
+def test_gain_peak_and_q_at_resonance(ref):
+    # the pair runs at the word ref, the words with the pair off: every pair of codes composed
+    m = sm.Susqen(standin(ref=ref), 27)
+    for word, q in ((0, 0), (13, 5), (31, 9), (ref, 3), (2, 8)):
+        fr = f_res(word)
+        assert m.gain_db(fr, word, q) == pytest.approx(20 * math.log10(A * GM / (G - q * GU)), abs=0.01)
+        assert abs(m.peak(word, q) - fr) < 0.3e6
+        assert m.resonance(word, q) == pytest.approx(fr, abs=0.05e6)
+        assert m.loaded_q(word, q) == pytest.approx(2 * math.pi * fr * c_word(word) / (G - q * GU), rel=0.01)
+
+
+def test_word_bits():
+    assert [sm.word_bits(w) for w in (0, 1, 2, 3, 4, 22, 31)] == [
+        (0, 0), (0, 1), (0, 2), (0, 3), (1, 0), (5, 2), (7, 3)]
 
 
 def test_loop_gain_and_oscillation_code():
     m = sm.Susqen(standin(), 27)
     for q in (1, 6, 12):
-        assert m.loop_gain(2, q) == pytest.approx(q * GU / G, rel=1e-3)
-    assert m.oscillation_code(2) == 11          # 11 x 0.1 mS is the first to pass 1.05 mS
-    assert sm.Susqen(standin(), 27).loop_gain(2, 10) < 1
+        assert m.loop_gain(9, q) == pytest.approx(q * GU / G, rel=1e-3)
+    assert m.oscillation_code(9) == 11          # 11 x 0.1 mS is the first to pass 1.05 mS
+    assert m.oscillation_code(30) == 11
+    assert m.loop_gain(9, 10) < 1
 
 
 def test_noise_figure():
@@ -103,6 +127,10 @@ def test_noise_figure():
     m = sm.Susqen(standin(s_lna=0.6 * s_src, s_core=0.25 * s_src), 27)
     fr = f_res(3)
     assert m.nf_db(fr, 3, 4) == pytest.approx(10 * math.log10(1.85), abs=0.01)
+    # the pair's noise from its runs at the reference word, added at another word
+    m = sm.Susqen(standin(s_lna=0.6 * s_src, s_core=0.25 * s_src, s_pair=0.1 * s_src), 27)
+    assert m.nf_db(fr, 3, 4) == pytest.approx(10 * math.log10(2.25), abs=0.01)
+    assert m.nf_db(fr, 3, 0) == pytest.approx(10 * math.log10(1.85), abs=0.01)
     # the buffer's own output noise is added after the tank: referred back through A and Z
     z = 1 / abs(y_closed(fr, 3, 4))
     s_buf = 0.5 * s_src * (A * z) ** 2
@@ -136,35 +164,130 @@ def test_s11():
 
 # ----------------------------------------------------------------------------- trim
 def expected_trim(target, slope, side=min):
-    t = min(range(8), key=lambda k: abs(f_res(k) - target))
-    for q in range(16):
-        g = [gain_closed(target + d, t, q, slope) for d in (-200e6, 0, 200e6)]
-        if side(g[1] - g[0], g[1] - g[2]) >= 10 + sm.GUARD_DB:
-            return t, q
-    raise AssertionError("the stand-in has no trim")
+    # the closed form's peaks fall with the word, so the nearest of all 32 is the rule's
+    def nearest(q):
+        return min(range(32), key=lambda k: abs(peak_closed(k, q, slope) - target))
+
+    def lowest_q(word):
+        for q in range(16):
+            g = [gain_closed(target + d, word, q, slope) for d in (-200e6, 0, 200e6)]
+            if side(g[1] - g[0], g[1] - g[2]) >= 10 + sm.GUARD_DB:
+                return q
+        raise AssertionError("the stand-in has no trim")
+
+    word = nearest(0)
+    q = lowest_q(word)
+    if nearest(q) != word:
+        word = nearest(q)
+        q = lowest_q(word)
+    return word, q
 
 
 @pytest.mark.parametrize("slope", [6.0, -6.0])
 def test_trim_takes_the_worse_side(slope):
-    target = f_res(3)
+    target = f_res(13)
     m = sm.Susqen(standin(gm_slope=slope), 27)
-    rlo, rhi = m.rejection(target, 3, 0)
+    rlo, rhi = m.rejection(target, 13, 0)
     # the stand-in's sides differ, in both orders
     assert (rlo > rhi) if slope > 0 else (rlo < rhi)
-    t, q, ok = m.trim(target)
-    assert ok and (t, q) == expected_trim(target, slope)
+    word, q, ok = m.trim(target)
+    assert ok and (word, q) == expected_trim(target, slope)
     # and the better side alone would have stopped lower: the test can tell them apart
     assert expected_trim(target, slope, side=max)[1] < q
 
 
-def test_trim_nearest_tune_code():
-    # a target between two codes' peaks, nearer the higher code's
-    target = 0.3 * f_res(4) + 0.7 * f_res(5)
-    t, _, _ = sm.Susqen(standin(), 27).trim(target)
-    assert t == 5
-    target = 0.7 * f_res(4) + 0.3 * f_res(5)
-    t, _, _ = sm.Susqen(standin(), 27).trim(target)
-    assert t == 4
+def test_trim_word_between_coarse_words():
+    m = sm.Susqen(standin(), 27)
+    # word 10 lies between the coarse words 8 and 12, nearer 12 (1/f^2 is linear in the
+    # word): the search reaches it from the coarse word above
+    assert abs(f_res(12) - f_res(10)) < abs(f_res(8) - f_res(10))
+    assert m.trim(f_res(10))[0] == 10
+    # between two words' peaks, the nearer wins, in both orders
+    assert m.trim(0.3 * f_res(10) + 0.7 * f_res(11))[0] == 11
+    assert m.trim(0.7 * f_res(10) + 0.3 * f_res(11))[0] == 10
+    # the ends of the range
+    assert m.trim(f_res(0) + 30e6)[0] == 0
+    assert m.trim(f_res(31) - 30e6)[0] == 31
+    assert m.trim(f_res(29))[0] == 29
+
+
+def stub_peaks(table):
+    """A model whose peak of word w at any q is table[w] (Hz)."""
+    m = sm.Susqen(standin(), 27)
+    m.peak = lambda word, q: table[word]
+    return m
+
+
+def test_word_search_rule():
+    mhz = 1e6
+    # a ladder whose fine steps overshoot (0.7 of a coarse step each): word 4c + 3 lies past
+    # 4c + 8, outside the words searched about the nearest coarse word
+    table = {w: (2400 - 100 * (w // 4) - 70 * (w % 4)) * mhz for w in range(32)}
+    target = table[7]                                   # 2090 MHz, exactly word 7's peak
+    m = stub_peaks(table)
+    assert min(range(32), key=lambda w: abs(table[w] - target)) == 7
+    assert m.nearest_word(target, 0) == 12              # coarse 12 (2100), then 9..15 about it
+    # ties: the lower coarse word; then the coarse word over a fine one; then k = -1 over k = +1
+    table = {w: (2400 - 40 * w) * mhz for w in range(32)}
+    m = stub_peaks(table)
+    assert m.nearest_word(table[8] - 80 * mhz, 0) == 10
+    coarse_tie = {w: (2400 - 40 * w) * mhz for w in range(32)}
+    coarse_tie.update({9: 1000 * mhz, 10: 1000 * mhz, 11: 1000 * mhz, 13: 1000 * mhz,
+                       14: 1000 * mhz, 15: 1000 * mhz})
+    m = stub_peaks(coarse_tie)
+    assert m.nearest_word(coarse_tie[8] - 80 * mhz, 0) == 8     # 8 and 12 both 80 MHz off
+    fine_tie = dict(table)
+    fine_tie[13] = table[12] - 30 * mhz
+    fine_tie[11] = table[12] + 30 * mhz
+    fine_tie[12] = table[12] + 60 * mhz
+    m = stub_peaks(fine_tie)
+    assert m.nearest_word(table[12], 0) == 11                   # k = -1 measured before k = +1
+    fine_tie[11] = fine_tie[12]
+    fine_tie[13] = table[12] - 60 * mhz
+    m = stub_peaks(fine_tie)
+    assert m.nearest_word(table[12], 0) == 12                   # the coarse word measured first
+    # the ends: below word 0 and above word 31 nothing is measured
+    seen = []
+    m = sm.Susqen(standin(), 27)
+    m.peak = lambda word, q: seen.append(word) or table[word]
+    assert m.nearest_word(3000 * mhz, 0) == 0 and max(seen) <= 28 and min(seen) == 0
+    seen.clear()
+    assert m.nearest_word(100 * mhz, 0) == 31 and set(seen) == set(range(0, 32, 4)) | {25, 26, 27, 29, 30, 31}
+
+
+def test_trim_second_pass():
+    # the peaks move up 50 MHz from q = 3 on, where the rejection first meets
+    table = {w: (2400 - 40 * w) * 1e6 for w in range(32)}
+    m = sm.Susqen(standin(), 27)
+    m.peak = lambda word, q: table[word] + (50e6 if q >= 3 else 0)
+    searched = []
+
+    def rejection(target, word, q):
+        searched.append((word, q))
+        return 7.5 + q, 8.0 + q
+    m.rejection = rejection
+    word, q, ok = m.trim(table[10])
+    assert (word, q, ok) == (11, 3, True)
+    assert searched == [(10, 0), (10, 1), (10, 2), (10, 3), (11, 0), (11, 1), (11, 2), (11, 3)]
+    # the word stays: one q search
+    m.peak = lambda word, q: table[word]
+    searched.clear()
+    assert m.trim(table[10]) == (10, 3, True) and len(searched) == 4
+    # no q meets: the best worse side is kept (q 6; the better side alone peaks at q 8), the
+    # sides unequal in both orders
+    m.rejection = lambda target, word, q: (9.0 - abs(q - 6) * 0.1, 9.5 - abs(q - 8) * 0.05)
+    assert m.trim(table[10]) == (10, 6, False)
+    m.rejection = lambda target, word, q: (9.5 - abs(q - 8) * 0.05, 9.0 - abs(q - 6) * 0.1)
+    assert m.trim(table[10]) == (10, 6, False)
+
+
+def test_macro_deck_sets_every_code_pin():
+    text = bench.macro_deck("h.spice", "n.spice", {"1g8": (22, 9), "2g0": (13, 6)}, 1.8)
+    pins = re.findall(r"^alter (v\w+) dc = (\S+)$", text, re.M)
+    high = [{p for p, v in pins[k:k + 9] if float(v) > 0} for k in (0, 9)]
+    assert len(pins) == 18
+    assert high[0] == {"vtune2", "vtune0", "vftune1", "vq3", "vq0"}       # 5, 2; 9
+    assert high[1] == {"vtune1", "vtune0", "vftune0", "vq2", "vq1"}       # 3, 1; 6
 
 
 def test_gain_error_takes_the_worse_band():
@@ -180,8 +303,21 @@ def test_gain_error_takes_the_worse_band():
 def test_missing_or_garbled_block_data_fails():
     good = standin()
     sm.Susqen(good, 27)
+    for key in (f"{REF},9", "20,0", "31,0"):
+        bad = copy.deepcopy(good)
+        del bad["core"][key]
+        with pytest.raises(sm.ModelError):
+            sm.Susqen(bad, 27)
+    for ref in (None, 32, -1, "16", 16.5, True):
+        bad = copy.deepcopy(good)
+        if ref is None:
+            del bad["core_ref"]
+        else:
+            bad["core_ref"] = ref
+        with pytest.raises(sm.ModelError):
+            sm.Susqen(bad, 27)
     bad = copy.deepcopy(good)
-    del bad["core"]["5,9"]
+    bad["core"]["7,0"]["s_id"] = [-1e-24] * len(F)
     with pytest.raises(sm.ModelError):
         sm.Susqen(bad, 27)
     bad = copy.deepcopy(good)
@@ -253,10 +389,17 @@ def strap_ohms(tmp_path, header):
     return float(m.group(1))
 
 
-def core_behind_straps(f, q, rs, r1=1e3, r2=2e3, c=1e-12, g=1e-4, r_m=None):
-    """The stand-in core (tests/cases/model_standin_cells.spice) behind a series resistance
-    rs on each tank pin, by nodal analysis: the d/c matrix entries, or with r_m (the noise
-    run's sense resistors) the differential Norton noise current s_id = S_v/(4 r_m^2)."""
+# the stand-in core's bank: tune2, tune1, tune0, ftune1, ftune0 (word bits 4 to 0), each
+# capacitor through 10 mohm when its pin is high
+BANK = (0.8e-12, 0.4e-12, 0.2e-12, 0.1e-12, 0.05e-12)
+
+
+def core_behind_straps(f, q, rs, word=0, r1=1e3, r2=2e3, c=1e-12, g=1e-4, r_m=None):
+    """The stand-in core (tests/cases/model_standin_cells.spice) at a tune word behind a
+    series resistance rs on each tank pin, by nodal analysis: the d/c matrix entries, or with
+    r_m (the noise run's sense resistors) the differential Norton noise current
+    s_id = S_v/(4 r_m^2)."""
+    on = [cb for k, cb in enumerate(BANK) if word >> (4 - k) & 1]
     out = []
     for fk in np.atleast_1d(f):
         w = 2 * np.pi * fk
@@ -273,6 +416,8 @@ def core_behind_straps(f, q, rs, r1=1e3, r2=2e3, c=1e-12, g=1e-4, r_m=None):
         branch(0, 2, gs)
         branch(1, 3, gs)
         branch(2, 3, 1j * w * c - q * g)
+        for cb in on:
+            branch(2, 3, 1 / (0.01 + 1 / (1j * w * cb)))
         y[2, 2] += 1 / r1
         branch(2, 4, 1 / r2)
         if r_m is None:
@@ -317,11 +462,19 @@ def test_block_runs_conventions_on_standin_cells(tmp_path):
     rs = strap_ohms(tmp_path, header)
     assert 0.3 < rs < 0.8
     core = d["core"]
-    for q in (0, 5, 15):
-        exp = core_behind_straps(F, q, rs)
-        np.testing.assert_allclose(core[f"0,{q}"]["y_dd"], exp["y_dd"], rtol=1e-4)
-        # the straps move y_dd by more than the tolerance: a core run without them is caught
-        assert np.max(np.abs(exp["y_dd"] / (1j * W * c - q * g + (1 / r1 + 1 / r2) / 4) - 1)) > 1e-3
+    assert d["core_ref"] == blockruns.T_REF
+    assert set(core) == {f"{w},0" for w in range(32)} | {f"{blockruns.T_REF},{q}" for q in range(1, 16)}
+    for q in (5, 15):
+        exp = core_behind_straps(F, q, rs, word=blockruns.T_REF)
+        np.testing.assert_allclose(core[f"{blockruns.T_REF},{q}"]["y_dd"], exp["y_dd"], rtol=1e-4)
+    # every pin of the word, each bit in its place (1 and 2, 4 and 16 swapped are caught)
+    for word in (0, 1, 2, 4, 16, 22, 31):
+        exp = core_behind_straps(F, 0, rs, word=word)
+        np.testing.assert_allclose(core[f"{word},0"]["y_dd"], exp["y_dd"], rtol=1e-4, err_msg=f"word {word}")
+    # the straps move y_dd by more than the tolerance: a core run without them is caught
+    exp = core_behind_straps(F, 15, rs, word=blockruns.T_REF)
+    bare = 1j * W * (c + blockruns.T_REF * 50e-15) - 15 * g + (1 / r1 + 1 / r2) / 4
+    assert np.max(np.abs(exp["y_dd"] / bare - 1)) > 1e-3
     c0 = core["0,0"]
     exp = core_behind_straps(F, 0, rs)
     for k in ("y_cd", "y_dc", "y_cc", "y_dr", "y_cr"):
@@ -340,3 +493,25 @@ def test_block_runs_conventions_on_standin_cells(tmp_path):
     assert np.real(z[np.argmin(np.abs(F - 1.9e9))]) == pytest.approx(2 * math.pi * 1.9e9 * 2.2e-9 / 8, rel=0.05)
     # the LNA stand-in (20 mS per side behind the input network) injects current into the tank
     assert np.all(np.abs(d["lna"]["gm"]) > 1e-3)
+
+    # the trim between the coarse words 8 and 12, by the peaks of |Gm A / Y_tank| with the
+    # core and the buffer in closed form, the coil and Gm as run; the coil's loss falls as
+    # 1/f^2 at Q = 7, so each peak lies about 15 MHz above its word's resonance
+    fine = np.arange(1.7e9, 2.1e9, 0.05e6)
+    wf = 2 * np.pi * fine
+
+    def at(a):
+        return np.interp(fine, F, a.real) + 1j * np.interp(fine, F, a.imag)
+
+    peaks = {}
+    for word in range(8, 13):
+        y = 1 / (2 * at(z)) + at(core_behind_straps(F, 0, rs, word=word)["y_dd"]) + 1j * wf * 130e-15 / 2
+        peaks[word] = fine[np.argmax(np.abs(at(d["lna"]["gm"]) / y))]
+    target = 1.92e9
+    assert abs(peaks[12] - target) < abs(peaks[8] - target)
+    assert min(peaks, key=lambda w: abs(peaks[w] - target)) == 10
+    m = sm.Susqen(blockruns._jsonable(d), 27)
+    for word in peaks:
+        assert abs(m.peak(word, 0) - peaks[word]) < 0.5e6
+    assert m.nearest_word(target, 0) == 10
+    assert m.trim(target)[0] == 10
