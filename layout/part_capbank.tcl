@@ -20,15 +20,15 @@
 # Units: um. The MIM sides are variables; placement and wiring follow them.
 
 # ---- sizes (the ladder: one edit here and a rebuild) ------------------------------------------
-set cb(mim_u)   13.1   ;# unit MIM side (xca, xcb)
+set cb(mim_u)   12.15  ;# unit MIM side (xca, xcb)
 set cb(mim_f)   8.7   ;# fixed MIM side (xcf*)
 set cb(n_fix)   4      ;# fixed MIMs: an even count, half with the bottom plate on each node
-set cb(sw_w)    6.8    ;# switch finger width (W = sw_w * sw_nf = 95.2)
+set cb(sw_w)    5.85   ;# switch finger width (W = sw_w * sw_nf = 81.9)
 set cb(sw_nf)   14     ;# switch fingers, drawn as two halves of sw_nf/2 (8 + 8 strips: a, b
                        ;# get the same junction area, where one 14-finger device gives 8 + 7)
 set cb(sw_l)    0.15
-set cb(fmim_u)  6.45   ;# fine unit (sqn_fineunit): MIM side, a quarter of the unit MIM's C
-set cb(fsw_w)   4.0    ;#   switch finger width (W = fsw_w * fsw_nf = 24, a quarter of sw)
+set cb(fmim_u)  6.15   ;# fine unit (sqn_fineunit): MIM side, a quarter of the unit's step
+set cb(fsw_w)   3.45   ;#   switch finger width (W = fsw_w * fsw_nf = 20.7, a quarter of sw)
 set cb(fsw_nf)  6      ;#   switch fingers, two halves of 3 (4 + 4 strips: a, b alike)
 set cb(pd_w)    1.0    ;# ON-state pull-downs xpa, xpb
 set cb(r_w)     0.35   ;# bias resistors xra, xrb: res_high_po 0.35 x 51 um,

@@ -36,8 +36,8 @@
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
 .subckt sqn_capunit tp tn nb g vss
-xca tp a sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xcb tn b sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+xca tp a sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
+xcb tn b sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
 *  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 95.2: Ron ~ 8 ohm,
 *  Q_on = 2/(w*Ron*Cu) ~ 57 at 2 GHz with the MIMs' own plate resistance (tb_core, extracted
@@ -45,7 +45,7 @@ xcb tn b sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 *  to 30 at ss_hot). The kit model has no junction series resistance, so the off-state Q is
 *  high here and the width is bounded instead by the off-state residual capacitance
 *  (Cj + overlap ~ 45 fF per node), which eats tuning ratio. 6.8 um fingers, nf = 14.
-xsw a g b vss sky130_fd_pr__nfet_01v8 w=95.2 l=0.15 nf=14 ad=14.79 as=14.79 pd=106.35 ps=106.35
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=81.9 l=0.15 nf=14 ad=12.72 as=12.72 pd=92.1 ps=92.1
 * ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
 *  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds
 *  ~1 fF junction per node when off.

@@ -22,8 +22,10 @@
 *  4. leave the pins at the codes found and print the word and q_code; where no q meets,
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
 * Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
-*  - a peak: 1.4 to 2.4 GHz in 20 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
-*    refined by a parabola through the three points around the largest;
+*  - a peak: 1.4 to 2.4 GHz in 20 MHz steps (for the words about the nearest coarse word,
+*    only from its lower neighbour's peak to its upper neighbour's, less and plus 20 MHz),
+*    then 2 MHz steps over +-20 MHz about the largest, refined by a parabola through the three
+*    points around the largest;
 *  - rejection in the q search: three points, the target and the target -+ 200 MHz;
 *  - at the trimmed codes, one last sweep: with tr_full = 1 (the band benches), 1.4 to 2.4 GHz
 *    in 2 MHz steps (the target and both offsets are grid points) for gain, peak (same
@@ -56,6 +58,10 @@ let tr_b3 = 0
 let tr_b4 = 0
 let tr_k = 0
 let tr_cbest = 0
+let tr_fc = vector(8)*0
+let tr_sa = 0
+let tr_sb = 0
+let tr_ns = 0
 let tr_v = 0
 let tr_besterr = 1e12
 let tr_g = 0
@@ -96,13 +102,28 @@ dowhile tr_pass lt 2
   let tr_v = tr_b0*vhi
   alter vq0 dc = $&tr_v
   let tr_besterr = 1e12
-  * the 8 coarse words (ftune 0), then the 6 words about the nearest of them
+  * the 8 coarse words (ftune 0), then the 6 words about the nearest of them; these lie
+  * between the peaks of its two neighbouring coarse words, so their first sweep spans only that
   let tr_k = 0
+  let tr_sa = tr_fstart
+  let tr_ns = 51
   dowhile tr_k lt 14
     let tr_tc = 4*tr_k
     if tr_k ge 8
       if tr_k eq 8
         let tr_cbest = tr_tbest
+        let tr_sa = tr_fstart
+        if tr_cbest lt 28
+          let tr_sa = tr_fc[tr_cbest/4 + 1] - 20e6
+        end
+        let tr_sb = tr_fstart + 50*20e6
+        if tr_cbest gt 0
+          let tr_sb = tr_fc[tr_cbest/4 - 1] + 20e6
+        end
+        if tr_sa lt tr_fstart
+          let tr_sa = tr_fstart
+        end
+        let tr_ns = floor((tr_sb - tr_sa)/20e6) + 2
       end
       let tr_tc = tr_cbest + tr_k - 11 + (tr_k ge 11)
     end
@@ -122,11 +143,12 @@ dowhile tr_pass lt 2
       alter vftune1 dc = $&tr_v
       let tr_v = tr_b0*vhi
       alter vftune0 dc = $&tr_v
-      ac lin 51 1.4e9 2.4e9
+      let tr_sb = tr_sa + (tr_ns - 1)*20e6
+      ac lin $&tr_ns $&tr_sa $&tr_sb
       let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
       let tr_gmax = vecmax(tr_g)
       let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-      let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
+      let tr_f0 = tr_sa + tr_ix*20e6 - 20e6
       let tr_f1 = tr_f0 + 40e6
       destroy
       ac lin 21 $&tr_f0 $&tr_f1
@@ -142,6 +164,9 @@ dowhile tr_pass lt 2
         if tr_den lt 0
           let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
         end
+      end
+      if tr_k lt 8
+        let tr_fc[tr_k] = tr_fpk
       end
       let tr_err = abs(tr_fpk - ftarget)
       if tr_err lt tr_besterr
