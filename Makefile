@@ -76,7 +76,7 @@ crossings: extracted
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
 	  "make crossings on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
-# the model's long records (outside CI, about 25 minutes on 8 cores): block runs at tt
+# the model's long records (outside CI, about 10 minutes on 8 cores): block runs at tt
 # (1.8 V), ss (1.7 V, high R and C) and ff (1.9 V, low R and C) from -40 to 85 C, then the
 # tuning table, the trimmed codes against temperature and the safety table
 TEMPS := -40,-15,10,27,35,60,85
