@@ -7,11 +7,14 @@
 
 * fine unit: MIM - switch - MIM, bottom plates at the switch (a, b)
 .subckt sqn_fineunit tp tn nb g vss
-* 6.45 um: 2 fF/um2*41.6 + 0.19 fF/um*25.8 = 88 fF, a quarter of the coarse MIM's 353 fF
+* 6.15 um: 2 fF/um2*37.8 + 0.19 fF/um*24.6 = 80 fF, 5 % over a quarter of the coarse MIM's
+* 305 fF, because the switch nodes' wiring is the coarse unit's and takes a larger share of the
+* fine unit's step (at 6.45 um over the 13.1 um coarse MIM the extracted steps across a coarse
+* boundary were 13 to 34 % wider than the fine steps)
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
-* a quarter of the coarse switch (95.2 um), so Ron*C and the on-state Q stay the coarse
-* unit's; 6 fingers of 4 um, drawn as two halves of 3 so that a and b get equal junctions
+* a quarter of the coarse switch (81.9 um), so Ron*C and the on-state Q stay the coarse
+* unit's; 6 fingers of 3.45 um, drawn as two halves of 3 so that a and b get equal junctions
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=20.7 l=0.15 nf=6 ad=3.50 as=3.50 pd=26.18 ps=26.18
 * on-state pull-downs, as in the coarse unit (R5)
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -94,7 +94,9 @@ def expected_trim(ftarget):
 # 1.9 GHz lies between two coarse words: the nearest coarse word is 12 (1918 MHz), the trim
 # must take word 13 (1903 MHz); at 2.0 and 1.82 GHz the code below the trimmed q gives 10.16
 # and 10.06 dB, inside the guard
-@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9, 1.9e9, 1.82e9])
+# and the walk's ends: the bottom word (1.66 GHz), the top word (2.13 GHz), words just past a
+# coarse word on either side (1.87, 1.99 GHz)
+@pytest.mark.parametrize("ftarget", [1.8e9, 2.0e9, 1.9e9, 1.82e9, 1.66e9, 2.13e9, 1.87e9, 1.99e9])
 @pytest.mark.parametrize("full", [0, 1])
 def test_trim_on_standin(tmp_path, ftarget, full):
     deck = open(os.path.join(ROOT, "tests/cases/trim_standin.sp")).read()

@@ -10,8 +10,8 @@
 *    needs the full last sweep.
 * The search (every row is after trim):
 *  1. q = 0: the tune word (T = 4*tune + ftune, 0 to 31) whose peak lies nearest the target:
-*     the peaks of the 8 coarse words 4*tune (ftune = 0), then of the words 4c-3 .. 4c+3 about
-*     the nearest of them, 4c (a word measured earlier wins a tie);
+*     the coarse words 4*tune (ftune = 0), then the words about the nearest of them (a word
+*     measured earlier wins a tie);
 *  2. that word: raise q from 0 upward (AC cannot see an unstable code) to the lowest
 *     code with rejection >= 10 dB at both 200 MHz offsets, with a guard of tr_guard = 0.2 dB:
 *     the main function's row is judged on a transient spectrum, which reads up to 0.2 dB
@@ -22,10 +22,8 @@
 *  4. leave the pins at the codes found and print the word and q_code; where no q meets,
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
 * Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
-*  - a peak: 1.4 to 2.4 GHz in 20 MHz steps (for the words about the nearest coarse word,
-*    only from its lower neighbour's peak to its upper neighbour's, less and plus 20 MHz),
-*    then 2 MHz steps over +-20 MHz about the largest, refined by a parabola through the three
-*    points around the largest;
+*  - a peak: 1.4 to 2.4 GHz in 20 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
+*    refined by a parabola through the three points around the largest;
 *  - rejection in the q search: three points, the target and the target -+ 200 MHz;
 *  - at the trimmed codes, one last sweep: with tr_full = 1 (the band benches), 1.4 to 2.4 GHz
 *    in 2 MHz steps (the target and both offsets are grid points) for gain, peak (same
@@ -56,12 +54,11 @@ let tr_b1 = 0
 let tr_b2 = 0
 let tr_b3 = 0
 let tr_b4 = 0
-let tr_k = 0
-let tr_cbest = 0
-let tr_fc = vector(8)*0
-let tr_sa = 0
-let tr_sb = 0
-let tr_ns = 0
+let tr_step = 0
+let tr_dir = 0
+let tr_nfine = 0
+let tr_walk = 0
+let tr_near = 0
 let tr_v = 0
 let tr_besterr = 1e12
 let tr_g = 0
@@ -102,81 +99,85 @@ dowhile tr_pass lt 2
   let tr_v = tr_b0*vhi
   alter vq0 dc = $&tr_v
   let tr_besterr = 1e12
-  * the 8 coarse words (ftune 0), then the 6 words about the nearest of them; these lie
-  * between the peaks of its two neighbouring coarse words, so their first sweep spans only that
-  let tr_k = 0
-  let tr_sa = tr_fstart
-  let tr_ns = 51
-  dowhile tr_k lt 14
-    let tr_tc = 4*tr_k
-    if tr_k ge 8
-      if tr_k eq 8
-        let tr_cbest = tr_tbest
-        let tr_sa = tr_fstart
-        if tr_cbest lt 28
-          let tr_sa = tr_fc[tr_cbest/4 + 1] - 20e6
-        end
-        let tr_sb = tr_fstart + 50*20e6
-        if tr_cbest gt 0
-          let tr_sb = tr_fc[tr_cbest/4 - 1] + 20e6
-        end
-        if tr_sa lt tr_fstart
-          let tr_sa = tr_fstart
-        end
-        let tr_ns = floor((tr_sb - tr_sa)/20e6) + 2
+  * the peaks fall as the word rises, so the distance to the target falls to one least word
+  * and rises after it: walk toward the target while the peak comes nearer, an ac (and its
+  * operating point, the trim's main cost) a word. Step 1 walks the coarse words from the
+  * middle, then the words about the nearest of them; step 3 walks from the word found.
+  let tr_tc = 16
+  let tr_step = 4
+  if tr_pass gt 0
+    let tr_tc = tr_tsel
+    let tr_step = 1
+  end
+  let tr_dir = 0
+  let tr_nfine = 0
+  let tr_walk = 1
+  dowhile tr_walk gt 0
+    let tr_b4 = floor(tr_tc/16)
+    let tr_b3 = floor((tr_tc - 16*tr_b4)/8)
+    let tr_b2 = floor((tr_tc - 16*tr_b4 - 8*tr_b3)/4)
+    let tr_b1 = floor((tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2)/2)
+    let tr_b0 = tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
+    let tr_v = tr_b4*vhi
+    alter vtune2 dc = $&tr_v
+    let tr_v = tr_b3*vhi
+    alter vtune1 dc = $&tr_v
+    let tr_v = tr_b2*vhi
+    alter vtune0 dc = $&tr_v
+    let tr_v = tr_b1*vhi
+    alter vftune1 dc = $&tr_v
+    let tr_v = tr_b0*vhi
+    alter vftune0 dc = $&tr_v
+    ac lin 51 1.4e9 2.4e9
+    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+    let tr_gmax = vecmax(tr_g)
+    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
+    let tr_f1 = tr_f0 + 40e6
+    destroy
+    ac lin 21 $&tr_f0 $&tr_f1
+    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+    let tr_gmax = vecmax(tr_g)
+    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    let tr_fpk = tr_f0 + tr_ix*tr_fstep
+    if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+      let tr_y0 = tr_g[tr_ix - 1]
+      let tr_y1 = tr_g[tr_ix]
+      let tr_y2 = tr_g[tr_ix + 1]
+      let tr_den = tr_y0 - 2*tr_y1 + tr_y2
+      if tr_den lt 0
+        let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
       end
-      let tr_tc = tr_cbest + tr_k - 11 + (tr_k ge 11)
     end
-    if (tr_tc ge 0) and (tr_tc le 31)
-      let tr_b4 = floor(tr_tc/16)
-      let tr_b3 = floor((tr_tc - 16*tr_b4)/8)
-      let tr_b2 = floor((tr_tc - 16*tr_b4 - 8*tr_b3)/4)
-      let tr_b1 = floor((tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2)/2)
-      let tr_b0 = tr_tc - 16*tr_b4 - 8*tr_b3 - 4*tr_b2 - 2*tr_b1
-      let tr_v = tr_b4*vhi
-      alter vtune2 dc = $&tr_v
-      let tr_v = tr_b3*vhi
-      alter vtune1 dc = $&tr_v
-      let tr_v = tr_b2*vhi
-      alter vtune0 dc = $&tr_v
-      let tr_v = tr_b1*vhi
-      alter vftune1 dc = $&tr_v
-      let tr_v = tr_b0*vhi
-      alter vftune0 dc = $&tr_v
-      let tr_sb = tr_sa + (tr_ns - 1)*20e6
-      ac lin $&tr_ns $&tr_sa $&tr_sb
-      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-      let tr_gmax = vecmax(tr_g)
-      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-      let tr_f0 = tr_sa + tr_ix*20e6 - 20e6
-      let tr_f1 = tr_f0 + 40e6
-      destroy
-      ac lin 21 $&tr_f0 $&tr_f1
-      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-      let tr_gmax = vecmax(tr_g)
-      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-      let tr_fpk = tr_f0 + tr_ix*tr_fstep
-      if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
-        let tr_y0 = tr_g[tr_ix - 1]
-        let tr_y1 = tr_g[tr_ix]
-        let tr_y2 = tr_g[tr_ix + 1]
-        let tr_den = tr_y0 - 2*tr_y1 + tr_y2
-        if tr_den lt 0
-          let tr_fpk = tr_fpk + 0.5*(tr_y0 - tr_y2)/tr_den*tr_fstep
-        end
-      end
-      if tr_k lt 8
-        let tr_fc[tr_k] = tr_fpk
-      end
-      let tr_err = abs(tr_fpk - ftarget)
-      if tr_err lt tr_besterr
-        let tr_besterr = tr_err
-        let tr_tbest = tr_tc
-        let tr_fbest = tr_fpk
-      end
-      destroy
+    destroy
+    let tr_err = abs(tr_fpk - ftarget)
+    let tr_near = 0
+    if tr_err lt tr_besterr
+      let tr_near = 1
+      let tr_besterr = tr_err
+      let tr_tbest = tr_tc
+      let tr_fbest = tr_fpk
     end
-    let tr_k = tr_k + 1
+    if tr_step eq 1
+      let tr_nfine = tr_nfine + 1
+    end
+    * a peak above the target asks for a higher word
+    if tr_dir eq 0
+      let tr_dir = 2*(tr_fbest gt ftarget) - 1
+    end
+    let tr_tc = tr_tbest + tr_dir*tr_step
+    if tr_near eq 0
+      let tr_tc = -1
+    end
+    if (tr_pass eq 0) and (tr_step eq 4) and ((tr_tc lt 0) or (tr_tc gt 31))
+      * the coarse walk ends: the words about the nearest coarse word, toward the target
+      let tr_step = 1
+      let tr_dir = 2*(tr_fbest gt ftarget) - 1
+      let tr_tc = tr_tbest + tr_dir
+    end
+    if (tr_tc lt 0) or (tr_tc gt 31) or ((tr_pass eq 0) and (tr_nfine ge 3))
+      let tr_walk = 0
+    end
   end
   let tr_moved = 1
   if tr_pass gt 0

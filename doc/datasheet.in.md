@@ -27,7 +27,7 @@ loaded Q from 5 to 13 to about 16 to 25.
 | load | 300 fF on each output (a mixer's input) |
 | supply current | about 10 mA at the trimmed codes (table of rows) |
 | power-down current | at most 2 uA at 85 C (table of rows) |
-| drawn core | `sqn_core` (bank, pair, DAC), 21,784 um2; the LNA, bias and buffer are schematics |
+| drawn core | `sqn_core` (coarse and fine banks, pair, DAC), 26,157 um2; the LNA, bias and buffer are schematics |
 | coils | {{COILS}} |
 
 ## Pins
@@ -37,7 +37,8 @@ loaded Q from 5 to 13 to about 16 to 25.
 | `in_p`, `in_n` | in | RF input, 100 ohm differential |
 | `out_p`, `out_n` | out | RF output, source followers, 300 fF each |
 | `en` | in | high: on; low: power-down (every bias output pulled to its off rail) |
-| `tune2`, `tune1`, `tune0` | in | tuning code, CMOS levels; a higher code lowers the frequency |
+| `tune2`, `tune1`, `tune0` | in | coarse tuning code, CMOS levels |
+| `ftune1`, `ftune0` | in | fine tuning code, CMOS levels; with the coarse code it makes the tune word 4·tune + ftune (0 to 31), and a higher word lowers the frequency |
 | `q3` .. `q0` | in | Q code, CMOS levels; the pair's gm rises in proportion to the code (0: pair off) |
 | `vdd`, `vss` | supply | 1.8 V, ground |
 
@@ -47,11 +48,12 @@ loaded Q from 5 to 13 to about 16 to 25.
             C_B     Lg              tp / tn                                  300 fF each
  in_p ──────┤├────⌇⌇⌇──┐   ┌──────────┐   ┌──── sqn_core ─────────┐   ┌──────────┐
                        ├───┤ sqn_lna  ├───┤ sqn_capbank  3-bit MIM │───┤sqn_buffer├── out_p
+                       │   │          │   │ sqn_finebank 2-bit MIM │   │          │
  in_n ──────┤├────⌇⌇⌇──┘   │ 2 x casc.│   │ sqn_negres   15 unit  │   │ 2 x NMOS ├── out_n
  (100 ohm differential)    └────┬─────┘   │   pairs, 4-bit DAC    │   │ follower │
                            Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
                                  2 x 2.2 nH tank coils from vdd to tp / tn
-              ▲ vb, vcas                 ▲ vbn       ▲ tune2..0, q3..0        ▲ vbuf
+              ▲ vb, vcas                 ▲ vbn   ▲ tune2..0, ftune1..0, q3..0 ▲ vbuf
               └──────────────── sqn_bias (constant-gm, power-down, kick) ◄── en
 ```
 
@@ -60,19 +62,21 @@ loaded Q from 5 to 13 to about 16 to 25.
 Both codes are set at each corner and band by a sweep (the trim, `benches/lib/trim.sp` on the
 transistors; the same rule in the model):
 
-1. Q code 0: take the tune code whose peak lies nearest the target frequency.
-2. At that tune code, raise the Q code from 0 to the lowest code whose rejection at both
+1. Q code 0: take the tune word whose peak lies nearest the target frequency. The peaks of
+   the eight coarse words (ftune 0) are found first, then those of the three words on either
+   side of the nearest of them.
+2. At that word, raise the Q code from 0 to the lowest code whose rejection at both
    200 MHz offsets is at least 10 dB (the trim asks 10.2 dB: a transient spectrum reads up to
    0.2 dB below AC).
-3. Pick the tune code again at that Q code; if it moved, search the Q code once more.
+3. Pick the word again at that Q code; if it moved, search the Q code once more.
 
 The next Q code above the trim must not oscillate: every row is judged at the trimmed codes,
 and the row `stable` at the code above. The codes the trim took in the run of this sheet
-(tune / q, transistors):
+(word / q, transistors):
 
 {{CODES}}
 
-Do not set the Q code at or above the safety table's code for the corner and tune code: the
+Do not set the Q code at or above the safety table's code for the corner and tune word: the
 pair then cancels all of the tank's loss and the macro oscillates.
 
 ## Power-down and wake-up
@@ -130,12 +134,13 @@ limits its own gm by about 2 %: the table errs one code on the safe side (`doc/f
 ![sqn_core](sqn_core.png)
 
 What the extraction adds, and is counted in every row: Magic's extraction of the core (C only)
-holds, between the plates of each 13.1 um unit MIM, about 16.5 fF in parallel with the MIM
-(about 96 aF/um2, most of it metal4 over metal3 across the plate): about 4.5 % of the unit's
-0.35 pF, and likewise over the fixed MIMs, which lowers the band by about 2 % of its frequency.
+holds, between the plates of each 12.15 um unit MIM, about 14.4 fF in parallel with the MIM
+(about 98 aF/um2, most of it metal4 over metal3 across the plate): about 4.7 % of the unit's
+0.30 pF, and likewise over the fine and fixed MIMs, which lowers the band by about 2 % of its
+frequency.
 Every row is judged on that extraction and the ladder is placed on it. Whether the kit's MIM
 model already holds part of it (a double count, which would put the silicon's band about 2 %
-higher) is not settled (design review R23); the reach rows' margins (68 MHz and more at each
+higher) is not settled (design review R23); the reach rows' margins (47 MHz and more at each
 band end) hold such a shift.
 
 The extraction has no wiring resistance. The core's tank straps (metal5, fed from their bottom
