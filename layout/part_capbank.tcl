@@ -28,7 +28,7 @@ set cb(sw_nf)   14     ;# switch fingers, drawn as two halves of sw_nf/2 (8 + 8 
                        ;# get the same junction area, where one 14-finger device gives 8 + 7)
 set cb(sw_l)    0.15
 set cb(fmim_u)  6.15   ;# fine unit (sqn_fineunit): MIM side, a quarter of the unit's step
-set cb(fsw_w)   3.45   ;#   switch finger width (W = fsw_w * fsw_nf = 20.7, a quarter of sw)
+set cb(fsw_w)   3.7    ;#   switch finger width (W = fsw_w * fsw_nf = 22.2)
 set cb(fsw_nf)  6      ;#   switch fingers, two halves of 3 (4 + 4 strips: a, b alike)
 set cb(pd_w)    1.0    ;# ON-state pull-downs xpa, xpb
 set cb(r_w)     0.35   ;# bias resistors xra, xrb: res_high_po 0.35 x 51 um,

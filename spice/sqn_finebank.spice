@@ -13,9 +13,11 @@
 * boundary were 13 to 34 % wider than the fine steps)
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
-* a quarter of the coarse switch (81.9 um), so Ron*C and the on-state Q stay the coarse
-* unit's; 6 fingers of 3.45 um, drawn as two halves of 3 so that a and b get equal junctions
-xsw a g b vss sky130_fd_pr__nfet_01v8 w=20.7 l=0.15 nf=6 ad=3.50 as=3.50 pd=26.18 ps=26.18
+* the coarse switch (81.9 um) scaled with the MIM's capacitance and 3 % over, so Ron*C and the
+* on-state Q are at least the coarse unit's (at a quarter, 20.7 um, Q fell to 55.5 against 57.2
+* at 2 GHz, tb_core at tt); 6 fingers of 3.7 um, drawn as two halves of 3 so that a and b get
+* equal junctions
+xsw a g b vss sky130_fd_pr__nfet_01v8 w=22.2 l=0.15 nf=6 ad=3.76 as=3.76 pd=27.93 ps=27.93
 * on-state pull-downs, as in the coarse unit (R5)
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
