@@ -309,3 +309,41 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     where the pair's own limiting takes about 2 % of its gm (design review R35). Not changed:
     the table errs one code on the safe side there (a part kept under the model's code does not
     oscillate on the transistors); `make safety` exits non-zero and its record stands.
+
+## The fine bank (design review R31)
+
+42. **The fine bank's steps across a coarse boundary were up to a third wider than its own
+    steps.** Seen on the first drawing (fine MIM 6.45 um and switch 24 um beside the 13.1 um
+    coarse unit; `make ladder`, extracted core, four corners). In 1/f², the step from word
+    4c+3 to 4c+4 was 1.13 (ss) to 1.34 (ff) times a fine step, so a fine unit held 0.232 to
+    0.242 of the coarse unit's step instead of 0.25. At ss_cold the step that spans 2.0 GHz
+    was 32.5 MHz, over the 32 MHz budget. Cause: the fine unit is drawn at the coarse unit's
+    pitch and columns, so its switch nodes carry the coarse unit's comb, bias resistor and
+    pull-down wiring, which is a larger share of a quarter-size MIM. The MIM's cap corner
+    (±11.5 %) also moves the MIM against that fixed wiring, which spreads the ratio over the
+    corners. Fix: the fine MIM is 5 % over a quarter of the coarse MIM's capacitance (sides
+    6.15 and 12.15 um). With the fine switch of 44, the boundary steps are now 0.91 (ss) to
+    1.14 (ff) times a fine step.
+43. **The fine bank left the reach lopsided** (the same run). With the three fine units
+    off, the top of the reach fell by about 40 MHz at tt, and word 31 reached three quarters
+    of a coarse step below the old code 7. The band ends lay 83 MHz (2.0 GHz, ss_hot) and
+    121 MHz (1.8 GHz, ff_cold) inside the reach, and the steps near 2.0 GHz were 24 to
+    32.5 MHz. Fix: the ladder was placed again from the same table. The coarse unit's MIM
+    went from 13.1 to 12.15 um and its switch from 95.2 to 81.9 um, which is 14 % less
+    capacitance a unit at the same Ron·C. The fine unit followed. The band ends now lie
+    121 and 47 MHz inside the reach, and the widest step inside the band is 26.0 MHz
+    (ss_hot, at the 2.0 GHz trim's q).
+44. **The fine unit's Q fell under the coarse unit's** (`tb_core` at tt: 55.5 against 57.2
+    at 2 GHz). Cause: its switch was a quarter of the coarse switch (20.7 um) while its MIM
+    is 5 % over a quarter (42), so its Ron·C was 4 % higher. Fix: the fine switch is
+    22.2 um, scaled with the MIM's capacitance and 3 % over. Its Q is now 59.6.
+45. **The trim over 32 words cost twice the 3-bit trim.** The supply bench with one
+    sample at tt took 31 s, against 12 s before the fine bank. Cause: each `ac` command
+    first solves the macro's operating point, which takes 0.23 s at tt against 1 ms for each
+    frequency point. The first trim measured 14 peaks in each pass (the 8 coarse words and
+    the 6 about the nearest of them). Fix: the peaks fall monotonically as the word rises,
+    so the trim walks toward the target while the peak comes nearer. Step 1 starts at word
+    16 in coarse steps and then steps word by word about the nearest coarse word, and step 3
+    starts from the word found. It picks the same words (the stand-in at eight targets,
+    among them the walk's ends, and the band and channel benches at the four corners, 20
+    trims) in 17.5 s.
