@@ -60,6 +60,8 @@ All tank quantities are differential: v_d = v_p - v_n, i_d = (i_p - i_n)/2, Y = 
    b. with that word, the lowest q whose rejection at both 200 MHz offsets is at least
       10 dB + GUARD_DB; where no q meets, the q with the best worse side;
    c. the word again at that q (as in a.), and b. once more if it moved.
+   trim.sp reaches the same word by a walk toward the target that stops where the peak no
+   longer comes nearer, because the peaks fall monotonically as the word rises.
 """
 import json
 import math
