@@ -20,18 +20,17 @@
 * nf+1 strips shared by drain and source):
 *   ad = as = 0.29*W*(nf+1)/(2*nf)      pd = ps = (nf+1)*(wf+0.29)
 *
-* The ladder (design review R16) is placed from the extracted core's code-to-peak table at
+* The ladder (design review R16) is placed from the extracted core's word-to-peak table at
 * the four corners (`make ladder`), not from this schematic: the extraction adds ~200 fF of
-* wiring and coupling on each tank node. Unit MIM 13.1 x 13.1 um: 2 fF/um2*171.6 +
-* 0.19 fF/um*52.4 = 0.35 pF (kit tt); fixed MIMs 4 x 8.7 um. Whole macro, extracted core, at
-* the 2.0 GHz trim's q (`ladder` bench): code 0 at 2242 (tt), 2149 (ss_cold), 2130 (ss_hot),
-* 2361 MHz (ff_cold); code 7 at 1628, 1544, 1533, 1732 MHz (`ladder`, before the input match
-* was re-centred); with it, each band end lies >= 67.5 MHz inside the reach and the trimmed
-* peaks land within 19 MHz of 1.8 and 2.0 GHz (band benches, CI of 7f67427). The steps
-* are wider than the narrowest ladder that reaches both ends (84 to 131 MHz against ~86 at
-* the top at ss_hot) so that the four corners' centres fall near codes (README, "The ladder").
-*   tb_core (tank alone, extracted core, q = 0), tt: 2211 2084 1976 1883 1802 1731 1667
-*   1610 MHz for codes 0..7.
+* wiring and coupling on each tank node. The fine bank (sqn_finebank) adds a quarter of a
+* unit a word, so the tune word T = 4*tune + ftune runs over 0..31. Unit MIM 12.15 x 12.15 um:
+* 2 fF/um2*147.6 + 0.19 fF/um*48.6 = 0.30 pF (kit tt); fixed MIMs 4 x 8.7 um. Whole macro,
+* extracted core (`ladder` bench): word 0 at 2238 (tt), 2145 (ss_cold), 2122 (ss_hot),
+* 2360 MHz (ff_cold) at the 2.0 GHz trim's q; word 31 at 1641, 1557, 1539, 1753 MHz at the
+* 1.8 GHz trim's q. Each band end lies >= 47 MHz inside the reach, and the widest step
+* between words inside the band is 26 MHz (ss_hot), so a trimmed centre lands within 13 MHz.
+* The 13.1 um unit of the 3-bit ladder left 83 and 121 MHz at the band ends once the fine
+* bank was added: 14 % less capacitance a unit took the steps and the lower margin down.
 
 * ---------------------------------------------------------------------------------------
 * unit cell: MIM - switch - MIM.  a/b: switch S/D = MIM bottom plates (c1).
@@ -39,12 +38,13 @@
 xca tp a sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
 xcb tn b sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
 * switch: thesis (Christensen, ch. 4.2.3-4.2.4) trade-off of R_on against junction C.
-*  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 95.2: Ron ~ 8 ohm,
-*  Q_on = 2/(w*Ron*Cu) ~ 57 at 2 GHz with the MIMs' own plate resistance (tb_core, extracted
-*  core: 57 tt, 49 to 91 at the crossings; plan: >= 40; at 70 um with the 13 um unit it fell
-*  to 30 at ss_hot). The kit model has no junction series resistance, so the off-state Q is
-*  high here and the width is bounded instead by the off-state residual capacitance
-*  (Cj + overlap ~ 45 fF per node), which eats tuning ratio. 6.8 um fingers, nf = 14.
+*  R'on = 0.77 kohm*um at Vgs = 1.8 V, L = 0.15 (ngspice, tt)  ->  W = 81.9: Ron ~ 9.4 ohm,
+*  Q_on = 2/(w*Ron*Cu) ~ 57 at 2 GHz with the MIMs' own plate resistance (tb_core at tt: 57;
+*  the 13.1 um unit with 95.2 um gave 57 tt, 49 to 91 at the crossings; plan: >= 40; at
+*  70 um with the 13 um unit it fell to 30 at ss_hot). The kit model has no junction series
+*  resistance, so the off-state Q is high here and the width is bounded instead by the
+*  off-state residual capacitance (Cj + overlap ~ 40 fF per node), which eats tuning ratio.
+*  5.85 um fingers, nf = 14.
 xsw a g b vss sky130_fd_pr__nfet_01v8 w=81.9 l=0.15 nf=14 ad=12.72 as=12.72 pd=92.1 ps=92.1
 * ON-state pull-downs (R5): hold a/b at vss within ~1 ns after the tank steps to vdd at
 *  power-up (the series MIM kicks ~1.6 V onto the ON switch's S/D). Minimum width: adds
@@ -52,10 +52,11 @@ xsw a g b vss sky130_fd_pr__nfet_01v8 w=81.9 l=0.15 nf=14 ad=12.72 as=12.72 pd=9
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * S/D bias resistors to nb: 50 kohm (res_high_po w=0.35, 51 um). Off-state RC
-*  50 k * (0.35 pF + 0.05 pF + the series path through the tank) ~ 20 ns (1 % in 90 to
-*  136 ns over the crossings, tb_core; the first cut's smaller unit took ~80 ns
-*  after a code turns off; codes are static pins); loss: 7 cells per side -> 0.14 mS per
-*  side (3 % of the coil's 4.8 mS). Differential signal cancels at nb.
+*  50 k * (0.30 pF + 0.05 pF + the series path through the tank) ~ 18 ns (1 % in 90 to
+*  136 ns over the crossings with the 13.1 um unit, tb_core; the first cut's smaller unit
+*  took ~80 ns after a code turns off; codes are static pins); loss: 7 cells per side ->
+*  0.14 mS per side (3 % of the coil's 4.8 mS), 10 with the fine bank's. Differential
+*  signal cancels at nb.
 xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
 xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
 .ends sqn_capunit
