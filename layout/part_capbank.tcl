@@ -31,8 +31,9 @@ set cb(fmim_u)  6.15   ;# fine unit (sqn_fineunit): MIM side, a quarter of the u
 set cb(fsw_w)   3.7    ;#   switch finger width (W = fsw_w * fsw_nf = 22.2)
 set cb(fsw_nf)  6      ;#   switch fingers, two halves of 3 (4 + 4 strips: a, b alike)
 set cb(pd_w)    1.0    ;# ON-state pull-downs xpa, xpb
-set cb(r_w)     0.35   ;# bias resistors xra, xrb: res_high_po 0.35 x 51 um,
-set cb(r_l)     51.0   ;#   folded in an even number of series segments to fit a unit's height
+set cb(r_w)     0.35   ;# bias resistors xra, xrb: res_high_po 0.35 x 50.9 um, folded in an
+set cb(r_l)     50.9   ;#   even number of series segments to fit a unit's height (6 here:
+                       ;#   each segment a node more in every simulation of the core)
 set cb(dn1_w)   1.0    ;# driver: inverter 1 (drives nb), NMOS
 set cb(dp1_w)   4.0    ;#   PMOS, 2 fingers
 set cb(dn2_w)   2.0    ;# inverter 2 (drives g), NMOS

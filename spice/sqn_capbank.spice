@@ -51,14 +51,15 @@ xsw a g b vss sky130_fd_pr__nfet_01v8 w=81.9 l=0.15 nf=14 ad=12.72 as=12.72 pd=9
 *  ~1 fF junction per node when off.
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* S/D bias resistors to nb: 50 kohm (res_high_po w=0.35, 51 um). Off-state RC
+* S/D bias resistors to nb: 50 kohm (res_high_po w=0.35, 50.9 um, drawn as 6 segments of the
+*  unit's height). Off-state RC
 *  50 k * (0.30 pF + 0.05 pF + the series path through the tank) ~ 18 ns (1 % in 90 to
 *  136 ns over the crossings with the 13.1 um unit, tb_core; the first cut's smaller unit
 *  took ~80 ns after a code turns off; codes are static pins); loss: 7 cells per side ->
 *  0.14 mS per side (3 % of the coil's 4.8 mS), 10 with the fine bank's. Differential
 *  signal cancels at nb.
-xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
-xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=50.9
+xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=50.9
 .ends sqn_capunit
 
 * ---------------------------------------------------------------------------------------

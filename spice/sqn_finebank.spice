@@ -21,10 +21,10 @@ xsw a g b vss sky130_fd_pr__nfet_01v8 w=22.2 l=0.15 nf=6 ad=3.76 as=3.76 pd=27.9
 * on-state pull-downs, as in the coarse unit (R5)
 xpa a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb b g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the coarse unit's 50 kohm: a quarter of its node capacitance, so the bias settles four
+* the coarse unit's 50 kohm resistor: a quarter of its node capacitance, so the bias settles four
 * times faster, and the same loss a cell (3 fine cells add 0.06 mS a side)
-xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=51
-xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+xra a nb vss sky130_fd_pr__res_high_po w=0.35 l=50.9
+xrb b nb vss sky130_fd_pr__res_high_po w=0.35 l=50.9
 .ends sqn_fineunit
 
 .subckt sqn_finebank tp tn ftune1 ftune0 vdd vss

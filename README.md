@@ -5,12 +5,13 @@ receiver, tunable from 1.8 to 2.0 GHz. Its main figure is selectivity: at least 
 rejection 200 MHz either side of the centre, with gain to spare. An on-chip tank has a Q of
 only 5 to 13, so a cross-coupled NMOS pair on a binary current DAC cancels part of the tank's
 loss (the Q-enhanced LC technique; Christensen, *Low Power RF Filtering for CMOS
-Transceivers*, ch. 5 and 6) and lifts the loaded Q to about 16 to 25. The tuning code and the
-Q code are pins, trimmed by a bench sweep at each corner and band. One 1.8 V supply (1.7 to
+Transceivers*, ch. 5 and 6) and lifts the loaded Q to about 16 to 25. The tuning word (a 3-bit
+coarse bank and a 2-bit fine bank, 32 words) and the Q code are pins, trimmed by a bench sweep
+at each corner and centre, so that any centre in the band is met, not only its two ends. One 1.8 V supply (1.7 to
 1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
 
-Every analog block is hand-written transistors; the core (the capacitor bank and the pair with
-its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
+Every analog block is hand-written transistors; the core (the two capacitor banks and the pair
+with its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
 and every row of the specification is judged with that core extracted (its parallel fingers
 merged into one device each for simulation, and its straps' resistance, which the extraction
 leaves out, held in the parent as a marked estimate). CI runs every row at
@@ -27,35 +28,39 @@ lists what is open.
             C_B     Lg              tp / tn                                  300 fF each
  in_p ──────┤├────⌇⌇⌇──┐   ┌──────────┐   ┌──── sqn_core ─────────┐   ┌──────────┐
                        ├───┤ sqn_lna  ├───┤ sqn_capbank  3-bit MIM │───┤sqn_buffer├── out_p
+                       │   │          │   │ sqn_finebank 2-bit MIM │   │          │
  in_n ──────┤├────⌇⌇⌇──┘   │ 2 x casc.│   │ sqn_negres   15 unit  │   │ 2 x NMOS ├── out_n
  (100 ohm differential)    └────┬─────┘   │   pairs, 4-bit DAC    │   │ follower │
                            Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
                                  2 x 2.2 nH tank coils from vdd to tp / tn
-              ▲ vb, vcas                 ▲ vbn       ▲ tune2..0, q3..0        ▲ vbuf
+              ▲ vb, vcas                 ▲ vbn   ▲ tune2..0, ftune1..0, q3..0 ▲ vbuf
               └──────────────── sqn_bias (constant-gm, power-down, kick) ◄── en
 ```
 
-Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 q3 q2 q1 q0 vdd vss`. A higher
-tune code lowers the frequency; the pair's gm rises in proportion to the q code.
+Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd
+vss`. The tune word is 4·tune + ftune (0 to 31): each word adds a quarter of a coarse unit,
+and a higher word lowers the frequency. The pair's gm rises in proportion to the q code.
 
 | file | block |
 |---|---|
 | `spice/sqn_lna.spice` | two inductively degenerated NMOS cascodes, 3 mA a side, replica-biased |
 | `spice/sqn_capbank.spice` | fixed MIMs as anti-parallel halves, 3 binary MIM-switch-MIM units |
+| `spice/sqn_finebank.spice` | 2 binary fine units, each a quarter of the coarse unit's step |
 | `spice/sqn_negres.spice` | cross-coupled pair in binary sections 1:2:4:8 on their own tail units |
-| `spice/sqn_core.spice` | bank + pair: the drawn core (its loads come from the extraction) |
+| `spice/sqn_core.spice` | banks + pair: the drawn core (its loads come from the extraction) |
 | `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick |
 | `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
 | `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
 | `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads, the core's strap resistance (`sqn_straps`, estimated) |
 | `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
 | `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
+| `benches/channels.sp` | the trim pointed at 1.85, 1.90 and 1.95 GHz (the project's rows `channel_peak`, `channel_rej`) |
 | `measure/sqnmeas.py` | the transient measurements (envelope, wake-up, decay, spectrum, IIP3) |
 | `layout/sqn_core.tcl` | the drawn core: places the two parts, bridges the tank straps, labels the ports |
-| `layout/part_capbank.tcl` | the bank's layout: fixed MIM rows as anti-parallel halves, seven units in the column 2 1 2 0 2 1 2 |
+| `layout/part_capbank.tcl` | both banks' layout: fixed MIM rows as anti-parallel halves, seven coarse and three fine units in one column (bits 4 2 1 2 0 3 2 1 2 4, bits 3 and 4 the fine ones), five drivers |
 | `layout/part_negres.tcl` | the pair's layout: common-centroid pair and tail rows with dummies, the code gates |
 | `layout/merge_fingers.py` | the core's extraction with each transistor's parallel fingers written as one device (`make extracted`), which every bench simulates |
-| `benches/ladder.sp` | the whole macro's code-to-peak table (`make ladder`), from which the ladder is placed |
+| `benches/ladder.sp` | the whole macro's word-to-peak table (`make ladder`), from which the ladder is placed |
 | `benches/blocks/tb_*.sp` | one bench a block, at the corner given on the command line (`make blocks CORNER=...`) |
 | `benches/blocks/tb_iip3_blocks.sp` | each block's IIP3 referred to the input and their cascade, beside the whole macro's (`make iip3-blocks`) |
 | `benches/core/balance.sp` | the drawn core's tank-node capacitances to ground (`signoff/core.toml`) |
@@ -68,7 +73,7 @@ tune code lowers the frequency; the pair's gm rises in proportion to the q code.
 | `scripts/datasheet.py`, `doc/datasheet.in.md` | the datasheet and its plots (`make datasheet`) |
 | `scripts/run_times.py` | every simulation run's time from signoff's run folders, their sum and the longest (printed by `.ci/run`) |
 
-The drawn core (`make layout`, then `make layout-png` for the picture; 21,784 um2):
+The drawn core (`make layout`, then `make layout-png` for the picture; 26,157 um2):
 
 ![sqn_core](doc/sqn_core.png)
 
