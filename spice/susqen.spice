@@ -51,17 +51,17 @@ cwin in_n vss 30f
 * sqn_straps -- wire estimate (est.) of the drawn core's series resistance in the tank: its
 * metal5 straps (4 um wide, fed from their bottom end at the ports, each unit drawing its
 * current where it sits), the MIMs' and units' joins and the bank switches' contacts, which
-* signoff's extraction (C only) leaves out (design review R33). By hand from the layout,
-* 0.31 / 0.24 ohm (tp / tn) at tune code 0 and 0.49 / 0.44 ohm at code 7; Magic's resistance
-* extraction of the core, run once outside CI, gave 0.33 / 0.26 and 0.53 / 0.48 ohm, and took
-* the core's unloaded Q down 8 % (code 0) to 13 % (code 7) at tt. One value on both sides, the
-* two sides' sum at least the drawn core's at every code the band uses (codes 1 to 7): 0.51 ohm,
-* the kit's metal5 resistor 4 x 72 um, so that it follows the metal corners and temperature
-* like the straps.
+* signoff's extraction (C only) leaves out (design review R33). The core alone at tt and 1.9 GHz
+* with the pair off: by hand from the layout 0.24 / 0.18 ohm (tp / tn) at tune word 0 and
+* 0.45 / 0.41 ohm at word 28; Magic's resistance extraction of the core, run once outside CI,
+* 0.34 / 0.27 and 0.54 / 0.49 ohm. One value on both sides, the two sides' sum at least the
+* drawn core's at every word the bands use (words 4 to 28, the most 1.02 ohm at word 28):
+* 0.513 ohm, the kit's metal5 resistor 4 x 73 um, so that it follows the metal corners and
+* temperature like the straps.
 * Between the tank node (coil, LNA, buffer) and the core's pins, where the straps lie.
 .subckt sqn_straps tp tn tpk tnk
-rstp tp tpk sky130_fd_pr__res_generic_m5 w=4 l=72
-rstn tn tnk sky130_fd_pr__res_generic_m5 w=4 l=72
+rstp tp tpk sky130_fd_pr__res_generic_m5 w=4 l=73
+rstn tn tnk sky130_fd_pr__res_generic_m5 w=4 l=73
 .ends sqn_straps
 
 * sqn_wires -- wire-load ESTIMATES of the parent, on the tank nodes and the outputs (the model's
