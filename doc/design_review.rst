@@ -277,9 +277,16 @@ not the circuit.
        inside the band are 95 to 131 MHz, so a centre between two codes lands up to half a
        step off (the band bench's trim pointed at 1.95 GHz: 43.8 MHz off at tt, 50.8 MHz at
        ss_cold with 8.96 dB of rejection on the low side).
-     - Open: a 2-bit fine bank beside the 3-bit bank, the trim over 32 tune words and channel
-       rows at every corner (the next stage).
-     - Not yet built.
+     - A 2-bit fine bank (``sqn_finebank``: two binary units, each a quarter of the coarse
+       unit's step) drawn in the bank's column, the tune word 4·tune + ftune (0 to 31), and the
+       trim over the 32 words. The ladder was placed again from the extracted core's
+       word-to-peak table (unit MIM 12.15 um): inside the band the words step at most 26 MHz
+       (ss_hot), and each band end lies at least 47 MHz inside the reach.
+     - Rows ``channel_peak`` (at most 20 MHz) and ``channel_rej`` (at least 10 dB) at every
+       corner, from the ``channels`` bench (the trim pointed at 1.85, 1.90 and 1.95 GHz); the
+       reach rows at words 0 and 31; the balance row at words 0 and 31 (``signoff/core.toml``);
+       ``tests/test_decks.py`` (the trim and the channels bench on the stand-in);
+       ``doc/failures.md``, 42 to 45.
    * - R32
      - high
      - CI cost about 430 CPU-minutes (function 22 to 25 minutes a corner, wake-up 28 to 30,
@@ -300,10 +307,12 @@ not the circuit.
        row, though an ohm in series in the tank is worth a quarter of the coil's loss.
      - Estimated by hand from the layout and by Magic's resistance extraction once outside CI:
        0.29 to 0.53 ohm a side, the core's unloaded Q down 8 % (code 0) to 13 % (code 7), over
-       the 3 % bar: the parent holds ``sqn_straps`` (0.51 ohm of the kit's metal5 resistor a
-       side, marked as an estimate) between the tank node and the core, the model's core block
-       too; the trim takes it up (one Q code more at tt). Open: the pair's own gate and drain
-       paths (57 to 495 ohm in Magic's extraction), compared with the pair off only.
+       the 3 % bar: the parent holds ``sqn_straps`` (the kit's metal5 resistor a side, marked
+       as an estimate) between the tank node and the core, the model's core block too; the
+       trim takes it up (one Q code more at tt). With the fine bank the column grew by three
+       units: Magic's extraction of the redrawn core gives 0.30 (word 0) to 0.52 ohm (word 31)
+       a side at tt, 0.51 at word 28, the highest word the bands use, so the estimate went from
+       0.506 to 0.513 ohm. The pair's own gate and drain paths are covered by R40.
      - Every row; ``tests/test_model.py`` (the model's core block behind the straps, nodal
        closed form); ``doc/failures.md``, 40.
    * - R34
@@ -350,3 +359,17 @@ not the circuit.
      - Open (a later stage): the clock gated inside, the logic behind a header switch, its
        routed netlist as the kit's cells in those benches.
      - Not yet built.
+   * - R40
+     - low
+     - The core's resistance extraction (straps, joins, and the pair's gate and drain paths,
+       pair on) against the C-only core with the straps' estimate, at the CI trim's codes: at
+       tt every figure within +0.2/-0.0 dB (gain 28.84 and 30.13 dB against 28.78 and 29.93;
+       NF +0.03 dB). At ss_hot and ff_cold the two differ by 0.8 to 1.9 dB because Magic
+       writes room-temperature sheet values at every corner, while the kit's metal resistor of
+       the estimate follows the corners and temperature.
+     - Wiring resistance stays an estimate as kit metal resistors; it is compared with Magic's
+       resistance extraction at tt only, at fixed codes (AC and ``.noise``), never through the
+       trim, which does not finish on 22,847 resistors in 20 minutes.
+     - This row's figures, on the core before the fine bank. With the fine bank the estimate
+       was compared again at tt with the pair off only, at words 0 to 31 (R33); the pair-on
+       comparison at the trimmed codes was not repeated.
