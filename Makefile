@@ -4,6 +4,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
+# runs at a time in the sign-off: on this 8-core class eight whole-macro transients at once run
+# about 30 % slower each than four (shared cache), so four at most, and never more than the cores
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout extracted layout-png tables safety datasheet clean
@@ -16,8 +19,8 @@ sim: extracted
 # measurement tests, then the whole sign-off, then the list of what is still open (printed
 # whatever the verdict); the exit status is the tests' and the sign-off's
 test: measure-tests extracted
-	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
-	$(SIGNOFF) run signoff/susqen.toml || status=$$?; \
+	@status=0; $(SIGNOFF) run -j $(JOBS) signoff/core.toml || status=$$?; \
+	$(SIGNOFF) run -j $(JOBS) signoff/susqen.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # the drawn core: layout/sqn_core.tcl in Magic with the kit's device generators -> GDS

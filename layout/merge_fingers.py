@@ -15,17 +15,26 @@ kit's mismatch scales with 1/sqrt(w*l*mult): mult = n gives the merged device th
 n fingers' mean, which is what n independent fingers in parallel have. Every other line
 (capacitors, resistors, MIMs, comments, subcircuit lines) is kept as it is, in its place.
 
+Coupling capacitors under COUPLING_MIN (0.05 fF) between two nets that are not the ground net
+are written as one capacitor from each net to ground, so that every net keeps its total
+capacitance. In the redrawn core they are 589 of 1245 capacitors, 6.7 of 1390 fF, most of them
+between the bank's bias and gate nodes; as couplings they fill the circuit matrix and cost about
+a fifth of each transient step, and no figure reads them.
+
 The same merge is what signoff's LVS does before it compares sizes. The merged netlist is
 checked by signoff like any extraction (`extracted` in signoff/susqen.toml: it must match the
 schematic and hold Magic's capacitance).
 
 Exits non-zero, writing nothing, on an input with no subcircuit, a transistor line it cannot
-read (a missing size, a terminal count other than four), or a line already carrying m or mult.
+read (a missing size, a terminal count other than four), a line already carrying m or mult, a
+capacitor whose value is not a number, or a small coupling in a subcircuit with no ground port.
 """
 import sys
 
 FET = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")
 AREAS = ("ad", "as", "pd", "ps")
+COUPLING_MIN = 0.05e-15
+GROUND = "vss"
 
 
 class NetlistError(ValueError):
@@ -72,6 +81,33 @@ def _fet(line):
     return t[0], t[1], t[2], t[3], t[4], t[i], params
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _value(word):
+    """A SPICE number (1.5e-17, 0.04f, 2p ...) in SI units."""
+    w = word.lower()
+    k = 1.0
+    if w and w[-1] in SCALE:
+        w, k = w[:-1], SCALE[w[-1]]
+    return float(w) * k
+
+
+def _small_coupling(line):
+    """(name, a, b, value) of a capacitor under COUPLING_MIN between two nets that are not
+    ground, or None for any other line."""
+    t = line.split()
+    if len(t) != 4 or t[0][0] not in "cC" or GROUND in (t[1], t[2]) or t[1] == t[2]:
+        return None
+    try:
+        value = _value(t[3])
+    except ValueError:
+        raise NetlistError(f"a capacitor whose value is not a number: {line!r}") from None
+    if value >= COUPLING_MIN:
+        return None
+    return t[0], t[1], t[2], value
+
+
 def merge(text):
     """The netlist text with parallel fingers merged; returns (text, fingers in, devices out)."""
     lines = _join_continuations(text)
@@ -79,6 +115,7 @@ def merge(text):
         raise NetlistError("no .subckt in the netlist")
     out, groups, order = [], {}, []
     n_in = n_out = 0
+    grounded = any(GROUND in l.split() for l in lines if l.lower().startswith(".subckt"))
 
     def flush():
         nonlocal n_out
@@ -102,6 +139,14 @@ def merge(text):
         order.clear()
 
     for line in lines:
+        c = _small_coupling(line)
+        if c is not None:
+            if not grounded:
+                raise NetlistError(f"a coupling to ground, and no port {GROUND}: {line!r}")
+            name, na, nb, value = c
+            out.append(f"{name}_a {na} {GROUND} {value:.6g}")
+            out.append(f"{name}_b {nb} {GROUND} {value:.6g}")
+            continue
         f = _fet(line)
         if f is None:
             if line.lower().startswith(".ends"):

@@ -66,6 +66,35 @@ def test_parallel_fingers_merge_in_both_orientations():
     assert lines[-1] == ".ends"
 
 
+def test_small_couplings_go_to_ground_and_every_net_keeps_its_capacitance():
+    net = """.subckt cell a b g vss
+C0 a b 0.04f
+C1 a g 0.06f
+C2 b vss 0.01f
+C3 g a 3e-17
+.ends
+"""
+    text, _, _ = mf.merge(net)
+    caps = {}
+    for line in text.splitlines():
+        t = line.split()
+        if t and t[0][0] == "C":
+            caps[t[0]] = (t[1], t[2], mf._value(t[3]))
+    # under 0.05 fF between two signal nets: one capacitor from each net to vss
+    assert caps["C0_a"] == ("a", "vss", pytest.approx(0.04e-15))
+    assert caps["C0_b"] == ("b", "vss", pytest.approx(0.04e-15))
+    assert caps["C3_a"][:2] == ("g", "vss") and caps["C3_b"][:2] == ("a", "vss")
+    # a coupling at or over the bound and a capacitor to vss stay as they are
+    assert "C1 a g 0.06f" in text and "C2 b vss 0.01f" in text
+    assert "C0" not in caps and "C3" not in caps
+
+    def total(node, cs):
+        return sum(v for (n1, n2, v) in cs if node in (n1, n2))
+    before = [("a", "b", 0.04e-15), ("a", "g", 0.06e-15), ("b", "vss", 0.01e-15), ("g", "a", 3e-17)]
+    for node in ("a", "b", "g"):
+        assert total(node, caps.values()) == pytest.approx(total(node, before))
+
+
 def test_merge_totals_equal_fingers_sum():
     # m times the averaged areas is the fingers' sum, whatever their order
     rev = NET.replace("X0 a g b", "X0 b g a").replace("ad=0.6 pd=4 as=0.3 ps=2", "ad=0.3 pd=2 as=0.6 ps=4")
@@ -84,6 +113,8 @@ def test_merge_totals_equal_fingers_sum():
     ".subckt c a b g vss\nX0 a g b sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15\n.ends\n",
     ".subckt c a b g vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=x ps=1 w=2 l=0.15\n.ends\n",
     ".subckt c a b g vss\n.ends\nX0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15\n",
+    ".subckt c a b g vss\nC0 a b 0.04x\n.ends\n",                                      # a value that is no number
+    ".subckt c a b g\nC0 a b 1e-17\n.ends\n",                                         # no ground port
 ])
 def test_malformed_netlists_fail(bad):
     with pytest.raises(mf.NetlistError):

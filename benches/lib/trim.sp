@@ -23,7 +23,9 @@
 *     the q with the best worse-side rejection is kept (the row then fails on its figure).
 * Sweeps (AC, gain in dB from the available voltage v(gen)/2 to v(out_p) - v(out_n)):
 *  - a peak: 1.4 to 2.4 GHz in 20 MHz steps, then 2 MHz steps over +-20 MHz about the largest,
-*    refined by a parabola through the three points around the largest;
+*    refined by a parabola through the three points around the largest; a word walked to from
+*    a measured one: 2 MHz steps from that word's peak over a step toward the target (50 MHz,
+*    160 MHz in coarse steps), the same points and parabola;
 *  - rejection in the q search: three points, the target and the target -+ 200 MHz;
 *  - at the trimmed codes, one last sweep: with tr_full = 1 (the band benches), 1.4 to 2.4 GHz
 *    in 2 MHz steps (the target and both offsets are grid points) for gain, peak (same
@@ -56,6 +58,10 @@ let tr_b3 = 0
 let tr_b4 = 0
 let tr_step = 0
 let tr_dir = 0
+let tr_anchor = 0
+let tr_span = 0
+let tr_nw = 0
+let tr_two = 0
 let tr_nfine = 0
 let tr_walk = 0
 let tr_near = 0
@@ -111,6 +117,7 @@ dowhile tr_pass lt 2
   end
   let tr_dir = 0
   let tr_nfine = 0
+  let tr_anchor = 0
   let tr_walk = 1
   dowhile tr_walk gt 0
     let tr_b4 = floor(tr_tc/16)
@@ -128,17 +135,38 @@ dowhile tr_pass lt 2
     alter vftune1 dc = $&tr_v
     let tr_v = tr_b0*vhi
     alter vftune0 dc = $&tr_v
-    ac lin 51 1.4e9 2.4e9
-    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-    let tr_gmax = vecmax(tr_g)
-    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
-    let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
-    let tr_f1 = tr_f0 + 40e6
-    destroy
-    ac lin 21 $&tr_f0 $&tr_f1
-    let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
-    let tr_gmax = vecmax(tr_g)
-    let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    * a word walked to from one already measured: one sweep on the 2 MHz grid over a step
+    * beyond that word's peak; the two sweeps below where its largest point is at an end
+    let tr_two = 1
+    if tr_anchor gt 0
+      let tr_span = 50e6 + 110e6*(tr_step gt 1)
+      let tr_f0 = tr_anchor - 4e6 - (tr_dir gt 0)*tr_span
+      let tr_f0 = tr_fstart + floor((tr_f0 - tr_fstart)/tr_fstep)*tr_fstep
+      let tr_nw = floor((tr_span + 8e6)/tr_fstep) + 1
+      let tr_f1 = tr_f0 + (tr_nw - 1)*tr_fstep
+      ac lin $&tr_nw $&tr_f0 $&tr_f1
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_gmax = vecmax(tr_g)
+      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+      if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
+        let tr_two = 0
+      else
+        destroy
+      end
+    end
+    if tr_two gt 0
+      ac lin 51 1.4e9 2.4e9
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_gmax = vecmax(tr_g)
+      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+      let tr_f0 = tr_fstart + tr_ix*20e6 - 20e6
+      let tr_f1 = tr_f0 + 40e6
+      destroy
+      ac lin 21 $&tr_f0 $&tr_f1
+      let tr_g = db(abs(v(out_p) - v(out_n))/(abs(v(gen))/2))
+      let tr_gmax = vecmax(tr_g)
+      let tr_ix = vecmax((tr_g ge tr_gmax) * vector(length(tr_g)))
+    end
     let tr_fpk = tr_f0 + tr_ix*tr_fstep
     if (tr_ix gt 0) and (tr_ix lt length(tr_g) - 1)
       let tr_y0 = tr_g[tr_ix - 1]
@@ -158,6 +186,7 @@ dowhile tr_pass lt 2
       let tr_tbest = tr_tc
       let tr_fbest = tr_fpk
     end
+    let tr_anchor = tr_fbest
     if tr_step eq 1
       let tr_nfine = tr_nfine + 1
     end

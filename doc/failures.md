@@ -347,3 +347,17 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     starts from the word found. It picks the same words (the stand-in at eight targets,
     among them the walk's ends, and the band and channel benches at the four corners, 20
     trims) in 17.5 s.
+46. **CI passed its budget with the fine bank** (clean-clone CI of 637d7d5 on 8 cores:
+    153 CPU-minutes against 120, the wake-up runs 11.7 to 12.3 minutes against 10; SIGNOFF
+    PASS otherwise). Causes: this machine ran the 3-bit design's wake-up at tt in 6.5 minutes
+    alone, where the run of bcc3d40 took 4.8 to 5.9 minutes under CI; the redrawn core's
+    netlist (1245 capacitors against 903, 115 transistors against 98) made each transient step
+    about 26 % dearer; and eight runs at a time on eight cores ran a transient 32 % slower
+    than one alone, against 7 % for four (a 60 ns transient of the macro run 1, 4 and 8 at a
+    time: 9.6, 10.3 and 12.7 s). Fix: `layout/merge_fingers.py` writes each coupling under
+    0.05 fF between two signal nets as a capacitor from each net to ground (589 of the 1245,
+    6.7 fF; about a fifth of a transient step), the trim measures a walked-to word with one
+    sweep over a step beyond the last peak, and `make test` runs four at a time at most. At
+    tt, against the CI of 637d7d5, every figure moved by at most 0.02 dB (function 11.180 to
+    11.164 dB, gain at 2.0 GHz 29.964 to 29.953 dB) and 0.2 MHz (peak at 2.0 GHz 0.76 to
+    0.94 MHz), and every trim took the same codes.
