@@ -2,13 +2,14 @@
 * the trim (AC), then from power-down: the transient's initial operating point is solved with
 * en low (the powered-down steady state) and the trimmed codes set; en stays low 50 ns, its
 * edge at t_en = 50 ns; a wanted tone at the target and blockers at target -+ 200 MHz, each
-* -60 dBm (equal levels), from t = 0. The spectrum over t_en + 300 to 400 ns (whole periods of
-* 200 MHz, no earlier than 200 ns after the edge) gives the output's wanted-to-blocker ratio;
+* -60 dBm (equal levels), from t = 0. The three tones' amplitudes over t_en + 300 to 400 ns
+* (no earlier than 200 ns after the edge) give the output's wanted-to-blocker ratio;
 * selectivity_db is its excess over the input's (0 dB), worse band and side (post). The AC
-* rejection at the same codes is printed beside it. Steps are at most T/100 of the highest tone,
-* not the plan's T/50: the trapezoidal rule lowers a simulated resonance by ~(w*h)^2/12 of its
-* frequency (0.13 % at T/50), which on the tank's flank moved this figure by up to 0.21 dB on
-* the linear stand-in (0.05 dB at T/100; tests/test_decks.py).
+* rejection at the same codes is printed beside it. The step is held at T/40 of the highest
+* tone with each source pre-warped for it (benches/lib/func1.sp): the trapezoidal rule lowers
+* a simulated resonance by ~(w*h)^2/12 of its frequency (0.13 % at T/50), which on the tank's
+* flank moved this figure by up to 0.21 dB on the linear stand-in with the tones on their
+* frequencies, and by 0.0002 dB pre-warped (tests/test_decks.py).
 .param tone_emf=0.8944m
 * KLU: the sparse solver, 22 % faster than the default in a 2,000-step transient of the
 * whole macro (this deck has no .noise run, which KLU breaks)

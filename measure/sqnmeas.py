@@ -214,11 +214,26 @@ def decay_db(t, v, f, t_from, floor_window, scale_s=40e-9, ratio=100.0, min_cycl
     return float(-slope * scale_s)
 
 
+def tones_lsq(t, v, freqs, t0, t1, min_per_period=8):
+    """Amplitudes of tones at freqs over [t0, t1]: a least-squares fit of a cos and a sin at
+    each frequency and a constant to the record's own samples. Exact for sampled tones at any
+    step and over any window that separates them (whole periods are not needed, so a source
+    pre-warped off its bin is read as well as one on it)."""
+    _inside(t, t0, t1)
+    sel = (t >= t0) & (t <= t1)
+    ts, vs = t[sel] - t0, v[sel]
+    if len(ts) < min_per_period * (t1 - t0) * max(freqs):
+        raise MeasureError(f"fewer than {min_per_period} samples a period of {max(freqs):.6g} Hz")
+    cols = [np.ones_like(ts)]
+    for f in freqs:
+        cols += [np.cos(2 * math.pi * f * ts), np.sin(2 * math.pi * f * ts)]
+    coef = np.linalg.lstsq(np.column_stack(cols), vs, rcond=None)[0]
+    return [float(np.hypot(coef[1 + 2 * i], coef[2 + 2 * i])) for i in range(len(freqs))]
+
+
 def selectivity(t, v, f_want, f_lo, f_hi, t0, t1, in_ratio_db=0.0):
     """Wanted-to-blocker improvement, dB, for the low and the high blocker, and the worse."""
-    a_w = tone_amp(t, v, f_want, t0, t1)
-    a_lo = tone_amp(t, v, f_lo, t0, t1)
-    a_hi = tone_amp(t, v, f_hi, t0, t1)
+    a_w, a_lo, a_hi = tones_lsq(t, v, (f_want, f_lo, f_hi), t0, t1)
     if min(a_w, a_lo, a_hi) <= 0:
         raise MeasureError("a tone is missing at the output")
     s_lo = 20 * math.log10(a_w / a_lo) - in_ratio_db
@@ -358,9 +373,10 @@ def post_function(d):
     agree = None
     for band in ("1g8", "2g0"):
         meta, mp, t, v = _load(d, f"func_{band}")
-        f = need(meta, "ftarget", mp)
-        s_lo, s_hi, s = selectivity(t, v, f, f - 200e6, f + 200e6,
-                                    need(meta, "t_meas0", mp), need(meta, "t_meas1", mp))
+        # the sources' own frequencies, which the bench pre-warps for its held step
+        s_lo, s_hi, s = selectivity(t, v, need(meta, "ftone", mp), need(meta, "ftone_lo", mp),
+                                    need(meta, "ftone_hi", mp), need(meta, "t_meas0", mp),
+                                    need(meta, "t_meas1", mp))
         _emit(f"sel_lo_{band}_db", s_lo)
         _emit(f"sel_hi_{band}_db", s_hi)
         ac_lo, ac_hi = need(meta, "ac_rej_lo", mp), need(meta, "ac_rej_hi", mp)

@@ -175,14 +175,14 @@ def bench_on_standin(tmp_path, bench, vlim=None):
 
 
 def test_function_bench_on_linear_standin_equals_ac(tmp_path):
-    # linear: the spectrum's selectivity equals the AC rejection at the same codes, within
-    # what the trapezoidal rule's frequency warping leaves at T/100 (0.05 dB here; 0.21 dB at
-    # T/50, which the bench therefore does not use)
+    # linear: the spectrum's selectivity equals the AC rejection at the same codes; the sources
+    # are pre-warped for the held step, so no warping is left (0.0002 dB here, where T/100 with
+    # the tones on their frequencies left 0.05 dB and T/50 0.21 dB)
     got = bench_on_standin(tmp_path, "function", vlim=10)
     for band in ("1g8", "2g0"):
-        assert got[f"sel_lo_{band}_db"] == pytest.approx(got[f"ac_rej_lo_{band}_db"], abs=0.08)
-        assert got[f"sel_hi_{band}_db"] == pytest.approx(got[f"ac_rej_hi_{band}_db"], abs=0.08)
-    assert abs(got["sel_short_db"]) < 0.08
+        assert got[f"sel_lo_{band}_db"] == pytest.approx(got[f"ac_rej_lo_{band}_db"], abs=0.01)
+        assert got[f"sel_hi_{band}_db"] == pytest.approx(got[f"ac_rej_hi_{band}_db"], abs=0.01)
+    assert abs(got["sel_short_db"]) < 0.01
     # the worse of the four from the closed form (the 1.8 GHz band's high side here)
     worst = min(min(g[1] - g[0], g[1] - g[2]) for g in (
         standin_gain_db(np.array([1.6e9, 1.8e9, 2.0e9]), *expected_trim(1.8e9)[:2]),
@@ -206,10 +206,10 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     assert got["wake_1g8_ns"] == pytest.approx(expect[0] * 1e9, abs=1.0)
     assert got["wake_2g0_ns"] == pytest.approx(expect[1] * 1e9, abs=1.0)
     assert got["wake_ns"] == pytest.approx(max(expect) * 1e9, abs=1.0)
-    # the wake-up bench steps at T/25 with its tone put where the trapezoidal rule's warping
-    # maps it onto the centre: the transient's gain equals AC's (5e-5 dB here; the plan's T/50
-    # with the tone at the centre left 0.17 dB, and T/25 so would leave about 0.7 dB on this
-    # stand-in's flank); a gain taken from the wrong reference would be off by decibels
+    # the wake-up bench steps at T/16 with its tone put where the trapezoidal rule's warping
+    # maps it onto the centre: the transient's gain equals AC's (5e-5 dB at T/25; the plan's
+    # T/50 with the tone at the centre left 0.17 dB, and T/25 so would leave about 0.7 dB on
+    # this stand-in's flank); a gain taken from the wrong reference would be off by decibels
     assert 0 <= got["start_err_db"] < 0.01
     assert got["ring_mv"] < 1e-3
 

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import sqnmeas as m  # noqa: E402
 
 F = 2.0e9
-DT = 1.0 / F / 50  # the band and start-up benches' step, T/50 (the wake-up bench's is T/25, below)
+DT = 1.0 / F / 50  # the band and start-up benches' step, T/50 (the wake-up bench's is T/16, below)
 
 
 def grid(t1, t0=0.0):
@@ -40,9 +40,9 @@ def test_wake_rising(tau):
     assert g == pytest.approx(20.0, abs=0.002)
 
 
-@pytest.mark.parametrize("per", [25, 50])
+@pytest.mark.parametrize("per", [16, 25, 50])
 def test_wake_gain_exact_at_the_benchs_step(per):
-    # the wake-up bench steps at T/25 of its tone: the per-cycle fit reads the tone's gain
+    # the wake-up bench steps at T/16 of its tone: the per-cycle fit reads the tone's gain
     # exactly there (a resampling by straight lines read 0.046 dB low, a factor of 2 in
     # amplitude 6 dB), and the wake-up time as at a fine step
     f, t_en, tau = 1.79e9, 50e-9, 20e-9
@@ -253,12 +253,12 @@ def test_pd_current_into_the_supply_fails(tmp_path):
 
 
 def write_wake(d, band, f, tau, ftone=None):
-    # as the bench writes it: the tone at ftone (the held step's pre-image of the centre,
-    # 0.5 % under it at T/25), stopped after a whole number of its periods at t_off
-    ft = f * 0.99475 if ftone is None else ftone
+    # as the bench writes it: stepped at T/16, the tone at ftone (the held step's pre-image of
+    # the centre, 1.3 % under it), stopped after a whole number of its periods at t_off
+    ft = f * 0.98712 if ftone is None else ftone
     t_en = 50e-9
     t_off = t_en + math.floor(800e-9 * ft) / ft
-    t = np.arange(0, 1.0e-6 + DT / 4, 1 / f / 25)
+    t = np.arange(0, 1.0e-6 + DT / 4, 1 / f / 16)
     a = np.where((t > t_en) & (t < t_off), 10e-3 * (1 - np.exp(-(t - t_en) / tau)), 0.0)
     v = a * np.sin(2 * math.pi * ft * (t - t_en))
     np.savetxt(d / f"wake_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
@@ -290,21 +290,45 @@ def test_wakeup_tone_off_the_centres_image_fails(tmp_path, ftone):
     assert rc != 0 and "wake_ns" not in v
 
 
-def write_func(d, band, f, lo, hi):
-    t = np.arange(0, 450e-9 + 1e-12, 1 / (f + 200e6) / 50)
-    v = (np.sin(2 * math.pi * f * t) + lo * np.sin(2 * math.pi * (f - 200e6) * t)
-         + hi * np.sin(2 * math.pi * (f + 200e6) * t))
+def write_func(d, band, f, lo, hi, warp=1.0):
+    # as the bench writes it: each source at its frequency times warp (its pre-image under the
+    # held step; 0.998 to 0.997 at T/40), off the window's 10 MHz bins
+    fw, fl, fh = f * warp, (f - 200e6) * warp, (f + 200e6) * warp
+    t = np.arange(0, 450e-9 + 1e-12, 1 / (f + 200e6) / 40)
+    v = (np.sin(2 * math.pi * fw * t + 0.3) + lo * np.sin(2 * math.pi * fl * t + 1.1)
+         + hi * np.sin(2 * math.pi * fh * t + 2.0))
     np.savetxt(d / f"func_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
                header="time v(out_p) v(out_n)", comments=" ")
     (d / f"meta_func_{band}.txt").write_text(
-        f"ftarget {f}\nt_meas0 350e-9\nt_meas1 450e-9\nac_rej_lo 10\nac_rej_hi 10\n")
+        f"ftarget {f}\nftone {fw!r}\nftone_lo {fl!r}\nftone_hi {fh!r}\n"
+        "t_meas0 350e-9\nt_meas1 450e-9\nac_rej_lo 10\nac_rej_hi 10\n")
+
+
+def test_tones_off_their_bins_read_exactly():
+    # pre-warped sources sit 0.25 % under the window's bins: a one-bin Fourier sum reads the
+    # blockers up to 0.2 dB wrong there, the fit exactly
+    f, warp = 2.0e9, 0.9975
+    t = np.arange(350e-9, 450e-9 + 1e-13, 1 / 2.2e9 / 40)
+    v = (np.sin(2 * math.pi * f * warp * t) + 0.3 * np.sin(2 * math.pi * 1.8e9 * warp * t + 1)
+         + 0.1 * np.sin(2 * math.pi * 2.2e9 * warp * t + 2) + 0.05)
+    a = m.tones_lsq(t, v, (f * warp, 1.8e9 * warp, 2.2e9 * warp), 350e-9, 450e-9)
+    assert a == pytest.approx([1.0, 0.3, 0.1], rel=1e-6)
+
+
+def test_function_post_fails_without_source_frequencies(tmp_path):
+    write_func(tmp_path, "1g8", 1.8e9, 0.2, 0.1)
+    write_func(tmp_path, "2g0", 2.0e9, 0.2, 0.1)
+    p = tmp_path / "meta_func_2g0.txt"
+    p.write_text("".join(l for l in p.read_text().splitlines(True) if not l.startswith("ftone_hi")))
+    rc, v = run_post("function", tmp_path)
+    assert rc != 0 and "selectivity_db" not in v
 
 
 @pytest.mark.parametrize("first", ["1g8", "2g0"])
 def test_function_worse_band_both_orders(tmp_path, first):
     bad, good = (0.3, 0.25), (0.2, 0.1)
-    write_func(tmp_path, "1g8", 1.8e9, *(bad if first == "1g8" else good))
-    write_func(tmp_path, "2g0", 2.0e9, *(good if first == "1g8" else bad))
+    write_func(tmp_path, "1g8", 1.8e9, *(bad if first == "1g8" else good), warp=0.998)
+    write_func(tmp_path, "2g0", 2.0e9, *(good if first == "1g8" else bad), warp=0.9975)
     rc, v = run_post("function", tmp_path)
     assert rc == 0
     assert v["selectivity_db"] == pytest.approx(-20 * math.log10(0.3), abs=0.03)

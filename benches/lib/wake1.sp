@@ -1,19 +1,19 @@
 * wake1.sp -- one band of the wakeup bench, after trim.sp (see benches/wakeup.sp).
 .control
 setplot const
-* The step is held at wk_h = T/25 of the centre from just before the edge. With a held step,
+* The step is held at wk_h = T/16 of the centre from just before the edge. With a held step,
 * the trapezoidal rule maps a tone at f onto the circuit's response at tan(pi f h)/(pi h) (its
 * frequency warping, exact for the linear small-signal response: the bilinear transform), so
 * the tone is put at wk_f = atan(pi ftarget h)/(pi h), whose image is the centre itself: the
 * envelope and the final gain are the circuit's at the centre, with no warping left (at the
 * plan's T/50 with the tone at the centre, 0.13 % of frequency was left, up to ~0.2 dB of gain
-* on a tank's flank), for 0.59 of T/50's Newton iterations. The tone stops after a whole
+* on a tank's flank), for about a third of T/50's simulation time. The tone stops after a whole
 * number of its periods, at t_off (as close to 800 ns after the edge as that allows).
 * The sources get their values as vectors (alter ... = vector): a $& substitution carries
 * only five digits, which put the stopping source's delay off by enough to leave 1 % of the
 * tone running after t_off. wk_h is rounded to 0.1 fs so that the step that `tran` reads
 * through $& is the one the warping is computed for.
-let wk_h = floor(1e16/ftarget/25)*1e-16
+let wk_h = floor(1e16/ftarget/16)*1e-16
 let wk_f = atan(pi*ftarget*wk_h)/(pi*wk_h)
 let wk_toff = 50e-9 + floor(800e-9*wk_f)/wk_f
 let wk_amp = tone_emf/2

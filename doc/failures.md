@@ -350,7 +350,7 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
 46. **CI passed its budget with the fine bank** (clean-clone CI of 637d7d5 on 8 cores:
     153 CPU-minutes against 120, the wake-up runs 11.7 to 12.3 minutes against 10; SIGNOFF
     PASS otherwise). Causes: this machine ran the 3-bit design's wake-up at tt in 6.5 minutes
-    alone, where the run of bcc3d40 took 4.8 to 5.9 minutes under CI; the redrawn core's
+    beside one other run, where the CI of bcc3d40 took 4.8 to 5.9 minutes; the redrawn core's
     netlist (1245 capacitors against 903, 115 transistors against 98) made each transient step
     about 26 % dearer; and eight runs at a time on eight cores ran a transient 32 % slower
     than one alone, against 7 % for four (a 60 ns transient of the macro run 1, 4 and 8 at a
@@ -360,4 +360,15 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     sweep over a step beyond the last peak, and `make test` runs four at a time at most. At
     tt, against the CI of 637d7d5, every figure moved by at most 0.02 dB (function 11.180 to
     11.164 dB, gain at 2.0 GHz 29.964 to 29.953 dB) and 0.2 MHz (peak at 2.0 GHz 0.76 to
-    0.94 MHz), and every trim took the same codes.
+    0.94 MHz), and every trim took the same codes. That CI (d6f1be4) still took 119 minutes
+    of runs, the wake-up 10.5 minutes at ff_cold. Second fix: the function bench's step held at
+    T/40 of its highest tone instead of T/100, each source pre-warped for it as the wake-up's
+    tone is, and the post reading each tone by a least-squares fit at its source frequency; the
+    wake-up's step held at T/16 instead of T/25 (its per-cycle fit reads a sampled tone exactly
+    at any step). Against the CI of d6f1be4: the function's selectivity 11.164 to 11.180 dB at
+    tt and 10.573 to 10.594 dB at ff_cold, its shortfall against AC 0.050 to 0.034 and 0.042 to
+    0.021 dB (the warping that T/100 left, removed; 0.0002 dB on the linear stand-in, against
+    0.05); the wake-up time within 0.3 ns at the four corners (89.97 to 90.13 ns at tt), its
+    start error within 0.0001 dB, its ring within 10 % (0.5 to 2 uV against 1 mV). The
+    function ran 241 to 280 s instead of 413 to 437 s, the wake-up 393 to 409 s instead of
+    592 to 628 s.
