@@ -70,11 +70,11 @@ ladder: extracted
 	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
 
 # the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
-# every block's bench, both band benches and the wake-up at slow and cold, fast and hot at
-# low supply, and passives against transistors; the table goes to doc/crossings.md
+# every block's bench, both band benches, the channels and the wake-up at slow and cold, fast
+# and hot at low supply, and passives against transistors; the table goes to doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
 crossings: extracted
-	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 wakeup \
+	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 channels wakeup \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
 	  "make crossings on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"

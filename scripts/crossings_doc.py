@@ -64,7 +64,7 @@ def main(run, out, what):
              "sqn_bias and sqn_buffer from their schematics. Status words are signoff's.",
              "What was found and mended is in the design review (doc/design_review.rst) and the",
              "failure notes (doc/failures.md).", "",
-             "## The specification's rows at the crossings (band benches and wake-up)", ""]
+             "## The specification's rows at the crossings (band, channel and wake-up benches)", ""]
     table = os.path.join(run, "spec", "table.md")
     if os.path.exists(table):
         lines += open(table).read().rstrip().splitlines()

@@ -92,7 +92,7 @@ levels through power-down.
 
 ## Every row
 
-The specification's rows and the project's own (reach, wake-up with blockers), worst over
+The specification's rows and the project's own (reach, channels, wake-up with blockers), worst over
 each corner's runs (the supply row over its mismatch samples), from the transistors.
 Stretch rows are printed and gate nothing.
 
@@ -144,9 +144,10 @@ higher) is not settled (design review R23); the reach rows' margins (47 MHz and 
 band end) hold such a shift.
 
 The extraction has no wiring resistance. The core's tank straps (metal5, fed from their bottom
-end), the MIMs' joins and the bank switches' contacts put 0.29 to 0.53 ohm in series with each
-tank node (by hand from the layout, and Magic's resistance extraction run once outside CI:
-design review R33), which took the core's unloaded Q down 8 % (tune code 0) to 13 % (code 7).
-Every row is judged with that loss in place: the parent holds it as a marked estimate,
-`sqn_straps`, 0.51 ohm of the kit's metal5 resistor a side (the two sides' sum at least the
-drawn core's at every code the band uses), and the trim takes it up (one Q code more at typical).
+end), the MIMs' joins and the bank switches' contacts put 0.30 (word 0) to 0.52 ohm (word 31)
+in series with each tank node at tt (Magic's resistance extraction run once outside CI, pair
+off, and a hand estimate from the layout: design review R33); on the 3-bit core the same loss
+took the unloaded Q down 8 to 13 %. Every row is judged with that loss in place: the parent
+holds it as a marked estimate, `sqn_straps`, 0.513 ohm of the kit's metal5 resistor a side (the
+two sides' sum at least the drawn core's at every word the bands use, 4 to 28), and the trim
+takes it up (one Q code more at typical).

@@ -372,3 +372,10 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     start error within 0.0001 dB, its ring within 10 % (0.5 to 2 uV against 1 mV). The
     function ran 241 to 280 s instead of 413 to 437 s, the wake-up 393 to 409 s instead of
     592 to 628 s.
+47. **The power-down current at ff_cold, 85 C rose from 0.99 to 1.32 uA** (the `pd` row in the
+    CI of 7134e54; the limit is 2 uA, the plan's budget 1 uA). Cause: each bank bit's driver
+    (`sqn_capdrv`, two inverters with 4 um PMOS at L = 0.15) leaks 223 nA at ff, 1.9 V, 85 C
+    whatever its input (the driver alone, schematic), and the fine bank added two of them; the
+    coarse bank's three draw 670 nA. Not mended: the row holds with 0.68 uA to spare. A driver
+    of longer channels for the fine bits, whose loads are a quarter of the coarse bits', would
+    take most of it back, at the price of a second driver cell in the layout.
