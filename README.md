@@ -94,11 +94,12 @@ bank's three binary bits of 1, 2 and 4 units, and the fine bank's two bits of a 
 half unit. The ladder is placed on the extracted core's word-to-peak table at the four corners
 (`make ladder`): coarse unit MIM 12.15 um with an 81.9 um switch, fine unit MIM 6.15 um (5 %
 over a quarter of the coarse MIM, for the fine unit's larger share of switch-node wiring) with
-a 22.2 um switch, four fixed MIMs of 8.7 um. At the trimmed q, word 0 peaks at 2122 MHz at
+a 22.2 um switch, four fixed MIMs of 8.7 um. At the trimmed q, word 0 peaks at 2121 MHz at
 ss_hot and word 31 at 1753 MHz at ff_cold, so the band ends lie 121 and 47 MHz inside the reach
-(rows reach_2g0, reach_1g8). Inside the band the widest step between neighbouring words is
-21 MHz at tt, 25 MHz at ss_cold, 26 MHz at ss_hot and 20 MHz at ff_cold, and a step across a
-coarse boundary is 0.91 to 1.14 times a fine step. A centre anywhere in the band is therefore
+(rows reach_2g0, reach_1g8). Inside the band the widest step between neighbouring words, at
+the 2.0 GHz trim's q, is 23 MHz at tt, 25 MHz at ss_cold, 26 MHz at ss_hot and 20 MHz at
+ff_cold, and a step across a coarse boundary is 0.91 to 1.14 times a fine step (`make ladder`
+on 1c5e48f). A centre anywhere in the band is therefore
 met within 13 MHz, where the 3-bit ladder left up to 66 MHz (design review R31;
 `doc/failures.md`, 42 to 45, give the ladder's placing). The largest coarse unit's Q at 2 GHz
 is 57 and a fine unit's 60 (`tb_core` at tt).
