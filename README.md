@@ -250,9 +250,10 @@ samples (worst 54 dB) and the model does not stand in for it (`doc/design_review
 The model's longer records (`make tables`, `make safety`) are in `doc/model_tables.md` and
 `doc/safety_check.md`; one finding from them: a Q code trimmed at 85 C can oscillate at
 -40 C, so the Q code must follow the die's temperature (R29; the datasheet's tables). Both
-were made again with the straps' estimate: the transistors' spot check at ff_cold now finds
-the model's oscillation codes one code early (their rings decay slowly, where the model's
-loop gain is 1 % over 1), an error on the safe side (`doc/failures.md`, 41).
+were made again on the final ladder (word 27 and word 15 at ff_cold): the transistors' spot
+check agrees at 2.0 GHz (the ring grows at the model's code, -0.42 dB per 40 ns) and finds the
+model's code one early at 1.8 GHz (the ring decays slowly, 1.47 dB per 40 ns, where the
+model's loop gain is about 1 % over 1), an error on the safe side (`doc/failures.md`, 41).
 
 ### Against the plan's budgets, at typical
 
