@@ -308,7 +308,10 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     tables` at -40 C), 1 % over the threshold, and the ring is read at the burst's amplitude,
     where the pair's own limiting takes about 2 % of its gm (design review R35). Not changed:
     the table errs one code on the safe side there (a part kept under the model's code does not
-    oscillate on the transistors); `make safety` exits non-zero and its record stands.
+    oscillate on the transistors); `make safety` exits non-zero and its record stands. On the
+    fine bank's ladder (`make safety` on e8f0076) the 1.8 GHz case (word 27, q 6) still decays,
+    at 1.47 dB per 40 ns, and the 2.0 GHz case (word 15, q 6) grows, at -0.42 dB per 40 ns, as
+    the model says.
 
 ## The fine bank (design review R31)
 
