@@ -25,8 +25,8 @@
 * wiring and coupling on each tank node. The fine bank (sqn_finebank) adds a quarter of a
 * unit a word, so the tune word T = 4*tune + ftune runs over 0..31. Unit MIM 12.15 x 12.15 um:
 * 2 fF/um2*147.6 + 0.19 fF/um*48.6 = 0.30 pF (kit tt); fixed MIMs 4 x 8.7 um. Whole macro,
-* extracted core (`ladder` bench): word 0 at 2236 (tt), 2144 (ss_cold), 2121 (ss_hot),
-* 2359 MHz (ff_cold) at the 2.0 GHz trim's q; word 31 at 1641, 1557, 1539, 1753 MHz at the
+* extracted core (`ladder` bench): word 0 at 2238 (tt), 2145 (ss_cold), 2122 (ss_hot),
+* 2360 MHz (ff_cold) at the 2.0 GHz trim's q; word 31 at 1641, 1557, 1539, 1753 MHz at the
 * 1.8 GHz trim's q. Each band end lies >= 47 MHz inside the reach, and the widest step
 * between words inside the band is 26 MHz (ss_hot), so a trimmed centre lands within 13 MHz.
 * The 13.1 um unit of the 3-bit ladder left 83 and 121 MHz at the band ends once the fine
