@@ -7,8 +7,8 @@ only 5 to 13, so a cross-coupled NMOS pair on a binary current DAC cancels part 
 loss (the Q-enhanced LC technique; Christensen, *Low Power RF Filtering for CMOS
 Transceivers*, ch. 5 and 6) and lifts the loaded Q to about 16 to 25. The tuning word (a 3-bit
 coarse bank and a 2-bit fine bank, 32 words) and the Q code are pins, trimmed by a bench sweep
-at each corner and centre, so that any centre in the band is met, not only its two ends. One 1.8 V supply (1.7 to
-1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
+at each corner and centre, so that any centre in the band is met, not only its two ends. One
+1.8 V supply (1.7 to 1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
 
 Every analog block is hand-written transistors; the core (the two capacitor banks and the pair
 with its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
