@@ -249,11 +249,10 @@ alter vq3 dc = 0
 alter vt0 dc = $&vs
 alter vt1 dc = $&vs
 alter vt2 dc = $&vs
-* power-up: supplies start at 0, every node from 0 V (uic); an operating point solved at zero
-* supply found no convergence at ff with res and cap high once the fine bank was in the core
+* power-up: supplies start at 0 (the op of a transient takes the dc value)
 alter vdd dc = 0
 alter vdt dc = 0
-tran 0.2n 400n 0 0.2n uic
+tran 0.2n 400n 0 0.2n
 let va = v(xbankd.xu2_0.a)
 * settled = within 1 % of the supply of its final level
 let vlo = 0.01*vs
