@@ -210,8 +210,11 @@ operating point a word it measures. Each bench's `minutes` in `signoff/susqen.to
 three times its longest run here.
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
-transistors) every binding row of the band and wake-up benches holds too; the table and the
-block benches' figures are in `doc/crossings.md`.
+transistors; `make crossings` on 3c20b43) every row of the band, channel and wake-up benches
+holds too: the worst rejection 10.34 dB (channels, ff_hot_lv), the worst peak distance
+10.7 MHz (2.0 GHz, ff_rchigh), the band ends 61 and 144 MHz inside the reach. The table and the
+block benches' figures are in `doc/crossings.md`; the core's block bench did not finish at
+ff_rchigh (`doc/failures.md`, 48).
 
 ### The model against the transistors
 

@@ -382,3 +382,11 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     coarse bank's three draw 670 nA. Not mended: the row holds with 0.68 uA to spare. A driver
     of longer channels for the fine bits, whose loads are a quarter of the coarse bits', would
     take most of it back, at the price of a second driver cell in the layout.
+48. **`tb_core` hung at ff_rchigh** (`make crossings` on 3c20b43; ff, 1.9 V, -40 C, res and
+    cap high). In its Q sweep on the core's own tank (the 1.9 GHz word) the operating point
+    for the tail current at q = 11 did not converge: dynamic gmin stepping failed, and true gmin
+    stepping had not ended when signoff stopped the run at 20 minutes. Codes 0 to 10 solved, and
+    the 3-bit core's bench finished at this corner. Not mended: `doc/crossings.md` lists the
+    bench's last three figures there as missing (gm at q = 15, the first oscillating code, the
+    bank's settling). The whole macro's band, channel and wake-up benches meet every row at
+    ff_rchigh in the same run.
