@@ -84,12 +84,13 @@ Every figure below comes from signoff runs with the drawn core **extracted** fro
 one device, which moves no figure, and its couplings under 0.05 fF written as capacitors to
 ground, which moves none by more than 0.02 dB or 0.2 MHz at tt: `layout/merge_fingers.py`,
 `doc/failures.md`, 36 and 46), the core's strap resistance as the parent's estimate
-`sqn_straps` (0.513 ohm a side; design review R33), and the LNA, bias and buffer as **schematics** (signoff's status column says "on the
-schematic" for that reason); the coils are the lumped `sqn_coil`.
+`sqn_straps` (0.513 ohm a side; design review R33), and the LNA, bias and buffer as
+**schematics** (signoff's status column says "on the schematic" for that reason); the coils
+are the lumped `sqn_coil`.
 
 ### The ladder and the channels
 
-The tune word T = 4·tune + ftune steps the tank's capacitance in 32 equal steps: the coarse
+The tune word T = 4·tune + ftune (0 to 31) steps the tank's capacitance in nearly equal steps: the coarse
 bank's three binary bits of 1, 2 and 4 units, and the fine bank's two bits of a quarter and a
 half unit. The ladder is placed on the extracted core's word-to-peak table at the four corners
 (`make ladder`): coarse unit MIM 12.15 um with an 81.9 um switch, fine unit MIM 6.15 um (5 %
