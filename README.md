@@ -183,7 +183,10 @@ its sources now pre-warped for the held step (46).
 `scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
 above (7134e54, 8 cores, the sign-off four runs at a time): 26.5 minutes of wall time,
 **90.5 CPU-minutes** in all (88.9 user, 1.7 system; the runs' own sum 87.8), the longest run
-7.2 minutes (wakeup, ff_cold). The fine bank first took it over the budget: the CI of 637d7d5
+7.2 minutes (wakeup, ff_cold). A second clean-clone CI run, of 91d6355 (documents, the
+crossings target and `signoff/pending` changed; the same row table to the last digit): 30.6
+minutes, **102.7 CPU-minutes** (100.7 user, 2.0 system; the runs' sum 100.5), the longest run
+6.9 minutes (wakeup, ss_hot). The fine bank first took it over the budget: the CI of 637d7d5
 (eight runs at a time) took 153 CPU-minutes with wake-up runs of 12.3 minutes, and the CI of
 d6f1be4 119 CPU-minutes with one of 10.5 minutes (`doc/failures.md`, 45 and 46, give the
 causes and the fixes). Before the fine bank this machine ran the 3-bit design's wake-up at tt
