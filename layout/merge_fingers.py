@@ -19,7 +19,8 @@ Coupling capacitors under COUPLING_MIN (0.05 fF) between two nets that are not t
 are written as one capacitor from each net to ground, so that every net keeps its total
 capacitance. In the redrawn core they are 589 of 1245 capacitors, 6.7 of 1390 fF, most of them
 between the bank's bias and gate nodes; as couplings they fill the circuit matrix and cost about
-a fifth of each transient step, and no figure reads them.
+a fifth of each transient step, and grounding them moved no figure at tt by more than 0.02 dB
+or 0.2 MHz (doc/failures.md, 46).
 
 The same merge is what signoff's LVS does before it compares sizes. The merged netlist is
 checked by signoff like any extraction (`extracted` in signoff/susqen.toml: it must match the
