@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout extracted layout-png tables safety datasheet clean
+.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout extracted layout-png tables slope safety datasheet clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
@@ -70,11 +70,11 @@ ladder: extracted
 	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
 
 # the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
-# every block's bench, both band benches, the channels and the wake-up at slow and cold, fast
+# every block's bench, both band benches, the channels, the wake-up and the hold at slow and cold, fast
 # and hot at low supply, and passives against transistors; the table goes to doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
 crossings: extracted
-	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 channels wakeup \
+	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 channels wakeup hold \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_doc.py build/crossings doc/crossings.md \
 	  "make crossings on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
@@ -88,6 +88,12 @@ tables: extracted
 	  -j 6 --out build/tables 2>&1 | tee build/tables.log
 	$(PYTHON) model/tables.py build/tables doc/model_tables.md \
 	  "make tables on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
+
+# the gm per Q code that a part trimmed at 27 C needs against temperature, from the block runs
+# of `make tables` (model/slope.py): the residual of the pair's bias slope per corner
+slope:
+	$(PYTHON) model/slope.py build/tables doc/slope.md \
+	  "make tables and make slope on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 
 # the safety table spot-checked by transients of the whole macro at ff_cold (after tables)
 safety: extracted

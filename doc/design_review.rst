@@ -191,8 +191,9 @@ not the circuit.
        straight in its schematic) no longer reached any simulation: the fault check could not
        catch it.
      - The circuit fault moved to a block that stays schematic (the bias's vbn mirror drawn as
-       one unit, halving the pair's gm per code); the drawn core got its own layout fault.
-     - ``signoff/susqen.toml`` fault vbn_mirror_one_unit (row rej_lo_1g8);
+       one unit, halving the pair's gm per code; since the steep part, its gate on vdd, which
+       leaves vbn the flat part alone); the drawn core got its own layout fault.
+     - ``signoff/susqen.toml`` fault vbn_steep_gate_on_vdd (row rej_lo_1g8);
        ``signoff/core.toml`` fault fixed_mim_sideways (lvs).
    * - R23
      - medium
@@ -255,11 +256,15 @@ not the circuit.
        tune code 3's lowest oscillating code at -40 C is 11; at tt, q 8 at 85 C against 8 at
        -40 C; at ff, q 5 at 85 C against 6 at -40 C. Every row holds after a trim at its own
        corner, but a part trimmed once and then cooled would oscillate.
-     - The Q code must follow the die's temperature: the datasheet gives the trimmed codes
-       against temperature and the safety table (lowest oscillating code per tune code,
-       corner and temperature), spot-checked on the transistors at ff_cold.
-     - ``make tables`` (``doc/model_tables.md``), ``make safety`` (``doc/safety_check.md``);
-       the datasheet.
+     - Fixed by the pair's reference current with the tank loss's temperature slope (the bias's
+       steep part, ``spice/sqn_bias.spice``): a part trimmed once at 27 C keeps its codes from
+       -40 to 85 C. The slope was chosen on the model first (``model/slope.py``,
+       ``doc/slope_constant_gm.md``, failure notes 49 and 50); the datasheet gives the trimmed
+       codes against temperature and the safety table.
+     - The project's rows hold_rej, hold_peak, hold_stable at every corner (``benches/hold.sp``:
+       trimmed at 27 C, judged at the corner's temperature); ``make tables``
+       (``doc/model_tables.md``), ``make slope`` (``doc/slope.md``); ``tb_bias`` (the reference
+       current at -40, 27 and 85 C); ``tests/test_option_temp.py``.
    * - R30
      - low
      - Stretch row iip3 missed: -31.1 dBm at tt against -15 dBm. The block IIP3 bench names the
@@ -336,9 +341,11 @@ not the circuit.
      - high
      - A trim or calibration holds only at its own temperature: the lowest oscillating code
        moves 3 to 4 codes over -40 to 85 C (R29).
-     - Open (a later stage): the pair's bias given the temperature slope of the tank's loss, so
-       that a code trimmed once holds over temperature.
-     - Not yet built.
+     - Fixed for the trim (R29): the pair's bias carries the tank loss's slope, so a code
+       found at 27 C holds at -40 and 85 C; a calibration (a later stage) calibrates at one end
+       and is judged at the other.
+     - The hold bench (``benches/hold.sp``, rows hold_rej, hold_peak, hold_stable at every
+       corner); the calibration's own rows are not yet built.
    * - R37
      - medium
      - A 2 us calibration transient with cosimulated logic would take about 37 minutes of one
@@ -373,3 +380,21 @@ not the circuit.
      - This row's figures, on the core before the fine bank. With the fine bank the estimate
        was compared again at tt with the pair off only, at words 0 to 31 (R33); the pair-on
        comparison at the trimmed codes was not repeated.
+   * - R41
+     - medium
+     - The bias's steep part (the pair's reference with the tank loss's slope) goes as about
+       the fourth power of the loop current it is fed (a PMOS held at its threshold by an lvt
+       diode near its zero-temperature-coefficient point), and the loop current goes as the
+       inverse square of the bias resistor: the slope moves with the resistor's corner. With
+       the resistor at its process's corner (the kit's corners) every hold row is met; at ss
+       with low resistors the reference is 144 uA at 27 C against 43 uA (tb_bias) and rises
+       only x1.72 to 85 C, and the 1.8 GHz band trimmed at 27 C gives 9.71 dB at 85 C; at ff
+       with high resistors it rises x1.57 where x2.5 is needed, and the codes hold only
+       because the loop stays well below oscillation (decay 30.7 dB per 40 ns).
+     - Open: a steep part whose input does not follow the resistor (a resistor-free reference
+       for its diode, or the share of the steep part set by a ratio); until then the
+       datasheet tells the user to trim at the die's temperature where resistors and
+       transistors stand at opposite corners.
+     - ``signoff sim signoff/crossings.toml hold --corner ss_rclow,ff_rchigh,ff_hot_lv``
+       (schematic bias, extracted core), recorded by ``make crossings`` in
+       ``doc/crossings.md``; failure notes 50; ``signoff/pending`` row crossings-hold-ss_rclow.

@@ -358,6 +358,46 @@ def post_decay(d):
     _emit("next_decay_db", x)
 
 
+def post_hold(d):
+    """hold bench: per band meta_hold_B.txt (codes trimmed at 27 C, figures at the corner's
+    temperature) and hold_B.txt (the ring of q + 1 there). The judging temperature must be the
+    corner's ($SIGNOFF_TEMP) and the trim's 27 C. Worse band: the lowest rejection, the largest
+    peak error, the slowest decay."""
+    corner_t = os.environ.get("SIGNOFF_TEMP")
+    try:
+        corner_t = float(corner_t)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP {corner_t!r} is not a temperature") from None
+    rej, peak, dec = [], [], []
+    for band in ("1g8", "2g0"):
+        mp = os.path.join(d, f"meta_hold_{band}.txt")
+        meta = read_meta(mp)
+        if need(meta, "temp_trim", mp) != 27.0:
+            raise MeasureError(f"{mp}: trimmed at {need(meta, 'temp_trim', mp)} C, not 27 C")
+        if abs(need(meta, "temp_judge", mp) - corner_t) > 1e-6:
+            raise MeasureError(f"{mp}: judged at {need(meta, 'temp_judge', mp)} C, not the corner's {corner_t} C")
+        r = min(need(meta, "rej_lo", mp), need(meta, "rej_hi", mp))
+        p = need(meta, "peak_err", mp)
+        if need(meta, "skip", mp) != 0:
+            x = NO_FIGURE
+        else:
+            _, _, t, v = _load(d, f"hold_{band}")
+            x = decay_db(t, v, need(meta, "ftarget", mp), need(meta, "t_from", mp),
+                         (need(meta, "floor0", mp), need(meta, "floor1", mp)))
+        _emit(f"hold_word_{band}", need(meta, "word", mp))
+        _emit(f"hold_q_{band}", need(meta, "q", mp))
+        _emit(f"hold_rej_27_{band}_db", min(need(meta, "rej_lo_27", mp), need(meta, "rej_hi_27", mp)))
+        _emit(f"hold_rej_{band}_db", r)
+        _emit(f"hold_peak_{band}_mhz", p)
+        _emit(f"hold_decay_{band}_db", x)
+        rej.append(r)
+        peak.append(p)
+        dec.append(x)
+    _emit("hold_rej_db", min(rej))
+    _emit("hold_peak_mhz", max(peak))
+    _emit("hold_decay_db", min(dec))
+
+
 def post_safety(d):
     """safety bench: meta_safety_K.txt and safety_K.txt for K = 1..4; each ring's decay."""
     for k in (1, 2, 3, 4):
@@ -472,7 +512,7 @@ def post_pd(d):
 
 POSTS = {"safety": post_safety, "supply": post_supply, "pd": post_pd, "wakeup": post_wakeup,
          "startup": post_startup, "decay": post_decay, "function": post_function, "iip3": post_iip3,
-         "iip3_blocks": post_iip3_blocks}
+         "iip3_blocks": post_iip3_blocks, "hold": post_hold}
 
 
 def main(argv):

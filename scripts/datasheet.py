@@ -2,7 +2,7 @@
 the last sign-off run of signoff/susqen.toml (its run folder, build/signoff/susqen: the rows'
 values, the band benches' responses, the wake-up waveforms, the model bench's block runs) and
 the model's tables (doc/model_tables.json, `make tables`; doc/safety_check.md, `make
-safety`). The prose is doc/datasheet.in.md; each {{NAME}} in it is replaced here.
+safety`; doc/slope.md, `make slope`). The prose is doc/datasheet.in.md; each {{NAME}} in it is replaced here.
 
 Usage: python scripts/datasheet.py RUN_FOLDER DOC_FOLDER "the tree, e.g. commit abc1234"
 The run must be of this tree: every input that signoff's report lists must equal its file.
@@ -129,6 +129,20 @@ def codes_table(run):
             tune, ftune = sm.word_bits(word)
             cells.append(f"{word} ({tune}, {ftune}) / {q}")
         out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def hold_table(run):
+    """The hold bench per corner: the codes trimmed at 27 C and, at the corner's temperature,
+    the worse side's rejection, the peak error and the next code's decay, per band."""
+    out = ["| corner | band | word / q (27 C) | rejection at 27 C (dB) | at the corner: rejection (dB) "
+           "| peak error (MHz) | next code's decay (dB per 40 ns) |", "|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        f = figures(run_dir(run, "hold", c))
+        for band, label in (("1g8", "1.8 GHz"), ("2g0", "2.0 GHz")):
+            out.append(f"| {c} | {label} | {int(f[f'hold_word_{band}'])} / {int(f[f'hold_q_{band}'])} "
+                       f"| {f[f'hold_rej_27_{band}_db']:.2f} | {f[f'hold_rej_{band}_db']:.2f} "
+                       f"| {f[f'hold_peak_{band}_mhz']:.1f} | {f[f'hold_decay_{band}_db']:.1f} |")
     return "\n".join(out)
 
 
@@ -297,6 +311,11 @@ def main(argv):
         "CODES": codes_table(run),
         "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),
         "QTEMP": section(os.path.join(doc, "model_tables.md"), "Trimmed codes against temperature"),
+        "HOLD": hold_table(run),
+        "SLOPE": open(need_file(os.path.join(doc, "slope.md"))).read().split("Residual per process and band", 1)[1]
+                 .split("\n", 1)[1].strip(),
+        "SLOPE_MADE_BY": re.search(r"block runs \((.*?)\)\. Every", open(os.path.join(doc, "slope.md")).read(),
+                                   re.S).group(1).replace("\n", " "),
         "SAFETY": section(os.path.join(doc, "model_tables.md"), "Safety table"),
         "SAFETY_CHECK": open(need_file(os.path.join(doc, "safety_check.md"))).read().split("\n", 2)[2].strip(),
         "TABLES_MADE_BY": re.search(r"from (.*?)\. Every", open(os.path.join(doc, "model_tables.md")).read(),

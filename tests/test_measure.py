@@ -214,7 +214,7 @@ def test_window_outside_record_fails():
 
 def test_post_cli_fails_on_empty_dir(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
-    for kind in ("wakeup", "startup", "decay", "function", "iip3", "iip3_blocks", "safety"):
+    for kind in ("wakeup", "startup", "decay", "function", "iip3", "iip3_blocks", "safety", "hold"):
         r = subprocess.run([sys.executable, script, kind, str(tmp_path)],
                            capture_output=True, text=True)
         assert r.returncode != 0, kind
@@ -423,3 +423,76 @@ def test_iip3_blocks_post_missing_column_fails(tmp_path):
     p.write_text("\n".join([lines[0].replace("v(xc.tp)", "v(xc.tq)")] + lines[1:]) + "\n")
     rc, v = run_post("iip3_blocks", tmp_path)
     assert rc != 0
+
+
+# ------------------------------------------------------- the hold bench (trim at 27 C, judge hot or cold)
+def write_hold(d, band, f, rej_lo, rej_hi, peak, rate, judge=-40.0, trim=27.0):
+    """One band as benches/lib/hold1.sp writes it: a ring of q + 1 from 12 ns on at rate
+    nepers per s (negative: dying), and the figures at the judging temperature."""
+    t = np.arange(0, 60e-9 + 1e-12, 1 / f / 50)
+    a = np.where(t > 10e-9, 1e-3 * np.exp(rate * (t - 10e-9)), 0.0)
+    v = a * np.sin(2 * math.pi * f * t)
+    np.savetxt(d / f"hold_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
+               header="time v(out_p) v(out_n)", comments=" ")
+    (d / f"meta_hold_{band}.txt").write_text(
+        f"ftarget {f}\ntemp_trim {trim}\ntemp_judge {judge}\nword 14\nq 8\nrej_lo_27 10.4\n"
+        f"rej_hi_27 10.9\npeak_err_27 3.0\ngain 28.0\nrej_lo {rej_lo}\nrej_hi {rej_hi}\n"
+        f"peak_err {peak}\nt_from 12e-9\nfloor0 1e-9\nfloor1 4.5e-9\nskip 0\n")
+
+
+def run_hold(d, temp="-40"):
+    script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
+    env = dict(os.environ)
+    env.pop("SIGNOFF_TEMP", None)
+    if temp is not None:
+        env["SIGNOFF_TEMP"] = temp
+    r = subprocess.run([sys.executable, script, "hold", str(d)], capture_output=True, text=True,
+                       env=env)
+    vals = {}
+    for line in r.stdout.splitlines():
+        k, v = line.split(" = ")
+        vals[k] = float(v)
+    return r.returncode, vals
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_hold_worse_band_both_orders(tmp_path, first):
+    # 2.5e7 /s over 40 ns is one neper, 8.686 dB; the worse band is taken for each figure:
+    # band A has the lower rejection (its high side), band B the larger peak error and the
+    # slower decay, so each worst comes from a different side or band
+    a = (1.8e9, 9.8, 11.2, 5.0, -5.0e7)
+    b = (2.0e9, 10.6, 10.3, 18.0, -2.5e7)
+    bands = (a, b) if first else (b, a)
+    for band, (f, lo, hi, p, rate) in zip(("1g8", "2g0"), bands):
+        write_hold(tmp_path, band, f, lo, hi, p, rate)
+    rc, v = run_hold(tmp_path)
+    assert rc == 0
+    assert v["hold_rej_db"] == pytest.approx(9.8)
+    assert v["hold_peak_mhz"] == pytest.approx(18.0)
+    assert v["hold_decay_db"] == pytest.approx(8.686, rel=0.02)
+
+
+def test_hold_growing_ring_is_negative(tmp_path):
+    write_hold(tmp_path, "1g8", 1.8e9, 10.5, 10.6, 3.0, +2.5e7)
+    write_hold(tmp_path, "2g0", 2.0e9, 10.5, 10.6, 3.0, -5.0e7)
+    rc, v = run_hold(tmp_path)
+    assert rc == 0 and v["hold_decay_db"] == pytest.approx(-8.686, rel=0.02)
+
+
+@pytest.mark.parametrize("judge,trim,env", [(85.0, 27.0, "-40"), (-40.0, -40.0, "-40"),
+                                            (-40.0, 27.0, None), (-40.0, 27.0, "cold")])
+def test_hold_wrong_temperatures_fail(tmp_path, judge, trim, env):
+    # judged at another temperature than the corner's, trimmed elsewhere than at 27 C, or no
+    # corner temperature to hold it to: no figure
+    write_hold(tmp_path, "1g8", 1.8e9, 10.5, 10.6, 3.0, -5.0e7)
+    write_hold(tmp_path, "2g0", 2.0e9, 10.5, 10.6, 3.0, -5.0e7, judge=judge, trim=trim)
+    rc, v = run_hold(tmp_path, env)
+    assert rc != 0 and "hold_rej_db" not in v
+
+
+def test_hold_missing_ring_fails(tmp_path):
+    write_hold(tmp_path, "1g8", 1.8e9, 10.5, 10.6, 3.0, -5.0e7)
+    write_hold(tmp_path, "2g0", 2.0e9, 10.5, 10.6, 3.0, -5.0e7)
+    (tmp_path / "hold_2g0.txt").unlink()
+    rc, v = run_hold(tmp_path)
+    assert rc != 0 and "hold_decay_db" not in v

@@ -229,5 +229,29 @@ echo "sstep_ib_peak_over_final_pct = $&p3"
 echo "sstep_ib_undershoot_pct = $&p4"
 echo "supply_sens_ib_pct_per_v = $&sens"
 
+* ---------------- (4) the pair's reference current against temperature ----------------
+* at the corner's process and supply, enabled, from the operating point at -40, 27 and 85 C
+* (`option temp` re-evaluates the kit's models as .temp does); its slope is the tank loss's
+* (design review R29)
+alter @vdd[pwl] = [ 0 $vs 10u $vs ]
+alter @ven[pwl] = [ 0 $vs 10u $vs ]
+* the three figures live in the const plot, so that each op's own plot leaves them
+setplot const
+let inm40 = 0
+let in27 = 0
+let in85 = 0
+option temp = -40
+op
+let inm40 = i(vsn)*1e6
+option temp = 27
+op
+let in27 = i(vsn)*1e6
+option temp = 85
+op
+let in85 = i(vsn)*1e6
+echo "ibn_m40_ua = $&inm40"
+echo "ibn_27_ua = $&in27"
+echo "ibn_85_ua = $&in85"
+
 .endc
 .end

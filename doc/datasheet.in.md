@@ -79,6 +79,31 @@ and the row `stable` at the code above. The codes the trim took in the run of th
 Do not set the Q code at or above the safety table's code for the corner and tune word: the
 pair then cancels all of the tank's loss and the macro oscillates.
 
+## Trim once, at 27 C
+
+The codes need not follow the die's temperature. The pair's reference current rises with
+temperature as the tank's loss does (about 1.1 % per K at tt: 22, 45 and 91 uA at -40, 27
+and 85 C), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
+production at 27 C and hold the codes. The rows `hold_rej`, `hold_peak` and `hold_stable`
+judge that at each corner on the transistors (benches/hold.sp: the trim at 27 C at the
+corner's process and supply, the figures at the corner's temperature at the same codes):
+
+{{HOLD}}
+
+The model's residual per process and band ({{SLOPE_MADE_BY}}): the largest rise and fall,
+over -40 to 85 C, of the continuous Q code that meets 10.2 dB of rejection at the word trimmed
+at 27 C, from its 27 C value, and the least distance from that 27 C code to the code where the
+loop gain reaches 1. A rise or fall under one code keeps the trimmed code within one code of
+its 27 C value; a distance above two keeps the lowest oscillating code two above it.
+
+{{SLOPE}}
+
+The slope holds where the bias resistor lies at its process's corner, as the kit's corners put
+it. Where the resistor and the transistors stand at opposite corners (the crossings of passives
+against transistors, `doc/crossings.md`), the slope moves with the resistor: at ss with low
+resistors the 1.8 GHz band trimmed at 27 C gave 9.7 dB of rejection at 85 C. There, trim at
+the die's temperature (design review R41).
+
 ## Power-down and wake-up
 
 With `en` low, the bias block opens its loop and pulls vb, vcas, vbn and vbuf to their off

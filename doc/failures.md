@@ -390,3 +390,33 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     bench's last three figures there as missing (gm at q = 15, the first oscillating code, the
     bank's settling). The whole macro's band, channel and wake-up benches meet every row at
     ff_rchigh in the same run.
+49. **A PTAT and a constant part cannot give the pair's bias its slope** (the model, before any
+    transistor: `model/slope.py` on the block runs of `make tables` on c2b88e1, with the
+    constant-gm bias, table in `doc/slope_constant_gm.md`; the pair's gm per code
+    against its reference current and temperature, ngspice on `sqn_negres` with an ideal
+    reference at tt, ss and ff). A part trimmed at 27 C needs its gm per code x0.53 to x0.64
+    at -40 C and x1.34 to x1.46 at 85 C, about linear in temperature (zero near -130 C). The
+    pair's units run in moderate inversion (gm/Id ~ 11), so their gm rises as the current to
+    about the 0.6th power and falls ~0.3 %/K at a held current: the reference must go as
+    x0.40 to x0.46 at -40 C and x1.9 to x2.6 at 85 C, nearly exp(1.15 %/K). A PTAT current
+    (x0.78 and x1.19), the loop's own current (x0.82 and x1.14) and any sum of them fall far
+    short; a linear law with a zero (a PTAT less a constant) that meets -40 C reaches only x1.55
+    at 85 C; power laws T^3.0 to T^3.45 hold the codes within one code but leave 0.2 to 0.4
+    codes of hold margin at ss. Chosen: the loop's flat unit plus a steep part from a standard-
+    Vt PMOS held at its threshold by an lvt diode (its threshold falls ~1.6 mV/K while the
+    diode's Vsg holds), whose sum is convex in temperature as the need is.
+50. **First cut of the steep part: hold_rej 9.49 dB at ss_cold** (attempt 1 of the hold rows,
+    `signoff sim signoff/susqen.toml hold --corner ss_cold,ss_hot,ff_cold`, schematic bias,
+    extracted core; xpdl w = 2). The codes trimmed at 27 C at ss (1.8 GHz word 14 q 8, 2.0 GHz
+    word 5 q 7) gave 9.74 and 9.49 dB at -40 C (10.28 and 10.52 dB at 27 C); ss_hot 10.09 dB,
+    ff_cold 12.05 dB. Cause: at ss the steep part carries a larger share at 27 C (36 of 57 uA,
+    against 30 of 55 at tt), so the current fell to x0.39 at -40 C where ss needs x0.46 (the
+    model's residual +0.6 codes at ss, -40 C). Fix: the diode xpdl widened to 2.2 um, which
+    moves xpeo a little further below its threshold: the steep part's share falls and its
+    slope rises; attempt 2 meets every hold row (ss_cold 10.10 dB, ss_hot 11.26 dB, ff_cold
+    11.91 dB; the same run). Left: the steep part goes as about the cube of the loop current,
+    which the bias resistor's corner moves: at 27 C the reference is 144 uA at ss with res low
+    and 22 uA at ff with res high (tb_bias, crossings), against 43 and 51 uA with res at its
+    process's corner, and its slope with them (x0.33 to x1.72 and x0.74 to x1.57 over -40 to
+    85 C). The hold is judged where the kit's corners put resistors with their process; at the
+    crossings of passives against transistors the codes need the die's temperature again.
