@@ -20,6 +20,8 @@ BLOCK_FIGURES = {
                ("nf_1g9_db", "NF at 1.9 GHz (block), dB"),
                ("gate_settle_1pct_ns", "gate wake-up to 1 %, ns"), ("pd_leak_na", "power-down leakage, nA")],
     "tb_bias": [("ib_ua", "vb current, uA"), ("ibn_ua", "vbn current, uA"),
+                ("ibn_m40_ua", "vbn current at -40 C, uA"), ("ibn_27_ua", "vbn current at 27 C, uA"),
+                ("ibn_85_ua", "vbn current at 85 C, uA"),
                 ("settle_ib_ns", "vb current to 1 %, ns"), ("settle_ibn_ns", "vbn current to 1 %, ns"),
                 ("boost_end_ns", "boost window ends, ns"), ("release_vbn_ns", "vbn released, ns"),
                 ("vbn_overshoot_mv", "vbn overshoot, mV"), ("pd_na", "power-down current, nA"),

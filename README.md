@@ -19,7 +19,9 @@ the four corners and the supply row over mismatch; the crossings of the ranges w
 outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
 (`model/`) takes its parameters from block runs at each corner and agrees with the whole
 macro within 0.04 dB on gain at the centre; it gives the tuning table, the Q code against
-temperature and the safety table. The datasheet is `doc/datasheet.md`; `signoff/pending`
+temperature and the safety table. The pair's reference current rises with temperature as the
+tank's loss does, so a part trimmed once, at 27 C, keeps its codes from -40 to 85 C (the
+project's hold rows). The datasheet is `doc/datasheet.md`; `signoff/pending`
 lists what is open.
 
 ## Block diagram
@@ -34,7 +36,7 @@ lists what is open.
                            Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
                                  2 x 2.2 nH tank coils from vdd to tp / tn
               ▲ vb, vcas                 ▲ vbn   ▲ tune2..0, ftune1..0, q3..0 ▲ vbuf
-              └──────────────── sqn_bias (constant-gm, power-down, kick) ◄── en
+              └──────── sqn_bias (constant-gm; vbn with the tank loss's slope; kick) ◄── en
 ```
 
 Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd
@@ -48,13 +50,14 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 | `spice/sqn_finebank.spice` | 2 binary fine units, each a quarter of the coarse unit's step |
 | `spice/sqn_negres.spice` | cross-coupled pair in binary sections 1:2:4:8 on their own tail units |
 | `spice/sqn_core.spice` | banks + pair: the drawn core (its loads come from the extraction) |
-| `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick |
+| `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick; the pair's reference vbn as a flat unit plus a steep part (a standard-Vt PMOS held at its threshold by an lvt diode) with the tank loss's temperature slope |
 | `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
 | `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
 | `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads, the core's strap resistance (`sqn_straps`, estimated) |
 | `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
 | `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
 | `benches/channels.sp` | the trim pointed at 1.85, 1.90 and 1.95 GHz (the project's rows `channel_peak`, `channel_rej`) |
+| `benches/hold.sp` | trimmed once at 27 C, judged at the corner's temperature at the same codes (the project's rows `hold_rej`, `hold_peak`, `hold_stable`) |
 | `measure/sqnmeas.py` | the transient measurements (envelope, wake-up, decay, spectrum, IIP3) |
 | `layout/sqn_core.tcl` | the drawn core: places the two parts, bridges the tank straps, labels the ports |
 | `layout/part_capbank.tcl` | both banks' layout: fixed MIM rows as anti-parallel halves, seven coarse and three fine units in one column (bits 4 2 1 2 0 3 2 1 2 4, bits 3 and 4 the fine ones), five drivers |
@@ -69,6 +72,7 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 | `model/blockruns.py` | the model's block runs: each block alone in ngspice at the corner, through signoff's netlists |
 | `model/bench.py` | the model's command bench `model`: block runs, the model's trim, the whole macro at the model's codes, `gain_err_db` |
 | `model/tables.py` | the tuning table, the Q code against temperature and the safety table (`make tables`) |
+| `model/slope.py` | the gm per Q code that a part trimmed at 27 C needs against temperature, and the bias's residual (`make slope`) |
 | `benches/safety.sp`, `scripts/safety.py` | the safety table spot-checked by transients of the whole macro at ff_cold (`make safety`) |
 | `scripts/datasheet.py`, `doc/datasheet.in.md` | the datasheet and its plots (`make datasheet`) |
 | `scripts/run_times.py` | every simulation run's time from signoff's run folders, their sum and the longest (printed by `.ci/run`) |
@@ -298,8 +302,9 @@ Two commands on a fresh machine, from the project's root:
 
 Longer runs, outside CI, with their results recorded in the repository:
 
-- `make crossings`: every block's bench, both band benches and the wake-up at the crossings
-  of the ranges; writes `doc/crossings.md` (about half an hour on 8 cores).
+- `make crossings`: every block's bench, both band benches, the channels, the wake-up and the
+  hold at the crossings of the ranges; writes `doc/crossings.md` (about half an hour on 8
+  cores).
 - `make ladder`: the whole macro's word-to-peak table at the four corners, from which the
   ladder is placed (the MIM sides and the switch widths are variables at the top of
   `layout/part_capbank.tcl` and lines of `spice/sqn_capbank.spice` and
@@ -311,6 +316,8 @@ Longer runs, outside CI, with their results recorded in the repository:
 - `make tables`: the model's block runs at tt, ss and ff from -40 to 85 C (about 10 minutes on
   8 cores), then `doc/model_tables.md`: the tuning table, the trimmed codes against
   temperature and the safety table.
+- `make slope` (after `make tables`): the continuous Q code that a part trimmed at 27 C needs
+  at each temperature, and its residual from the 27 C code; writes `doc/slope.md`.
 - `make safety`: the safety table's oscillation codes at ff_cold checked by transients of the
   whole macro; writes `doc/safety_check.md`.
 - `make datasheet`: `doc/datasheet.md` and its plots `doc/ds_*.png`, from the last sign-off
@@ -340,3 +347,6 @@ applies to it.
 - `doc/model_tables.md`: the model's tuning table, codes against temperature and safety table
   (generated by `model/tables.py`); `doc/safety_check.md`, its spot check on the transistors
   (generated by `scripts/safety.py`).
+- `doc/slope.md`: the gm per Q code a part trimmed at 27 C needs against temperature with the
+  bias as built, and `doc/slope_constant_gm.md`, the same with the constant-gm bias before the
+  slope (both generated by `model/slope.py`).
