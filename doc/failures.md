@@ -420,3 +420,13 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     process's corner, and its slope with them (x0.33 to x1.72 and x0.74 to x1.57 over -40 to
     85 C). The hold is judged where the kit's corners put resistors with their process; at the
     crossings of passives against transistors the codes need the die's temperature again.
+51. **The safety table's spot check errs a code on the safe side at both bands with the
+    sloped bias** (`make safety` on 918220f, ff_cold, `doc/safety_check.md`). At the model's
+    lowest oscillating code (word 27 / q 10 for 1.8 GHz, word 15 / q 8 for 2.0 GHz) the
+    transistors' kicked ring still decays, by 0.03 and 3.81 dB per 40 ns; the code below
+    decays by 7.8 and 26.2 dB. The model's loop gain there is 1.079 and 1.003 (the block runs
+    of `make tables` on 81b4f77 at ff, -40 C). Cause: at -40 C the sloped bias gives the pair
+    half its 27 C current, so each unit's tail limits the pair at a smaller swing, and the
+    ring is read at the burst's amplitude (R35; note 41). Not changed: a part kept under the
+    model's code does not oscillate on the transistors; `make safety` exits non-zero and its
+    record stands.
