@@ -390,11 +390,13 @@ not the circuit.
        with low resistors the reference is 144 uA at 27 C against 43 uA (tb_bias) and rises
        only x1.72 to 85 C, and the 1.8 GHz band trimmed at 27 C gives 9.71 dB at 85 C; at ff
        with high resistors it rises x1.57 where x2.5 is needed, and the codes hold only
-       because the loop stays well below oscillation (decay 30.7 dB per 40 ns).
+       because the loop stays well below oscillation (decay 30.7 dB per 40 ns). At ss with low
+       resistors the 1.8 GHz trim draws 15.11 mA (14.27 mA before the slope), over the 15 mA
+       that the specification sets at tt.
      - Open: a steep part whose input does not follow the resistor (a resistor-free reference
        for its diode, or the share of the steep part set by a ratio); until then the
        datasheet tells the user to trim at the die's temperature where resistors and
        transistors stand at opposite corners.
-     - ``signoff sim signoff/crossings.toml hold --corner ss_rclow,ff_rchigh,ff_hot_lv``
-       (schematic bias, extracted core), recorded by ``make crossings`` in
-       ``doc/crossings.md``; failure notes 50; ``signoff/pending`` row crossings-hold-ss_rclow.
+     - ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
+       reference current at -40, 27 and 85 C at each crossing); failure notes 50;
+       ``signoff/pending`` rows crossings-hold-ss_rclow and crossings-supply_current-ss_rclow.

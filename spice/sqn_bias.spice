@@ -52,7 +52,7 @@
 *     ibn  27 C   42    43     43     51       47       144       22
 *     ibn  85 C   86    84     84    115      103       249       34
 *   (tb_bias's stand-in diode; into the pair DAC's own diode 22, 45 and 91 uA at tt.)
-*   The steep part follows the loop current about as its cube, so the resistor corner moves
+*   The steep part follows about the fourth power of the loop current, so the resistor corner moves
 *   it: with res low at ss it triples, with res high at ff it halves (failure notes, 50).
 *   The long nfets slow down hot and in ss (ss_hot: 108 ns); the wake-up row (gain within
 *   1 dB in 200 ns) is judged at every corner and at the crossings (doc/crossings.md).

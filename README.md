@@ -218,11 +218,15 @@ operating point a word it measures. Each bench's `minutes` in `signoff/susqen.to
 three times its longest run here.
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
-transistors; `make crossings` on 3c20b43) every row of the band, channel and wake-up benches
-holds too: the worst rejection 10.34 dB (channels, ff_hot_lv), the worst peak distance
-10.7 MHz (2.0 GHz, ff_rchigh), the band ends 61 and 144 MHz inside the reach. The table and the
-block benches' figures are in `doc/crossings.md`; the core's block bench did not finish at
-ff_rchigh (`doc/failures.md`, 48).
+transistors; `make crossings` on 5065431, the tree's change then the README alone) every row of
+the band, channel and wake-up benches holds but one: the worst rejection 10.21 dB (channels,
+ss_rclow), the worst peak distance 13.9 MHz (2.0 GHz, ff_rchigh), the band ends 60 and 141 MHz
+inside the reach, the wake-up 117 ns (ss_cold). The supply current at the 1.8 GHz trim is
+15.11 mA at ss with low resistors, over the 15 mA that the specification sets at tt (14.27 mA
+before the bias's slope), and the hold bench's rejection there is 9.71 dB: the steep part of
+the pair's reference follows the bias resistor's corner (design review R41; both rows in
+`signoff/pending`). The table and the block benches' figures are in `doc/crossings.md`; the
+core's block bench did not finish at ff_rchigh (`doc/failures.md`, 48).
 
 ### The model against the transistors
 
@@ -259,12 +263,14 @@ The model's supply rejection comes from block runs without mismatch (the drawn c
 asymmetry only); the specification's supply row is judged on the transistors over mismatch
 samples (worst 54 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
 The model's longer records (`make tables`, `make safety`) are in `doc/model_tables.md` and
-`doc/safety_check.md`; one finding from them: a Q code trimmed at 85 C can oscillate at
--40 C, so the Q code must follow the die's temperature (R29; the datasheet's tables). Both
-were made again on the final ladder (word 27 and word 15 at ff_cold): the transistors' spot
-check agrees at 2.0 GHz (the ring grows at the model's code, -0.42 dB per 40 ns) and finds the
-model's code one early at 1.8 GHz (the ring decays slowly, 1.47 dB per 40 ns, where the
-model's loop gain is about 1 % over 1), an error on the safe side (`doc/failures.md`, 41).
+`doc/safety_check.md`. With the sloped bias (`make tables` on 81b4f77) the codes trimmed at
+each temperature stay within one code of their 27 C values from -40 to 85 C at tt, ss and ff,
+and the lowest oscillating code stays at least two codes above them (R29); the continuous
+residual per process and band is in `doc/slope.md` (at most +0.45 and -1.02 codes; with the
+constant-gm bias before it, +3.60 and -3.53: `doc/slope_constant_gm.md`). The transistors' spot
+check (`make safety` on 918220f) finds the model's oscillation code one early at both bands at
+ff_cold (the rings still decay, 0.03 and 3.8 dB per 40 ns, at it), an error on the safe side
+(`doc/failures.md`, 41 and 51).
 
 ### Against the plan's budgets, at typical
 

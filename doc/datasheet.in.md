@@ -101,7 +101,8 @@ its 27 C value; a distance above two keeps the lowest oscillating code two above
 The slope holds where the bias resistor lies at its process's corner, as the kit's corners put
 it. Where the resistor and the transistors stand at opposite corners (the crossings of passives
 against transistors, `doc/crossings.md`), the slope moves with the resistor: at ss with low
-resistors the 1.8 GHz band trimmed at 27 C gave 9.7 dB of rejection at 85 C. There, trim at
+resistors the 1.8 GHz band trimmed at 27 C gave 9.7 dB of rejection at 85 C (`make crossings`
+on 5065431; schematic bias, extracted core). There, trim at
 the die's temperature (design review R41).
 
 ## Power-down and wake-up

@@ -414,12 +414,13 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     model's residual +0.6 codes at ss, -40 C). Fix: the diode xpdl widened to 2.2 um, which
     moves xpeo a little further below its threshold: the steep part's share falls and its
     slope rises; attempt 2 meets every hold row (ss_cold 10.10 dB, ss_hot 11.26 dB, ff_cold
-    11.91 dB; the same run). Left: the steep part goes as about the cube of the loop current,
+    11.91 dB; the same run). Left: the steep part goes as about the fourth power of the loop current,
     which the bias resistor's corner moves: at 27 C the reference is 144 uA at ss with res low
     and 22 uA at ff with res high (tb_bias, crossings), against 43 and 51 uA with res at its
     process's corner, and its slope with them (x0.33 to x1.72 and x0.74 to x1.57 over -40 to
     85 C). The hold is judged where the kit's corners put resistors with their process; at the
-    crossings of passives against transistors the codes need the die's temperature again.
+    crossings of passives against transistors the codes need the die's temperature again, and at ss
+    with low resistors the 1.8 GHz trim draws 15.11 mA at 85 C (make crossings on 5065431).
 51. **The safety table's spot check errs a code on the safe side at both bands with the
     sloped bias** (`make safety` on 918220f, ff_cold, `doc/safety_check.md`). At the model's
     lowest oscillating code (word 27 / q 10 for 1.8 GHz, word 15 / q 8 for 2.0 GHz) the
