@@ -312,8 +312,9 @@ def main(argv):
         "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),
         "QTEMP": section(os.path.join(doc, "model_tables.md"), "Trimmed codes against temperature"),
         "HOLD": hold_table(run),
-        "SLOPE": open(need_file(os.path.join(doc, "slope.md"))).read().split("Residual per process and band", 1)[1]
-                 .split("\n", 1)[1].strip(),
+        "SLOPE": "\n".join(line for line in open(need_file(os.path.join(doc, "slope.md"))).read()
+                           .split("Residual per process and band", 1)[1].splitlines()
+                           if line.startswith("|")),
         "SLOPE_MADE_BY": re.search(r"block runs \((.*?)\)\. Every", open(os.path.join(doc, "slope.md")).read(),
                                    re.S).group(1).replace("\n", " "),
         "SAFETY": section(os.path.join(doc, "model_tables.md"), "Safety table"),

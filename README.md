@@ -18,7 +18,7 @@ leaves out, held in the parent as a marked estimate). CI runs every row at
 the four corners and the supply row over mismatch; the crossings of the ranges were run once
 outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
 (`model/`) takes its parameters from block runs at each corner and agrees with the whole
-macro within 0.04 dB on gain at the centre; it gives the tuning table, the Q code against
+macro within 0.02 dB on gain at the centre; it gives the tuning table, the Q code against
 temperature and the safety table. The pair's reference current rises with temperature as the
 tank's loss does, so a part trimmed once, at 27 C, keeps its codes from -40 to 85 C (the
 project's hold rows). The datasheet is `doc/datasheet.md`; `signoff/pending`
@@ -113,26 +113,26 @@ The trim finds the word by walking toward the target while the peak comes nearer
 fall monotonically with the word): the coarse words from word 16, then the words about the
 nearest of them, and at its third step from the word found. The `channels` bench points it at
 1.85, 1.90 and 1.95 GHz. Words/q, the peak's distance from the centre and the worse rejection
-at the two 200 MHz offsets, from the clean-clone CI run of 7134e54:
+at the two 200 MHz offsets, from the clean-clone CI run of 6c5a3b8 (each trim at the corner's
+own temperature):
 
 | corner | 1.8 GHz | 1.85 GHz | 1.90 GHz | 1.95 GHz | 2.0 GHz |
 |---|---|---|---|---|---|
-| tt | 19/7: 7.9 MHz, 11.42 dB | 16/7: 8.5 MHz, 12.09 dB | 14/6: 3.1 MHz, 10.33 dB | 11/6: 6.3 MHz, 11.14 dB | 9/6: 0.9 MHz, 11.21 dB |
-| ss_cold | 14/7: 5.0 MHz, 11.71 dB | 12/7: 6.2 MHz, 11.59 dB | 9/6: 7.4 MHz, 10.89 dB | 7/6: 2.5 MHz, 11.12 dB | 5/6: 2.3 MHz, 11.46 dB |
-| ss_hot | 13/12: 2.4 MHz, 10.25 dB | 10/12: 11.5 MHz, 11.17 dB | 8/11: 7.8 MHz, 10.50 dB | 6/11: 3.7 MHz, 11.28 dB | 4/10: 7.2 MHz, 10.35 dB |
-| ff_cold | 27/2: 4.7 MHz, 10.63 dB | 24/2: 3.9 MHz, 10.84 dB | 20/2: 7.5 MHz, 10.79 dB | 18/2: 8.0 MHz, 10.47 dB | 15/2: 4.0 MHz, 10.61 dB |
-
+| tt | 19/7: 8.8 MHz, 10.27 dB | 17/7: 8.1 MHz, 10.36 dB | 14/7: 4.2 MHz, 11.03 dB | 11/7: 5.1 MHz, 12.00 dB | 9/7: 2.1 MHz, 12.16 dB |
+| ss_cold | 14/9: 4.8 MHz, 10.22 dB | 12/10: 7.7 MHz, 10.89 dB | 9/9: 5.4 MHz, 10.82 dB | 7/9: 0.4 MHz, 11.01 dB | 5/9: 0.0 MHz, 11.33 dB |
+| ss_hot | 13/9: 2.3 MHz, 11.72 dB | 10/9: 11.5 MHz, 13.01 dB | 8/8: 8.9 MHz, 11.42 dB | 6/8: 4.9 MHz, 12.42 dB | 4/7: 9.4 MHz, 10.53 dB |
+| ff_cold | 27/3: 4.2 MHz, 10.47 dB | 24/3: 4.4 MHz, 10.62 dB | 20/3: 7.0 MHz, 10.61 dB | 17/3: 8.0 MHz, 10.73 dB | 15/3: 4.8 MHz, 10.34 dB |
 The project's rows channel_peak (at most 20 MHz) and channel_rej (at least 10 dB) hold these at
 every corner.
 
 ### Every row at every corner
 
-`.ci/run` on a clean clone of commit 7134e54 (`signoff run signoff/susqen.toml` with the
+`.ci/run` on a clean clone of commit 6c5a3b8 (`signoff run signoff/susqen.toml` with the
 extracted core: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
 each; the pd row at 85 C; the model's row from its command bench; with an empty HOME; what CI
 cost is below), copied from `build/signoff/susqen/spec/table.md` and given its margin at
 the worst corner (worst less limit for a least, limit less worst for a most). Verdict SIGNOFF
-PASS; the stretch row iip3 is missed and printed (`signoff/pending`). The last five rows are
+PASS; the stretch row iip3 is missed and printed (`signoff/pending`). The last eight rows are
 the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF PASS (DRC
 clean in the kit's KLayout deck and Magic's full rules, LVS match, the tank nodes'
 capacitances to ground 0.58 fF apart at worst over tune words 0 and 31, the planted layout
@@ -140,76 +140,83 @@ fault caught). The datasheet (`doc/datasheet.md`) gives every row at each corner
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 11.18 | dB | tt | 11.18 | 11.18 | 1.18 | met on the schematic |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.241 | dB | ss_hot | 10.241 | 11.419 | 0.241 | met on the schematic |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 25.762 | dB | ss_hot | 25.762 | 29.651 | 15.8 | met on the schematic |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 27.185 | dB | ss_hot | 27.185 | 31.103 | 17.2 | met on the schematic |
-| distance of the response's peak from 1.8 GHz | at most 40 | 7.8851 | MHz | tt | 2.3853 | 7.8851 | 32.1 | met on the schematic |
-| distance of the response's peak from 2.0 GHz | at most 40 | 7.1863 | MHz | ss_hot | 0.93702 | 7.1863 | 32.8 | met on the schematic |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.251 | dB | ss_hot | 10.251 | 11.975 | 0.251 | met on the schematic |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.378 | dB | ss_hot | 10.378 | 11.705 | 0.378 | met on the schematic |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.348 | dB | ss_hot | 10.348 | 11.458 | 0.348 | met on the schematic |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.09 | dB | ss_hot | 11.09 | 12.759 | 1.09 | met on the schematic |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3426 | dB | ss_hot | 1.5465 | 4.3426 | 1.66 | met on the schematic |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.4636 | dB | ss_hot | 1.6115 | 4.4636 | 1.54 | met on the schematic |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 91.194 | dB | tt | 91.194 | 119.25 | 90.2 | met on the schematic |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 82.919 | dB | tt | 82.919 | 103.5 | 81.9 | met on the schematic |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 54.184 | dB | ss_cold sample 18 | 54.184 | 82.456 | 24.2 | met on the schematic |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 131.15 | ns | ss_hot | 57.219 | 131.15 | 68.8 | met on the schematic |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.901e-06 | mV | ss_hot | 8.48e-08 | 1.901e-06 | 1 | met on the schematic |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.033061 | dB | ss_cold | 0.016364 | 0.033061 | 0.967 | met on the schematic |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.081645 | dB | ff_cold | 0.0035493 | 0.081645 | 0.918 | met on the schematic |
-| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3168 | uA | ff_cold temp=85 | 0.021036 | 1.3168 | 0.683 | met on the schematic |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.822 | mA | tt | 9.822 | 9.822 | 5.18 | met on the schematic |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.726 | mA | tt | 9.726 | 9.726 | 5.27 | met on the schematic |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.034069 | dB | ss_hot | 0.0033475 | 0.034069 | 0.966 | met on the schematic |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.866 | dB | ss_hot | -18.486 | -16.866 | 6.87 | met on the schematic (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.761 | dB | ff_cold | -13.727 | -11.761 | 1.76 | met on the schematic (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.604 | dBm | tt | -31.604 | -31.604 | -16.6 | missed on the schematic (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.038782 | dB | ss_cold | 0.021025 | 0.038782 | 0.161 | met on the schematic |
-| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 47.488 | MHz | ff_cold | 47.488 | 260.81 | 37.5 | met on the schematic |
-| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 120.88 | MHz | ss_hot | 120.88 | 359.28 | 111 | met on the schematic |
-| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 11.455 | MHz | ss_hot | 7.3876 | 11.455 | 8.54 | met on the schematic |
-| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.334 | dB | tt | 10.334 | 10.893 | 0.334 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.259 | dB | tt | 10.259 | 10.259 | 0.259 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.207 | dB | ss_cold | 10.207 | 10.52 | 0.207 | met on the schematic |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.208 | dB | ss_cold | 26.208 | 29.444 | 16.2 | met on the schematic |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 27.317 | dB | ss_hot | 27.317 | 31.019 | 17.3 | met on the schematic |
+| distance of the response's peak from 1.8 GHz | at most 40 | 8.7515 | MHz | tt | 2.2616 | 8.7515 | 31.2 | met on the schematic |
+| distance of the response's peak from 2.0 GHz | at most 40 | 9.4223 | MHz | ss_hot | 0.030455 | 9.4223 | 30.6 | met on the schematic |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.322 | dB | ss_cold | 10.322 | 11.72 | 0.322 | met on the schematic |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.224 | dB | ss_cold | 10.224 | 11.863 | 0.224 | met on the schematic |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.342 | dB | ff_cold | 10.342 | 12.158 | 0.342 | met on the schematic |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.1 | dB | ss_hot | 11.1 | 13.541 | 1.1 | met on the schematic |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3689 | dB | ss_hot | 1.5404 | 4.3689 | 1.63 | met on the schematic |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.4821 | dB | ss_hot | 1.6048 | 4.4821 | 1.52 | met on the schematic |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 83.475 | dB | ss_hot | 83.475 | 130.04 | 82.5 | met on the schematic |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 72.297 | dB | tt | 72.297 | 107.1 | 71.3 | met on the schematic |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 54.402 | dB | ss_cold sample 5 | 54.402 | 80.28 | 24.4 | met on the schematic |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 126.59 | ns | ss_hot | 65.827 | 126.59 | 73.4 | met on the schematic |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9016e-06 | mV | ss_hot | 8.21e-08 | 1.9016e-06 | 1 | met on the schematic |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.046698 | dB | tt | 0.011687 | 0.046698 | 0.953 | met on the schematic |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.10891 | dB | tt | 0.024923 | 0.10891 | 0.891 | met on the schematic |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3097 | uA | ff_cold temp=85 | 0.020868 | 1.3097 | 0.69 | met on the schematic |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.7566 | mA | tt | 9.7566 | 9.7566 | 5.24 | met on the schematic |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7566 | mA | tt | 9.7566 | 9.7566 | 5.24 | met on the schematic |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.018997 | dB | ss_cold | 0.0031511 | 0.018997 | 0.981 | met on the schematic |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.615 | dB | ss_hot | -18.427 | -16.615 | 6.61 | met on the schematic (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.176 | dB | tt | -13.715 | -11.176 | 1.18 | met on the schematic (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -32.738 | dBm | tt | -32.738 | -32.738 | -17.7 | missed on the schematic (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.052322 | dB | tt | 0.014726 | 0.052322 | 0.148 | met on the schematic |
+| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 47.882 | MHz | ff_cold | 47.882 | 261.74 | 37.9 | met on the schematic |
+| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 123.52 | MHz | ss_hot | 123.52 | 357.96 | 114 | met on the schematic |
+| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 11.467 | MHz | ss_hot | 7.6677 | 11.467 | 8.53 | met on the schematic |
+| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.361 | dB | tt | 10.361 | 11.418 | 0.361 | met on the schematic |
+| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.102 | dB | ss_cold | 10.102 | 11.908 | 0.102 | met on the schematic |
+| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 20.194 | MHz | ss_hot | 3.616 | 20.194 | 19.8 | met on the schematic |
+| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 52.022 | dB | ss_hot | 52.022 | 63.458 | 51 | met on the schematic |
 
-Against the run of d83ce73 (the table this one replaces, on the 3-bit ladder), the trims land
-on other words: the worst peak distances fell from 16.9 and 14.2 MHz to 7.9 and 7.2 MHz, the
-worst gains moved from 26.66 and 29.04 dB to 25.76 and 27.19 dB (ss_hot, where the 2.0 GHz
-trim now takes word 4 at q 10 instead of code 1 at q 11), the worst rejection from 10.35 to
-10.25 dB, the function row from 10.30 to 10.24 dB and the supply row from 57.4 to 54.2 dB.
-The power-down current at ff_cold rose from 0.99 to 1.32 uA with the fine bank's two drivers
-(`doc/failures.md`, 47). The function row's shortfall against AC fell from 0.079 to 0.039 dB,
-its sources now pre-warped for the held step (46).
+Against the CI of 7134e54 (the table this one replaces, with the constant-gm bias), the pair's
+reference now carries the tank loss's temperature slope, so the trims at the cold and hot
+corners take the codes of 27 C: at ss the 1.8 GHz band's q is 9 at -40 C, 10 at 27 C (the hold
+bench's trim) and 9 at 85 C, where it was 7 and 12; the 2.0 GHz band's 9, 8 and 7, where it
+was 6 and 10; at ff 3 at -40 C against 4 at 27 C (2 before). The worst rejection moved from
+10.25 to 10.10 dB (the hold row at ss_cold), the function row from 10.24 to 10.21 dB, its
+typical-alone figure from 11.18 to 10.26 dB (the 1.8 GHz trim at tt lands at 10.27 dB of AC
+rejection instead of 11.4), the worst gains to 26.21 dB (1.8 GHz, ss_cold) and 27.32 dB
+(2.0 GHz, ss_hot), and the supply row from 54.2 to 54.4 dB; the power-down current at
+ff_cold, 85 C is 1.31 uA (1.32 before). The hold rows: 10.10 dB, 20.2 MHz and 52.0 dB per
+40 ns at worst (the datasheet gives each corner and band).
 
 ### What CI costs
 
 `.ci/run` prints each simulation run's time (from signoff's run folders,
 `scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
-above (7134e54, 8 cores, the sign-off four runs at a time): 26.5 minutes of wall time,
-**90.5 CPU-minutes** in all (88.9 user, 1.7 system; the runs' own sum 87.8), the longest run
-7.2 minutes (wakeup, ff_cold). A second clean-clone CI run, of 91d6355 (documents, the
-crossings target and `signoff/pending` changed; the same row table to the last digit): 30.6
-minutes, **102.7 CPU-minutes** (100.7 user, 2.0 system; the runs' sum 100.5), the longest run
-6.9 minutes (wakeup, ss_hot). The fine bank first took it over the budget: the CI of 637d7d5
-(eight runs at a time) took 153 CPU-minutes with wake-up runs of 12.3 minutes, and the CI of
-d6f1be4 119 CPU-minutes with one of 10.5 minutes (`doc/failures.md`, 45 and 46, give the
-causes and the fixes). Before the fine bank this machine ran the 3-bit design's wake-up at tt
-in 6.5 minutes beside one other run, where the CI of d83ce73, on an earlier machine of the same
-class, took 4.8 to 5.1 minutes a run under CI's contention.
+above (6c5a3b8, 8 cores, the sign-off four runs at a time): 30.1 minutes of wall time,
+**107.0 CPU-minutes** in all (105.1 user, 2.0 system; the runs' own sum 104.2), the longest run
+7.5 minutes (wakeup, ff_cold). The hold bench added 5.0 minutes of runs; the CI of 7134e54,
+before it, took 90.5 CPU-minutes (26.5 minutes of wall time, the longest run 7.2 minutes), and a
+second clean-clone run of the same design, 91d6355, 102.7. The fine bank first took it over
+the budget: the CI of 637d7d5 (eight runs at a time) took 153 CPU-minutes with wake-up runs of
+12.3 minutes, and the CI of d6f1be4 119 CPU-minutes with one of 10.5 minutes
+(`doc/failures.md`, 45 and 46, give the causes and the fixes). The sloped bias first made each
+whole-macro transient step about four times dearer (14 Newton iterations a step instead of 3,
+a 400 ns wake-up piece in 144 s instead of 36 s) until its steep part's gate got its 0.2 pF to
+vdd (`spice/sqn_bias.spice`).
 
-| bench | runs | per run, 3-bit ladder (CI of d83ce73) | per run now (CI of 7134e54) | minutes of runs now |
+| bench | runs | per run (CI of 7134e54) | per run now (CI of 6c5a3b8) | minutes of runs now |
 |---|---|---|---|---|
-| function | 4 | 4.0 to 5.3 min | 2.9 to 3.3 min | 12.2 |
-| wakeup (two bands) | 4 | 4.8 to 5.1 min | 6.7 to 7.2 min | 27.8 |
-| startup | 4 | 1.2 to 1.6 min | 2.1 to 2.2 min | 8.5 |
-| supply (20 samples a corner) | 80 | 0.2 to 0.55 min | 0.12 to 0.36 min | 18.6 |
-| model | 4 | 1.5 to 3.7 min | 0.9 to 1.9 min | 4.7 |
-| band_1g8, band_2g0 | 8 | 0.5 to 0.8 min | 0.55 to 0.72 min | 4.9 |
-| channels | 4 | | 0.17 to 0.40 min | 1.0 |
-| iip3 | 1 | 2.8 min | 4.5 min | 4.5 |
-| pd | 4 | 0.05 min | 0.05 to 0.07 min | 0.2 |
-| faults (band_1g8, two faults) | 8 | 0.1 to 0.6 min | 0.15 to 0.86 min | 5.2 |
-| core (balance, layout fault) | 4 | 0.05 min | 0.04 to 0.09 min | 0.2 |
+| function | 4 | 2.9 to 3.3 min | 3.5 to 4.3 min | 15.5 |
+| wakeup (two bands) | 4 | 6.7 to 7.2 min | 6.9 to 7.5 min | 28.7 |
+| startup | 4 | 2.1 to 2.2 min | 2.3 to 2.5 min | 9.7 |
+| supply (20 samples a corner) | 80 | 0.12 to 0.36 min | 0.13 to 0.44 min | 20.9 |
+| model | 4 | 0.9 to 1.9 min | 1.1 to 2.5 min | 5.9 |
+| band_1g8, band_2g0 | 8 | 0.55 to 0.72 min | 0.71 to 0.95 min | 6.4 |
+| channels | 4 | 0.17 to 0.40 min | 0.22 to 0.67 min | 1.4 |
+| hold (two bands) | 4 | | 1.16 to 1.30 min | 5.0 |
+| iip3 | 1 | 4.5 min | 4.8 min | 4.8 |
+| pd | 4 | 0.05 to 0.07 min | 0.05 to 0.07 min | 0.2 |
+| faults (band_1g8, two faults) | 8 | 0.15 to 0.86 min | 0.11 to 0.86 min | 5.4 |
+| core (balance, layout fault) | 4 | 0.04 to 0.09 min | 0.04 to 0.07 min | 0.2 |
 
 Where it goes: the whole macro's transients hold their step (the wake-up at T/16 of the
 centre with its tone pre-warped, the function at T/40 of its highest tone with its three
@@ -242,26 +249,24 @@ signoff hands over (`model/blockruns.py`; the core extracted). The model runs th
 specification's trim itself; the bench then runs the whole macro's AC at the model's codes
 and prints `gain_err_db` (row model_gain, at most 1 dB).
 
-From the CI run above (commit 7134e54, extracted core with the straps' estimate, which the
+From the CI run above (commit 6c5a3b8, extracted core with the straps' estimate, which the
 model's core block holds too; the transistors' figures from the band benches at their own
-trim, which picked the same codes at every corner but one: at tt the model takes word 20 for
-1.8 GHz, its peak 8.0 MHz from the centre in the model, where the transistors' trim takes word
-19, 7.9 MHz from it; the two words' peaks lie about equally far either side of 1.8 GHz):
+trim, which picked the same codes as the model at every corner):
 
 | band, corner | model's codes (transistors' trim) | gain, model / transistors (dB) | error (dB) | NF, model / transistors (dB) | S11, model / transistors (dB) | loaded Q (model) | loop gain at q + 1 (model) | lowest oscillating q (model) | supply rejection, no mismatch (model, dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.8 GHz, tt | 20/7 (19/7) | 28.40 / 28.38 | 0.027 | 2.85 / 2.85 | -17.82 / -18.04 | 15.4 | 0.71 | 12 | 78 |
-| 2.0 GHz, tt | 9/6 (9/6) | 29.95 / 29.95 | 0.003 | 2.94 / 2.95 | -11.90 / -11.88 | 18.1 | 0.75 | 10 | 79 |
-| 1.8 GHz, ss_cold | 14/7 (14/7) | 27.85 / 27.85 | 0.006 | 2.33 / 2.33 | -17.10 / -17.10 | 16.0 | 0.67 | 12 | 77 |
-| 2.0 GHz, ss_cold | 5/6 (5/6) | 29.14 / 29.15 | 0.010 | 2.45 / 2.46 | -11.97 / -11.95 | 18.7 | 0.72 | 10 | 69 |
-| 1.8 GHz, ss_hot | 13/12 (13/12) | 25.77 / 25.76 | 0.005 | 4.34 / 4.34 | -16.87 / -16.87 | 13.1 | 0.74 | none | 71 |
-| 2.0 GHz, ss_hot | 4/10 (4/10) | 27.15 / 27.19 | 0.034 | 4.46 / 4.46 | -13.72 / -13.73 | 15.7 | 0.77 | 15 | 67 |
-| 1.8 GHz, ff_cold | 27/2 (27/2) | 29.65 / 29.65 | 0.002 | 1.54 / 1.55 | -18.45 / -18.49 | 14.7 | 0.51 | 6 | 80 |
-| 2.0 GHz, ff_cold | 15/2 (15/2) | 31.11 / 31.10 | 0.003 | 1.61 / 1.61 | -11.76 / -11.76 | 16.7 | 0.59 | 6 | 77 |
+| 1.8 GHz, tt | 19/7 (19/7) | 27.58 / 27.57 | 0.011 | 2.84 / 2.84 | -18.43 / -18.43 | 14.0 | 0.66 | 13 | 73 |
+| 2.0 GHz, tt | 9/7 (9/7) | 31.01 / 31.02 | 0.008 | 2.94 / 2.95 | -11.20 / -11.18 | 20.4 | 0.79 | 11 | 77 |
+| 1.8 GHz, ss_cold | 14/9 (14/9) | 26.21 / 26.21 | 0.004 | 2.31 / 2.32 | -17.01 / -17.01 | 13.3 | 0.56 | none | 77 |
+| 2.0 GHz, ss_cold | 5/9 (5/9) | 29.08 / 29.10 | 0.019 | 2.44 / 2.44 | -12.03 / -12.00 | 18.6 | 0.68 | 15 | 70 |
+| 1.8 GHz, ss_hot | 13/9 (13/9) | 27.40 / 27.39 | 0.009 | 4.37 / 4.37 | -16.61 / -16.62 | 15.9 | 0.82 | 13 | 73 |
+| 2.0 GHz, ss_hot | 4/7 (4/7) | 27.30 / 27.32 | 0.015 | 4.48 / 4.48 | -13.70 / -13.72 | 16.0 | 0.81 | 10 | 68 |
+| 1.8 GHz, ff_cold | 27/3 (27/3) | 29.45 / 29.44 | 0.002 | 1.54 / 1.54 | -18.28 / -18.32 | 14.3 | 0.43 | 10 | 79 |
+| 2.0 GHz, ff_cold | 15/3 (15/3) | 30.83 / 30.83 | 0.003 | 1.60 / 1.60 | -11.78 / -11.78 | 16.2 | 0.50 | 8 | 76 |
 
 The model's supply rejection comes from block runs without mismatch (the drawn core's own
 asymmetry only); the specification's supply row is judged on the transistors over mismatch
-samples (worst 54 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
+samples (worst 54.4 dB) and the model does not stand in for it (`doc/design_review.rst`, R28).
 The model's longer records (`make tables`, `make safety`) are in `doc/model_tables.md` and
 `doc/safety_check.md`. With the sloped bias (`make tables` on 81b4f77) the codes trimmed at
 each temperature stay within one code of their 27 C values from -40 to 85 C at tt, ss and ff,
@@ -276,17 +281,17 @@ ff_cold (the rings still decay, 0.03 and 3.8 dB per 40 ns, at it), an error on t
 
 | quantity | plan at tt | bench at tt (run above) | note |
 |---|---|---|---|
-| trimmed codes (word, q) | | 1.8 GHz: 19, 7; 2.0 GHz: 9, 6 | `band_*` |
-| gain at centre | 30 to 36 dB | 28.79 dB (1.8 GHz), 29.95 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
-| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 11.98 / 11.42 dB, 11.21 / 12.48 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
-| peak error, any centre in the band | <= 35 MHz | at most 13 MHz (half the widest step); 8.5 MHz at worst over 1.8, 1.85, 1.9, 1.95, 2.0 GHz | `band_*`, `channels` |
-| NF | 2.5 dB | 2.85 dB, 2.95 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
-| next Q code's decay | must not oscillate | 91.2 dB, 82.9 dB per 40 ns | `band_*` |
-| supply current | 12 mA | 9.82 mA, 9.73 mA | |
-| power-down current, 85 C | <= 1 uA | 0.16 uA (tt), 1.32 uA (ff_cold) | `pd`; over the plan's budget at ff_cold, the fine bank's two drivers (`doc/failures.md`, 47); the limit is 2 uA |
-| supply ripple | >= 40 dB | >= 54.2 dB over 80 mismatch samples | `supply` |
-| selectivity from power-down | >= 10 dB | 11.18 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -31.6 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
+| trimmed codes (word, q) | | 1.8 GHz: 19, 7; 2.0 GHz: 9, 7 | `band_*` |
+| gain at centre | 30 to 36 dB | 27.57 dB (1.8 GHz), 31.02 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 10.88 / 10.27 dB, 12.16 / 13.54 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
+| peak error, any centre in the band | <= 35 MHz | at most 13 MHz (half the widest step); 8.8 MHz at worst over 1.8, 1.85, 1.9, 1.95, 2.0 GHz | `band_*`, `channels` |
+| NF | 2.5 dB | 2.84 dB, 2.95 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
+| next Q code's decay | must not oscillate | 112.1 dB, 72.3 dB per 40 ns | `band_*` |
+| supply current | 12 mA | 9.76 mA, 9.76 mA | |
+| power-down current, 85 C | <= 1 uA | 0.16 uA (tt), 1.31 uA (ff_cold) | `pd`; over the plan's budget at ff_cold, the fine bank's two drivers (`doc/failures.md`, 47); the limit is 2 uA |
+| supply ripple | >= 40 dB | >= 54.4 dB over 80 mismatch samples | `supply` |
+| selectivity from power-down | >= 10 dB | 10.26 dB | `function` |
+| IIP3 (stretch) | about -35 dBm | -32.7 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
 
 ## Using it
 
