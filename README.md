@@ -193,7 +193,10 @@ ff_cold, 85 C is 1.31 uA (1.32 before). The hold rows: 10.10 dB, 20.2 MHz and 52
 `scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
 above (6c5a3b8, 8 cores, the sign-off four runs at a time): 30.1 minutes of wall time,
 **107.0 CPU-minutes** in all (105.1 user, 2.0 system; the runs' own sum 104.2), the longest run
-7.5 minutes (wakeup, ff_cold). The hold bench added 5.0 minutes of runs; the CI of 7134e54,
+7.5 minutes (wakeup, ff_cold). A second clean-clone run, of 562dd1c (documents, the datasheet
+and `signoff/pending` changed; the same row table to the last digit): 24.8 minutes,
+**86.8 CPU-minutes** (85.2 user, 1.6 system; the runs' sum 83.7), the longest run 5.4 minutes
+(wakeup, ff_cold), on a quieter machine. The hold bench added 5.0 minutes of runs; the CI of 7134e54,
 before it, took 90.5 CPU-minutes (26.5 minutes of wall time, the longest run 7.2 minutes), and a
 second clean-clone run of the same design, 91d6355, 102.7. The fine bank first took it over
 the budget: the CI of 637d7d5 (eight runs at a time) took 153 CPU-minutes with wake-up runs of
