@@ -5,8 +5,8 @@
 * Ports: en   1.8 V CMOS enable (high = run), buffered by the in-block inverters
 *        vb   100 uA sourced into the LNA replica diode (1/30 of one LNA side)
 *        vcas ~1.25 V cascode-gate voltage for the LNA (the LNA decouples it)
-*        vbn  45 uA (tt 27 C) sourced into the pair DAC's reference diode in sqn_negres,
-*             rising about 1.1 %/K (x0.49 at -40 C, x2.0 at 85 C): the tank loss's slope
+*        vbn  42 uA (tt 27 C) sourced into the pair DAC's reference diode in sqn_negres,
+*             rising about 1.1 %/K (x0.50 at -40 C, x2.04 at 85 C): the tank loss's slope
 *        vbuf 100 uA sourced into the buffer sink's reference diode in sqn_buffer
 *        vdd vss
 *
@@ -16,7 +16,8 @@
 *   temperature as a constant-gm bias does.
 * PMOS on pfet_01v8_lvt: the standard pfet needs ~1.2 V Vsg at 25 uA, which on top of the
 *   NMOS diode (~0.8 V) and a cascode does not fit under 1.7 V. Mirror unit w=8 l=1 nf=2
-*   (25 uA at ~0.8 V Vsg); outputs are unit multiples on vp: vb 4, vbn 1 (plus its steep part), vbuf 4, vcas 2.
+*   (25 uA at ~0.8 V Vsg); outputs are unit multiples on vp: vb 4, vbn 1 (plus its steep
+*   part), vbuf 4, vcas 2.
 *   l=1 keeps the vp node small (loop settles in ~25 ns); the cascodes (w as the main
 *   device, l=0.5) on mp1, mp2, vb, vbn, vbuf hold the currents to about +-1 % over
 *   1.7 to 1.9 V (without them the loop's mp2 and the outputs gave +-2.7 %). mp1's
@@ -38,7 +39,8 @@
 *   Switching at the gates, not the sources, keeps the boost's end from kicking vp.
 * vbn (design review R4): its pull-down lets go ~67 ns after en (tt) (slow-falling node xd,
 *   long NMOS into a MIM), after the loop and the boost have settled, so the pair DAC's
-*   diode is charged from below by a settled 50 uA and rises without overshoot.
+*   diode is charged from below by its settled current (42 uA at tt) and rises without
+*   overshoot.
 * The two RC delays per corner (tb_bias through signoff/crossings.toml, schematic, ns after
 *   the en edge; boost end = bst falls, vbn release = pdn falls; settling of the LNA's vb
 *   current and the pair's vbn current to 1 %), and the pair's reference current (uA) at
@@ -46,14 +48,14 @@
 *                 tt  ss_cold ss_hot ff_cold ff_hot_lv ss_rclow ff_rchigh
 *     boost end   56    62     90     31       55        73       39
 *     vbn release 67    77    108     38       69        86       47
-*     vb to 1 %   91   140     93     63       76        93      114
-*     vbn to 1 %  82   104    125     53       90        98       77
+*     vb to 1 %   91   140     93     63       76        92      114
+*     vbn to 1 %  83   106    126     54       91       100       79
 *     ibn -40 C   21    19     19     26       25        48       16
 *     ibn  27 C   42    43     43     51       47       144       22
-*     ibn  85 C   86    84     84    115      103       249       34
-*   (tb_bias's stand-in diode; into the pair DAC's own diode 22, 45 and 91 uA at tt.)
-*   The steep part follows about the fourth power of the loop current, so the resistor corner moves
-*   it: with res low at ss it triples, with res high at ff it halves (failure notes, 50).
+*     ibn  85 C   86    84     84    115      103       242       34
+*   The steep part follows about the fourth power of the loop current, so the resistor
+*   corner moves it: with res low at ss it triples, with res high at ff it halves (failure
+*   notes, 50; design review R41).
 *   The long nfets slow down hot and in ss (ss_hot: 108 ns); the wake-up row (gain within
 *   1 dB in 200 ns) is judged at every corner and at the crossings (doc/crossings.md).
 * Delays: a long nfet (w=0.5 l=20, ~5 uA) discharges a MIM (xd 9.3x9.3 um, xb 8.7x8.7 um);
@@ -120,19 +122,21 @@ xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * ---- outputs (main l=1 on vp, cascode l=0.5 on vpc) ------------------------------------
 xmpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpbc vb vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
-* vbn, flat part: one mirror unit (25 uA at tt, the loop's own slope, about +0.3 %/K)
+* vbn, flat part: one mirror unit (24 uA at tt, the loop's own slope, about +0.3 %/K)
 xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpfc vbuf vpc pf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 * vbn, steep part (the pair's gm per code in step with the tank's loss, design review R29):
 *  a copy of the loop current (xnec, 25 uA) holds the lvt PMOS diode xpdl near its
-*  zero-temperature-coefficient point (Vsg 1.07 V at tt 27 C, within 10 mV over -40 to 85 C);
+*  zero-temperature-coefficient point (Vsg 1.07 V at tt 27 C, within 17 mV over -40 to 85 C);
 *  the standard-Vt PMOS xpeo at the same gate sits at its threshold (Vth 1.14, 1.03 and
-*  0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K (20 uA at tt 27 C, x0.09 at
-*  -40 C, x3.1 at 85 C). Both flavours move together at ss and ff: the 27 C part is 25 and
-*  23 uA there. xpdl's width sets the slope (where xpeo sits against its threshold), xpeo's
-*  width the part's share (failure notes, 49 and 50).
+*  0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K (18 uA at tt 27 C, x0.08 at
+*  -40 C, x3.3 at 85 C). Both flavours move together at ss and ff: the 27 C part is 23 and
+*  20 uA there. xpdl's width sets the slope (where xpeo sits against its threshold), xpeo's
+*  width the part's share (failure notes, 49 and 50). No cascode on xpeo or xnec: the steep
+*  part moves +-8 % over 1.7 to 1.9 V at tt (vbn +-4 %), which the trim, made at the part's
+*  own supply, takes up.
 xnec pg vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=4 ad=12.6875 as=12.6875 pd=88.95 ps=88.95

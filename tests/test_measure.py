@@ -222,9 +222,10 @@ def test_post_cli_fails_on_empty_dir(tmp_path):
 
 
 # ------------------------------------------------------- the worse of two, in both orders
-def run_post(kind, d):
+def run_post(kind, d, env=None):
     script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
-    r = subprocess.run([sys.executable, script, kind, str(d)], capture_output=True, text=True)
+    r = subprocess.run([sys.executable, script, kind, str(d)], capture_output=True, text=True,
+                       env=env)
     vals = {}
     for line in r.stdout.splitlines():
         k, v = line.split(" = ")
@@ -337,13 +338,17 @@ def test_function_worse_band_both_orders(tmp_path, first):
     assert v["sel_short_db"] == pytest.approx(10 + 20 * math.log10(0.3), abs=0.03)
 
 
-def write_ring(d, k, f, rate, tune, q):
-    """A ring from 10 ns on, growing (rate > 0) or dying (rate < 0) at rate nepers per s."""
-    t = np.arange(0, 80e-9 + 1e-12, 1 / f / 50)
+def save_ring(path, f, rate, t_end):
+    """A ring at f from 10 ns on, growing (rate > 0) or dying (rate < 0) at rate nepers per s,
+    stepped at T/50, written as the benches write their output pair."""
+    t = np.arange(0, t_end + 1e-12, 1 / f / 50)
     a = np.where(t > 10e-9, 1e-3 * np.exp(rate * (t - 10e-9)), 0.0)
     v = a * np.sin(2 * math.pi * f * t)
-    np.savetxt(d / f"safety_{k}.txt", np.column_stack([t, v / 2, -v / 2]),
-               header="time v(out_p) v(out_n)", comments=" ")
+    np.savetxt(path, np.column_stack([t, v / 2, -v / 2]), header="time v(out_p) v(out_n)", comments=" ")
+
+
+def write_ring(d, k, f, rate, tune, q):
+    save_ring(d / f"safety_{k}.txt", f, rate, 80e-9)
     (d / f"meta_safety_{k}.txt").write_text(
         f"ftarget {f}\nt_from 12e-9\nfloor0 1e-9\nfloor1 4.5e-9\ntune {tune}\nq {q}\n")
 
@@ -427,13 +432,10 @@ def test_iip3_blocks_post_missing_column_fails(tmp_path):
 
 # ------------------------------------------------------- the hold bench (trim at 27 C, judge hot or cold)
 def write_hold(d, band, f, rej_lo, rej_hi, peak, rate, judge=-40.0, trim=27.0):
-    """One band as benches/lib/hold1.sp writes it: a ring of q + 1 from 12 ns on at rate
-    nepers per s (negative: dying), and the figures at the judging temperature."""
-    t = np.arange(0, 60e-9 + 1e-12, 1 / f / 50)
-    a = np.where(t > 10e-9, 1e-3 * np.exp(rate * (t - 10e-9)), 0.0)
-    v = a * np.sin(2 * math.pi * f * t)
-    np.savetxt(d / f"hold_{band}.txt", np.column_stack([t, v / 2, -v / 2]),
-               header="time v(out_p) v(out_n)", comments=" ")
+    """One band as benches/lib/hold1.sp writes it: the ring of q + 1 (from 10 ns on, fitted
+    from 12 ns) at rate nepers per s (negative: dying), and the figures at the judging
+    temperature."""
+    save_ring(d / f"hold_{band}.txt", f, rate, 60e-9)
     (d / f"meta_hold_{band}.txt").write_text(
         f"ftarget {f}\ntemp_trim {trim}\ntemp_judge {judge}\nword 14\nq 8\nrej_lo_27 10.4\n"
         f"rej_hi_27 10.9\npeak_err_27 3.0\ngain 28.0\nrej_lo {rej_lo}\nrej_hi {rej_hi}\n"
@@ -441,18 +443,11 @@ def write_hold(d, band, f, rej_lo, rej_hi, peak, rate, judge=-40.0, trim=27.0):
 
 
 def run_hold(d, temp="-40"):
-    script = os.path.join(os.path.dirname(__file__), "..", "measure", "sqnmeas.py")
-    env = dict(os.environ)
-    env.pop("SIGNOFF_TEMP", None)
+    """The hold post with the corner's temperature temp in $SIGNOFF_TEMP (None: unset)."""
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_TEMP"}
     if temp is not None:
         env["SIGNOFF_TEMP"] = temp
-    r = subprocess.run([sys.executable, script, "hold", str(d)], capture_output=True, text=True,
-                       env=env)
-    vals = {}
-    for line in r.stdout.splitlines():
-        k, v = line.split(" = ")
-        vals[k] = float(v)
-    return r.returncode, vals
+    return run_post("hold", d, env)
 
 
 @pytest.mark.parametrize("first", [True, False])

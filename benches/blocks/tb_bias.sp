@@ -4,7 +4,9 @@
 * is sensed in its diode's drain (the current the consumer's mirror copies).
 *   vb  : LNA replica diode nfet w=10 l=0.15 nf=2, two branches 2 kohm poly + 3.3 pF MIM
 *         (the LNA gates through R_b) and 1 pF MIM
-*   vbn : pair-DAC reference diode nfet w=4 l=0.5 plus 0.4 pF MIM (15 tail-unit gates)
+*   vbn : the pair DAC's reference diode as sqn_negres draws it (two nfets w=2.5 l=1) plus
+*         0.4 pF MIM (15 tail-unit gates): the steep part of vbn has no cascode, so its
+*         current follows the diode's voltage
 *   vbuf: buffer-sink reference diode nfet w=5 l=0.5 plus 0.5 pF MIM (two sink gates)
 *   vcas: 2 pF MIM plus 0.5 pF (cascode gates)
 * en is driven through 1 kohm with 100 ps edges at the supply's level.
@@ -24,7 +26,8 @@ xrb2 vb g2 0 sky130_fd_pr__res_high_po w=1 l=5.7
 xcb2 g2 0 sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 xcb3 vb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vsn vbn dn 0
-xln dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln0 dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xln1 dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 vsf vbuf df 0
 xlf df vbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

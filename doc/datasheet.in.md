@@ -82,7 +82,7 @@ pair then cancels all of the tank's loss and the macro oscillates.
 ## Trim once, at 27 C
 
 The codes need not follow the die's temperature. The pair's reference current rises with
-temperature as the tank's loss does (about 1.1 % per K at tt: 22, 45 and 91 uA at -40, 27
+temperature as the tank's loss does (about 1.1 % per K at tt: 21, 42 and 86 uA at -40, 27
 and 85 C), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
 production at 27 C and hold the codes. The rows `hold_rej`, `hold_peak` and `hold_stable`
 judge that at each corner on the transistors (benches/hold.sp: the trim at 27 C at the

@@ -394,7 +394,7 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     transistor: `model/slope.py` on the block runs of `make tables` on c2b88e1, with the
     constant-gm bias, table in `doc/slope_constant_gm.md`; the pair's gm per code
     against its reference current and temperature, ngspice on `sqn_negres` with an ideal
-    reference at tt, ss and ff). A part trimmed at 27 C needs its gm per code x0.53 to x0.64
+    reference at tt, ss and ff, in plain ngspice: note 52). A part trimmed at 27 C needs its gm per code x0.53 to x0.64
     at -40 C and x1.34 to x1.46 at 85 C, about linear in temperature (zero near -130 C). The
     pair's units run in moderate inversion (gm/Id ~ 11), so their gm rises as the current to
     about the 0.6th power and falls ~0.3 %/K at a held current: the reference must go as
@@ -409,8 +409,8 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     `signoff sim signoff/susqen.toml hold --corner ss_cold,ss_hot,ff_cold`, schematic bias,
     extracted core; xpdl w = 2). The codes trimmed at 27 C at ss (1.8 GHz word 14 q 8, 2.0 GHz
     word 5 q 7) gave 9.74 and 9.49 dB at -40 C (10.28 and 10.52 dB at 27 C); ss_hot 10.09 dB,
-    ff_cold 12.05 dB. Cause: at ss the steep part carries a larger share at 27 C (36 of 57 uA,
-    against 30 of 55 at tt), so the current fell to x0.39 at -40 C where ss needs x0.46 (the
+    ff_cold 12.05 dB. Cause: at ss the steep part carries a larger share at 27 C (33 of 53 uA,
+    against 27 of 51 at tt), so the current fell to x0.39 at -40 C where ss needs x0.46 (the
     model's residual +0.6 codes at ss, -40 C). Fix: the diode xpdl widened to 2.2 um, which
     moves xpeo a little further below its threshold: the steep part's share falls and its
     slope rises; attempt 2 meets every hold row (ss_cold 10.10 dB, ss_hot 11.26 dB, ff_cold
@@ -431,3 +431,15 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     ring is read at the burst's amplitude (R35; note 41). Not changed: a part kept under the
     model's code does not oscillate on the transistors; `make safety` exits non-zero and its
     record stands.
+52. **Scratch runs outside signoff read the bias 6 % high.** The sizing runs behind notes 49
+    and 50 (the pair's gm against its reference, the bias's current against temperature) were
+    plain `ngspice -b` runs without signoff's start-up file, which sets `ngbehavior=hsa` for the
+    kit: the steep part came out 20 uA at tt, 27 C, against 18 uA under signoff (vbn 45 against
+    42 uA), while its ratios over temperature (x0.39 at -40 C at ss for the first cut) and the
+    Newton-iteration count that the pg capacitor mends (14.7 against 3.0 a step) are the same
+    under both. The figures in `spice/sqn_bias.spice`, the datasheet and notes 49 and 50 are now
+    from runs with signoff's start-up file (tb_bias through signoff, or `SPICE_USERINIT_DIR`
+    pointing at the same lines); the chosen sizes were judged only through signoff (the hold
+    runs, CI), so no row moved. Also mended: tb_bias loads vbn with the pair DAC's own
+    reference diode (two nfets w = 2.5 l = 1) instead of one w = 4 l = 0.5; its figures moved
+    by at most 3 % (vbn at 85 C, ss_rclow: 249 to 242 uA).
