@@ -196,7 +196,10 @@ above (6c5a3b8, 8 cores, the sign-off four runs at a time): 30.1 minutes of wall
 7.5 minutes (wakeup, ff_cold). A second clean-clone run, of 562dd1c (documents, the datasheet
 and `signoff/pending` changed; the same row table to the last digit): 24.8 minutes,
 **86.8 CPU-minutes** (85.2 user, 1.6 system; the runs' sum 83.7), the longest run 5.4 minutes
-(wakeup, ff_cold), on a quieter machine. The hold bench added 5.0 minutes of runs; the CI of 7134e54,
+(wakeup, ff_cold), on a quieter machine. A third, of 2e026c4 (the review's mends: comments and
+figures in the bias netlist, tb_bias's vbn load, tests; the same row table to the last digit):
+20.5 minutes, **72.5 CPU-minutes** (71.0 user, 1.4 system; the runs' sum 69.8), the longest run
+4.4 minutes (iip3, tt); the datasheet comes from this run. The hold bench added 5.0 minutes of runs; the CI of 7134e54,
 before it, took 90.5 CPU-minutes (26.5 minutes of wall time, the longest run 7.2 minutes), and a
 second clean-clone run of the same design, 91d6355, 102.7. The fine bank first took it over
 the budget: the CI of 637d7d5 (eight runs at a time) took 153 CPU-minutes with wake-up runs of
