@@ -9,43 +9,53 @@ CORNER ?= tt
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder layout extracted layout-png tables slope safety datasheet clean
+.PHONY: sim test measure-tests signoff pending blocks iip3-blocks crossings ladder wiring layout extracted layout-png tables slope safety datasheet clean
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the 2.0 GHz band bench at typical: trim, gain, peak, rejection, NF, supply current
 sim: extracted
 	$(SIGNOFF) sim signoff/susqen.toml band_2g0 --corner $(CORNER)
 
-# measurement tests, then the whole sign-off, then the list of what is still open (printed
-# whatever the verdict); the exit status is the tests' and the sign-off's
+# measurement tests, then the whole sign-off (each drawn block alone, then the macro), then
+# the list of what is still open (printed whatever the verdict); the exit status is the
+# tests' and the sign-off's
 test: measure-tests extracted
-	@status=0; $(SIGNOFF) run -j $(JOBS) signoff/core.toml || status=$$?; \
-	$(SIGNOFF) run -j $(JOBS) signoff/susqen.toml || status=$$?; \
+	@status=0; for c in core $(DRAWN) susqen; do \
+	  $(SIGNOFF) run -j $(JOBS) signoff/$$c.toml || status=$$?; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# the drawn core: layout/sqn_core.tcl in Magic with the kit's device generators -> GDS
-layout: build/layout/sqn_core.gds
+# the drawn blocks: Magic with the kit's device generators -> GDS; the core by
+# layout/sqn_core.tcl, each other block by its layout/part_BLOCK.tcl through layout/block.tcl,
+# which reads the sizes from the block's schematic (so a size is changed in one place)
+DRAWN := lna bias buffer
+LAYOUTS := build/layout/sqn_core.gds $(DRAWN:%=build/layout/sqn_%.gds)
+layout: $(LAYOUTS)
 build/layout/sqn_core.gds: layout/sqn_core.tcl layout/part_capbank.tcl layout/part_negres.tcl
-	@mkdir -p build/layout
+	@mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sqn_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -30 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -30 build/layout/magic.log; exit 1; }
+build/layout/sqn_%.gds: layout/part_%.tcl layout/block.tcl layout/sizes.tcl spice/sqn_%.spice
+	@mkdir -p build/layout && rm -f $@
+	SQN_BLOCK=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/block.tcl > build/layout/magic_$*.log 2>&1 \
+	  || { tail -30 build/layout/magic_$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -30 build/layout/magic_$*.log; exit 1; }
 
 # the netlist that signoff/susqen.toml simulates for the drawn core (its key `extracted`):
 # signoff's own extraction of the core (C only), with each transistor's parallel fingers
 # written as one device of m fingers (layout/merge_fingers.py); signoff matches it against the
 # schematic again and holds it to Magic's capacitance
-extracted: build/extracted/sqn_core.merged.spice
-build/extracted/sqn_core.merged.spice: build/layout/sqn_core.gds layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/core.toml sqn_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/sqn_core.spice $@
+# (each drawn block the same way, from its own configuration signoff/BLOCK.toml)
+extracted: build/extracted/sqn_core.merged.spice $(DRAWN:%=build/extracted/sqn_%.merged.spice)
+build/extracted/sqn_%.merged.spice: build/layout/sqn_%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml sqn_$*
+	$(PYTHON) layout/merge_fingers.py build/extracted/sqn_$*.spice $@
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extracted
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/susqen.toml
+	for c in core $(DRAWN) susqen; do $(SIGNOFF) run signoff/$$c.toml || exit 1; done
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
@@ -68,6 +78,23 @@ iip3-blocks: extracted
 # the code-to-peak table of the whole macro at the four corners (placing the ladder)
 ladder: extracted
 	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
+
+# wiring resistance (outside CI, a few minutes): the whole macro at the tt trim's codes with
+# every drawn block from Magic's resistance extraction, against the signed-off netlists (C-only
+# extractions, the parent's estimates); Magic writes room-temperature sheet values at every
+# corner, so tt only; the table goes to doc/wiring.md
+WIRING_AT := word_1g8=19 q_1g8=8 word_2g0=9 q_2g0=7
+wiring: extracted
+	@rm -rf build/wiring && mkdir -p build/wiring
+	for b in core $(DRAWN); do \
+	  sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/$$b.toml > build/wiring/$$b.toml && \
+	  $(SIGNOFF) extract build/wiring/$$b.toml sqn_$$b && \
+	  mv build/extracted/sqn_$$b.spice build/wiring/sqn_$$b.rc.spice && \
+	  $(SIGNOFF) extract signoff/$$b.toml sqn_$$b || exit 1; done
+	$(SIGNOFF) sim signoff/crossings.toml wiring --corner tt $(WIRING_AT:%=--at %) --out build/wiring/est
+	$(PYTHON) scripts/wiring.py build/wiring/est/spec/wiring/tt_* build/wiring doc/wiring.md \
+	  "make wiring on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
+	  "$(WIRING_AT)"
 
 # the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
 # every block's bench, both band benches, the channels, the wake-up and the hold at slow and cold, fast

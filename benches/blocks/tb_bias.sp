@@ -42,7 +42,7 @@ ven en 0 pwl(0 0 1u 0 1.0001u {vdd} 10u {vdd})
 ren en en_i 1k
 
 .save i(vsb) i(vsn) i(vsf) v(vb) v(vbn) v(vbuf) v(vcas) i(vdd) v(xdut.eni) v(xdut.pdn)
-+ v(vdd) v(xdut.vp) v(xdut.vn) v(xdut.ks) v(xdut.bst) @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
++ v(vdd) v(xdut.vp) v(xdut.vn) v(xdut.ks) v(xdut.bst)
 
 .control
 set num_threads=1
@@ -142,16 +142,16 @@ echo "release_others_ns = $&rele"
 echo "release_vbn_ns = $&reln"
 echo "vbn_overshoot_mv = $&osmv"
 echo "ibn_overshoot_pct = $&ospc"
-* start-up kick: current in its en-gated device
-let ik = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
-meas tran ikpk max ik from=1u to=1.5u
-meas tran ikpd max ik from=0.5u to=0.99u
-let ikpkua = ikpk*1e6
-let ikpdna = ikpd*1e9
-let ikend = ik[n]*1e9
-echo "kick_peak_ua = $&ikpkua"
-echo "kick_end_na = $&ikend"
-echo "kick_pd_na = $&ikpdna"
+* start-up kick: its gate node ks (the kick conducts while ks is high); a net, not a device
+* current, so that the bench reads the drawn bias's extraction as well as the schematic
+let ks = v(xdut.ks)
+meas tran kspk max ks from=1u to=1.5u
+meas tran kspd max ks from=0.5u to=0.99u
+let kspdmv = kspd*1e3
+let ksend = ks[n]*1e3
+echo "kick_gate_peak_v = $&kspk"
+echo "kick_gate_end_mv = $&ksend"
+echo "kick_gate_pd_mv = $&kspdmv"
 set ibref = "$&ib"
 set inref = "$&in"
 set ifref = "$&if"
@@ -162,7 +162,7 @@ alter @vdd[pwl] = [ 0 0 2u $vs 10u $vs ]
 alter @ven[pwl] = [ 0 0 2u $vs 10u $vs ]
 tran 0.5n 4u
 let n = length(time) - 1
-let ik = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
+let ks = v(xdut.ks)
 let r1 = i(vsb)[n]/$ibref
 let r2 = i(vsn)[n]/$inref
 let r3 = i(vsf)[n]/$ifref
@@ -188,13 +188,12 @@ echo "ramp_ib_within_1pct_ns = $&s1"
 echo "ramp_ibn_within_1pct_ns = $&s2"
 echo "ramp_ibuf_within_1pct_ns = $&s3"
 echo "ramp_vcas_within_1pct_ns = $&s4"
-meas tran ikpk max ik
-let ikpkua = ikpk*1e6
-let ikend = ik[n]*1e9
-echo "ramp_kick_peak_ua = $&ikpkua"
-echo "ramp_kick_end_na = $&ikend"
-let ikth = ikpk/100
-meas tran tkoff when ik=ikth fall=last
+meas tran kspk max ks
+let ksend = ks[n]*1e3
+echo "ramp_kick_gate_peak_v = $&kspk"
+echo "ramp_kick_gate_end_mv = $&ksend"
+let ksth = vsup/2
+meas tran tkoff when ks=ksth fall=last
 let tkoffns = tkoff*1e9
 echo "ramp_kick_off_at_ns = $&tkoffns"
 

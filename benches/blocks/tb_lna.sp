@@ -13,7 +13,7 @@
 .include spice/sqn_coil.spice
 .include spice/sqn_lna.spice
 .options sparse
-.param vsup={vdd} vcasv=1.25 lgv=11.8n lsv=0.9n cbw=32
+.param vsup={vdd} vcasv=1.25 lgv=11.65n lsv=1.05n cbw=32
 * C_B = cbw x cbw um MIM (~2.03 fF/um2): 32 x 32 ~ 2.1 pF, resonates Lg + Ls with Cgs_tot
 
 vsig vs 0 dc 0 ac 1
@@ -70,19 +70,8 @@ echo "supply_ma = $&ilna_ma"
 echo "(supply_ma: both drains plus the 100 uA replica current)"
 let iside = -i(vdp)*1e3
 echo "i_side_p_ma = $&iside"
-let gm1 = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm]
-let cgg1 = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[cgg]
-let gm2 = @m.xlna.xm2p.msky130_fd_pr__nfet_01v8[gm]
-let gm1_ms = gm1*1e3
-let cgg1_ff = cgg1*1e15
-echo "gm_m1_ms = $&gm1_ms"
-let gm2_ms = gm2*1e3
-echo "gm_m2_ms = $&gm2_ms"
-echo "cgg_m1_ff = $&cgg1_ff"
 let vds1 = v(xlna.xp) - v(s_p)
 echo "vds_m1_v = $&vds1"
-let vdsat1 = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-echo "vdsat_m1_v = $&vdsat1"
 * ---------------- AC: Gm, S11 ----------------
 ac lin 21 1.8e9 2.0e9
 let idiff = (i(vmp) - i(vmn))/2
@@ -138,18 +127,13 @@ let tot = onoise_spectrum[1] + src[1]
 let sh_src = src[1]/tot
 let sh_lg = (onoise_r.xlgp.rw[1] + onoise_r.xlgn.rw[1])/tot
 let sh_ls = (onoise_r.xlsp.rw[1] + onoise_r.xlsn.rw[1])/tot
-let sh_rb = (onoise_r.xlna.xrbp.rbody[1] + onoise_r.xlna.xrbp.rhead[1] + onoise_r.xlna.xrbn.rbody[1] + onoise_r.xlna.xrbn.rhead[1])/tot
-let sh_m1 = (onoise.m.xlna.xm1p.msky130_fd_pr__nfet_01v8[1] + onoise.m.xlna.xm1n.msky130_fd_pr__nfet_01v8[1])/tot
-let sh_m2 = (onoise.m.xlna.xm2p.msky130_fd_pr__nfet_01v8[1] + onoise.m.xlna.xm2n.msky130_fd_pr__nfet_01v8[1])/tot
-let sh_rep = (onoise.m.xlna.xmr1.msky130_fd_pr__nfet_01v8[1] + onoise.m.xlna.xmr2.msky130_fd_pr__nfet_01v8[1])/tot
 let sh_vcas = onoise_rcs[1]/tot
+* the block's own devices as one share: the extraction renames them
+let sh_lna = 1 - sh_src - sh_lg - sh_ls - sh_vcas
 echo "noise_share_1g9_source = $&sh_src"
 echo "noise_share_1g9_lg = $&sh_lg"
 echo "noise_share_1g9_ls = $&sh_ls"
-echo "noise_share_1g9_rb = $&sh_rb"
-echo "noise_share_1g9_m1 = $&sh_m1"
-echo "noise_share_1g9_m2 = $&sh_m2"
-echo "noise_share_1g9_replica = $&sh_rep"
+echo "noise_share_1g9_lna = $&sh_lna"
 echo "noise_share_1g9_vcas_r = $&sh_vcas"
 * ---------------- drain output admittance (per side, input at rest) ----------------
 * drains driven differentially (+1/-1), as the tank drives them: vcas is then a virtual

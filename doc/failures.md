@@ -443,3 +443,47 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     runs, CI), so no row moved. Also mended: tb_bias loads vbn with the pair DAC's own
     reference diode (two nfets w = 2.5 l = 1) instead of one w = 4 l = 0.5; its figures moved
     by at most 3 % (vbn at 85 C, ss_rclow: 249 to 242 uA).
+53. **The drawn LNA read 3.5 ohm less input resistance, and the 2.0 GHz trim's S11 missed
+    -10 dB** (the stretch row s11_2g0; every block extracted, `signoff sim
+    signoff/susqen.toml band_1g8 band_2g0` at the four corners). The LNA's own row
+    (`benches/blocks/lna_zin.sp`, extracted) read 51.8 ohm a side at tt against 55.35 ohm on
+    the schematic, and 3.4 to 4.0 ohm less at ss_hot and ff_cold; S11 at the 2.0 GHz trim was
+    -9.95, -9.72 and -9.34 dB at tt, ss_hot and ss_cold. Cause: the drawn gate wiring adds
+    about 24 fF to vss, 29 fF to the source and 25 fF to the node between the devices, which
+    lowers wT_eff (a first drawing, with twelve gate bars and wide metal2, read 4.6 ohm less;
+    shared gate bars between rows and 0.4 um bars brought it to 3.5). Fix: Ls 0.9 to 1.05 nH
+    and Lg 11.8 to 11.65 nH (the same sum, so C_B and the gate's RC stay): 55.5 ohm at tt,
+    S11 at worst -10.37 dB (ss_cold). Cost: 0.3 to 0.4 dB of gain at the 2.0 GHz trim.
+54. **The hold row missed at ss_cold with every block drawn** (attempt 3 of the hold rows).
+    With the drawn LNA, bias and buffer the 1.8 GHz codes trimmed at 27 C at ss (word 13, q
+    9) gave 10.51 dB at 27 C but 9.82 dB at -40 C, and 11.18 dB at 85 C: the reference's slope
+    was a little too steep for ss. Fix: the steep part's diode xpdl widened from 2.2 to 2.4 um
+    (the same direction as note 50): ss_cold 10.46 dB, tt 10.44, ss_hot 11.17, ff_cold 12.66
+    (`signoff sim signoff/susqen.toml hold` at the four corners). The pair's reference at tt,
+    27 C falls from 42.2 to 36.6 uA (the bias's own row, drawn), and the tt trims take one Q
+    code more (1.8 GHz q 8, 2.0 GHz q 7).
+55. **Drawing the three blocks: rule and match failures on the way.** LNA: Magic refused
+    contact rows painted over the generator's contacts in a subcell ("can't abut or partially
+    overlap"; the device is now drawn into the row cell), met3.6 and via3.1 on small via
+    stacks (0.28 um boxes and a metal3 patch), capm.11 (the source bus moved 1.2 um from the
+    MIM); two half-width cascode replica fingers moved each side's current by +1 %, so the
+    cascode part of the replica stays one finger on the axis. Bias: a row centred on a 2.5 nm
+    offset lost a via3 cut and left a MIM's bottom plate open in LVS (row origins snapped to
+    10 nm), nwell.2a in 50 places (the row well reaches the row's top), m3.6 on the tap bars'
+    via stacks, LU.3 for xpeo's 17.5 um fingers (an n-tap column beside any pfet finger over
+    12 um), capm.11 (the MIMs lifted 0.9 um), and m2.2 in the fault's build only (strap vias
+    skip 1.2 um around the vdd spine). Buffer: a met1.2 notch at the diode's drain-to-gate
+    bridge, met3.6 at the follower's gate via stack (0.8 um via arrays, which also cut its
+    resistance from 11.7 to 2.8 ohm), and a vss label on the ring's left side that gave the n
+    switch's return 10 ohm against 5 on the p side (the label moved to the axis).
+56. **A broken layout script left a stale GDS that `make` accepted.** Magic exits 0 after a Tcl
+    error in its script, so a part script that failed half-way kept the old
+    `build/layout/sqn_BLOCK.gds`, which `test -s` passed. Fix: `layout/block.tcl` catches the
+    drawing's error and quits with status 1, and every layout rule removes its target before
+    Magic runs.
+57. **The block benches read schematic device names.** tb_lna took the input devices' gm, Cgg
+    and vdsat and each device's noise by instance name, tb_bias the kick's drain current;
+    with the drawn blocks extracted, the devices are Magic's (X0, X1, ...) and the vectors do
+    not exist. Fix: tb_lna gives the block's own devices as one noise share (the rest of the
+    output noise after the source, the coils and the vcas resistor) and the node x's voltage;
+    tb_bias reads the kick's gate node ks, a net, which the extraction keeps.

@@ -1,0 +1,261 @@
+# Susqen design notes
+
+These notes give the derivations behind the sizes in the block netlists under `spice/`, with
+the figures that confirmed them. The datasheet gives what the macro does; this document says
+why each block is built the way it is. The reference for the technique is Christensen, *Low
+Power RF Filtering for CMOS Transceivers* (the LNA in ch. 2, Q enhancement in ch. 5, the front
+end in ch. 6). Figures name the run that made them and whether it simulated schematics or
+extracted layouts.
+
+## Device rules
+
+Every MOS carries its junction areas, because the kit's models default them to zero. With
+nf fingers of width wf = w/nf and source and drain strips 0.29 um long, shared between
+fingers:
+
+    ad = as = 0.29 w (nf + 1) / (2 nf)        pd = ps = (nf + 1)(wf + 0.29)
+
+The drawn blocks are simulated from their extraction, which carries the drawn junctions
+instead.
+
+| part | measured value (tt, 27 C) |
+|---|---|
+| `res_high_po`, w = 0.35 | R = 995 ohm/um x l + 960 ohm (ends) |
+| `cap_mim_m3_1` | 2.03 fF/um2 (20 x 20 um = 812 fF at 1.9 GHz) |
+| `res_generic_m5` | 27.75 mohm per square |
+
+## Input network and LNA (`sqn_input`, `sqn_lna`)
+
+Each input drives its own inductively degenerated NMOS cascode. The parent's `sqn_input` holds,
+per side, the DC block C_B (a 32 x 32 um MIM, 2.1 pF, bottom plate on the pin side), the gate
+coil Lg = 11.65 nH and the source coil Ls = 1.05 nH. The drains are the tank nodes, held at
+vdd by the tank coils. There is no tail, so the two sides share nothing but their bias.
+
+### Match
+
+The real part of the input impedance per side at 1.9 GHz is
+
+    Re Zin = wT_eff Ls + R_Lg + R_Ls
+
+which read 37 + 17.6 + 1.3 = 56 ohm on the schematic with Ls = 0.9 nH (the block testbench
+at tt read 55.4 ohm), wT_eff = 41e9 rad/s being what that measured Re Zin gives. The device
+alone has gm/Cgs = 46 mS / 0.8 pF = 57e9 rad/s; its overlap and Cgd lower the effective
+figure. C_B resonates the rest of Lg + Ls with Cgs near 1.9 GHz. No external gate-source
+capacitance (thesis, sec. 2.4) is used: the 3 mA device, sized for gm, already lands at
+wT_eff Ls = 37 ohm, and extra Cgs only lowered Gm and raised the noise figure (a w = 450
+device needed a 130 fF MIM there and gave a worse NF).
+
+The drawn LNA's gate wiring adds about 24 fF to vss, 29 fF to the source and 25 fF to the
+node between the devices, which lowered Re Zin by 3.5 ohm a side at every corner (the block's
+own row, extracted: 51.8 ohm at tt with Ls = 0.9 nH). With every block extracted, the 2.0 GHz
+trim's S11 then missed -10 dB at tt, ss_hot and ss_cold (worst -9.34 dB at ss_cold). Ls went
+to 1.05 nH and Lg to 11.65 nH, the same sum, which brings the drawn block back to 55.5 ohm at
+tt (51.4 at ff_cold, 60.6 at ss_hot) and S11 to -10.37 dB at worst (ss_cold).
+
+Re Zin is centred above 50 ohm on purpose. In the macro the tank reaches the gate through the
+input device's Cgd, and below the tank's resonance (across the band with the codes trimmed
+for 2.0 GHz) its inductive side takes 4 to 9 ohm a side off Re Zin. The gate coil's loss
+also falls to about 11 ohm at ff_cold. With Lg = 12 nH and Ls = 0.7 nH (48 ohm, schematic)
+the 2.0 GHz trim's S11 missed -10 dB at ff_cold (Re Zin 37 ohm a side) and at ss_cold (the
+lowest input resonance, 1.85 GHz). Each 0.1 nH of Ls adds 2.5 to 3.5 ohm a side, and Lg falls by
+the same amount, so Lg + Ls, C_B and the gate's RC stay. On the schematic an AC sweep at the
+trimmed codes found the optimum flat over Lg = 11.6 to 12 nH with Ls = 0.85 to 1.0 nH, at a
+cost of 8 % of Gm (0.5 to 0.7 dB of gain) and up to 0.1 dB of NF (ss_hot) against 0.7 nH.
+
+Lg + Ls = 12.7 nH is the top of the plan's range. The gate's bias RC, R_b (C_B + Cgs) of
+15 ns or less, wants C_B small and so more inductance, and the larger R_b that this allows
+lowers its noise more than the coil's extra 1.6 ohm adds. The transconductance from the
+available voltage v_s/2 to the differential drain current is about wT_eff / (100 w0).
+
+### Devices
+
+| device | size | reason |
+|---|---|---|
+| input `xm1p`, `xm1n` | w = 600, l = 0.15, 180 fingers of 3.33 um | gm = 46 mS at 3 mA (gm/Id = 15, where gm flattens with w), Cgs = 0.8 pF |
+| cascode `xm2p`, `xm2n` | w = 210, 30 fingers of 7 um | NF moves under 0.02 dB from w = 200 to 360, so it is kept small |
+| gate bias `xrbp`, `xrbn` | `res_high_po` w = 0.35, l = 4.2 (5.1 kohm) | R_b (C_B + Cgs) = 5.1 k x 2.9 pF = 15 ns |
+| replica `xmr1`, `xmr3`, `xmr2` | 1/30 of one side, same fingers: the input part as two halves of 3 fingers, the cascode part one finger | 100 uA into vb sets 3 mA a side |
+| `xcvc` | MIM 31 x 31 um (2 pF) | grounds the cascode gates for the common mode |
+
+The large Cgs of the 600 um device lets C_B shrink to 2.1 pF. That is less charge for the
+100 uA bias to bring at wake-up (the gate reaches 1 % in about 80 ns, against 100 ns with
+w = 540 and C_B = 2.9 pF) and allows a larger R_b at the same NF. R_b's noise reaches the
+gate as |Zs,gate|^2 / (50 R_b), about 0.06 added to F.
+
+The cascode's drain loads the tank with about 136 fF in parallel with 2.1 kohm a side at
+1.9 GHz (differential drive; the drain junction is lossy through the kit's body resistors);
+w = 360 would add 90 fF. Node x between the devices sits at about 0.44 V (vdsat of the input
+device 0.07 V), and its pole is far above 2 GHz.
+
+### Bias
+
+The replica is an input device and a cascode at 1/30 of one side, stacked as a diode whose
+gate is vb, so it takes the bias block's 100 uA at the same drain voltage as the main input
+devices (its drain node sits under the same vcas). Each side then runs 30 x 100 uA = 3 mA. A
+plain Vds = Vgs mirror would err by 15 to 30 % at l = 0.15. R_b feeds each gate from vb.
+vb has no capacitor: the replica's and the bias block's noise reach both gates alike (common
+mode) and cancel in the differential drain current (a `.noise` run gave a share under
+1e-30), while 1 pF there would add 0.7 pC to the 4 pC that the 100 uA must bring to the
+gates at wake-up. The vcas capacitor is small for the same reason: the bias block's vcas
+source (about 2 kohm) charges it with a time constant of about 5 ns, and 10 pF there moved
+neither Gm nor NF, because differentially the two cascode gates cancel.
+
+In power-down the bias block pulls vb and vcas to vss, which turns both stacks and the
+replica off, so the LNA needs no switch of its own. Its `en` and `vdd` pins connect to
+nothing inside.
+
+### Gate resistance
+
+Each input finger is 3.33 um wide and contacted at both ends, so the gate resistance is
+48 ohm/sq x (3.33 / 0.15) / (12 x 180) = 0.5 ohm, 1 % of 50 ohm (thesis, sec. 2.8.2). The
+kit's model carries no gate resistance, so this holds only because the layout contacts both
+ends.
+
+## Bias (`sqn_bias`)
+
+The bias is a constant-gm self-biased mirror (a beta multiplier) on a kit poly resistor, with
+power-down, a start-up kick, a charge boost for the LNA's heavy gate network and a late
+release of the pair's reference.
+
+| output | current or voltage at tt, 27 C | load |
+|---|---|---|
+| `vb` | 100 uA sourced | the LNA's replica diode (1/30 of a side) |
+| `vcas` | 1.25 V, about 2 kohm | the LNA's cascode gates and their 2 pF |
+| `vbn` | 42 uA sourced, about +1.1 %/K | the pair DAC's reference diode in `sqn_negres` |
+| `vbuf` | 100 uA sourced | the buffer's sink diode |
+
+### Loop
+
+The PMOS mirror mp1/mp2 is 1:1. The NMOS mn2 (one unit, a diode) and mn1 (four units) with
+rs in mn1's source give, for K = 4,
+
+    gm(mn2) = 2 (1 - 1/sqrt(K)) / rs = 1 / rs
+
+and I_loop = 25 uA at tt with rs = 3.7 kohm (`res_high_po` w = 0.69, l = 7.6, heads
+included). I_loop goes as 1 / (un Cox rs^2), so it rises with temperature as a constant-gm
+bias does. The loop's series switches sw1 and sw2 sit at the NMOS sources, where they get
+full gate drive at 1.7 V; equal switches carrying equal currents drop equal voltages, so
+their resistance cancels in the loop.
+
+The PMOS are `pfet_01v8_lvt`. The standard pfet needs about 1.2 V of Vsg at 25 uA, which on
+top of the NMOS diode (0.8 V) and a cascode does not fit under 1.7 V. The mirror unit is
+w = 8, l = 1, 2 fingers (25 uA at about 0.8 V of Vsg), and every output is a multiple of it on
+vp: vb 4 units, vbn 1 (plus its steep part), vbuf 4, vcas 2. The length l = 1 keeps vp's
+capacitance small, so the loop settles in about 25 ns.
+
+Cascodes (the unit's width, l = 0.5) on mp1, mp2, vb, vbn and vbuf hold the currents within
+about 1 % over 1.7 to 1.9 V; without them the loop and the outputs moved 2.7 %. mp1's cascode
+sits inside its diode (mp1's gate at the cascode's drain), so every mirror device sees the
+same source-drain voltage (about 0.4 V). The cascode gate vpc = vdd - 1.13 V comes from half
+a copy of the loop current (mncp) into a narrow lvt diode (mpcd, w = 2, l = 2).
+
+vcas is 50 uA into two stacked lvt NMOS diodes (w = 20, l = 0.5, about 0.6 V each): 1.25 V
+from about 2 kohm. It has no cascode, because 1.25 V leaves no room at 1.7 V and its current
+only sets a diode voltage.
+
+### The pair's reference and its slope
+
+vbn is one flat mirror unit (24 uA at tt, the loop's own slope, about +0.3 %/K) plus a steep
+part that gives the pair's gm per code the temperature slope of the tank's loss, so a Q code
+trimmed at 27 C holds from -40 to 85 C. A copy of the loop current (xnec, 25 uA) holds the lvt
+PMOS diode xpdl near its zero-temperature-coefficient point (Vsg = 1.07 V at tt, 27 C, within
+17 mV over -40 to 85 C). The standard-Vt PMOS xpeo at the same gate sits at its threshold
+(1.14, 1.03 and 0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K: 18 uA at tt,
+27 C, x0.08 at -40 C and x3.3 at 85 C. Both flavours move together at ss and ff, where the
+steep part is 23 and 20 uA at 27 C. xpdl's width sets the slope (where xpeo sits against its
+threshold) and xpeo's width its share.
+
+The steep part has no cascode. It moves 8 % over 1.7 to 1.9 V at tt (vbn 4 %), which the
+trim, made at the part's own supply, takes up. Its gate pg is decoupled to vdd by 0.2 pF
+(xcpg), which holds xpeo's Vsg through supply ripple; without it the whole macro's
+transients took 14 Newton iterations a step instead of 3. The steep part goes as about the
+fourth power of the loop current, so it follows the resistor's corner: with low resistors at
+ss it triples, with high resistors at ff it halves.
+
+### Power-down, kick, boost and release
+
+With en low, sw1 and sw2 open the loop, vp and vpc are pulled to vdd (every mirror PMOS and
+its cascode at Vsg = 0, which leaks less at ff, 85 C than one device), pg to vdd, and vn, vb,
+vbuf, vcas and vbn to vss. The boost gates sit at vdd and the kick has en in series, so no
+current path is left. The pfets whose output sits low in power-down use l = 0.3, because a
+w = 1, l = 0.15 pfet leaks about 50 nA at ff, 85 C.
+
+The start-up kick: mns copies half of mn2's current against a 2 uA pull-up (mpk) that only en
+turns on. While the loop is dead, its sense node ks is high and mk1 and mk3 (through mk2,
+gated by en) pull vp and vpc down; once the loop runs, mns pulls ks to about 15 mV and the
+kick is off (under 1 nA). The kick devices are w = 0.42, l = 0.5 (about 100 uA peak); stronger
+kicks overshoot vn and lengthen the tail.
+
+The boost: for about 50 ns after en (the delay node xb) the gates of mbb and mbc, short-length
+copies that roughly double the charge current, join vp, so vb (7.6 pF of LNA gate network)
+and vcas (2.5 pF) charge in time. Switching at the gates, not the sources, keeps the boost's
+end from kicking vp. Each boost source has a cascode on vpc, so in power-down the stack leaks
+ten times less than one short lvt device (0.33 uA at ff, 85 C without it).
+
+vbn's pull-down lets go about 67 ns after en at tt (the slow-falling node xd), after the loop
+and the boost have settled, so the pair DAC's diode is charged from below by its settled
+current and rises without overshoot. Each delay is a long nfet (w = 0.5, l = 20, about 5 uA)
+discharging a MIM (xd 9.3 x 9.3 um, xb 8.7 x 8.7 um); a small pfet recharges it at once, so
+power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model has
+Pclm < 0, where ngspice stops.
+
+The delays and the pair's reference per corner (tb_bias through `signoff/crossings.toml`,
+schematic bias; ns after the en edge, settling to 1 %; reference current in uA at the
+corner's process and supply):
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot_lv | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| boost end | 56 | 62 | 90 | 31 | 55 | 73 | 39 |
+| vbn release | 67 | 77 | 108 | 38 | 69 | 86 | 47 |
+| vb to 1 % | 91 | 140 | 93 | 63 | 76 | 92 | 114 |
+| vbn to 1 % | 83 | 106 | 126 | 54 | 91 | 100 | 79 |
+| ibn at -40 C | 21 | 19 | 19 | 26 | 25 | 48 | 16 |
+| ibn at 27 C | 42 | 43 | 43 | 51 | 47 | 144 | 22 |
+| ibn at 85 C | 86 | 84 | 84 | 115 | 103 | 242 | 34 |
+
+The long nfets are slow hot and at ss (vbn release 108 ns at ss_hot); the wake-up row is
+judged at every corner and at the crossings.
+
+## Output buffer (`sqn_buffer`)
+
+Each tank node drives an NMOS source follower into 300 fF (the mixer's input), with a switched
+current sink (thesis, sec. 6.5.5). There is no capacitive divider, so the whole tank swing
+reaches the output.
+
+| device | size | reason |
+|---|---|---|
+| follower `xmfp`, `xmfn` | w = 40, l = 0.15, 8 fingers | gm + gmb = 13 mS puts the output pole at 6 GHz (3 f0) with 300 fF plus its own Cgs; 2 mA at gm/Id = 8 |
+| sink `xmsp`, `xmsn` | w = 80, l = 0.5, 40 fingers of 2 um | 20:1 mirror of the diode; l = 0.5 for output resistance and matching |
+| diode `xmd` | w = 4, l = 0.5, 2 fingers | the same finger as the sinks, so the ratio is set by units |
+| switch `xmep`, `xmen` | w = 40, l = 0.15, 8 fingers | 25 mV at 2 mA; holds the sink off in power-down |
+
+At tt the sinks run 1.58 mA a side (tb_buffer: 3.26 mA from vdd with the 100 uA
+reference), under the 2 mA that the ratio alone gives; the gain hardly depends on it (a sink
+at half its fingers moves it by 0.1 dB at ss_hot). The follower's gate sits at vdd, so the
+output rests at about vdd - Vgs (with body effect), 0.83 V at tt, leaving the sink about
+0.8 V of headroom. The diode's overdrive stays near 0.35 V, so
+the sink keeps more than 0.2 V of saturation margin. The two sides' currents set the buffers'
+common gain, which is why the sinks are long. With a capacitive load the follower's input
+conductance is negative (about -0.15 mS a side); it is counted in the tank's budget.
+
+## Parent's estimates (`susqen`)
+
+The parent holds what no drawn block's extraction contains yet: C_B and its wires, the wires
+between blocks, and the coils. Each is marked est. in `spice/susqen.spice`.
+
+| estimate | value | what it stands for |
+|---|---|---|
+| C_B bottom plate | 45 fF a side | 2 % of 2.1 pF plus perimeter |
+| pin to C_B wire | 30 fF a side | |
+| tank wires | 30 fF a tank node | LNA drain to core, core to buffer gate (thick metal, about 150 um) |
+| output wires | 20 fF a side | buffer output to the macro's pins |
+| core straps | 0.513 ohm a side, `res_generic_m5` w = 4, l = 73 | the core's tank straps and joins (below) |
+
+The core's straps estimate: its metal5 tank straps (4 um wide, fed from their bottom end at
+the ports, each unit drawing current where it sits), the MIMs' and units' joins and the bank
+switches' contacts. The core alone at tt and 1.9 GHz with the pair off gave, by hand from the
+layout, 0.24 / 0.18 ohm (tp / tn) at tune word 0 and 0.45 / 0.41 ohm at word 28; Magic's
+resistance extraction of the core, run once outside CI, gave 0.34 / 0.27 and 0.54 / 0.49 ohm.
+One value is used on both sides, with the two sides' sum at least the drawn core's at every
+word the bands use (words 4 to 28, the most 1.02 ohm at word 28). It is the kit's metal5
+resistor, so it follows the metal corners and temperature like the straps.
