@@ -61,9 +61,10 @@ pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
-# the picture of the drawn core in the documents (KLayout's Python)
+# the pictures of the drawn blocks in the documents (KLayout's Python)
 layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=build/layout/sqn_core.gds -rd png=doc/sqn_core.png -rd width=560
+	for b in core $(DRAWN); do \
+	  klayout -zz -r layout/png.py -rd gds=build/layout/sqn_$$b.gds -rd png=doc/sqn_$$b.png -rd width=560 || exit 1; done
 
 # each block's own bench at one corner of signoff/crossings.toml (tt unless CORNER= says)
 BLOCKS := tb_lna tb_bias tb_buffer tb_core

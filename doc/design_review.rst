@@ -4,8 +4,8 @@ Susqen design review
 One table for every finding on Susqen: the plan's review (R1 to R15, before any circuit
 existed), a second reading of the plan (C1), the review of the first cut (R16 to R24) and
 the model's stage with the stretch rows (R25 to R30), and the review of the drawn core and
-the model (R31 on: the sign-off's cost, the wiring resistance, and the later stages' faults,
-open until those stages). Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run
+the model (R31 to R41: the sign-off's cost, the wiring resistance, and the later stages'
+faults), and the drawing of the LNA, bias and buffer (R42 on). Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that covers it. "Run" names a ``signoff sim`` or ``signoff run`` of ``signoff/susqen.toml``
 unless another configuration is named.
 
@@ -31,7 +31,7 @@ not the circuit.
        current, ``en`` in series; power-down opens the loop with series switches and pulls
        vb, vcas, vbn, vbuf to their off rail.
      - ``pd`` bench (row pd_current, every bias node printed); ``startup`` bench (row
-       startup_supply); ``tb_bias`` (kick current in power-down, ``kick_pd_na``).
+       startup_supply); ``tb_bias`` (the kick's gate in power-down, ``kick_gate_pd_mv``).
    * - R2
      - high
      - The start-up rows, held at gain >= 10 dB, pass on a partial start: with the pair's
@@ -356,9 +356,15 @@ not the circuit.
      - high
      - Drawing the bias would disarm both circuit faults, which patch its schematic: the
        extraction would be simulated instead.
-     - Open (a later stage): faults planted in size variables read by both the layout script
-       and the schematic.
-     - Not yet built.
+     - Fixed: the bias's layout script reads every size from its schematic
+       (``layout/sizes.tcl``), so each circuit fault is a size in the schematic that the
+       fault's build (``make extracted``) redraws and re-extracts; LVS still matches and the
+       simulated extraction carries the slip. The vbn fault is now the steep part's pfet drawn
+       with one finger instead of four; the vb fault is the vb mirror drawn as one unit.
+     - The faults in ``signoff/susqen.toml`` (stable_1g8: no Q code above the 1.8 GHz trim at
+       ss_hot; nf_1g8: 8.92 dB at ss_hot) and ``signoff/bias.toml`` (pair_reference at tt);
+       per-corner figures in the closing record of the drawn blocks (failure notes 53 to
+       57); ``tests/test_sizes.py``.
    * - R39
      - medium
      - Cosimulated logic draws no supply current: its leakage and a clock left running would
@@ -400,3 +406,59 @@ not the circuit.
      - ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
        reference current at -40, 27 and 85 C at each crossing); failure notes 50;
        ``signoff/pending`` rows crossings-hold-ss_rclow and crossings-supply_current-ss_rclow.
+   * - R42
+     - medium
+     - Drawing the LNA lowers its input resistance: the gate wiring adds about 78 fF (to vss,
+       the source and the cascode node), and Re Zin a side fell from 55.4 to 51.8 ohm at tt
+       (3.4 to 4.0 ohm at ss_hot and ff_cold). With every block extracted the 2.0 GHz trim's
+       S11 missed -10 dB at tt, ss_hot and ss_cold (worst -9.34 dB).
+     - Fixed: Ls 1.05 nH and Lg 11.65 nH (the same sum): 55.5 ohm at tt, S11 -10.37 dB at
+       worst; the LNA's own row (42 to 66 ohm a side, extracted) guards the match.
+     - ``signoff/lna.toml`` (row lna_rezin); rows s11_1g8, s11_2g0 (stretch); failure notes
+       53.
+   * - R43
+     - medium
+     - The C-only extraction leaves out the LNA's gate and source resistance, which add to
+       the input's noise: with the LNA from Magic's resistance extraction the whole macro's
+       NF at the tt trim's codes rose 0.43 and 0.51 dB, where the core's straps had added
+       0.03 dB (R40).
+     - Fixed: ``sqn_input`` holds, a side, 1.55 ohm of generic poly in the gate (the feed
+       1.05 ohm and the fingers' poly 0.5 ohm, both ends contacted) and 0.5 ohm of metal1 in
+       the source, marked est.: NF +0.16 dB. The rest of the difference is Magic lumping
+       each finger's poly at mid-finger (a quarter of its resistance, against a twelfth for
+       a gate contacted at both ends). The buffer's and the bias's paths move no figure by
+       more than 0.05 dB or 0.5 MHz and are not held.
+     - ``make wiring`` (``doc/wiring.md``); the design notes' wiring table
+       (``doc/design.md``).
+   * - R44
+     - medium
+     - The drawn blocks' resistance extractions move two figures that no wiring estimate
+       holds: the LNA's shifts the peak down by 5 to 9 MHz at fixed codes, and the bias's
+       raises the pair's reference by 4 % at tt (44.0 against 42.2 uA on the bias alone),
+       which at fixed codes adds about 0.3 dB of gain and rejection. Neither was located in
+       the time given: the LNA's extracted capacitance is the same in both views, so the
+       shift comes from its resistance network; in the bias, series resistance at a device
+       inside the loop or the steep part changes a current, not a wire's drop.
+     - Open: every row is judged after the trim, which takes up a few MHz and a few percent
+       of the pair's current at the corner where it runs; the hold rows are judged on the
+       C-only extraction.
+     - ``make wiring`` (``doc/wiring.md``, the LNA and bias columns); ``signoff sim
+       build/wiring/bias.toml ref`` against ``signoff/bias.toml`` at tt.
+   * - R45
+     - medium
+     - With every block drawn the hold row missed at ss_cold (9.82 dB): the 1.8 GHz codes
+       trimmed at 27 C at ss fell 0.7 dB at -40 C and rose 0.7 dB at 85 C, a slope a little
+       too steep for ss.
+     - Fixed (the third recorded attempt on the hold rows): the steep part's diode xpdl 2.2
+       to 2.4 um; ss_cold 10.46 dB; the pair's reference at tt 36.6 uA, and the tt trims one
+       Q code higher.
+     - Row hold_rej at every corner; ``signoff/bias.toml`` (row pair_reference, 31 to 42
+       uA); failure notes 54.
+   * - R46
+     - low
+     - A layout script that failed half-way left the old GDS in place, and ``make`` took it
+       (Magic exits 0 after a Tcl error); the block benches read schematic device names,
+       which the extraction replaces.
+     - Fixed: ``layout/block.tcl`` quits with status 1 on a drawing error and every layout
+       rule removes its target first; tb_lna and tb_bias read nets that the extraction keeps.
+     - Failure notes 56 and 57; ``make crossings`` (every block bench on the extraction).

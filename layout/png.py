@@ -1,5 +1,6 @@
-"""png.py -- writes a PNG picture of a GDS cell (the drawn core for the documents).
-This script generated doc/sqn_core.png (`make layout-png`); run it with KLayout's Python:
+"""png.py -- writes a PNG picture of a GDS cell (the drawn blocks for the documents).
+This script generated doc/sqn_core.png, sqn_lna.png, sqn_bias.png and sqn_buffer.png
+(`make layout-png`); run it with KLayout's Python:
     klayout -zz -r layout/png.py -rd gds=build/layout/sqn_core.gds -rd png=doc/sqn_core.png
 Layer colours are the kit's (sky130A.lyp); the fill layers of wells and implants are hidden so
 that the devices, metals and MIMs read."""

@@ -62,8 +62,8 @@ def main(run, out, what):
              "Corners (signoff/crossings.toml): ss_cold = slow and cold (ss, 1.7 V, -40 C, res and cap",
              "high); ff_hot_lv = fast and hot at low supply (ff, 1.7 V, 85 C, res and cap low); ss_rclow",
              "and ff_rchigh = passives against transistors (ss, 1.7 V, 85 C, res and cap low; ff, 1.9 V,",
-             "-40 C, res and cap high). Blocks: sqn_core extracted from its layout (C only); sqn_lna,",
-             "sqn_bias and sqn_buffer from their schematics. Status words are signoff's.",
+             "-40 C, res and cap high). Blocks: sqn_lna, sqn_core, sqn_bias and sqn_buffer extracted",
+             "from their layouts (C only), with the parent's wiring estimates. Status words are signoff's.",
              "What was found and mended is in the design review (doc/design_review.rst) and the",
              "failure notes (doc/failures.md).", "",
              "## The specification's rows at the crossings (band, channel and wake-up benches)", ""]

@@ -277,6 +277,30 @@ def coils():
             f"gate, 2 x {lval['source']} nH source, Q = {q} at {f_ghz:g} GHz")
 
 
+# drawn blocks: configuration, cell, own row, its unit and what it is
+DRAWN = [("core", "sqn_core", "tank_balance", "fF", "tank nodes' capacitance to ground, difference"),
+         ("lna", "sqn_lna", "lna_rezin", "ohm", "input resistance a side at 1.9 GHz, worst corner"),
+         ("bias", "sqn_bias", "pair_reference", "uA", "the pair's reference at tt, 27 C"),
+         ("buffer", "sqn_buffer", "buffer_gain", "dB", "gain into 300 fF at 1.9 GHz, worst corner")]
+
+
+def drawn_table(run):
+    """The drawn blocks from their own sign-off runs beside the macro's (build/signoff/NAME):
+    area, extracted wiring capacitance, verdict and own row; a missing run or figure fails."""
+    lines = ["| block | area (um2) | wiring capacitance (fF) | its own row | figure | verdict |",
+             "|---|---|---|---|---|---|"]
+    for config, cell, row, unit, about in DRAWN:
+        rep = json.load(open(need_file(os.path.join(os.path.dirname(run), config, "report.json"))))
+        figs = rep.get("figures", {})
+        for key in (f"{cell}.area_um2", f"{cell}.wiring_fF", f"spec.{row}"):
+            if key not in figs:
+                raise SheetError(f"{config}: no figure {key} in its report")
+        lines.append(f"| `{cell}` | {figs[cell + '.area_um2']:,.0f} | {figs[cell + '.wiring_fF']:.0f} | "
+                     f"{about} | {figs['spec.' + row]:.3g} {unit} | {rep['verdict']} |")
+    return "\n".join(lines)
+
+
+
 def run_made_by(run, tree):
     """Names the run: signoff's verdict, and that every input it lists (other than built
     files) equals this tree's file; a run of other files fails."""
@@ -312,6 +336,7 @@ def main(argv):
         "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),
         "QTEMP": section(os.path.join(doc, "model_tables.md"), "Trimmed codes against temperature"),
         "HOLD": hold_table(run),
+        "DRAWN": drawn_table(run),
         "SLOPE": "\n".join(line for line in open(need_file(os.path.join(doc, "slope.md"))).read()
                            .split("Residual per process and band", 1)[1].splitlines()
                            if line.startswith("|")),

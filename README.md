@@ -10,33 +10,39 @@ coarse bank and a 2-bit fine bank, 32 words) and the Q code are pins, trimmed by
 at each corner and centre, so that any centre in the band is met, not only its two ends. One
 1.8 V supply (1.7 to 1.9 V), -40 to 85 C, a power-down pin with a defined wake-up.
 
-Every analog block is hand-written transistors; the core (the two capacitor banks and the pair
-with its DAC, `sqn_core`) is drawn by a short Magic script, passes the kit's DRC and an LVS match,
-and every row of the specification is judged with that core extracted (its parallel fingers
-merged into one device each for simulation, and its straps' resistance, which the extraction
-leaves out, held in the parent as a marked estimate). CI runs every row at
+Every analog block is hand-written transistors, and every block is drawn by a short Magic
+script: the core (the two capacitor banks and the pair with its DAC, `sqn_core`), the LNA
+(`sqn_lna`), the bias (`sqn_bias`) and the output buffer (`sqn_buffer`). Each passes the kit's
+DRC and an LVS match in its own configuration with one row on the block alone, and every row
+of the specification is judged with all four extracted (their parallel fingers merged into one
+device each for simulation; the wiring resistance that the C-only extraction leaves out, where
+it matters, held in the parent as marked estimates). The coils stay lumped, and the parent's
+own wiring (C_B, the wires between blocks) is a marked estimate. CI runs every row at
 the four corners and the supply row over mismatch; the crossings of the ranges were run once
 outside CI (`doc/crossings.md`). A Python model of gain, tuning, Q, noise and supply coupling
 (`model/`) takes its parameters from block runs at each corner and agrees with the whole
-macro within 0.02 dB on gain at the centre; it gives the tuning table, the Q code against
+macro within 0.2 dB on gain at the centre; it gives the tuning table, the Q code against
 temperature and the safety table. The pair's reference current rises with temperature as the
 tank's loss does, so a part trimmed once, at 27 C, keeps its codes from -40 to 85 C (the
-project's hold rows). The datasheet is `doc/datasheet.md`; `signoff/pending`
-lists what is open.
+project's hold rows). The datasheet is `doc/datasheet.md`, the blocks' derivations are in
+`doc/design.md`, and `signoff/pending` lists what is open.
 
 ## Block diagram
+
+Every block in a box is drawn and extracted; the coils, C_B and the wires between the blocks
+are the parent's (lumped, marked est.).
 
 ```
             C_B     Lg              tp / tn                                  300 fF each
  in_p ──────┤├────⌇⌇⌇──┐   ┌──────────┐   ┌──── sqn_core ─────────┐   ┌──────────┐
                        ├───┤ sqn_lna  ├───┤ sqn_capbank  3-bit MIM │───┤sqn_buffer├── out_p
-                       │   │          │   │ sqn_finebank 2-bit MIM │   │          │
+                       │   │  drawn   │   │ sqn_finebank 2-bit MIM │   │  drawn   │
  in_n ──────┤├────⌇⌇⌇──┘   │ 2 x casc.│   │ sqn_negres   15 unit  │   │ 2 x NMOS ├── out_n
- (100 ohm differential)    └────┬─────┘   │   pairs, 4-bit DAC    │   │ follower │
+ (100 ohm differential)    └────┬─────┘   │ pairs, 4-bit DAC drawn│   │ follower │
                            Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
                                  2 x 2.2 nH tank coils from vdd to tp / tn
               ▲ vb, vcas                 ▲ vbn   ▲ tune2..0, ftune1..0, q3..0 ▲ vbuf
-              └──────── sqn_bias (constant-gm; vbn with the tank loss's slope; kick) ◄── en
+              └──── sqn_bias, drawn (constant-gm; vbn with the tank loss's slope; kick) ◄── en
 ```
 
 Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd
@@ -53,7 +59,7 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 | `spice/sqn_bias.spice` | constant-gm self-biased mirror, power-down switches, start-up kick; the pair's reference vbn as a flat unit plus a steep part (a standard-Vt PMOS held at its threshold by an lvt diode) with the tank loss's temperature slope |
 | `spice/sqn_buffer.spice` | NMOS source followers with switched sinks |
 | `spice/sqn_coil.spice` | lumped coil: ideal L with the kit's res_generic_m5, Q = 8 at 1.9 GHz |
-| `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads, the core's strap resistance (`sqn_straps`, estimated) |
+| `spice/susqen.spice` | the macro: blocks, six coils, DC blocks, estimated wire loads, the core's strap resistance (`sqn_straps`) and the LNA's gate and source resistance (in `sqn_input`), both estimated |
 | `benches/*.sp` | one plain ngspice deck per bench of the specification's rows |
 | `benches/lib/trim.sp` | the trim, included by every bench that needs codes |
 | `benches/channels.sp` | the trim pointed at 1.85, 1.90 and 1.95 GHz (the project's rows `channel_peak`, `channel_rej`) |
@@ -62,11 +68,17 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 | `layout/sqn_core.tcl` | the drawn core: places the two parts, bridges the tank straps, labels the ports |
 | `layout/part_capbank.tcl` | both banks' layout: fixed MIM rows as anti-parallel halves, seven coarse and three fine units in one column (bits 4 2 1 2 0 3 2 1 2 4, bits 3 and 4 the fine ones), five drivers |
 | `layout/part_negres.tcl` | the pair's layout: common-centroid pair and tail rows with dummies, the code gates |
-| `layout/merge_fingers.py` | the core's extraction with each transistor's parallel fingers written as one device and its couplings under 0.05 fF written to ground (`make extracted`), which every bench simulates |
+| `layout/part_lna.tcl` | the LNA's layout: the two sides mirrored about the axis, six rows of input fingers contacted at both ends, each side's replica half beside its input device with dummies |
+| `layout/part_bias.tcl` | the bias's layout: the PMOS mirror bank and its cascodes in common-centroid rows with dummies, the 4:1 NMOS pair interdigitated |
+| `layout/part_buffer.tcl` | the buffer's layout: followers, sinks and switches mirrored, the sinks' diode on the axis between them |
+| `layout/block.tcl`, `layout/sizes.tcl` | draw one of those blocks (`make layout`), its sizes read from its schematic |
+| `layout/merge_fingers.py` | each drawn block's extraction with each transistor's parallel fingers written as one device and its couplings under 0.05 fF written to ground (`make extracted`), which every bench simulates |
 | `benches/ladder.sp` | the whole macro's word-to-peak table (`make ladder`), from which the ladder is placed |
 | `benches/blocks/tb_*.sp` | one bench a block, at the corner given on the command line (`make blocks CORNER=...`) |
 | `benches/blocks/tb_iip3_blocks.sp` | each block's IIP3 referred to the input and their cascade, beside the whole macro's (`make iip3-blocks`) |
 | `benches/core/balance.sp` | the drawn core's tank-node capacitances to ground (`signoff/core.toml`) |
+| `benches/blocks/lna_zin.sp`, `bias_ref.sp`, `buffer_gain.sp` | the drawn LNA's, bias's and buffer's own rows (`signoff/lna.toml`, `bias.toml`, `buffer.toml`) |
+| `benches/wiring.sp`, `scripts/wiring.py` | the whole macro at fixed codes with Magic's resistance extraction against the signed-off netlists (`make wiring`, `doc/wiring.md`) |
 | `signoff/crossings.toml` | the crossing corners and the block benches, for `make crossings` and `make blocks` |
 | `model/susqen_model.py` | the model: the front end's equations (LNA Norton source, tank admittance, buffer), its trim, loop gain, NF, supply coupling, S11 |
 | `model/blockruns.py` | the model's block runs: each block alone in ngspice at the corner, through signoff's netlists |
@@ -77,9 +89,21 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 | `scripts/datasheet.py`, `doc/datasheet.in.md` | the datasheet and its plots (`make datasheet`) |
 | `scripts/run_times.py` | every simulation run's time from signoff's run folders, their sum and the longest (printed by `.ci/run`) |
 
-The drawn core (`make layout`, then `make layout-png` for the picture; 26,157 um2):
+The drawn blocks (`make layout`; `make layout-png` for the pictures), each with its own
+configuration and row (the figures from the CI run below):
+
+| block | area | configuration | its own row |
+|---|---|---|---|
+| `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitance balance |
+| `sqn_lna` | {{LNA_AREA}} | `signoff/lna.toml` | input resistance a side at 1.9 GHz, 42 to 66 ohm |
+| `sqn_bias` | {{BIAS_AREA}} | `signoff/bias.toml` | the pair's reference at tt, 31 to 42 uA |
+| `sqn_buffer` | {{BUF_AREA}} | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB |
 
 ![sqn_core](doc/sqn_core.png)
+
+![sqn_lna](doc/sqn_lna.png) ![sqn_bias](doc/sqn_bias.png)
+
+![sqn_buffer](doc/sqn_buffer.png)
 
 ## Results
 
@@ -307,15 +331,15 @@ Two commands on a fresh machine, from the project's root:
   signoff/susqen.toml band_2g0 --corner tt`, after `make extracted`): it trims the codes and
   prints gain, peak error, rejection at both offsets, S11, NF, supply current, the band end's
   margin inside the reach and the next Q code's decay.
-- `make test`: what `.ci/run` calls: the measurement tests (pytest), the drawn core's GDS
-  (`make layout`) and its extraction with the fingers merged (`make extracted`: `signoff
+- `make test`: what `.ci/run` calls: the measurement tests (pytest), the drawn blocks' GDS
+  (`make layout`) and their extractions with the fingers merged (`make extracted`: `signoff
   extract`, then `layout/merge_fingers.py`, which also writes couplings under 0.05 fF as
-  capacitors to ground), `signoff run signoff/core.toml` (the core alone:
-  DRC, LVS, extraction, the tank-balance row, the layout fault), `signoff run
-  signoff/susqen.toml` (every row of the specification on the whole macro, the circuit
-  faults; four runs at a time at most, `JOBS` in the Makefile), then the list of what is still
-  open. `.ci/run` then prints every simulation run's time, the longest, their sum and the CPU
-  time of all it ran.
+  capacitors to ground), `signoff run` on `signoff/core.toml`, `lna.toml`, `bias.toml` and
+  `buffer.toml` (each block alone: DRC, LVS, extraction, its own row; the core's layout fault,
+  the bias's fault on its own row), then `signoff run signoff/susqen.toml` (every row of the
+  specification on the whole macro, the circuit faults; four runs at a time at most, `JOBS`
+  in the Makefile), then the list of what is still open. `.ci/run` then prints every
+  simulation run's time, the longest, their sum and the CPU time of all it ran.
 
 Longer runs, outside CI, with their results recorded in the repository:
 
@@ -329,7 +353,10 @@ Longer runs, outside CI, with their results recorded in the repository:
 - `make blocks CORNER=ss_cold`: each block's bench at any corner of `signoff/crossings.toml`.
 - `make iip3-blocks CORNER=tt`: each block's IIP3 referred to the input, the cascade and the
   whole macro's, in one transient (about 13 minutes).
-- `make layout-png`: the picture of the drawn core, `doc/sqn_core.png`.
+- `make layout-png`: the pictures of the drawn blocks, `doc/sqn_*.png`.
+- `make wiring`: the whole macro at the tt trim's codes with Magic's resistance extraction of
+  each drawn block in turn, and of all four, against the signed-off netlists; writes
+  `doc/wiring.md` (about half an hour, most of it the core's 22,847 resistors).
 - `make tables`: the model's block runs at tt, ss and ff from -40 to 85 C (about 10 minutes on
   8 cores), then `doc/model_tables.md`: the tuning table, the trimmed codes against
   temperature and the safety table.
@@ -341,9 +368,9 @@ Longer runs, outside CI, with their results recorded in the repository:
   run in `build/signoff/susqen` and the two records above (its own venv with matplotlib).
 
 This project needs these tools on the machine: `ngspice`, Magic (the kit's device generators
-draw the core), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run`
+draw every block), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run`
 installs them in `build/venv`), KLayout for the picture, and `signoff`, the machine's sign-off
-command. `signoff` judges every row of the specification at every corner, the drawn core's
+command. `signoff` judges every row of the specification at every corner, each drawn block's
 DRC, LVS and extraction, and the planted faults; the last line it prints is its verdict. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -357,6 +384,11 @@ applies to it.
 - `doc/design_review.rst`: the review table: every finding (R1 to R15 of the plan's review,
   C1 of its second reading, R16 on from the review of the first cut and the later stages), with its
   severity, its fix and the test or run that covers it.
+- `doc/design.md`: the design notes: each block's derivations and the figures that confirmed
+  them, the drawn blocks' floor plans and matching, the wiring resistance by hand and from
+  Magic, and the parent's estimates.
+- `doc/wiring.md`: the whole macro with Magic's resistance extraction of each drawn block
+  against the signed-off netlists, at tt (generated by `scripts/wiring.py`, `make wiring`).
 - `doc/failures.md`: each design failure met on the way, its cause and fix.
 - `doc/crossings.md`: the crossings run, generated by `scripts/crossings_doc.py`.
 - `doc/datasheet.md`: the datasheet (generated by `scripts/datasheet.py` from

@@ -117,11 +117,11 @@ The bias is a constant-gm self-biased mirror (a beta multiplier) on a kit poly r
 power-down, a start-up kick, a charge boost for the LNA's heavy gate network and a late
 release of the pair's reference.
 
-| output | current or voltage at tt, 27 C | load |
+| output | current or voltage at tt, 27 C (drawn) | load |
 |---|---|---|
 | `vb` | 100 uA sourced | the LNA's replica diode (1/30 of a side) |
 | `vcas` | 1.25 V, about 2 kohm | the LNA's cascode gates and their 2 pF |
-| `vbn` | 42 uA sourced, about +1.1 %/K | the pair DAC's reference diode in `sqn_negres` |
+| `vbn` | 36.6 uA sourced, x0.56 at -40 C and x1.95 at 85 C | the pair DAC's reference diode in `sqn_negres` |
 | `vbuf` | 100 uA sourced | the buffer's sink diode |
 
 ### Loop
@@ -159,11 +159,13 @@ vbn is one flat mirror unit (24 uA at tt, the loop's own slope, about +0.3 %/K) 
 part that gives the pair's gm per code the temperature slope of the tank's loss, so a Q code
 trimmed at 27 C holds from -40 to 85 C. A copy of the loop current (xnec, 25 uA) holds the lvt
 PMOS diode xpdl near its zero-temperature-coefficient point (Vsg = 1.07 V at tt, 27 C, within
-17 mV over -40 to 85 C). The standard-Vt PMOS xpeo at the same gate sits at its threshold
-(1.14, 1.03 and 0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K: 18 uA at tt,
-27 C, x0.08 at -40 C and x3.3 at 85 C. Both flavours move together at ss and ff, where the
-steep part is 23 and 20 uA at 27 C. xpdl's width sets the slope (where xpeo sits against its
-threshold) and xpeo's width its share.
+17 mV over -40 to 85 C, at w = 2.2 um). The standard-Vt PMOS xpeo at the same gate sits at its
+threshold (1.14, 1.03 and 0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K.
+xpdl's width sets the slope (where xpeo sits against its threshold) and xpeo's width its
+share. With xpdl at 2.2 um the reference was 42 uA at tt, 27 C; with every block drawn the
+1.8 GHz codes trimmed at 27 C at ss then lost 0.7 dB of rejection at -40 C, and xpdl went to
+2.4 um (failure notes, 54), which puts xpeo a little further below its threshold: the
+reference is 36.6 uA at tt, 27 C.
 
 The steep part has no cascode. It moves 8 % over 1.7 to 1.9 V at tt (vbn 4 %), which the
 trim, made at the part's own supply, takes up. Its gate pg is decoupled to vdd by 0.2 pF
@@ -200,21 +202,24 @@ power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model
 Pclm < 0, where ngspice stops.
 
 The delays and the pair's reference per corner (tb_bias through `signoff/crossings.toml`,
-schematic bias; ns after the en edge, settling to 1 %; reference current in uA at the
-corner's process and supply):
+the drawn bias extracted, at xpdl = 2.4 um: the crossings from `make crossings` on d4027ae,
+the other corners from the same bench at the same commit; ns after the en edge, settling to
+1 %; reference current in uA at the corner's process and supply):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot_lv | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
-| boost end | 56 | 62 | 90 | 31 | 55 | 73 | 39 |
-| vbn release | 67 | 77 | 108 | 38 | 69 | 86 | 47 |
-| vb to 1 % | 91 | 140 | 93 | 63 | 76 | 92 | 114 |
-| vbn to 1 % | 83 | 106 | 126 | 54 | 91 | 100 | 79 |
-| ibn at -40 C | 21 | 19 | 19 | 26 | 25 | 48 | 16 |
-| ibn at 27 C | 42 | 43 | 43 | 51 | 47 | 144 | 22 |
-| ibn at 85 C | 86 | 84 | 84 | 115 | 103 | 242 | 34 |
+| boost end | 68 | 76 | 108 | 39 | 68 | 90 | 47 |
+| vbn release | 77 | 91 | 122 | 45 | 80 | 100 | 54 |
+| vb to 1 % | 123 | 175 | 166 | 81 | 105 | 116 | 132 |
+| vbn to 1 % | 104 | 128 | 155 | 62 | 111 | 128 | 88 |
+| ibn at -40 C | 20.6 | 18.0 | 18.0 | 25.5 | 24.7 | 39.4 | 16.2 |
+| ibn at 27 C | 36.6 | 35.6 | 35.6 | 45.5 | 42.4 | 115.8 | 21.2 |
+| ibn at 85 C | 71.4 | 67.5 | 67.5 | 97.3 | 87.9 | 204.7 | 31.0 |
 
-The long nfets are slow hot and at ss (vbn release 108 ns at ss_hot); the wake-up row is
-judged at every corner and at the crossings.
+The drawn bias's wiring capacitance lengthens every delay by 10 to 30 % against the
+schematic's (boost end 56 ns and vb to 1 % 91 ns at tt before); the long nfets are slow hot
+and at ss (vbn release 122 ns at ss_hot). The wake-up row is judged at every corner and at
+the crossings.
 
 ## Output buffer (`sqn_buffer`)
 
@@ -237,6 +242,39 @@ output rests at about vdd - Vgs (with body effect), 0.83 V at tt, leaving the si
 the sink keeps more than 0.2 V of saturation margin. The two sides' currents set the buffers'
 common gain, which is why the sinks are long. With a capacitive load the follower's input
 conductance is negative (about -0.15 mS a side); it is counted in the tank's budget.
+
+## Layout of the drawn blocks
+
+Each block is drawn by a short script under `layout/` with the kit's Magic device generators,
+one cell per distinct device placed as copies. Every size is read from the block's schematic
+(`layout/sizes.tcl`), so a size changed there is drawn by the next build and still matches in
+LVS. Shorted dummies (gate, source and drain on vss) are dropped by LVS and have no schematic
+line.
+
+| block | area | floor plan and matching |
+|---|---|---|
+| `sqn_lna` | 48.4 x 70.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; the vcas MIM below, away from the RF nodes |
+| `sqn_bias` | 69.1 x 87.7 um | six rows on their own tap bars; the vp mirror bank (26 units of 4 um, l = 1) and the vpc cascodes (22 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the rest placed compactly |
+| `sqn_buffer` | 74.5 x 20.6 um | the p side the mirror image of the n side; each follower over its own sink; the sinks' row holds the diode on the axis between them, with one dummy finger at each end, all on one vbuf bar; each switch under its sink, moved toward the axis so that the output strap does not cover it |
+
+The wiring resistance that matters was estimated by hand from the layouts with the kit's
+sheet and cut resistances and compared with Magic's resistance extraction at tt (per side,
+the current shared over the device's fingers):
+
+| path | by hand | Magic | held in the parent |
+|---|---|---|---|
+| LNA gate feed (port to the fingers) | 1.05 ohm, plus 0.5 ohm of finger poly | 1.56 ohm, plus 1.5 ohm of finger poly lumped at mid-finger | 1.55 ohm a side (`xrgp`, `xrgn`, generic poly) |
+| LNA source strap | 0.50 ohm | 0.62 ohm | 0.5 ohm a side (`rlsp`, `rlsn`, metal1) |
+| LNA drain strap | 0.87 ohm | 1.12 ohm | no: in series with the cascode's output, about 0.15 % of the drain capacitance's reactance |
+| buffer output strap | 4.8 ohm (follower), 2.6 ohm (sink) | 5.4, 2.9 ohm | no: in series with 300 fF, and with the follower's 1/gm |
+| buffer vdd feed | 4.5 ohm | 7.3 ohm | no |
+| buffer gate feed | 90 ohm, most of it finger poly | 132 ohm | no |
+| bias outputs vb, vbuf (100 uA) | 11 ohm | 19 ohm | no: in series with cascoded current outputs |
+| bias vdd to the mirror bank | 7 ohm | 8.7 ohm | no: common to every mirror device |
+
+Magic lumps each finger's poly at mid-finger, a quarter of the finger's resistance, where a
+gate contacted at both ends has a twelfth, so its gate figures read high. `doc/wiring.md`
+gives what each block's resistance extraction does to the whole macro's figures.
 
 ## Parent's estimates (`susqen`)
 
