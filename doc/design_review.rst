@@ -432,18 +432,26 @@ not the circuit.
        (``doc/design.md``).
    * - R44
      - medium
-     - The drawn blocks' resistance extractions move two figures that no wiring estimate
-       holds: the LNA's shifts the peak down by 5 to 9 MHz at fixed codes, and the bias's
-       raises the pair's reference by 4 % at tt (44.0 against 42.2 uA on the bias alone),
-       which at fixed codes adds about 0.3 dB of gain and rejection. Neither was located in
-       the time given: the LNA's extracted capacitance is the same in both views, so the
-       shift comes from its resistance network; in the bias, series resistance at a device
-       inside the loop or the steep part changes a current, not a wire's drop.
-     - Open: every row is judged after the trim, which takes up a few MHz and a few percent
-       of the pair's current at the corner where it runs; the hold rows are judged on the
-       C-only extraction.
-     - ``make wiring`` (``doc/wiring.md``, the LNA and bias columns); ``signoff sim
-       build/wiring/bias.toml ref`` against ``signoff/bias.toml`` at tt.
+     - The drawn blocks' resistance extractions move two figures that no wiring estimate in
+       the parent can hold: the LNA's shifts the peak down by 5.6 and 8.7 MHz at the tt
+       trim's codes and takes 0.5 dB off the 2.0 GHz band's low-side rejection, and the
+       bias's raises the pair's reference by 4 % at tt (44.0 against 42.2 uA on the bias
+       alone, before R45), which at fixed codes adds 0.1 to 0.2 dB of gain and rejection. The
+       LNA's part is its cascode gates: with the resistors of its vcas network shorted the
+       shift falls to 1.6 and 2.5 MHz, so the poly and wiring between the cascode gates and
+       the one shared vcas MIM leave the gates short of an AC ground for the differential
+       signal. The bias's part was not located.
+     - Partly fixed: one vcas MIM a side under that side's rows, strapped to both ends of its
+       cascode gates, brought the wiring between them from 11 to 1.7 ohm a side and the
+       LNA's shift to 4.5 and 7.0 MHz (0.48 dB off the 2.0 GHz low side), most of the rest
+       being the 7 um cascode fingers' poly as Magic lumps it (21 ohm a side, about 6 ohm for
+       a gate contacted at both ends). Open: shorter cascode fingers (for example 60 of
+       3.5 um) would cut it further; every row is judged after the trim, which takes up a few
+       MHz and a few percent of the pair's current at the corner where it runs.
+     - ``make wiring`` (``doc/wiring.md``, the LNA and bias columns); the LNA's resistance
+       extraction with each net's resistors shorted in turn (vcas, the drains, the gates, the
+       node x, vss), run once at tt; ``signoff sim build/wiring/bias.toml ref`` against
+       ``signoff/bias.toml`` at tt.
    * - R45
      - medium
      - With every block drawn the hold row missed at ss_cold (9.82 dB): the 1.8 GHz codes

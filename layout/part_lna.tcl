@@ -18,9 +18,13 @@ set ln(sbus_h)    2.0    ;# source bus under the rows (metal3 and metal4)
 set ln(dstrap_w)  4.0    ;# metal5 drain strap
 set ln(ring_w)    0.6
 set ln(axis_w)    0.4    ;# half width of the ptap stripe on the axis
-set ln(mim_gap)   1.2    ;# bottom ring to the MIM's bottom plate
-set ln(stub_x)    1.6    ;# en and vdd stubs, this far outside the MIM
-set ln(inst)      {m1 {xm1p xm1n} m2 {xm2p xm2n} rb {xrbp xrbn} r1 {xmr1 xmr3} r2 xmr2 cvc xcvc}
+set ln(mim_gap)   1.2    ;# bottom ring to the MIMs' bottom plates
+set ln(mim_u)     0.8    ;# axis to a MIM's bottom plate
+set ln(vband_y0)  0.18   ;# vcas band over the cascode's top strap, from this above its diffusion
+set ln(vband_h)   1.35
+set ln(vcol_w)    2.15   ;# metal5 column from the vcas band down to the MIM, at the block's edge
+set ln(stub_u)    18.03  ;# en and vdd stubs
+set ln(inst)      {m1 {xm1p xm1n} m2 {xm2p xm2n} rb {xrbp xrbn} r1 {xmr1 xmr3} r2 xmr2 cvc {xcvcp xcvcn}}
 
 # helpers
 proc ln_g {v} {return [expr {round($v / 0.005) * 0.005}]}
@@ -197,10 +201,12 @@ proc ln_geometry {} {
     set ln(u_so) [expr {$ln(uc) + $ln(xdm) + $ln(spine_gap)}]
     set ln(u_ring) [expr {$ln(u_so) + $ln(spine_w) + 0.4}]
     set ln(u_edge) [expr {$ln(u_ring) + $ln(ring_w) + 0.125}]
-    # vertical: ring, MIM, source bus, input rows, cascode, ring
-    set ln(mim_w) [ln_sz cvc a w]; set ln(mim_l) [ln_sz cvc a l]
+    # vertical: ring, MIMs, source bus, input rows, cascode, ring
+    set ln(mim_w) [ln_max cvc w]; set ln(mim_l) [ln_max cvc l]
     set ln(mim_hh) [expr {$ln(mim_l) / 2.0 + 0.2}]
     set ln(mim_hw) [expr {$ln(mim_w) / 2.0 + 0.93}]
+    set ln(u_mim) [expr {$ln(mim_u) + $ln(mim_hw)}]
+    if {$ln(u_mim) + $ln(mim_hw) > $ln(u_ring)} {error "sqn_lna: a side's MIM is wider than its half"}
     set ln(y_mim) [ln_g [expr {0.725 + $ln(mim_gap) + $ln(mim_hh)}]]
     set ln(y_s0) [expr {$ln(y_mim) + $ln(mim_hh) + 1.2}]
     set ln(y_s1) [expr {$ln(y_s0) + $ln(sbus_h)}]
@@ -259,11 +265,31 @@ proc ln_half {side} {
     }
     set u $ln(u_so)
     ln_via 2 [expr {$u+0.1}] [expr {$yb1+0.1}] [expr {$u+$sw-0.1}] [expr {$ln(y_rtop)-0.1}]
-    set u $ln(u_si)
-    ln_rect $u $yb2 [expr {$u+$sw}] $yt2 m2
-    ln_via 1 [expr {$u+0.1}] [expr {$yb2+0.1}] [expr {$u+$sw-0.1}] [expr {$yt2-0.1}]
-    ln_stack 2 4 [expr {$u+0.1}] [expr {$ln(y_vc)-0.17}] [expr {$u+$sw-0.1}] [expr {$ln(y_vc)+0.17}]
-    ln_rect 0 [expr {$ln(y_vc)-0.28}] [expr {$u+$sw}] [expr {$ln(y_vc)+0.28}] m4
+    foreach u [list $ln(u_si) $ln(u_so)] {
+        ln_rect $u $yb2 [expr {$u+$sw}] $yt2 m2
+        ln_via 1 [expr {$u+0.1}] [expr {$yb2+0.1}] [expr {$u+$sw-0.1}] [expr {$yt2-0.1}]
+    }
+
+    # vcas: the cascode's bottom strap doubled in metal2, both spines stacked up to metal4, a
+    # metal3 and metal4 band at each end of the top strap, and the outer one taken down the
+    # edge in metal5 to this side's MIM. The band stays off the middle of the row: over the
+    # drain's plates it added 3 fF to the tank.
+    set u1 [expr {$ln(u_so)+$sw}]
+    ln_via 1 [expr {$ln(u_si)+0.1}] [expr {$yb2+0.07}] [expr {$u1-0.1}] [expr {$yb2+0.37}]
+    ln_rect $ln(u_si) $yb2 $u1 [expr {$yb2+0.44}] m2
+    set yv0 [expr {$ln(yc2)+$hw2+$ln(vband_y0)}]
+    set yv1 [expr {$yv0+$ln(vband_h)}]
+    set uv1 [expr {$ln(u_edge)-0.15}]
+    set uv0 [expr {$uv1-$ln(vcol_w)}]
+    foreach u [list $ln(u_si) $ln(u_so)] {
+        ln_stack 2 4 [expr {$u+0.1}] [expr {$yb2+0.1}] [expr {$u+$sw-0.1}] [expr {$yt2-0.07}]
+    }
+    ln_rect 0 $yv0 [expr {$ln(u_si)+$sw}] $yv1 m4
+    ln_rect $ln(u_si) $yv0 [expr {$ln(u_si)+$sw}] $yv1 m3
+    ln_rect $ln(u_so) $yv0 [expr {$uv1-0.12}] $yv1 m3 m4
+    ln_via 4 [expr {$uv0+0.12}] [expr {$yv0+0.05}] [expr {$uv1-0.12}] [expr {$yv1-0.05}]
+    set ytp [expr {$ln(y_mim) + $ln(mim_l) / 2.0 - 0.195}]
+    ln_rect $uv0 [expr {$ytp-2.62}] $uv1 [expr {$yv1+0.07}] m5
 
     # g port: metal2 and metal3 from the outer spine to the edge, half way up the rows. A
     # metal4 bar over the rows feeds the inner spine too, so every strap is fed at both ends.
@@ -338,6 +364,17 @@ proc ln_half {side} {
     ln_place $ccell $ln(u_dc) $ln(yc2)
     ln_rect [expr {$ln(u_dc)-0.3}] [expr {$ln(yc2)+$ln(hwa)+0.2}] [expr {$ln(u_dc)+0.3}] [expr {$ln(y_ring)+0.1}] m1
 
+    # this side's MIM below its rows: the top plate to the metal5 column by a via4 strip
+    # (clear of the bottom plate's metal4 column at its outer edge) and to the axis in metal4;
+    # the bottom plate (vss) tabbed down to the ring
+    set ym $ln(y_mim); set um $ln(u_mim); set hm [expr {[ln_sz cvc $side w] / 2.0}]
+    ln_dev sky130_fd_pr__cap_mim_m3_1 [list w [ln_sz cvc $side w] l [ln_sz cvc $side l]] $um $ym
+    ln_via 4 [expr {$um-$hm-0.3}] [expr {$ytp-2.5}] [expr {$um+$hm-1.2}] [expr {$ytp-0.2}]
+    ln_rect [expr {$um-$hm-0.42}] [expr {$ytp-2.62}] $uv1 [expr {$ytp-0.08}] m5
+    ln_rect 0 [expr {$ym-4.0}] [expr {$um-$hm-0.3}] [expr {$ym+4.0}] m4
+    ln_rect [expr {$um-0.5}] 0.125 [expr {$um+0.5}] [expr {$ym-$ln(mim_hh)+0.2}] m3
+    ln_stack 1 3 [expr {$um-0.4}] 0.295 [expr {$um+0.4}] 0.555
+
     # gate resistor: top end to the inner spine (g), bottom end to vb
     set p [list w [ln_sz rb $side w] l [ln_sz rb $side l] guard 0]
     set w [ln_sz rb $side w]
@@ -376,18 +413,8 @@ proc sqn_draw_lna {} {
     ln_stack 1 4 -0.14 [expr {$yv-0.14}] 0.14 [expr {$yv+0.14}]
     ln_rect -0.26 [expr {$yv-0.26}] 0.26 [expr {$yv+0.26}] m3
 
-    # vcas MIM below the rows, away from the RF nodes; bottom plate (vss) tabbed to the ring
-    set ym $ln(y_mim)
-    ln_dev sky130_fd_pr__cap_mim_m3_1 [list w $ln(mim_w) l $ln(mim_l)] 0 $ym
-    set ytp [expr {$ln(mim_l) / 2.0 - 0.195}]
-    ln_rect -0.5 [expr {$ym+$ytp-0.5}] 0.5 [expr {max($yv, $ln(y_vc)) + 0.28}] m4
-    ln_rect -0.5 0 0.5 [expr {$ym-$ytp+0.5}] m4
-    set yp0 [expr {$ym - $ln(mim_hh)}]
-    foreach sg {-1 1} {
-        set xt [expr {$sg * $ln(mim_hw) / 2.0}]
-        ln_rect [expr {$xt-0.5}] 0.125 [expr {$xt+0.5}] [expr {$yp0+0.2}] m3
-        ln_stack 1 3 [expr {$xt-0.4}] 0.295 [expr {$xt+0.4}] 0.555
-    }
+    # vcas up the axis in metal4, from the port past both MIMs to the cascodes' band
+    ln_rect -0.5 0 0.5 [expr {max($yv, $ln(y_vc)) + 0.28}] m4
 
     # axis: ptap stripe from the bottom ring up to the cascode replica, vb on metal2 over it
     set ys [expr {$ya - $ha - $ln(strap) - 0.4}]
@@ -413,10 +440,10 @@ proc sqn_draw_lna {} {
     }
     ln_pin vb m2 -0.25 0 0.25 0.6
     ln_pin vcas m4 -0.5 0 0.5 0.6
-    # en and vdd reach nothing inside the block: stubs only
-    set xs [expr {$ln(mim_hw) + $ln(stub_x)}]
-    ln_pin en m3 [expr {-$xs-0.25}] 0 [expr {-$xs+0.25}] 1.5
-    ln_pin vdd m3 [expr {$xs-0.25}] 0 [expr {$xs+0.25}] 1.5
+    # en and vdd reach nothing inside the block: stubs only, kept short under the MIMs (capm.11)
+    set xs $ln(stub_u)
+    ln_pin en m3 [expr {-$xs-0.25}] 0 [expr {-$xs+0.25}] 0.6
+    ln_pin vdd m3 [expr {$xs-0.25}] 0 [expr {$xs+0.25}] 0.6
     ln_pin vss m1 $x0 $y0 [expr {$x0+$r}] [expr {$y0+2.0}]
 }
 proc ln_pin {name layer x1 y1 x2 y2} {

@@ -75,7 +75,7 @@ available voltage v_s/2 to the differential drain current is about wT_eff / (100
 | cascode `xm2p`, `xm2n` | w = 210, 30 fingers of 7 um | NF moves under 0.02 dB from w = 200 to 360, so it is kept small |
 | gate bias `xrbp`, `xrbn` | `res_high_po` w = 0.35, l = 4.2 (5.1 kohm) | R_b (C_B + Cgs) = 5.1 k x 2.9 pF = 15 ns |
 | replica `xmr1`, `xmr3`, `xmr2` | 1/30 of one side, same fingers: the input part as two halves of 3 fingers, the cascode part one finger | 100 uA into vb sets 3 mA a side |
-| `xcvc` | MIM 31 x 31 um (2 pF) | grounds the cascode gates for the common mode |
+| `xcvcp`, `xcvcn` | MIM 20 x 24 um a side (2 pF in all) | grounds the cascode gates; one a side, strapped to that side's gates |
 
 The large Cgs of the 600 um device lets C_B shrink to 2.1 pF. That is less charge for the
 100 uA bias to bring at wake-up (the gate reaches 1 % in about 80 ns, against 100 ns with
@@ -253,7 +253,7 @@ line.
 
 | block | area | floor plan and matching |
 |---|---|---|
-| `sqn_lna` | 48.4 x 70.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; the vcas MIM below, away from the RF nodes |
+| `sqn_lna` | 48.4 x 63.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; each side's vcas MIM under its own rows, its top plate strapped to both ends of that side's cascode gates |
 | `sqn_bias` | 69.1 x 87.7 um | six rows on their own tap bars; the vp mirror bank (26 units of 4 um, l = 1) and the vpc cascodes (22 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the rest placed compactly |
 | `sqn_buffer` | 74.5 x 20.6 um | the p side the mirror image of the n side; each follower over its own sink; the sinks' row holds the diode on the axis between them, with one dummy finger at each end, all on one vbuf bar; each switch under its sink, moved toward the axis so that the output strap does not cover it |
 
@@ -266,6 +266,7 @@ the current shared over the device's fingers):
 | LNA gate feed (port to the fingers) | 1.05 ohm, plus 0.5 ohm of finger poly | 1.56 ohm, plus 1.5 ohm of finger poly lumped at mid-finger | 1.55 ohm a side (`xrgp`, `xrgn`, generic poly) |
 | LNA source strap | 0.50 ohm | 0.62 ohm | 0.5 ohm a side (`rlsp`, `rlsn`, metal1) |
 | LNA drain strap | 0.87 ohm | 1.12 ohm | no: in series with the cascode's output, about 0.15 % of the drain capacitance's reactance |
+| LNA cascode gates to their vcas MIM | 1.7 ohm of wiring, plus the fingers' poly | 22.7 ohm, 21 ohm of it the 7 um fingers' poly lumped at mid-finger | no: inside the block (see below) |
 | buffer output strap | 4.8 ohm (follower), 2.6 ohm (sink) | 5.4, 2.9 ohm | no: in series with 300 fF, and with the follower's 1/gm |
 | buffer vdd feed | 4.5 ohm | 7.3 ohm | no |
 | buffer gate feed | 90 ohm, most of it finger poly | 132 ohm | no |
@@ -274,7 +275,14 @@ the current shared over the device's fingers):
 
 Magic lumps each finger's poly at mid-finger, a quarter of the finger's resistance, where a
 gate contacted at both ends has a twelfth, so its gate figures read high. `doc/wiring.md`
-gives what each block's resistance extraction does to the whole macro's figures.
+gives what each block's resistance extraction does to the whole macro's figures. The LNA's
+is the largest: its cascode gates are not quite an AC ground for the differential signal, and
+its extraction moves the tank's peak down by a few MHz. A first drawing with one vcas MIM
+shared by both sides put 32 ohm between the MIM and each side's cascode gates (11 ohm of it
+wiring) and moved the peak by 5.6 and 8.7 MHz at 1.8 and 2.0 GHz; one MIM a side, strapped to
+both ends of its gates, brought the wiring to 1.7 ohm and the shift to 4.5 and 7.0 MHz. The
+rest is the fingers' own poly as Magic lumps it and the LNA's other wiring; the trim takes
+the shift up where it runs.
 
 ## Parent's estimates (`susqen`)
 

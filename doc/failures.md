@@ -487,3 +487,14 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     not exist. Fix: tb_lna gives the block's own devices as one noise share (the rest of the
     output noise after the source, the coils and the vcas resistor) and the node x's voltage;
     tb_bias reads the kick's gate node ks, a net, which the extraction keeps.
+58. **The drawn LNA's resistance extraction pulled the tank's peak down** (`make wiring`: 5.6
+    and 8.7 MHz at the tt trim's codes, 0.5 dB off the 2.0 GHz band's low-side rejection).
+    With each net's resistors shorted in turn in that extraction, the vcas net's took the
+    shift to 1.6 and 2.5 MHz. Cause: one vcas MIM below the rows, shared by both sides, put
+    32 ohm between its top plate and each side's 30 cascode gates (11 ohm of wiring, 21 ohm
+    the fingers' poly as Magic lumps it), so the cascode gates are not an AC ground for the
+    differential signal. Fix: one MIM a side (20 x 24 um each, the same 2 pF in all) under
+    that side's rows, strapped to both ends of its gates: 22.7 ohm, the wiring 1.7 ohm, and
+    the shift 4.5 and 7.0 MHz (0.48 dB); the block shrank from 3412 to 3073 um2. A band of
+    vcas metal across the whole cascode row first added 3.3 fF to each drain (1.2 MHz), so
+    the bands stay at the row's ends. Left open (design review R44): shorter cascode fingers.
