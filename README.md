@@ -92,12 +92,12 @@ and a higher word lowers the frequency. The pair's gm rises in proportion to the
 The drawn blocks (`make layout`; `make layout-png` for the pictures), each with its own
 configuration and row (the figures from the CI run below):
 
-| block | area | configuration | its own row |
-|---|---|---|---|
-| `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitance balance |
-| `sqn_lna` | {{LNA_AREA}} | `signoff/lna.toml` | input resistance a side at 1.9 GHz, 42 to 66 ohm |
-| `sqn_bias` | {{BIAS_AREA}} | `signoff/bias.toml` | the pair's reference at tt, 31 to 42 uA |
-| `sqn_buffer` | {{BUF_AREA}} | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB |
+| block | area | configuration | its own row | worst figure |
+|---|---|---|---|---|
+| `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitances to ground differ by at most 10 fF | 0.58 fF |
+| `sqn_lna` | 3,073 um2 | `signoff/lna.toml` | input resistance a side at 1.9 GHz, 42 to 66 ohm | 60.5 ohm (ss_hot) |
+| `sqn_bias` | 6,097 um2 | `signoff/bias.toml` | the pair's reference at tt, 31 to 42 uA | 36.6 uA |
+| `sqn_buffer` | 1,532 um2 | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB | -1.82 dB (ss_hot) |
 
 ![sqn_core](doc/sqn_core.png)
 
@@ -107,14 +107,15 @@ configuration and row (the figures from the CI run below):
 
 ## Results
 
-Every figure below comes from signoff runs with the drawn core **extracted** from its layout
-(`layout/sqn_core.tcl`, C only; simulated with each transistor's parallel fingers written as
-one device, which moves no figure, and its couplings under 0.05 fF written as capacitors to
-ground, which moves none by more than 0.02 dB or 0.2 MHz at tt: `layout/merge_fingers.py`,
-`doc/failures.md`, 36 and 46), the core's strap resistance as the parent's estimate
-`sqn_straps` (0.513 ohm a side; design review R33), and the LNA, bias and buffer as
-**schematics** (signoff's status column says "on the schematic" for that reason); the coils
-are the lumped `sqn_coil`.
+Every figure below comes from signoff runs with every block **extracted** from its layout (the
+LNA, core, bias and buffer, C only; each simulated with its transistors' parallel fingers
+written as one device, which moves no figure, and its couplings under 0.05 fF written as
+capacitors to ground, which moves none by more than 0.02 dB or 0.2 MHz at tt:
+`layout/merge_fingers.py`, `doc/failures.md`, 36 and 46), and with the wiring resistance that
+the extraction leaves out held in the parent as marked estimates where it matters: the core's
+straps, `sqn_straps` (0.513 ohm a side; design review R33), and the LNA's gate and source
+(1.55 and 0.5 ohm a side; R43). The coils are the lumped `sqn_coil`. Magic's resistance
+extraction of each drawn block against these estimates, at tt, is in `doc/wiring.md`.
 
 ### The ladder and the channels
 
@@ -123,130 +124,132 @@ bank's three binary bits of 1, 2 and 4 units, and the fine bank's two bits of a 
 half unit. The ladder is placed on the extracted core's word-to-peak table at the four corners
 (`make ladder`): coarse unit MIM 12.15 um with an 81.9 um switch, fine unit MIM 6.15 um (5 %
 over a quarter of the coarse MIM, for the fine unit's larger share of switch-node wiring) with
-a 22.2 um switch, four fixed MIMs of 8.7 um. At the trimmed q, word 0 peaks at 2121 MHz at
-ss_hot and word 31 at 1753 MHz at ff_cold, so the band ends lie 121 and 47 MHz inside the reach
-(rows reach_2g0, reach_1g8). Inside the band the widest step between neighbouring words, at
-the 2.0 GHz trim's q, is 23 MHz at tt, 25 MHz at ss_cold, 26 MHz at ss_hot and 20 MHz at
-ff_cold, and a step across a coarse boundary is 0.91 to 1.14 times a fine step (`make ladder`
-on 1c5e48f). A centre anywhere in the band is therefore
-met within 13 MHz, where the 3-bit ladder left up to 66 MHz (design review R31;
-`doc/failures.md`, 42 to 45, give the ladder's placing). The largest coarse unit's Q at 2 GHz
+a 22.2 um switch, four fixed MIMs of 8.7 um. With every block drawn the band moved by about
+one fine step (the 2.0 GHz trim at tt from word 9 to 8 before the LNA's S11 was re-centred),
+and the ladder was not placed again: at the trimmed q word 0 peaks at 2110 MHz at ss_hot and
+word 31 at 1747 MHz at ff_cold, so the band ends lie 110 and 53 MHz inside the reach (rows
+reach_2g0, reach_1g8; 121 and 47 MHz with the core alone drawn), and the widest step between
+neighbouring words inside the band, at the 2.0 GHz trim's q, is 22 MHz at tt, 26 MHz at
+ss_cold and ss_hot and 19 MHz at ff_cold (`make ladder` on the tree of d4027ae; 23, 25, 26 and
+20 MHz on 1c5e48f). A centre anywhere in the band is therefore met within 13 MHz, where the
+3-bit ladder left up to 66 MHz (design review R31; `doc/failures.md`, 42 to 45, give the ladder's placing). The largest coarse unit's Q at 2 GHz
 is 57 and a fine unit's 60 (`tb_core` at tt).
 
 The trim finds the word by walking toward the target while the peak comes nearer (the peaks
 fall monotonically with the word): the coarse words from word 16, then the words about the
 nearest of them, and at its third step from the word found. The `channels` bench points it at
 1.85, 1.90 and 1.95 GHz. Words/q, the peak's distance from the centre and the worse rejection
-at the two 200 MHz offsets, from the clean-clone CI run of 6c5a3b8 (each trim at the corner's
+at the two 200 MHz offsets, from the clean-clone CI run of 329384e (each trim at the corner's
 own temperature):
 
 | corner | 1.8 GHz | 1.85 GHz | 1.90 GHz | 1.95 GHz | 2.0 GHz |
 |---|---|---|---|---|---|
-| tt | 19/7: 8.8 MHz, 10.27 dB | 17/7: 8.1 MHz, 10.36 dB | 14/7: 4.2 MHz, 11.03 dB | 11/7: 5.1 MHz, 12.00 dB | 9/7: 2.1 MHz, 12.16 dB |
-| ss_cold | 14/9: 4.8 MHz, 10.22 dB | 12/10: 7.7 MHz, 10.89 dB | 9/9: 5.4 MHz, 10.82 dB | 7/9: 0.4 MHz, 11.01 dB | 5/9: 0.0 MHz, 11.33 dB |
-| ss_hot | 13/9: 2.3 MHz, 11.72 dB | 10/9: 11.5 MHz, 13.01 dB | 8/8: 8.9 MHz, 11.42 dB | 6/8: 4.9 MHz, 12.42 dB | 4/7: 9.4 MHz, 10.53 dB |
-| ff_cold | 27/3: 4.2 MHz, 10.47 dB | 24/3: 4.4 MHz, 10.62 dB | 20/3: 7.0 MHz, 10.61 dB | 17/3: 8.0 MHz, 10.73 dB | 15/3: 4.8 MHz, 10.34 dB |
+| tt | 19/8: 1.0 MHz, 11.11 dB | 16/8: 1.0 MHz, 11.50 dB | 13/7: 7.4 MHz, 10.56 dB | 11/7: 2.9 MHz, 10.56 dB | 9/7: 10.8 MHz, 10.41 dB |
+| ss_cold | 14/10: 3.3 MHz, 10.58 dB | 11/9: 4.8 MHz, 10.35 dB | 9/9: 2.9 MHz, 10.26 dB | 7/9: 8.6 MHz, 10.32 dB | 5/9: 9.8 MHz, 10.60 dB |
+| ss_hot | 13/10: 5.4 MHz, 11.15 dB | 10/9: 6.0 MHz, 10.71 dB | 8/9: 0.7 MHz, 11.30 dB | 6/9: 5.4 MHz, 12.23 dB | 4/8: 2.1 MHz, 10.76 dB |
+| ff_cold | 27/3: 2.0 MHz, 10.86 dB | 23/3: 4.6 MHz, 10.80 dB | 20/3: 0.3 MHz, 10.73 dB | 17/3: 0.2 MHz, 10.70 dB | 14/3: 5.2 MHz, 10.81 dB |
 The project's rows channel_peak (at most 20 MHz) and channel_rej (at least 10 dB) hold these at
 every corner.
 
 ### Every row at every corner
 
-`.ci/run` on a clean clone of commit 6c5a3b8 (`signoff run signoff/susqen.toml` with the
-extracted core: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
+`.ci/run` on a clean clone of commit 329384e (`signoff run signoff/susqen.toml` with every
+block extracted: tt, ss_cold, ss_hot, ff_cold; the supply row over 20 mismatch samples at
 each; the pd row at 85 C; the model's row from its command bench; with an empty HOME; what CI
 cost is below), copied from `build/signoff/susqen/spec/table.md` and given its margin at
 the worst corner (worst less limit for a least, limit less worst for a most). Verdict SIGNOFF
 PASS; the stretch row iip3 is missed and printed (`signoff/pending`). The last eight rows are
-the project's own (`signoff/susqen.toml`). `signoff run signoff/core.toml`: SIGNOFF PASS (DRC
-clean in the kit's KLayout deck and Magic's full rules, LVS match, the tank nodes'
-capacitances to ground 0.58 fF apart at worst over tune words 0 and 31, the planted layout
-fault caught). The datasheet (`doc/datasheet.md`) gives every row at each corner.
+the project's own (`signoff/susqen.toml`). Each drawn block's own configuration ended SIGNOFF
+PASS in the same run (DRC clean in the kit's KLayout deck and Magic's full rules, LVS match,
+its own row met; the core's planted layout fault and the bias's planted size fault caught;
+table under "The drawn blocks" above). The datasheet (`doc/datasheet.md`) gives every row at
+each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.259 | dB | tt | 10.259 | 10.259 | 0.259 | met on the schematic |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.207 | dB | ss_cold | 10.207 | 10.52 | 0.207 | met on the schematic |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 26.208 | dB | ss_cold | 26.208 | 29.444 | 16.2 | met on the schematic |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 27.317 | dB | ss_hot | 27.317 | 31.019 | 17.3 | met on the schematic |
-| distance of the response's peak from 1.8 GHz | at most 40 | 8.7515 | MHz | tt | 2.2616 | 8.7515 | 31.2 | met on the schematic |
-| distance of the response's peak from 2.0 GHz | at most 40 | 9.4223 | MHz | ss_hot | 0.030455 | 9.4223 | 30.6 | met on the schematic |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.322 | dB | ss_cold | 10.322 | 11.72 | 0.322 | met on the schematic |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.224 | dB | ss_cold | 10.224 | 11.863 | 0.224 | met on the schematic |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.342 | dB | ff_cold | 10.342 | 12.158 | 0.342 | met on the schematic |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.1 | dB | ss_hot | 11.1 | 13.541 | 1.1 | met on the schematic |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.3689 | dB | ss_hot | 1.5404 | 4.3689 | 1.63 | met on the schematic |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.4821 | dB | ss_hot | 1.6048 | 4.4821 | 1.52 | met on the schematic |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 83.475 | dB | ss_hot | 83.475 | 130.04 | 82.5 | met on the schematic |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 72.297 | dB | tt | 72.297 | 107.1 | 71.3 | met on the schematic |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 54.402 | dB | ss_cold sample 5 | 54.402 | 80.28 | 24.4 | met on the schematic |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 126.59 | ns | ss_hot | 65.827 | 126.59 | 73.4 | met on the schematic |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9016e-06 | mV | ss_hot | 8.21e-08 | 1.9016e-06 | 1 | met on the schematic |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.046698 | dB | tt | 0.011687 | 0.046698 | 0.953 | met on the schematic |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.10891 | dB | tt | 0.024923 | 0.10891 | 0.891 | met on the schematic |
-| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3097 | uA | ff_cold temp=85 | 0.020868 | 1.3097 | 0.69 | met on the schematic |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.7566 | mA | tt | 9.7566 | 9.7566 | 5.24 | met on the schematic |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7566 | mA | tt | 9.7566 | 9.7566 | 5.24 | met on the schematic |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.018997 | dB | ss_cold | 0.0031511 | 0.018997 | 0.981 | met on the schematic |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -16.615 | dB | ss_hot | -18.427 | -16.615 | 6.61 | met on the schematic (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -11.176 | dB | tt | -13.715 | -11.176 | 1.18 | met on the schematic (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -32.738 | dBm | tt | -32.738 | -32.738 | -17.7 | missed on the schematic (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.052322 | dB | tt | 0.014726 | 0.052322 | 0.148 | met on the schematic |
-| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 47.882 | MHz | ff_cold | 47.882 | 261.74 | 37.9 | met on the schematic |
-| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 123.52 | MHz | ss_hot | 123.52 | 357.96 | 114 | met on the schematic |
-| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 11.467 | MHz | ss_hot | 7.6677 | 11.467 | 8.53 | met on the schematic |
-| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.361 | dB | tt | 10.361 | 11.418 | 0.361 | met on the schematic |
-| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.102 | dB | ss_cold | 10.102 | 11.908 | 0.102 | met on the schematic |
-| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 20.194 | MHz | ss_hot | 3.616 | 20.194 | 19.8 | met on the schematic |
-| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 52.022 | dB | ss_hot | 52.022 | 63.458 | 51 | met on the schematic |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.388 | dB | tt | 10.388 | 10.388 | 0.388 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.388 | dB | tt | 10.388 | 10.785 | 0.388 | met |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 25.558 | dB | ss_cold | 25.558 | 28.573 | 15.6 | met |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 26.497 | dB | ss_hot | 26.497 | 30.039 | 16.5 | met |
+| distance of the response's peak from 1.8 GHz | at most 40 | 5.4445 | MHz | ss_hot | 0.97916 | 5.4445 | 34.6 | met |
+| distance of the response's peak from 2.0 GHz | at most 40 | 10.835 | MHz | tt | 2.1034 | 10.835 | 29.2 | met |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.581 | dB | ss_cold | 10.581 | 11.149 | 0.581 | met |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.892 | dB | ff_cold | 10.892 | 12.135 | 0.892 | met |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.414 | dB | tt | 10.414 | 10.809 | 0.414 | met |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.265 | dB | ff_cold | 11.265 | 12.974 | 1.27 | met |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.8573 | dB | ss_hot | 1.6506 | 4.8573 | 1.14 | met |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 5.0301 | dB | ss_hot | 1.7346 | 5.0301 | 0.97 | met |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 89.681 | dB | ss_hot | 89.681 | 118.02 | 88.7 | met |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 82.71 | dB | ss_hot | 82.71 | 103.62 | 81.7 | met |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 55.489 | dB | ss_cold sample 11 | 55.489 | 83.391 | 25.5 | met |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 146.84 | ns | ss_hot | 73.928 | 146.84 | 53.2 | met |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 1.9053e-06 | mV | ss_hot | 9.48e-08 | 1.9053e-06 | 1 | met |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.023477 | dB | ss_cold | 0.01328 | 0.023477 | 0.977 | met |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.14557 | dB | tt | 0.0039725 | 0.14557 | 0.854 | met |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3155 | uA | ff_cold temp=85 | 0.02101 | 1.3155 | 0.685 | met |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.5473 | mA | tt | 9.5473 | 9.5473 | 5.45 | met |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.4743 | mA | tt | 9.4743 | 9.4743 | 5.53 | met |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.088931 | dB | ss_hot | 0.0046179 | 0.088931 | 0.911 | met |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.422 | dB | ss_cold | -20.571 | -14.422 | 4.42 | met (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -10.824 | dB | ss_cold | -12.397 | -10.824 | 0.824 | met (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -31.101 | dBm | tt | -31.101 | -31.101 | -16.1 | missed (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.031716 | dB | ss_cold | 0.016719 | 0.031716 | 0.168 | met |
+| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 53.651 | MHz | ff_cold | 53.651 | 266.75 | 43.7 | met |
+| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 109.59 | MHz | ss_hot | 109.59 | 343.65 | 99.6 | met |
+| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 8.5895 | MHz | ss_cold | 4.6231 | 8.5895 | 11.4 | met |
+| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.264 | dB | ss_cold | 10.264 | 10.713 | 0.264 | met |
+| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.414 | dB | tt | 10.414 | 12.65 | 0.414 | met |
+| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 15.969 | MHz | ss_cold | 5.4445 | 15.969 | 24 | met |
+| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 43.087 | dB | ss_hot | 43.087 | 60.974 | 42.1 | met |
 
-Against the CI of 7134e54 (the table this one replaces, with the constant-gm bias), the pair's
-reference now carries the tank loss's temperature slope, so the trims at the cold and hot
-corners take the codes of 27 C: at ss the 1.8 GHz band's q is 9 at -40 C, 10 at 27 C (the hold
-bench's trim) and 9 at 85 C, where it was 7 and 12; the 2.0 GHz band's 9, 8 and 7, where it
-was 6 and 10; at ff 3 at -40 C against 4 at 27 C (2 before). The worst rejection moved from
-10.25 to 10.10 dB (the hold row at ss_cold), the function row from 10.24 to 10.21 dB, its
-typical-alone figure from 11.18 to 10.26 dB (the 1.8 GHz trim at tt lands at 10.27 dB of AC
-rejection instead of 11.4), the worst gains to 26.21 dB (1.8 GHz, ss_cold) and 27.32 dB
-(2.0 GHz, ss_hot), and the supply row from 54.2 to 54.4 dB; the power-down current at
-ff_cold, 85 C is 1.31 uA (1.32 before). The hold rows: 10.10 dB, 20.2 MHz and 52.0 dB per
-40 ns at worst (the datasheet gives each corner and band).
+Against the CI of 6c5a3b8 (the table this one replaces, with the LNA, bias and buffer as
+schematics), the drawn blocks moved every row a little and three by design. The LNA's source
+coil went from 0.9 to 1.05 nH to restore its input resistance (R42), and its gate and source
+resistance is now held (R43): the worst gains fell to 25.56 dB (1.8 GHz, ss_cold) and 26.50 dB
+(2.0 GHz, ss_hot), and the noise figure at ss_hot rose from 4.37 and 4.48 to 4.86 and 5.03 dB.
+The bias's steep part was made a little less steep for ss (R45): the pair's reference at tt,
+27 C is 36.6 uA, the tt trims take one Q code more (1.8 GHz 19/8, 2.0 GHz 9/7), and the worst
+hold rejection is 10.41 dB (tt), where it was 10.10 dB (ss_cold). The drawn bias's capacitance
+slows its release, and the wake-up takes 146.8 ns at ss_hot (126.6 ns before). The model now
+agrees within 0.09 dB (2.0 GHz, ss_hot), where it did within 0.02 dB; the row allows 1 dB.
 
 ### What CI costs
 
 `.ci/run` prints each simulation run's time (from signoff's run folders,
 `scripts/run_times.py`), the longest, their sum and the CPU time of all it ran. The CI run
-above (6c5a3b8, 8 cores, the sign-off four runs at a time): 30.1 minutes of wall time,
-**107.0 CPU-minutes** in all (105.1 user, 2.0 system; the runs' own sum 104.2), the longest run
-7.5 minutes (wakeup, ff_cold). A second clean-clone run, of 562dd1c (documents, the datasheet
-and `signoff/pending` changed; the same row table to the last digit): 24.8 minutes,
-**86.8 CPU-minutes** (85.2 user, 1.6 system; the runs' sum 83.7), the longest run 5.4 minutes
-(wakeup, ff_cold), on a quieter machine. A third, of 2e026c4 (the review's mends: comments and
-figures in the bias netlist, tb_bias's vbn load, tests; the same row table to the last digit):
-20.5 minutes, **72.5 CPU-minutes** (71.0 user, 1.4 system; the runs' sum 69.8), the longest run
-4.4 minutes (iip3, tt); the datasheet comes from this run. The hold bench added 5.0 minutes of runs; the CI of 7134e54,
-before it, took 90.5 CPU-minutes (26.5 minutes of wall time, the longest run 7.2 minutes), and a
-second clean-clone run of the same design, 91d6355, 102.7. The fine bank first took it over
-the budget: the CI of 637d7d5 (eight runs at a time) took 153 CPU-minutes with wake-up runs of
-12.3 minutes, and the CI of d6f1be4 119 CPU-minutes with one of 10.5 minutes
-(`doc/failures.md`, 45 and 46, give the causes and the fixes). The sloped bias first made each
-whole-macro transient step about four times dearer (14 Newton iterations a step instead of 3,
-a 400 ns wake-up piece in 144 s instead of 36 s) until its steep part's gate got its 0.2 pF to
-vdd (`spice/sqn_bias.spice`).
+above (329384e, 8 cores, the sign-off four runs at a time, every block drawn): 19.8 minutes of
+wall time, **68.7 CPU-minutes** in all (67.3 user, 1.4 system; the runs' own sum 64.9), the
+longest run 4.2 minutes (wakeup, ss_cold). The three drawn blocks' own configurations cost
+about a minute in all (their DRC, LVS, extraction, rows and the bias's fault), and Magic
+draws the four blocks in about a minute more. The clean-clone CI of cafcd53 (the same design
+but for the LNA's vcas capacitor, one shared MIM) took 68.0 CPU-minutes, the longest run 4.8
+minutes, 19.1 minutes of wall time. Before the blocks were drawn, the CI of 6c5a3b8 took 107.0
+CPU-minutes (the longest run 7.5 minutes) and that of 2e026c4, on a quieter machine, 72.5. The
+fine bank first took it over the budget: the CI of 637d7d5 (eight runs at a time) took 153
+CPU-minutes with wake-up runs of 12.3 minutes, and the CI of d6f1be4 119 CPU-minutes with one of
+10.5 minutes (`doc/failures.md`, 45 and 46, give the causes and the fixes). The sloped bias
+first made each whole-macro transient step about four times dearer (14 Newton iterations a
+step instead of 3) until its steep part's gate got its 0.2 pF to vdd.
 
-| bench | runs | per run (CI of 7134e54) | per run now (CI of 6c5a3b8) | minutes of runs now |
+| bench | runs | per run (CI of 6c5a3b8) | per run now (CI of 329384e) | minutes of runs now |
 |---|---|---|---|---|
-| function | 4 | 2.9 to 3.3 min | 3.5 to 4.3 min | 15.5 |
-| wakeup (two bands) | 4 | 6.7 to 7.2 min | 6.9 to 7.5 min | 28.7 |
-| startup | 4 | 2.1 to 2.2 min | 2.3 to 2.5 min | 9.7 |
-| supply (20 samples a corner) | 80 | 0.12 to 0.36 min | 0.13 to 0.44 min | 20.9 |
-| model | 4 | 0.9 to 1.9 min | 1.1 to 2.5 min | 5.9 |
-| band_1g8, band_2g0 | 8 | 0.55 to 0.72 min | 0.71 to 0.95 min | 6.4 |
-| channels | 4 | 0.17 to 0.40 min | 0.22 to 0.67 min | 1.4 |
-| hold (two bands) | 4 | | 1.16 to 1.30 min | 5.0 |
-| iip3 | 1 | 4.5 min | 4.8 min | 4.8 |
-| pd | 4 | 0.05 to 0.07 min | 0.05 to 0.07 min | 0.2 |
-| faults (band_1g8, two faults) | 8 | 0.15 to 0.86 min | 0.11 to 0.86 min | 5.4 |
-| core (balance, layout fault) | 4 | 0.04 to 0.09 min | 0.04 to 0.07 min | 0.2 |
+| function | 4 | 3.5 to 4.3 min | 2.4 to 3.7 min | 11.5 |
+| wakeup (two bands) | 4 | 6.9 to 7.5 min | 4.0 to 4.2 min | 16.4 |
+| startup | 4 | 2.3 to 2.5 min | 1.2 to 1.6 min | 5.8 |
+| supply (20 samples a corner) | 80 | 0.13 to 0.44 min | 0.07 to 0.34 min | 10.4 |
+| model | 4 | 1.1 to 2.5 min | 0.6 to 1.2 min | 3.0 |
+| band_1g8, band_2g0 | 8 | 0.71 to 0.95 min | 0.45 to 0.70 min | 4.3 |
+| channels | 4 | 0.22 to 0.67 min | 0.13 to 0.26 min | 0.7 |
+| hold (two bands) | 4 | 1.16 to 1.30 min | 0.60 to 0.85 min | 3.0 |
+| iip3 | 1 | 4.8 min | 3.0 min | 3.0 |
+| pd | 4 | 0.05 to 0.07 min | 0.53 to 1.00 min | 3.1 |
+| faults (band_1g8, two faults) | 8 | 0.11 to 0.86 min | 0.10 to 0.47 min | 3.1 |
+| core, LNA, bias, buffer alone (rows, faults) | 12 | 0.04 to 0.07 min | 0.01 to 0.08 min | 0.6 |
+
+The whole-macro runs are faster than in the CI of 6c5a3b8 on the same machine class, by about
+as much as the quieter CI of 2e026c4 (72.5 CPU-minutes) already was, so most of the difference
+is the machine's load, not the design. The pd bench is the exception: its 85 C transient takes
+ten times longer with the drawn blocks (0.5 to 1.0 minutes a run).
 
 Where it goes: the whole macro's transients hold their step (the wake-up at T/16 of the
 centre with its tone pre-warped, the function at T/40 of its highest tone with its three
@@ -255,15 +258,17 @@ operating point a word it measures. Each bench's `minutes` in `signoff/susqen.to
 three times its longest run here.
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
-transistors; `make crossings` on 5065431, the tree's change then the README alone) every row of
-the band, channel and wake-up benches holds but one: the worst rejection 10.21 dB (channels,
-ss_rclow), the worst peak distance 13.9 MHz (2.0 GHz, ff_rchigh), the band ends 60 and 141 MHz
-inside the reach, the wake-up 117 ns (ss_cold). The supply current at the 1.8 GHz trim is
-15.11 mA at ss with low resistors, over the 15 mA that the specification sets at tt (14.27 mA
-before the bias's slope), and the hold bench's rejection there is 9.71 dB: the steep part of
-the pair's reference follows the bias resistor's corner (design review R41; both rows in
-`signoff/pending`). The table and the block benches' figures are in `doc/crossings.md`; the
-core's block bench did not finish at ff_rchigh (`doc/failures.md`, 48).
+transistors; `make crossings` on d4027ae, every block extracted, before the LNA's vcas MIM was
+split in two) every row of the band, channel and wake-up benches holds: the worst rejection
+10.20 dB (channels, ff_hot_lv), the worst peak distance 9.4 MHz (2.0 GHz, ss_cold), the band
+ends 66 and 129 MHz inside the reach, the wake-up 136 ns (ss_cold), and the supply current at
+the 1.8 GHz trim 14.34 mA at ss with low resistors (15.11 mA on 5065431, before the steep part
+was made less steep). Two hold rows are missed there, because the steep part of the pair's
+reference follows the bias resistor's corner (design review R41; both in `signoff/pending`):
+at ss with low resistors the 1.8 GHz codes trimmed at 27 C give 9.93 dB at 85 C, and at ff with
+high resistors the 1.8 GHz trim at 27 C takes the highest Q code, so no code above it is left.
+The core's block bench now finishes at ff_rchigh. The table and the block benches' figures are
+in `doc/crossings.md`.
 
 ### The model against the transistors
 
@@ -279,20 +284,22 @@ signoff hands over (`model/blockruns.py`; the core extracted). The model runs th
 specification's trim itself; the bench then runs the whole macro's AC at the model's codes
 and prints `gain_err_db` (row model_gain, at most 1 dB).
 
-From the CI run above (commit 6c5a3b8, extracted core with the straps' estimate, which the
-model's core block holds too; the transistors' figures from the band benches at their own
-trim, which picked the same codes as the model at every corner):
+From the CI run above (commit 329384e, every block extracted with the parent's estimates, which the
+model's block runs hold too; the transistors' figures from the band benches at their own
+trim, which picked the model's codes at every corner but one: at tt the model's 2.0 GHz trim
+takes word 8 where the transistors' takes 9, and its gain error is taken at the model's
+codes):
 
 | band, corner | model's codes (transistors' trim) | gain, model / transistors (dB) | error (dB) | NF, model / transistors (dB) | S11, model / transistors (dB) | loaded Q (model) | loop gain at q + 1 (model) | lowest oscillating q (model) | supply rejection, no mismatch (model, dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.8 GHz, tt | 19/7 (19/7) | 27.58 / 27.57 | 0.011 | 2.84 / 2.84 | -18.43 / -18.43 | 14.0 | 0.66 | 13 | 73 |
-| 2.0 GHz, tt | 9/7 (9/7) | 31.01 / 31.02 | 0.008 | 2.94 / 2.95 | -11.20 / -11.18 | 20.4 | 0.79 | 11 | 77 |
-| 1.8 GHz, ss_cold | 14/9 (14/9) | 26.21 / 26.21 | 0.004 | 2.31 / 2.32 | -17.01 / -17.01 | 13.3 | 0.56 | none | 77 |
-| 2.0 GHz, ss_cold | 5/9 (5/9) | 29.08 / 29.10 | 0.019 | 2.44 / 2.44 | -12.03 / -12.00 | 18.6 | 0.68 | 15 | 70 |
-| 1.8 GHz, ss_hot | 13/9 (13/9) | 27.40 / 27.39 | 0.009 | 4.37 / 4.37 | -16.61 / -16.62 | 15.9 | 0.82 | 13 | 73 |
-| 2.0 GHz, ss_hot | 4/7 (4/7) | 27.30 / 27.32 | 0.015 | 4.48 / 4.48 | -13.70 / -13.72 | 16.0 | 0.81 | 10 | 68 |
-| 1.8 GHz, ff_cold | 27/3 (27/3) | 29.45 / 29.44 | 0.002 | 1.54 / 1.54 | -18.28 / -18.32 | 14.3 | 0.43 | 10 | 79 |
-| 2.0 GHz, ff_cold | 15/3 (15/3) | 30.83 / 30.83 | 0.003 | 1.60 / 1.60 | -11.78 / -11.78 | 16.2 | 0.50 | 8 | 76 |
+| 1.8 GHz, tt | 19/8 (19/8) | 27.03 / 27.01 | 0.017 | 3.10 / 3.11 | -16.34 / -16.34 | 15.0 | 0.68 | 14 | 73 |
+| 2.0 GHz, tt | 8/7 (9/7) | 28.57 / 28.24 | 0.013 | 3.24 / 3.25 | -11.18 / -11.11 | 18.3 | 0.73 | 11 | 75 |
+| 1.8 GHz, ss_cold | 14/10 (14/10) | 25.56 / 25.56 | 0.003 | 2.61 / 2.61 | -14.42 / -14.42 | 14.5 | 0.59 | none | 76 |
+| 2.0 GHz, ss_cold | 5/9 (5/9) | 27.22 / 27.25 | 0.037 | 2.78 / 2.79 | -10.85 / -10.82 | 18.2 | 0.66 | none | 68 |
+| 1.8 GHz, ss_hot | 13/10 (13/10) | 25.72 / 25.73 | 0.004 | 4.85 / 4.86 | -14.94 / -14.93 | 15.6 | 0.80 | 14 | 70 |
+| 2.0 GHz, ss_hot | 4/8 (4/8) | 26.41 / 26.50 | 0.089 | 5.02 / 5.03 | -12.04 / -12.02 | 17.2 | 0.81 | 12 | 66 |
+| 1.8 GHz, ff_cold | 27/3 (27/3) | 28.58 / 28.57 | 0.005 | 1.65 / 1.65 | -20.58 / -20.57 | 14.4 | 0.43 | 10 | 78 |
+| 2.0 GHz, ff_cold | 14/3 (14/3) | 30.04 / 30.04 | 0.003 | 1.73 / 1.73 | -12.41 / -12.40 | 16.6 | 0.51 | 8 | 74 |
 
 The model's supply rejection comes from block runs without mismatch (the drawn core's own
 asymmetry only); the specification's supply row is judged on the transistors over mismatch
@@ -311,17 +318,17 @@ ff_cold (the rings still decay, 0.03 and 3.8 dB per 40 ns, at it), an error on t
 
 | quantity | plan at tt | bench at tt (run above) | note |
 |---|---|---|---|
-| trimmed codes (word, q) | | 1.8 GHz: 19, 7; 2.0 GHz: 9, 7 | `band_*` |
-| gain at centre | 30 to 36 dB | 27.57 dB (1.8 GHz), 31.02 dB (2.0 GHz) | `band_*`; 0.5 to 0.7 dB went to the S11 re-centring (`doc/failures.md`, 32) |
-| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 10.88 / 10.27 dB, 12.16 / 13.54 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
-| peak error, any centre in the band | <= 35 MHz | at most 13 MHz (half the widest step); 8.8 MHz at worst over 1.8, 1.85, 1.9, 1.95, 2.0 GHz | `band_*`, `channels` |
-| NF | 2.5 dB | 2.84 dB, 2.95 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20) |
-| next Q code's decay | must not oscillate | 112.1 dB, 72.3 dB per 40 ns | `band_*` |
-| supply current | 12 mA | 9.76 mA, 9.76 mA | |
-| power-down current, 85 C | <= 1 uA | 0.16 uA (tt), 1.31 uA (ff_cold) | `pd`; over the plan's budget at ff_cold, the fine bank's two drivers (`doc/failures.md`, 47); the limit is 2 uA |
-| supply ripple | >= 40 dB | >= 54.4 dB over 80 mismatch samples | `supply` |
-| selectivity from power-down | >= 10 dB | 10.26 dB | `function` |
-| IIP3 (stretch) | about -35 dBm | -32.7 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
+| trimmed codes (word, q) | | 1.8 GHz: 19, 8; 2.0 GHz: 9, 7 | `band_*` |
+| gain at centre | 30 to 36 dB | 27.01 dB (1.8 GHz), 28.24 dB (2.0 GHz) | `band_*`; the S11 re-centrings took 0.5 to 0.7 dB with the schematic LNA (`doc/failures.md`, 32) and 0.3 to 0.4 dB more with the drawn one (53) |
+| rejection at -200 / +200 MHz | >= 10 dB (trim lands 10 to 11.5) | 11.11 / 11.33 dB, 10.41 / 12.56 dB | the trim asks for 10.2 dB (`doc/failures.md`, 29) |
+| peak error, any centre in the band | <= 35 MHz | at most 13 MHz (half the widest step); 10.8 MHz at worst over 1.8, 1.85, 1.9, 1.95, 2.0 GHz | `band_*`, `channels` |
+| NF | 2.5 dB | 3.11 dB, 3.25 dB | the gate coils alone gave 1.44 dB at 12 nH (`doc/failures.md`, 20); the LNA's gate and source resistance adds 0.16 dB (R43) |
+| next Q code's decay | must not oscillate | 104.8 dB, 92.1 dB per 40 ns | `band_*` |
+| supply current | 12 mA | 9.55 mA, 9.47 mA | |
+| power-down current, 85 C | <= 1 uA | 0.16 uA (tt), 1.32 uA (ff_cold) | `pd`; over the plan's budget at ff_cold, the fine bank's two drivers (`doc/failures.md`, 47); the limit is 2 uA |
+| supply ripple | >= 40 dB | >= 55.5 dB over 80 mismatch samples | `supply` |
+| selectivity from power-down | >= 10 dB | 10.39 dB | `function` |
+| IIP3 (stretch) | about -35 dBm | -31.1 dBm | misses the -15 dBm stretch row; the pair limits (`tb_iip3_blocks`; three attempts in `doc/failures.md`, 33 to 35) |
 
 ## Using it
 

@@ -82,8 +82,8 @@ pair then cancels all of the tank's loss and the macro oscillates.
 ## Trim once, at 27 C
 
 The codes need not follow the die's temperature. The pair's reference current rises with
-temperature as the tank's loss does (about 1.1 % per K at tt: 21, 42 and 86 uA at -40, 27
-and 85 C), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
+temperature as the tank's loss does (at tt 20.6, 36.6 and 71.4 uA at -40, 27 and 85 C,
+tb_bias on the drawn bias), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
 production at 27 C and hold the codes. The rows `hold_rej`, `hold_peak` and `hold_stable`
 judge that at each corner on the transistors (benches/hold.sp: the trim at 27 C at the
 corner's process and supply, the figures at the corner's temperature at the same codes):
@@ -101,9 +101,10 @@ its 27 C value; a distance above two keeps the lowest oscillating code two above
 The slope holds where the bias resistor lies at its process's corner, as the kit's corners put
 it. Where the resistor and the transistors stand at opposite corners (the crossings of passives
 against transistors, `doc/crossings.md`), the slope moves with the resistor: at ss with low
-resistors the 1.8 GHz band trimmed at 27 C gave 9.7 dB of rejection at 85 C (`make crossings`
-on 5065431; schematic bias, extracted core). There, trim at
-the die's temperature (design review R41).
+resistors the 1.8 GHz band trimmed at 27 C gave 9.9 dB of rejection at 85 C, and at ff with
+high resistors the 27 C trim takes the highest Q code, so nothing shows that the loop stays
+stable at -40 C (`make crossings` on d4027ae, every block extracted). There, trim at the die's
+temperature (design review R41).
 
 ## Power-down and wake-up
 
