@@ -384,8 +384,12 @@ not the circuit.
        resistance extraction at tt only, at fixed codes (AC and ``.noise``), never through the
        trim, which does not finish on 22,847 resistors in 20 minutes.
      - This row's figures, on the core before the fine bank. With the fine bank the estimate
-       was compared again at tt with the pair off only, at words 0 to 31 (R33); the pair-on
-       comparison at the trimmed codes was not repeated.
+       was compared again at tt with the pair off only, at words 0 to 31 (R33). With every
+       block drawn, ``make wiring`` (``scripts/wiring.py``, ``tests/test_wiring.py``) compares
+       each drawn block's resistance extraction in turn, and all four, at the tt trim's codes
+       with the pair on (``doc/wiring.md``, on 329384e): the core's column reads gain +0.15
+       and +0.32 dB, rejection +0.13 to +0.33 dB, NF +0.03 dB, peak -0.1 and -0.7 MHz, the
+       estimate again on the safe side.
    * - R41
      - medium
      - The bias's steep part (the pair's reference with the tank loss's slope) goes as about
@@ -419,15 +423,18 @@ not the circuit.
    * - R43
      - medium
      - The C-only extraction leaves out the LNA's gate and source resistance, which add to
-       the input's noise: with the LNA from Magic's resistance extraction the whole macro's
-       NF at the tt trim's codes rose 0.43 and 0.51 dB, where the core's straps had added
-       0.03 dB (R40).
+       the input's noise: with the LNA from Magic's resistance extraction (its first drawing)
+       the whole macro's NF at the tt trim's codes rose 0.43 and 0.51 dB, where the core's
+       straps had added 0.03 dB (R40).
      - Fixed: ``sqn_input`` holds, a side, 1.55 ohm of generic poly in the gate (the feed
        1.05 ohm and the fingers' poly 0.5 ohm, both ends contacted) and 0.5 ohm of metal1 in
        the source, marked est.: NF +0.16 dB. The rest of the difference is Magic lumping
        each finger's poly at mid-finger (a quarter of its resistance, against a twelfth for
-       a gate contacted at both ends). The buffer's and the bias's paths move no figure by
-       more than 0.05 dB or 0.5 MHz and are not held.
+       a gate contacted at both ends), Magic's higher feed figure (1.56 against 1.05 ohm) and
+       the cascode gates' resistance inside the block (R44): +0.24 and +0.32 dB in
+       ``doc/wiring.md``. The buffer's paths move no figure by more than 0.06 dB or 0.5 MHz
+       and are not held; the bias's lines carry their current into cascoded outputs (R44
+       for what its extraction moves).
      - ``make wiring`` (``doc/wiring.md``); the design notes' wiring table
        (``doc/design.md``).
    * - R44

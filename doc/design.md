@@ -280,7 +280,7 @@ is the largest: its cascode gates are not quite an AC ground for the differentia
 its extraction moves the tank's peak down by a few MHz. A first drawing with one vcas MIM
 shared by both sides put 32 ohm between the MIM and each side's cascode gates (11 ohm of it
 wiring) and moved the peak by 5.6 and 8.7 MHz at 1.8 and 2.0 GHz; one MIM a side, strapped to
-both ends of its gates, brought the wiring to 1.7 ohm and the shift to 4.5 and 7.0 MHz. The
+both ends of its gates, brought the wiring to 1.7 ohm and the shift to 4.5 and 7.0 MHz (`doc/wiring.md`). The
 rest is the fingers' own poly as Magic lumps it and the LNA's other wiring; the trim takes
 the shift up where it runs.
 
