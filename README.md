@@ -221,7 +221,10 @@ above (329384e, 8 cores, the sign-off four runs at a time, every block drawn): 1
 wall time, **68.7 CPU-minutes** in all (67.3 user, 1.4 system; the runs' own sum 64.9), the
 longest run 4.2 minutes (wakeup, ss_cold). The three drawn blocks' own configurations cost
 about a minute in all (their DRC, LVS, extraction, rows and the bias's fault), and Magic
-draws the four blocks in about a minute more. The clean-clone CI of cafcd53 (the same design
+draws the four blocks in about a minute more. A second clean-clone run, of f07e199 (documents and
+`signoff/pending` changed; the same row table to the last digit), took 64.2 CPU-minutes (63.1
+user, 1.2 system; the runs' sum 60.9), the longest run 4.1 minutes (wakeup, ss_cold), 18.3
+minutes of wall time. The clean-clone CI of cafcd53 (the same design
 but for the LNA's vcas capacitor, one shared MIM) took 68.0 CPU-minutes, the longest run 4.8
 minutes, 19.1 minutes of wall time. Before the blocks were drawn, the CI of 6c5a3b8 took 107.0
 CPU-minutes (the longest run 7.5 minutes) and that of 2e026c4, on a quieter machine, 72.5. The
