@@ -89,11 +89,10 @@ wiring: extracted
 	@rm -rf build/wiring && mkdir -p build/wiring
 	for b in core $(DRAWN); do \
 	  sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/$$b.toml > build/wiring/$$b.toml && \
-	  $(SIGNOFF) extract build/wiring/$$b.toml sqn_$$b && \
-	  mv build/extracted/sqn_$$b.spice build/wiring/sqn_$$b.rc.spice && \
-	  $(SIGNOFF) extract signoff/$$b.toml sqn_$$b || exit 1; done
+	  $(SIGNOFF) extract build/wiring/$$b.toml sqn_$$b --to build/wiring/rc --out build/wiring/log_$$b \
+	  || exit 1; done
 	$(SIGNOFF) sim signoff/crossings.toml wiring --corner tt $(WIRING_AT:%=--at %) --out build/wiring/est
-	$(PYTHON) scripts/wiring.py build/wiring/est/spec/wiring/tt_* build/wiring doc/wiring.md \
+	$(PYTHON) scripts/wiring.py build/wiring/est/spec/wiring/tt_* build/wiring/rc doc/wiring.md \
 	  "make wiring on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
 	  "$(WIRING_AT)"
 

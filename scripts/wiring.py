@@ -4,8 +4,8 @@ extraction, against the signed-off netlists (C-only extractions, the parent's wi
     python3 scripts/wiring.py RUN RCDIR OUT.md "made by" "codes"
 
 RUN is the run folder of `signoff sim signoff/crossings.toml wiring --corner tt --at ...` (its
-run.sp and cells.spice). RCDIR holds CELL.rc.spice for each drawn cell (signoff's extraction with
-parasitics = "rc"). For each column (one drawn cell at a time, then all four) the script
+run.sp and cells.spice). RCDIR holds CELL.spice for each drawn cell (signoff's extraction with
+parasitics = "rc", `signoff extract ... --to RCDIR`). For each column (one drawn cell at a time, then all four) the script
 copies the run, puts the cells' resistance extractions in place of their subcircuits in
 cells.spice, shorts the parent's estimates of those cells' wiring (ESTIMATES: the resistance
 extraction holds the same wiring), and runs ngspice there with the same start-up file,
@@ -87,7 +87,7 @@ def build_rc_run(run, rcdir, dest, cells_rc):
     shutil.copytree(run, dest)
     cells = open(os.path.join(dest, "cells.spice")).read()
     for cell in cells_rc:
-        path = os.path.join(rcdir, cell + ".rc.spice")
+        path = os.path.join(rcdir, cell + ".spice")
         if not os.path.isfile(path):
             raise WiringError(f"no resistance extraction {path}")
         cells = replace_subckt(cells, cell, rc_subckt(path))
@@ -168,7 +168,7 @@ def main(argv):
         est = figures(open(os.path.join(run, "run.log")).read())
         folders = {}
         for name, cells_rc in VARIANTS:
-            folders[name] = os.path.join(rcdir, "run_" + name.replace(" ", "_"))
+            folders[name] = os.path.join(os.path.dirname(os.path.abspath(rcdir)), "run_" + name.replace(" ", "_"))
             build_rc_run(run, rcdir, folders[name], cells_rc)
         got = run_ngspice(list(folders.values()), os.path.abspath(init))
         rc = {name: got[folders[name]] for name, _ in VARIANTS}

@@ -41,7 +41,7 @@ xmr2 vb vcas xr vss sky130_fd_pr__nfet_01v8 w={w2r} l=0.15 nf={nf2r}
 + pd={(nf2r+1)*(wf2+0.29)} ps={(nf2r+1)*(wf2+0.29)}
 * no capacitor on vb: its noise is common mode, and charge there slows the wake-up
 * small vcas capacitor, so the bias settles it fast; one a side, strapped to that side's gates,
-* since wiring to one shared MIM put 10 ohm in series with them and pulled the tank's peak down
+* since wiring to one shared MIM put 11 ohm in series with them and pulled the tank's peak down
 xcvcp vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=24
 xcvcn vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=24
 .ends sqn_lna

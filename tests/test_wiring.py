@@ -36,7 +36,7 @@ def make_run(tmp_path):
     (run / "run.sp").write_text(RUN)
     rc = tmp_path / "rc"
     rc.mkdir()
-    (rc / "sqn_lna.rc.spice").write_text(
+    (rc / "sqn_lna.spice").write_text(
         "* rc\n.subckt sqn_lna g d vss\nr1 g g1 2\nm1 d g1 vss vss n w=1\n.ends sqn_lna\n")
     return str(run), str(rc)
 

@@ -1,7 +1,7 @@
-* lna_zin -- sqn_lna's input impedance per side at 1.9 GHz, with its coils and C_B as in susqen
+* lna_zin -- sqn_lna's input impedance per side at 1.9 GHz, behind the parent's own input network
 .include spice/sqn_coil.spice
 .include spice/sqn_lna.spice
-.param lgv=11.65n lsv=1.05n cbw=32
+.include spice/susqen.spice
 
 * balanced source, 50 ohm a side
 vsig vs 0 dc 0 ac 1
@@ -12,13 +12,8 @@ vip ip0 in_p 0
 rsn vsn in0 50
 vin in0 in_n 0
 
-* C_B, gate coil and source coil a side
-xcbp in_p a_p sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
-xcbn in_n a_n sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
-xlgp a_p g_p sqn_coil lval={lgv}
-xlgn a_n g_n sqn_coil lval={lgv}
-xlsp s_p 0 sqn_coil lval={lsv}
-xlsn s_n 0 sqn_coil lval={lsv}
+* C_B, gate and source coils and the LNA's wiring estimates, as in susqen
+xin in_p in_n g_p g_n s_p s_n 0 sqn_input
 
 * bias stand-ins and drains
 ib 0 vb dc 100u

@@ -5,7 +5,7 @@
 * voltage is v_s/2. The 50 ohm resistors are noiseless here and their noise at 290 K is added
 * by calculation (as benches/lib/nf.sp does), whatever the corner's temperature: NF = total
 * output noise over the source's part (the specification's definition).
-* Per side, as in the parent: MIM DC block C_B -> gate coil Lg -> g ; s -> Ls -> vss.
+* Per side, the parent's sqn_input: MIM DC block C_B -> gate coil Lg -> g ; s -> Ls -> vss.
 * Bias block stand-ins: 100 uA ideal current into vb; vcas ideal source through 10 kohm.
 * Drains: into 1.8 V DC sources (AC ground) through 0 V ammeters: short-circuit currents.
 * Gm is the differential-mode drain current (i_dp - i_dn)/2 over v_s/2, so that the gain
@@ -13,8 +13,8 @@
 .include spice/sqn_coil.spice
 .include spice/sqn_lna.spice
 .options sparse
-.param vsup={vdd} vcasv=1.25 lgv=11.65n lsv=1.05n cbw=32
-* C_B = cbw x cbw um MIM (~2.03 fF/um2): 32 x 32 ~ 2.1 pF, resonates Lg + Ls with Cgs_tot
+.include spice/susqen.spice
+.param vsup={vdd} vcasv=1.25
 
 vsig vs 0 dc 0 ac 1
 esp vsp 0 vs 0 0.5
@@ -23,12 +23,8 @@ rsp vsp ip0 50 noisy=0
 vip ip0 in_p 0
 rsn vsn in_n 50 noisy=0
 
-xcbp in_p a_p sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
-xcbn in_n a_n sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
-xlgp a_p g_p sqn_coil lval={lgv}
-xlgn a_n g_n sqn_coil lval={lgv}
-xlsp s_p 0 sqn_coil lval={lsv}
-xlsn s_n 0 sqn_coil lval={lsv}
+* the parent's own input network (C_B, Lg, Ls and the LNA's wiring estimates)
+xin in_p in_n g_p g_n s_p s_n 0 sqn_input
 
 * bias stand-ins: dc values for op/ac/noise; the pulses (from 0 at t = 0) for the wake-up
 ib 0 vb dc 100u pulse(0 100u 1n 100p 100p 1 2)
@@ -125,10 +121,10 @@ echo "nf_2g0_db = $&nf3"
 * noise shares at 1.9 GHz, each as its part of the total output noise
 let tot = onoise_spectrum[1] + src[1]
 let sh_src = src[1]/tot
-let sh_lg = (onoise_r.xlgp.rw[1] + onoise_r.xlgn.rw[1])/tot
-let sh_ls = (onoise_r.xlsp.rw[1] + onoise_r.xlsn.rw[1])/tot
+let sh_lg = (onoise_r.xin.xlgp.rw[1] + onoise_r.xin.xlgn.rw[1])/tot
+let sh_ls = (onoise_r.xin.xlsp.rw[1] + onoise_r.xin.xlsn.rw[1])/tot
 let sh_vcas = onoise_rcs[1]/tot
-* the block's own devices as one share: the extraction renames them
+* the block's own devices and its wiring estimates as one share: the extraction renames them
 let sh_lna = 1 - sh_src - sh_lg - sh_ls - sh_vcas
 echo "noise_share_1g9_source = $&sh_src"
 echo "noise_share_1g9_lg = $&sh_lg"

@@ -50,7 +50,9 @@ node between the devices, which lowered Re Zin by 3.5 ohm a side at every corner
 own row, extracted: 51.8 ohm at tt with Ls = 0.9 nH). With every block extracted, the 2.0 GHz
 trim's S11 then missed -10 dB at tt, ss_hot and ss_cold (worst -9.34 dB at ss_cold). Ls went
 to 1.05 nH and Lg to 11.65 nH, the same sum, which brings the drawn block back to 55.5 ohm at
-tt (51.4 at ff_cold, 60.6 at ss_hot) and S11 to -10.37 dB at worst (ss_cold).
+tt (51.4 at ff_cold, 60.6 at ss_hot) and S11 to -10.37 dB at worst (ss_cold). The block's own row
+now measures it behind the parent's `sqn_input`, with the gate and source estimates: 56.0 ohm
+at tt, 51.1 at ff_cold and 61.5 at ss_hot.
 
 Re Zin is centred above 50 ohm on purpose. In the macro the tank reaches the gate through the
 input device's Cgd, and below the tank's resonance (across the band with the codes trimmed
