@@ -41,11 +41,10 @@ build/layout/sqn_%.gds: layout/part_%.tcl layout/block.tcl layout/sizes.tcl spic
 	  || { tail -30 build/layout/magic_$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -30 build/layout/magic_$*.log; exit 1; }
 
-# the netlist that signoff/susqen.toml simulates for the drawn core (its key `extracted`):
-# signoff's own extraction of the core (C only), with each transistor's parallel fingers
-# written as one device of m fingers (layout/merge_fingers.py); signoff matches it against the
-# schematic again and holds it to Magic's capacitance
-# (each drawn block the same way, from its own configuration signoff/BLOCK.toml)
+# the netlists that signoff/susqen.toml simulates for the drawn blocks (their key `extracted`):
+# signoff's own extraction of each block (C only, from signoff/BLOCK.toml), with each
+# transistor's parallel fingers written as one device of m fingers (layout/merge_fingers.py);
+# signoff matches it against the schematic again and holds it to Magic's capacitance
 extracted: build/extracted/sqn_core.merged.spice $(DRAWN:%=build/extracted/sqn_%.merged.spice)
 build/extracted/sqn_%.merged.spice: build/layout/sqn_%.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml sqn_$*
@@ -80,10 +79,11 @@ iip3-blocks: extracted
 ladder: extracted
 	$(SIGNOFF) sim signoff/crossings.toml ladder --corner tt,ss_cold,ss_hot,ff_cold --out build/ladder
 
-# wiring resistance (outside CI, a few minutes): the whole macro at the tt trim's codes with
-# every drawn block from Magic's resistance extraction, against the signed-off netlists (C-only
-# extractions, the parent's estimates); Magic writes room-temperature sheet values at every
-# corner, so tt only; the table goes to doc/wiring.md
+# wiring resistance (outside CI, about half an hour, most of it on the core's resistors): the
+# whole macro at the tt trim's codes with each drawn block, then all four, from Magic's
+# resistance extraction, against the signed-off netlists (C-only extractions, the parent's
+# estimates); Magic writes room-temperature sheet values at every corner, so tt only; the
+# table goes to doc/wiring.md
 WIRING_AT := word_1g8=19 q_1g8=8 word_2g0=9 q_2g0=7
 wiring: extracted
 	@rm -rf build/wiring && mkdir -p build/wiring

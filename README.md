@@ -95,7 +95,7 @@ configuration and row (the figures from the CI run below):
 | block | area | configuration | its own row | worst figure |
 |---|---|---|---|---|
 | `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitances to ground differ by at most 10 fF | 0.58 fF |
-| `sqn_lna` | 3,073 um2 | `signoff/lna.toml` | input resistance a side at 1.9 GHz, 42 to 66 ohm | 60.5 ohm (ss_hot) |
+| `sqn_lna` | 3,073 um2 | `signoff/lna.toml` | input resistance a side at 1.9 GHz behind the parent's input network, 42 to 66 ohm | 61.5 ohm (ss_hot; 60.5 in the CI of 329384e, before the row's bench took the parent's wiring estimates) |
 | `sqn_bias` | 6,097 um2 | `signoff/bias.toml` | the pair's reference at tt, 31 to 42 uA | 36.6 uA |
 | `sqn_buffer` | 1,532 um2 | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB | -1.82 dB (ss_hot) |
 
