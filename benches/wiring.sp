@@ -22,7 +22,9 @@ let wr_q = q_1g8
 let ftarget = 1.8e9
 .endc
 .include benches/lib/wiring1.sp
+.include benches/lib/nf.sp
 .control
+echo "nf_1g8_db = $&nf_db"
 setplot const
 let wr_band = 1
 let wr_word = word_2g0
@@ -30,3 +32,7 @@ let wr_q = q_2g0
 let ftarget = 2.0e9
 .endc
 .include benches/lib/wiring1.sp
+.include benches/lib/nf.sp
+.control
+echo "nf_2g0_db = $&nf_db"
+.endc

@@ -1,6 +1,6 @@
 * wiring1.sp -- one band of benches/wiring.sp: the pins set to wr_word and wr_q, then gain at
-* ftarget, peak, rejection at both 200 MHz offsets and NF (as benches/lib/nf.sp), printed
-* under the band's name
+* ftarget, peak and rejection at both 200 MHz offsets, printed under the band's name (the
+* deck then includes benches/lib/nf.sp)
 .control
 setplot const
 let wr_v = 0
@@ -14,8 +14,6 @@ let wr_rhi = 0
 let wr_y0 = 0
 let wr_y1 = 0
 let wr_y2 = 0
-let wr_a = 0
-let wr_nf = 0
 
 * codes
 let wr_v = vhi*floor(wr_word/16)
@@ -60,26 +58,16 @@ let wr_y2 = wr_g[wr_ix + 1]
 let wr_fpk = 1.4e9 + 2e6*(wr_ix + 0.5*(wr_y0 - wr_y2)/(wr_y0 - 2*wr_y1 + wr_y2))
 destroy
 
-* noise figure at the target: the source's 100 ohm added by calculation
-ac lin 1 $&ftarget $&ftarget
-let wr_a = abs(v(out_p) - v(out_n))/abs(v(gen))
-destroy
-noise v(out_p,out_n) vgen lin 1 $&ftarget $&ftarget
-let wr_nf = 10*log10((onoise_spectrum^2 + 4*1.380649e-23*290*100*wr_a^2)/(4*1.380649e-23*290*100*wr_a^2))
-destroy
-
 let wr_v = wr_fpk/1e6
 if wr_band eq 0
   echo "gain_1g8_db = $&wr_gdb"
   echo "peak_1g8_mhz = $&wr_v"
   echo "rej_lo_1g8_db = $&wr_rlo"
   echo "rej_hi_1g8_db = $&wr_rhi"
-  echo "nf_1g8_db = $&wr_nf"
 else
   echo "gain_2g0_db = $&wr_gdb"
   echo "peak_2g0_mhz = $&wr_v"
   echo "rej_lo_2g0_db = $&wr_rlo"
   echo "rej_hi_2g0_db = $&wr_rhi"
-  echo "nf_2g0_db = $&wr_nf"
 end
 .endc
