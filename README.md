@@ -261,17 +261,16 @@ operating point a word it measures. Each bench's `minutes` in `signoff/susqen.to
 three times its longest run here.
 
 At the crossings of the ranges (slow and cold, fast and hot at 1.7 V, passives against
-transistors; `make crossings` on d4027ae, every block extracted, before the LNA's vcas MIM was
-split in two) every row of the band, channel and wake-up benches holds: the worst rejection
-10.20 dB (channels, ff_hot_lv), the worst peak distance 9.4 MHz (2.0 GHz, ss_cold), the band
-ends 66 and 129 MHz inside the reach, the wake-up 136 ns (ss_cold), and the supply current at
-the 1.8 GHz trim 14.34 mA at ss with low resistors (15.11 mA on 5065431, before the steep part
-was made less steep). Two hold rows are missed there, because the steep part of the pair's
-reference follows the bias resistor's corner (design review R41; both in `signoff/pending`):
-at ss with low resistors the 1.8 GHz codes trimmed at 27 C give 9.93 dB at 85 C, and at ff with
-high resistors the 1.8 GHz trim at 27 C takes the highest Q code, so no code above it is left.
-The core's block bench now finishes at ff_rchigh. The table and the block benches' figures are
-in `doc/crossings.md`.
+transistors; `make crossings` on 39f1368, every block extracted) every row of the band,
+channel and wake-up benches holds: the worst rejection 10.26 dB (channels, ss_cold), the worst
+peak distance 9.8 MHz (2.0 GHz, ss_cold), the band ends 66 and 129 MHz inside the reach, the
+wake-up 136 ns (ss_cold), and the supply current at the 1.8 GHz trim 14.34 mA at ss with low
+resistors (15.11 mA on 5065431, before the steep part was made less steep). Two hold rows are
+missed there, because the steep part of the pair's reference follows the bias resistor's
+corner (design review R41; both in `signoff/pending`): at ss with low resistors the 1.8 GHz
+codes trimmed at 27 C give 9.92 dB at 85 C, and at ff with high resistors the 1.8 GHz trim at
+27 C takes the highest Q code, so no code above it is left. The core's block bench now
+finishes at ff_rchigh. The table and the block benches' figures are in `doc/crossings.md`.
 
 ### The model against the transistors
 

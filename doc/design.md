@@ -204,8 +204,8 @@ power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model
 Pclm < 0, where ngspice stops.
 
 The delays and the pair's reference per corner (tb_bias through `signoff/crossings.toml`,
-the drawn bias extracted, at xpdl = 2.4 um: the crossings from `make crossings` on d4027ae,
-the other corners from the same bench at the same commit; ns after the en edge, settling to
+the drawn bias extracted, at xpdl = 2.4 um: the crossings from `make crossings` on d4027ae
+and again, to the digit, on 39f1368, the other corners from the same bench on d4027ae; ns after the en edge, settling to
 1 %; reference current in uA at the corner's process and supply):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot_lv | ss_rclow | ff_rchigh |
