@@ -99,7 +99,7 @@ wiring: extracted
 # the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
 # every block's bench, both band benches, the channels, the wake-up and the hold at slow and cold, fast
 # and hot at low supply, and passives against transistors; the table goes to doc/crossings.md
-CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ff_rchigh
+CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ss_cold_rclow,ff_rchigh,ff_hot_rchigh,ff_hot_nom
 crossings: extracted
 	$(SIGNOFF) sim signoff/crossings.toml $(BLOCKS) band_1g8 band_2g0 channels wakeup hold \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log

@@ -7,7 +7,9 @@
 #   {res INST a b}  {mim INST top bottom}
 # Matching: the constant-gm pair's 4:1 nfets in row 3 come out as D A A B A A D; the vp mirror
 # bank (row 4) and its vpc cascodes (row 5) are each a common-centroid row of their own, so that
-# a finger count changed in the schematic still gives a symmetric row (bs_centroid).
+# a finger count changed in the schematic still gives a symmetric row (bs_centroid). The
+# resistor-free core's 4:1 pair and the steep part's 1:11 feed mirror share row 7, its pfet
+# mirror row 8.
 set bs(rows) {
     {n {
         {xi3n xd eni vss} {xi1n enb en vss} {xi2n eni enb vss} {xi4n xdb xd vss} {xi5n pdn xdb vss}
@@ -23,7 +25,7 @@ set bs(rows) {
     {n {
         {xsw1 s1 eni vss} {res xrs ns s1}
         {matched {xmn1 vp vn ns} {xmn2 vn vn s2}}
-        {xsw2 s2 eni vss} {xmncp vpc vn vss} {xmns ks vn vss} {xnec pg vn vss}
+        {xsw2 s2 eni vss} {xmncp vpc vn vss} {xmns ks vn vss}
         {xdc1 vcas vcas c1} {xdc2 c1 c1 vss}
         {xpdv vn enb vss} {xpdb vb enb vss} {xpdf vbuf enb vss} {xpdc vcas enb vss} {xpdn vbn pdn vss}
     }}
@@ -39,6 +41,15 @@ set bs(rows) {
         {xpeo vbn pg vdd} {xpdl pg pg vdd} {xmpcd vpc vpc vdd}
         {xmbb bb1 gb vdd} {xmbbc vb vpc bb1} {xmbc bc1 gb vdd} {xmbcc vcas vpc bc1}
         {mim xcpg pg vdd} {mim xcd xd vss} {mim xcb xb vss}
+    }}
+    {n {
+        {matched {xoa va va vss} {xob vq va ox}} {xor ox vr vss} {xod vr vr vss}
+        {matched {xnef vf vf vss} {xnec pg vf vss}} {xmnq kq vf vss} {xmk4 vq kq k1}
+        {xpdq kq enb vss} {xpda va enb vss} {xpdr vr enb vss} {xpde vf enb vss}
+    }}
+    {p {
+        {matched {xq1 va vq vdd} {xq2 vq vq vdd} {xq3 vr vq vdd} {xqf vf vq vdd}}
+        {xmpq kq enb vdd} {xpuq vq eni vdd}
     }}
 }
 set bs(ports)   {en vb vcas vbn vbuf vdd}   ;# m4 to the top edge; vss is the ring
@@ -458,7 +469,9 @@ proc sqn_draw_bias {} {
             set t 0
             while {$t < [llength $ends] && [lindex $ends $t] > $a - 0.9} {incr t}
             if {$t == [llength $ends]} {lappend ends $b} else {lset ends $t $b}
-            dict set trk($r) $net [list $t [expr {$a - 0.3}] [expr {$b + 0.3}]]
+            # a lone pin's track is drawn long enough for metal3's least area
+            set pad [expr {$b - $a < 0.15 ? 0.38 : 0.3}]
+            dict set trk($r) $net [list $t [expr {$a - $pad}] [expr {$b + $pad}]]
         }
         set ntrk($r) [llength $ends]
     }

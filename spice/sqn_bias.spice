@@ -51,6 +51,12 @@ xpdk ks enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * weak kick devices: stronger ones overshoot vn and lengthen the tail
 xmk1 vp ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk3 vpc ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the core's own kick: mnq copies its current against a 2 uA pull-up; while the core is dead,
+* kq stays high and mk4 pulls vq down (its dead state is a dc solution otherwise)
+xmnq kq vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpq kq enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdq kq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk4 vq kq k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs on vp, cascodes on vpc
@@ -63,12 +69,27 @@ xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=
 xmpfc vbuf vpc pf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 
 * vbn steep part: std-Vt pfet held at its threshold by an lvt diode near its zero-tc point
-* no cascode: the trim, made at the part's own supply, takes up its +-8 %
-xnec pg vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=4 ad=12.6875 as=12.6875 pd=88.95 ps=88.95
+* the diode is fed from the resistor-free core below: fed from the loop it went as about the
+* eighth power of rs, three times over the resistor's corners
+* no cascode: the trim, made at the part's own supply, takes up its supply dependence
+xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
+xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=8 ad=22.8375 as=22.8375 pd=160.11 ps=160.11
 * pg held to vdd by 0.2 pF: without it the whole macro's transients took 14 Newton iterations a step instead of 3
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xnec pg vf vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xnef vf vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqf vf vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* resistor-free core: oa and ob (4 x oa) at one gate in weak inversion put UT ln 4 on the
+* triode device or, whose gate sits on the diode od; the current goes as un Cox UT^2
+* std-Vt mirror: lvt ones leak several times more at ff, 85 C in power-down
+xq2 vq vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq1 va vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq3 vr vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoa va va vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xob vq va ox vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93
+xor ox vr vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xod vr vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcas: two stacked lvt diodes, no cascode (no headroom at 1.7 V)
 xmpc vcas vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
@@ -87,9 +108,13 @@ xmbcc vcas vpc bc1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.
 xpuv vp eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpuc vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpug pg eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpuq vq eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdv vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdb vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpda va enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdr vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpde vf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sqn_bias
