@@ -403,11 +403,15 @@ not the circuit.
        because the loop stays well below oscillation (decay 30.7 dB per 40 ns). At ss with low
        resistors the 1.8 GHz trim draws 15.11 mA (14.27 mA before the slope), over the 15 mA
        that the specification sets at tt.
-     - Open: a steep part whose input does not follow the resistor (a resistor-free reference
-       for its diode, or the share of the steep part set by a ratio); until then the
-       datasheet tells the user to trim at the die's temperature where resistors and
-       transistors stand at opposite corners.
-     - ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
+     - Fixed: the steep part's diode is fed from a resistor-free core (a weak-inversion pair
+       whose UT ln 4 lies across a triode NMOS; its current goes as un Cox UT^2), so only the
+       flat unit follows the resistor. At 27 C the reference stays within +17 % and -11 % of
+       its nominal-resistor value at tt, ss and ff (+89 %, +96 % and +60 % before). The
+       crossing where the pair's reach is least, ff with res and cap high at 85 C and 1.7 V,
+       is the lock's fifth corner, ff_hot_rchigh, and every row is judged there.
+     - tb_bias at tt, ss and ff with res low, nominal and high on the drawn bias
+       (``doc/design.md``, the pair's reference); the clean-clone CI with ff_hot_rchigh;
+       ``make crossings`` (``doc/crossings.md``); before the fix, ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
        reference current at -40, 27 and 85 C at each crossing); failure notes 50;
        ``signoff/pending`` rows crossings-hold-ss_rclow and crossings-supply_current-ss_rclow.
    * - R42
@@ -477,3 +481,32 @@ not the circuit.
      - Fixed: ``layout/block.tcl`` quits with status 1 on a drawing error and every layout
        rule removes its target first; tb_lna and tb_bias read nets that the extraction keeps.
      - Failure notes 56 and 57; ``make crossings`` (every block bench on the extraction).
+   * - R53
+     - medium
+     - Freed from the resistor, the pair's reference keeps the MOS corner of the lvt diode
+       that sets the steep part's gate (about +-80 mV of threshold against +-14 mV for the
+       standard-Vt PMOS it drives): at 27 C and nominal resistors it is 112 uA at ss, 70 uA at
+       tt and 41 uA at ff. Sized for ff with high passives at 85 C, the reference at ss, 85 C
+       is near 170 uA, and ss trims take fewer, coarser Q codes.
+     - Accepted: the trim absorbs the MOS corner and every row holds at the five corners; a
+       diode whose corner follows the standard-Vt threshold would need a flat voltage near
+       1 V below vdd that no device flavour of the kit gives at these currents.
+     - tb_bias over res corners (``doc/design.md``); the clean-clone CI.
+   * - R54
+     - low
+     - The resistor-free core's weak-inversion pair is short (l = 0.5), and its drain-induced
+       barrier lowering moves the core's current 13 % and the reference about 35 % over 1.7 to
+       1.9 V at ff, 85 C (8 % of the steep part before).
+     - Open: the trim is made at the part's own supply and takes it up; longer or cascoded
+       oa and ob are the next step.
+     - The bias's operating point at 1.7 and 1.9 V (scratch runs, schematic).
+   * - R55
+     - medium
+     - The resistor-free core has a dead state that is a DC solution, and a slow mode: its loop
+       gain is near one at its operating point, so with long triode and diode devices
+       (l = 4 and 8) and a 1:12 PMOS copy on its gate the reference took 370 ns to settle to
+       1 % after en at tt.
+     - Fixed: its own kick (mnq against a 2 uA pull-up, mk4 on its PMOS gate); short triode
+       and diode devices and the 1:11 gain in an NMOS mirror: 131 ns at tt and 245 ns at
+       ss_cold to 1 %, the wake-up row judged at every corner.
+     - tb_bias at five corners (schematic, scratch runs); the wakeup bench in the clean-clone CI.

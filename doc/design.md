@@ -123,7 +123,7 @@ release of the pair's reference.
 |---|---|---|
 | `vb` | 100 uA sourced | the LNA's replica diode (1/30 of a side) |
 | `vcas` | 1.25 V, about 2 kohm | the LNA's cascode gates and their 2 pF |
-| `vbn` | 36.6 uA sourced, x0.56 at -40 C and x1.95 at 85 C | the pair DAC's reference diode in `sqn_negres` |
+| `vbn` | 69.8 uA sourced, x0.46 at -40 C and x1.68 at 85 C | the pair DAC's reference diode in `sqn_negres` |
 | `vbuf` | 100 uA sourced | the buffer's sink diode |
 
 ### Loop
@@ -157,24 +157,56 @@ only sets a diode voltage.
 
 ### The pair's reference and its slope
 
-vbn is one flat mirror unit (24 uA at tt, the loop's own slope, about +0.3 %/K) plus a steep
-part that gives the pair's gm per code the temperature slope of the tank's loss, so a Q code
-trimmed at 27 C holds from -40 to 85 C. A copy of the loop current (xnec, 25 uA) holds the lvt
-PMOS diode xpdl near its zero-temperature-coefficient point (Vsg = 1.07 V at tt, 27 C, within
-17 mV over -40 to 85 C, at w = 2.2 um). The standard-Vt PMOS xpeo at the same gate sits at its
-threshold (1.14, 1.03 and 0.94 V at -40, 27 and 85 C), so its current rises about 2 %/K.
-xpdl's width sets the slope (where xpeo sits against its threshold) and xpeo's width its
-share. With xpdl at 2.2 um the reference was 42 uA at tt, 27 C; with every block drawn the
-1.8 GHz codes trimmed at 27 C at ss then lost 0.7 dB of rejection at -40 C, and xpdl went to
-2.4 um (failure notes, 54), which puts xpeo a little further below its threshold: the
-reference is 36.6 uA at tt, 27 C.
+vbn is one flat mirror unit of the loop (24 uA at tt, about +0.3 %/K) plus a steep part that
+gives the pair's gm per code the temperature slope of the tank's loss, so a Q code trimmed at
+27 C holds from -40 to 85 C. The steep part is a standard-Vt PMOS (xpeo, w = 140 um, l = 1,
+8 fingers) whose gate sits on an lvt PMOS diode (xpdl, w = 4 um) held near its
+zero-temperature-coefficient point. xpeo then sits just below its threshold, which falls about
+1.8 mV/K, so its current rises steeply with temperature.
 
-The steep part has no cascode. It moves 8 % over 1.7 to 1.9 V at tt (vbn 4 %), which the
-trim, made at the part's own supply, takes up. Its gate pg is decoupled to vdd by 0.2 pF
-(xcpg), which holds xpeo's Vsg through supply ripple; without it the whole macro's
-transients took 14 Newton iterations a step instead of 3. The steep part goes as about the
-fourth power of the loop current, so it follows the resistor's corner: with low resistors at
-ss it triples, with high resistors at ff it halves.
+The diode's current no longer comes from the loop. Fed from the loop, the steep part went as
+about the fourth power of the loop current and so about the eighth power of the bias resistor:
+with the kit's poly resistor at its low corner the reference tripled, at its high corner it
+halved, and at ff with high resistors and 85 C the 1.8 GHz trim ran out of Q codes (design
+review R41). The diode is now fed from a resistor-free core, so only the flat unit follows the
+resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +17 % and -11 % of
+its value with nominal resistors at every MOS corner (table below).
+
+The core is a self-biased loop without a resistor. oa and ob (4 x oa, l = 0.5) share a gate and
+run in weak inversion, so ob's source sits UT ln 4 (about 50 mV at 27 C) above ground. That
+voltage lies across or, an NMOS in triode whose gate is on the diode od carrying the same
+current, and the loop settles where or's conductance carries it: a current that goes as
+un Cox UT^2 and holds no resistor (4.4 uA at tt, within 4 % over -40 to 85 C). The core's
+current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into xpdl
+(48 uA). The small triode and diode devices (or w = 1.7, l = 1; od w = 1, l = 2) keep the core's
+slow mode short: with l = 4 and 8 the reference took 370 ns to settle to 1 %, with the 1:11
+gain in NMOS instead of a PMOS copy on the core's gate 130 ns at tt. The core's dead state is
+a DC solution, so it has its own kick (mnq senses its current against a 2 uA pull-up; while
+the core is dead, mk4 pulls its PMOS gate vq down through the en-gated mk2).
+
+The reference at 27 C over the resistor's corners (tb_bias, `signoff sim` on a scratch copy of
+`signoff/crossings.toml` with the corners added, the drawn bias extracted; MOS corners at 1.8 V,
+res and cap moved together):
+
+| MOS corner | res low | res nominal | res high |
+|---|---|---|---|
+| tt | 77.0 uA (+10 %) | 69.8 uA | 65.4 uA (-6 %) |
+| ss | 119.2 uA (+7 %) | 111.9 uA | 107.5 uA (-4 %) |
+| ff | 47.8 uA (+17 %) | 40.8 uA | 36.5 uA (-11 %) |
+
+Fed from the loop (the same bench on e50026c), the same table read tt 69.0, 36.6 and 24.8 uA,
+ss 115.8, 59.0 and 35.6 uA, and ff 44.0, 27.5 and 20.9 uA. From -40 to 85 C at tt with nominal
+resistors the reference now goes x0.46 and x1.68 about its 27 C value (x0.56 and x1.95 before).
+
+The price is the MOS corner. The lvt diode's threshold moves about +-80 mV with the MOS corner
+while xpeo's moves +-14 mV, so the steep part is about twice tt's at ss and half at ff. The
+sizes were set so that the corner where the pair's reach is least (ff, res and cap high,
+85 C, 1.7 V) trims at q = 12 or below, which puts the reference at tt, 27 C at about 70 uA
+(36.6 uA before) and at ss, 85 C near 200 uA. The core's oa and ob are short (l = 0.5), and
+their drain-induced barrier lowering makes the reference move about 35 % over 1.7 to 1.9 V
+at ff, 85 C (design review R54), which the trim, made at the part's own supply, takes up.
+pg is decoupled to vdd by 0.2 pF (xcpg), which holds xpeo's gate-source voltage through supply
+ripple; without it the whole macro's transients took 14 Newton iterations a step instead of 3.
 
 ### Power-down, kick, boost and release
 

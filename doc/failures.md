@@ -498,3 +498,18 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     the shift 4.5 and 7.0 MHz (0.48 dB); the block shrank from 3412 to 3073 um2. A band of
     vcas metal across the whole cascode row first added 3.3 fF to each drain (1.2 MHz), so
     the bands stay at the row's ends. Left open (design review R44): shorter cascode fingers.
+
+59. **The resistor-free core settled in 370 ns.** With the triode device and its gate diode
+    long (or w = 6, l = 4; od w = 4, l = 8) and the steep part's feed a 1:12 PMOS copy on the
+    core's gate, the reference reached 1 % of its final value 370 ns after en at tt. Cause:
+    the core's loop gain is near one at its operating point, so its slowest node (the PMOS
+    gate, loaded by the big copy) sets a long mode. Fix: or w = 1.7, l = 1 and od w = 1, l = 2,
+    a 1:1 PMOS copy into an NMOS diode and the 1:11 gain in NMOS (xnec): 131 ns at tt.
+60. **The core's dead state was a DC solution.** The operating point at 85 C at ff and at tt
+    landed on it (reference 22 uA, the flat unit alone), although the transient started.
+    Cause: the bias's kick senses the loop, not the core. Fix: the core's own kick, which
+    holds in DC (mnq against a 2 uA pull-up, mk4 on vq).
+61. **A lone pin's metal3 track missed the least area.** The new row put one net's only pin in
+    a channel, whose 0.6 um track (0.20 um2) broke m3.6 in both decks. Fix: a lone pin's track
+    is drawn 0.76 um long (`layout/part_bias.tcl`).
+
