@@ -48,7 +48,7 @@ set bs(rows) {
         {xpdq kq enb vss} {xpda va enb vss} {xpdr vr enb vss} {xpde vf enb vss}
     }}
     {p {
-        {matched {xq1 va vq vdd} {xq2 vq vq vdd} {xq3 vr vq vdd} {xqf vf vq vdd}}
+        {matched {xq1 va vq vdd} {xq2 vq vq vdd} {xq3 vr vq vdd} {xqf vf vq vdd}} {xqfl vf vq vdd}
         {xmpq kq enb vdd} {xpuq vq eni vdd}
     }}
 }

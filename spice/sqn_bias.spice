@@ -62,32 +62,39 @@ xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * outputs on vp, cascodes on vpc
 xmpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpbc vb vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
-* vbn flat part, one unit
-xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+* vbn flat part, one and a half units (the share that follows the resistor)
+xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpfc vbuf vpc pf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 
-* vbn steep part: std-Vt pfet held at its threshold by an lvt diode near its zero-tc point
+* vbn steep part: hvt pfet held near its threshold by an lvt diode near its zero-tc point
 * the diode is fed from the resistor-free core below: fed from the loop it went as about the
 * eighth power of rs, three times over the resistor's corners
+* hvt, not std-Vt: its threshold moves with the MOS corner in the lvt diode's direction, so the
+* steep part's spread from ss to ff is smaller
 * no cascode: the trim, made at the part's own supply, takes up its supply dependence
-xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.9 ps=6.9
-xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=8 ad=22.8375 as=22.8375 pd=160.11 ps=160.11
+xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=2 ad=0.783 as=0.783 pd=6.27 ps=6.27
+xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=140 l=1 nf=8 ad=22.8375 as=22.8375 pd=160.11 ps=160.11
 * pg held to vdd by 0.2 pF: without it the whole macro's transients took 14 Newton iterations a step instead of 3
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* feed: the core's current 1:1 into nef, then 1:11 into xpdl
 xnec pg vf vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xnef vf vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqf vf vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a long lvt copy adds a few percent that grow at ff and shrink at ss, against the diode's corner
+xqfl vf vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * resistor-free core: oa and ob (4 x oa) at one gate in weak inversion put UT ln 4 on the
 * triode device or, whose gate sits on the diode od; the current goes as un Cox UT^2
+* oa, ob short (l = 0.25): the core's slow mode settles in tens of ns, and at this inversion
+* level its current rises with temperature as the loop's does (so xpdl stays near zero tc)
 * std-Vt mirror: lvt ones leak several times more at ff, 85 C in power-down
 xq2 vq vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq1 va vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq3 vr vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoa va va vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xob vq va ox vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12.325 as=12.325 pd=89.93 ps=89.93
+xoa va va vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xob vq va ox vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
 xor ox vr vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xod vr vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -123,7 +123,7 @@ release of the pair's reference.
 |---|---|---|
 | `vb` | 100 uA sourced | the LNA's replica diode (1/30 of a side) |
 | `vcas` | 1.25 V, about 2 kohm | the LNA's cascode gates and their 2 pF |
-| `vbn` | 69.8 uA sourced, x0.46 at -40 C and x1.68 at 85 C | the pair DAC's reference diode in `sqn_negres` |
+| `vbn` | 63.2 uA sourced, x0.51 at -40 C and x1.86 at 85 C | the pair DAC's reference diode in `sqn_negres` |
 | `vbuf` | 100 uA sourced | the buffer's sink diode |
 
 ### Loop
@@ -157,56 +157,70 @@ only sets a diode voltage.
 
 ### The pair's reference and its slope
 
-vbn is one flat mirror unit of the loop (24 uA at tt, about +0.3 %/K) plus a steep part that
-gives the pair's gm per code the temperature slope of the tank's loss, so a Q code trimmed at
-27 C holds from -40 to 85 C. The steep part is a standard-Vt PMOS (xpeo, w = 140 um, l = 1,
-8 fingers) whose gate sits on an lvt PMOS diode (xpdl, w = 4 um) held near its
-zero-temperature-coefficient point. xpeo then sits just below its threshold, which falls about
-1.8 mV/K, so its current rises steeply with temperature.
+vbn is a flat part from the loop (one and a half mirror units, 36 uA at tt, about +0.3 %/K)
+plus a steep part that gives the pair's gm per code the temperature slope of the tank's loss,
+so a Q code trimmed at 27 C holds from -40 to 85 C. The steep part is a high-Vt PMOS (xpeo,
+w = 140 um, l = 1, 8 fingers) whose gate sits on an lvt PMOS diode (xpdl, w = 3.6 um) held
+near its zero-temperature-coefficient point. xpeo then sits just below its threshold, which
+falls about 1.7 mV/K, so its current rises steeply with temperature.
 
 The diode's current no longer comes from the loop. Fed from the loop, the steep part went as
 about the fourth power of the loop current and so about the eighth power of the bias resistor:
 with the kit's poly resistor at its low corner the reference tripled, at its high corner it
 halved, and at ff with high resistors and 85 C the 1.8 GHz trim ran out of Q codes (design
-review R41). The diode is now fed from a resistor-free core, so only the flat unit follows the
-resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +17 % and -11 % of
-its value with nominal resistors at every MOS corner (table below).
+review R41). The diode is now fed from a resistor-free core, so only the flat part follows the
+resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +22 % and -13 %
+of its value with nominal resistors at every MOS corner (table below).
 
-The core is a self-biased loop without a resistor. oa and ob (4 x oa, l = 0.5) share a gate and
-run in weak inversion, so ob's source sits UT ln 4 (about 50 mV at 27 C) above ground. That
-voltage lies across or, an NMOS in triode whose gate is on the diode od carrying the same
-current, and the loop settles where or's conductance carries it: a current that goes as
-un Cox UT^2 and holds no resistor (4.4 uA at tt, within 4 % over -40 to 85 C). The core's
-current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into xpdl
-(48 uA). The small triode and diode devices (or w = 1.7, l = 1; od w = 1, l = 2) keep the core's
-slow mode short: with l = 4 and 8 the reference took 370 ns to settle to 1 %, with the 1:11
-gain in NMOS instead of a PMOS copy on the core's gate 130 ns at tt. The core's dead state is
-a DC solution, so it has its own kick (mnq senses its current against a 2 uA pull-up; while
-the core is dead, mk4 pulls its PMOS gate vq down through the en-gated mk2).
+The core is a self-biased loop without a resistor. oa and ob (4 x oa) share a gate and run in
+weak inversion, so ob's source sits about UT ln 4 (50 mV at 27 C) above ground. That voltage
+lies across or, an NMOS in triode whose gate is on the diode od carrying the same current, and
+the loop settles where or's conductance carries it: a current that goes as un Cox UT^2 and
+holds no resistor (3.4 uA at tt, x0.82 at -40 C and x1.11 at 85 C, close to the loop's own
+slope, so xpdl stays near its zero-temperature-coefficient point as it did when fed from the
+loop). Its current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into
+xpdl. A long lvt copy (xqfl, w = 0.42, l = 16) adds a few percent to the feed that grows at ff
+and shrinks at ss, against the lvt diode's own corner.
 
-The reference at 27 C over the resistor's corners (tb_bias, `signoff sim` on a scratch copy of
-`signoff/crossings.toml` with the corners added, the drawn bias extracted; MOS corners at 1.8 V,
-res and cap moved together):
+Three things set the sizes, each from a run of the whole macro or of tb_bias on the drawn bias:
+
+- Speed. The core's loop gain is below one but near it, so its slow mode sets the
+  reference's settling after en. With oa and ob at l = 0.5 (and the triode and diode devices
+  long) the reference took 390 ns to settle to 1 % at ss_cold and the wake-up took 296 ns;
+  at l = 0.25 (oa w = 10, ob w = 40) with or w = 1.7, l = 1 and od w = 1, l = 2 it settles in
+  about 200 ns, and the wake-up takes at most 173 ns (ss_hot).
+- The core's slope. At l = 0.5 and w = 10 and 40 the core's current fell slightly with
+  temperature, xpdl's gate voltage fell 0.7 mV/K, and the codes trimmed at 27 C lost up to
+  2.5 dB of rejection at 85 C at ss; at l = 0.25 it rises as the loop's does.
+- The MOS corner. The lvt diode's threshold moves about +-80 mV with the MOS corner, a
+  standard-Vt PMOS's about +-14 mV and a high-Vt PMOS's about +-27 mV in the same direction,
+  so an hvt xpeo and the lvt share of the feed keep the reference from ss to ff within
+  x1.7 (x4 with a std-Vt xpeo and a std-only feed). The flat share is set so that the codes
+  trimmed at 27 C hold at both ss_cold and ss_hot, the corners where the steep part's
+  curvature shows most, and the sizes so that ff with high passives at 85 C and 1.7 V trims
+  at q = 12 or below.
+
+The reference at 27 C over the resistor's corners (tb_bias on the drawn bias's extraction,
+`signoff sim` on a scratch copy of `signoff/crossings.toml` with the corners added; tt and ff at
+1.8 V, ss at 1.7 V, res and cap moved together):
 
 | MOS corner | res low | res nominal | res high |
 |---|---|---|---|
-| tt | 77.0 uA (+10 %) | 69.8 uA | 65.4 uA (-6 %) |
-| ss | 119.2 uA (+7 %) | 111.9 uA | 107.5 uA (-4 %) |
-| ff | 47.8 uA (+17 %) | 40.8 uA | 36.5 uA (-11 %) |
+| tt | 74.1 uA (+17 %) | 63.2 uA | 56.6 uA (-10 %) |
+| ss | 83.7 uA (+15 %) | 72.7 uA | 65.9 uA (-9 %) |
+| ff | 58.9 uA (+22 %) | 48.4 uA | 42.0 uA (-13 %) |
 
 Fed from the loop (the same bench on e50026c), the same table read tt 69.0, 36.6 and 24.8 uA,
 ss 115.8, 59.0 and 35.6 uA, and ff 44.0, 27.5 and 20.9 uA. From -40 to 85 C at tt with nominal
-resistors the reference now goes x0.46 and x1.68 about its 27 C value (x0.56 and x1.95 before).
+resistors the reference goes x0.51 and x1.86 about its 27 C value (x0.56 and x1.95 before).
 
-The price is the MOS corner. The lvt diode's threshold moves about +-80 mV with the MOS corner
-while xpeo's moves +-14 mV, so the steep part is about twice tt's at ss and half at ff. The
-sizes were set so that the corner where the pair's reach is least (ff, res and cap high,
-85 C, 1.7 V) trims at q = 12 or below, which puts the reference at tt, 27 C at about 70 uA
-(36.6 uA before) and at ss, 85 C near 200 uA. The core's oa and ob are short (l = 0.5), and
-their drain-induced barrier lowering makes the reference move about 35 % over 1.7 to 1.9 V
-at ff, 85 C (design review R54), which the trim, made at the part's own supply, takes up.
-pg is decoupled to vdd by 0.2 pF (xcpg), which holds xpeo's gate-source voltage through supply
-ripple; without it the whole macro's transients took 14 Newton iterations a step instead of 3.
+The core's oa and ob are short, and their drain-induced barrier lowering makes the reference
+move about 40 % over 1.7 to 1.9 V at ff, 85 C (design review R54), which the trim, made at the
+part's own supply, takes up. pg is decoupled to vdd by 0.2 pF (xcpg), which holds xpeo's
+gate-source voltage through supply ripple; without it the whole macro's transients took 14
+Newton iterations a step instead of 3. The core's dead state is a DC solution, so it has its
+own kick (mnq senses its current against a 2 uA pull-up; while the core is dead, mk4 pulls its
+PMOS gate vq down through the en-gated mk2).
 
 ### Power-down, kick, boost and release
 
