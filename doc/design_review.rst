@@ -483,30 +483,40 @@ not the circuit.
      - Failure notes 56 and 57; ``make crossings`` (every block bench on the extraction).
    * - R53
      - medium
-     - Freed from the resistor, the pair's reference keeps the MOS corner of the lvt diode
-       that sets the steep part's gate (about +-80 mV of threshold against +-14 mV for the
-       standard-Vt PMOS it drives): at 27 C and nominal resistors it is 112 uA at ss, 70 uA at
-       tt and 41 uA at ff. Sized for ff with high passives at 85 C, the reference at ss, 85 C
-       is near 170 uA, and ss trims take fewer, coarser Q codes.
-     - Accepted: the trim absorbs the MOS corner and every row holds at the five corners; a
-       diode whose corner follows the standard-Vt threshold would need a flat voltage near
-       1 V below vdd that no device flavour of the kit gives at these currents.
-     - tb_bias over res corners (``doc/design.md``); the clean-clone CI.
+     - Freed from the resistor, the pair's reference keeps the MOS corner of the lvt diode that
+       sets the steep part's gate (its threshold moves about +-80 mV against +-14 mV for a
+       standard-Vt PMOS). With a standard-Vt steep device and a feed from the core alone the
+       reference at 27 C and nominal resistors was 112 uA at ss against 41 uA at ff, the ss
+       trims took four or five coarse Q codes, and the steep part's curvature at ss (x0.41 at
+       -40 C, x1.84 at 85 C) lost up to 1.4 dB of the codes trimmed at 27 C at both ends.
+     - Fixed: the steep device is high-Vt (its threshold moves with the corner in the lvt
+       diode's direction) and a long lvt copy adds a few percent to the feed that grows at ff;
+       the reference at 27 C is 72.7, 63.2 and 48.4 uA at ss, tt and ff, and every hold row is
+       met at the five corners. The hold rows at ss keep less margin than before (the codes
+       trimmed at 27 C lose 0.4 to 0.7 dB at ss_cold and ss_hot).
+     - tb_bias over the resistor's corners (``doc/design.md``, the pair's reference); the hold
+       bench at the five corners in the clean-clone CI.
    * - R54
-     - low
-     - The resistor-free core's weak-inversion pair is short (l = 0.5), and its drain-induced
-       barrier lowering moves the core's current 13 % and the reference about 35 % over 1.7 to
-       1.9 V at ff, 85 C (8 % of the steep part before).
-     - Open: the trim is made at the part's own supply and takes it up; longer or cascoded
-       oa and ob are the next step.
-     - The bias's operating point at 1.7 and 1.9 V (scratch runs, schematic).
+     - medium
+     - The resistor-free core's weak-inversion pair is short (l = 0.25), and the drain-induced
+       barrier lowering of ob, whose drain follows vdd, moves the pair's reference 55 % over
+       1.7 to 1.9 V at tt (8 % before). A part trimmed at one supply and run at another moves
+       its loaded Q. A cascode on ob's drain (gate on vr) takes the dependence to 3 %, but also
+       takes away most of the core's rise with temperature, which comes from the same effect.
+     - Open: the trim is made at the part's own supply, and the hold rows are judged there; a
+       cascoded core with its rise with temperature set by its inversion level is the next step.
+     - tb_bias's operating point at 1.7, 1.8 and 1.9 V on the drawn bias's extraction (scratch
+       runs), with and without the cascode.
    * - R55
      - medium
      - The resistor-free core has a dead state that is a DC solution, and a slow mode: its loop
-       gain is near one at its operating point, so with long triode and diode devices
-       (l = 4 and 8) and a 1:12 PMOS copy on its gate the reference took 370 ns to settle to
-       1 % after en at tt.
-     - Fixed: its own kick (mnq against a 2 uA pull-up, mk4 on its PMOS gate); short triode
-       and diode devices and the 1:11 gain in an NMOS mirror: 131 ns at tt and 245 ns at
-       ss_cold to 1 %, the wake-up row judged at every corner.
-     - tb_bias at five corners (schematic, scratch runs); the wakeup bench in the clean-clone CI.
+       gain is below one but near it, so with oa and ob at l = 0.5 the reference took 390 ns to
+       settle to 1 % after en at ss_cold on the drawn bias, and the wake-up took 296 ns at
+       ss_cold (the specification's row allows 200 ns); the spectrum 300 to 400 ns after en
+       fell 0.42 dB short of the AC rejection there.
+     - Fixed: the core's own kick (mnq against a 2 uA pull-up, mk4 on its PMOS gate vq); oa
+       and ob at l = 0.25 (a quarter of the gate area at the same inversion level), short
+       triode and diode devices, and the 1:11 gain in an NMOS mirror: the wake-up takes at most
+       173 ns (ss_hot).
+     - The wakeup and function benches in the clean-clone CI of fd24906 (the misses) and of
+       the design as it stands.

@@ -29,8 +29,9 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import sqnmeas  # noqa: E402
 import susqen_model as sm  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_rchigh")
+COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
+           "ff_hot_rchigh": "tab:orange"}
 FIG = dict(figsize=(5.6, 3.2), dpi=100)
 
 
@@ -186,7 +187,8 @@ def model_at(run, corner):
 
 def plot_tune_codes(doc, tables):
     fig, ax = plt.subplots(**FIG)
-    for c in CORNERS:
+    # the model's long records run at some corners only (`make tables`)
+    for c in [c for c in CORNERS if c in tables["tuning"]]:
         rows = tables["tuning"][c]
         if [r["word"] for r in rows] != list(range(sm.N_WORD)):
             raise SheetError(f"model_tables.json: the tuning table at {c} is not the {sm.N_WORD} words")

@@ -78,7 +78,7 @@ The drawn blocks (`make layout`; `make layout-png` for the pictures), each with 
 |---|---|---|---|---|
 | `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitances to ground differ by at most 10 fF | 0.58 fF |
 | `sqn_lna` | 3,073 um2 | `signoff/lna.toml` | input resistance a side at 1.9 GHz behind the parent's input network, 42 to 66 ohm | 61.5 ohm |
-| `sqn_bias` | 10,042 um2 | `signoff/bias.toml` | the pair's reference at tt, 27 C, 59 to 80 uA | 69.8 uA |
+| `sqn_bias` | 8,271 um2 | `signoff/bias.toml` | the pair's reference at tt, 27 C, 54 to 72 uA | 63.2 uA |
 | `sqn_buffer` | 1,532 um2 | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB | -1.90 dB |
 
 ![sqn_core](doc/sqn_core.png)
@@ -89,47 +89,78 @@ The drawn blocks (`make layout`; `make layout-png` for the pictures), each with 
 
 ## Results
 
-Every figure comes from signoff runs of the whole macro with every block extracted from its
-layout (C only, the parallel fingers merged, couplings under 0.05 fF to ground), the wiring
-resistance that the extraction leaves out held in the parent as marked estimates, and the
-lumped coils. The row table of the last complete clean-clone CI (329384e, four corners, the
-pair's reference fed from the loop) and what runs have cost are in `doc/ci_history.md` and
-`doc/datasheet.md`; the datasheet has not been remade on the resistor-free reference.
+Every figure below comes from the clean-clone CI of commit 8d9506c (`.ci/run` with an empty
+HOME, 8 cores; SIGNOFF PASS on all five configurations): the whole macro with every block
+extracted from its layout (C only, the parallel fingers merged, couplings under 0.05 fF to
+ground), the wiring resistance that the extraction leaves out held in the parent as marked
+estimates, and the lumped coils, at the five corners, the supply row over 20 mismatch samples
+at each. The stretch row iip3 is missed and printed (`signoff/pending`).
 
-The band benches of the clean-clone CI of fd24906 (the resistor-free reference, five corners),
-each trim at the corner's own temperature: tune word/Q code, gain, worse rejection at the two
-200 MHz offsets, noise figure, and the next Q code's decay per 40 ns.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.852 | dB | tt | 10.852 | 10.852 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.187 | dB | ss_cold | 10.187 | 10.852 | met |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 25.024 | dB | ss_hot | 25.024 | 28.224 | met |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 25.651 | dB | ff_hot_rchigh | 25.651 | 29.577 | met |
+| distance of the response's peak from 1.8 GHz | at most 40 | 2.8996 | MHz | ss_hot | 1.3513 | 2.8996 | met |
+| distance of the response's peak from 2.0 GHz | at most 40 | 9.5085 | MHz | tt | 1.1479 | 9.5085 | met |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.571 | dB | ff_cold | 10.571 | 12.144 | met |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.545 | dB | ff_cold | 10.545 | 12.339 | met |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.205 | dB | ss_cold | 10.205 | 11.57 | met |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 10.803 | dB | ff_cold | 10.803 | 13.103 | met |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.8674 | dB | ss_hot | 1.6538 | 4.8674 | met |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 5.0502 | dB | ss_hot | 1.7373 | 5.0502 | met |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 78.827 | dB | tt | 78.827 | 111.86 | met |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 56.277 | dB | ss_hot | 56.277 | 100.66 | met |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 55.749 | dB | ss_cold sample 6 | 55.749 | 77.35 | met |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 172.67 | ns | ss_hot | 59.751 | 172.67 | met |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 2.4381e-06 | mV | ff_hot_rchigh | 9.44e-08 | 2.4381e-06 | met |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.022303 | dB | tt | 0.010674 | 0.022303 | met |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.12414 | dB | tt | 0.0081268 | 0.12414 | met |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3193 | uA | ff_cold temp=85 | 0.021214 | 1.3193 | met |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.7802 | mA | tt | 9.7802 | 9.7802 | met |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.6554 | mA | tt | 9.6554 | 9.6554 | met |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.082233 | dB | ss_hot | 0.0036153 | 0.082233 | met |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.255 | dB | ff_hot_rchigh | -20.827 | -14.255 | met (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -10.359 | dB | ff_hot_rchigh | -12.765 | -10.359 | met (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -30.57 | dBm | tt | -30.57 | -30.57 | missed (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.026614 | dB | tt | 0.004021 | 0.026614 | met |
+| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 52.998 | MHz | ff_cold | 52.998 | 267.23 | met |
+| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 110.65 | MHz | ss_hot | 110.65 | 344.78 | met |
+| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 10.977 | MHz | ff_hot_rchigh | 5.3206 | 10.977 | met |
+| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.31 | dB | ff_hot_rchigh | 10.31 | 11.319 | met |
+| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.311 | dB | ss_cold | 10.311 | 12.902 | met |
+| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 22.361 | MHz | ff_hot_rchigh | 2.8996 | 22.361 | met |
+| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 48.557 | dB | ff_cold | 48.557 | 67.832 | met |
 
-| corner | 1.8 GHz | 2.0 GHz |
-|---|---|---|
-| tt | 19/5: 26.45 dB, 10.67 dB, NF 3.12 dB, 100.6 dB | 9/5: 29.71 dB, 11.79 dB, NF 3.28 dB, 57.3 dB |
-| ss_cold | 14/5: 25.95 dB, 11.03 dB, NF 2.65 dB, 95.9 dB | 5/5: 29.42 dB, 12.70 dB, NF 2.83 dB, 52.6 dB |
-| ss_hot | 13/7: 27.61 dB, 12.88 dB, NF 4.89 dB, 48.6 dB | 4/6: 30.79 dB, 14.73 dB, NF 5.08 dB, 13.8 dB |
-| ff_cold | 27/3: 29.15 dB, 11.38 dB, NF 1.65 dB, 101.6 dB | 14/3: 30.79 dB, 11.50 dB, NF 1.74 dB, 89.1 dB |
-| ff_hot_rchigh | 13/11: 25.48 dB, 11.13 dB, NF 4.70 dB, 94.7 dB | 4/9: 26.38 dB, 11.00 dB, NF 4.88 dB, 84.8 dB |
+The trimmed codes (tune word/Q code) and the worse rejection at the two 200 MHz offsets, each
+trim at the corner's own temperature, and the hold rows (codes trimmed at 27 C, judged at the
+corner's temperature):
 
-The supply current at the tt trims is 9.73 mA (1.8 GHz). The main function's selectivity in a
-transient from power-down is 10.65 dB at tt and at least 10.65 dB at every corner. Two misses
-were seen in that run and are listed in `signoff/pending`: the project's row
-function_wake_short at ss_cold (0.42 dB against 0.2 dB; the resistor-free core settles slowly
-after enable) and the stretch row S11 at 2.0 GHz at ss_cold (-9.98 dB).
+| corner | 1.8 GHz | 2.0 GHz | channels (1.85, 1.90, 1.95 GHz), worst | hold, worse band |
+|---|---|---|---|---|
+| tt | 19/6, 12.14 dB | 9/5, 10.88 dB | q 5, 10.34 dB, 8.6 MHz | 10.88 dB |
+| ss_cold | 14/7, 10.63 dB | 5/6, 10.20 dB | q 7, 11.32 dB, 7.7 MHz | 10.31 dB |
+| ss_hot | 13/7, 10.60 dB | 4/6, 11.57 dB | q 6 to 7, 10.53 dB, 5.7 MHz | 10.60 dB |
+| ff_cold | 27/2, 10.54 dB | 14/2, 10.41 dB | q 2, 10.34 dB, 5.3 MHz | 12.90 dB |
+| ff_hot_rchigh | 13/10, 10.97 dB | 4/8, 10.37 dB | q 9, 10.31 dB, 11.0 MHz | 10.57 dB |
 
-At the seven crossings of the ranges (`make crossings` on fd24906, band benches only) every
-band row holds: the trimmed Q code is at most 11, the worst rejection 10.43 dB (2.0 GHz, ff
-with nominal passives at 85 C), the band ends at least 55 MHz inside the reach.
+The trimmed Q code is at most 10 at every corner (at most 11 at the seven crossings below), so
+codes above the trim are left for temperature and stability. The pair's reference at 27 C
+(tb_bias on the drawn bias) is 63.2 uA at tt, 65.9 uA at ss with high resistors, 68.6 uA at
+ff with low resistors and 35.9 uA at ff_hot_rchigh's process, resistors and supply; over
+-40 to 85 C it goes x0.51 and x1.86 at tt.
 
-| crossing | 1.8 GHz | 2.0 GHz |
-|---|---|---|
-| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 11.03 dB | 14/2, 11.28 dB |
-| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 12.57 dB | 13/3, 11.15 dB |
-| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/6, 11.91 dB | 13/5, 11.49 dB |
-| ff_rchigh (ff, 1.9 V, -40 C, R and C high) | 14/8, 11.00 dB | 5/7, 10.82 dB |
-| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/11, 11.13 dB | 4/9, 11.00 dB |
-| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 19/8, 12.10 dB | 8/6, 10.43 dB |
-| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/5, 11.03 dB | 5/5, 12.70 dB |
+The drawn blocks' own configurations ended SIGNOFF PASS in the same run (DRC clean in the
+kit's KLayout deck and Magic's full rules, LVS match, their own rows met, the core's planted
+layout fault caught by LVS, the bias's steep-part fault caught on its own row and on the hold
+row, the vb mirror fault on the noise figure).
 
-The pair's reference at 27 C stays within +17 % and -11 % of its nominal-resistor value over
-the resistor's corners at tt, ss and ff (`doc/design.md`, the pair's reference).
+What CI cost: 972 s of wall time, the simulation runs' sum 53.4 CPU-minutes over 174 runs, the
+longest run 2.7 minutes (iip3 at tt), 56.4 CPU-minutes in all (55.0 user, 1.4 system). The
+record of earlier runs is `doc/ci_history.md`.
+
+CROSSINGS
 
 ## Using it
 

@@ -82,7 +82,7 @@ pair then cancels all of the tank's loss and the macro oscillates.
 ## Trim once, at 27 C
 
 The codes need not follow the die's temperature. The pair's reference current rises with
-temperature as the tank's loss does (at tt 20.6, 36.6 and 71.4 uA at -40, 27 and 85 C,
+temperature as the tank's loss does (at tt 32.4, 63.2 and 117.5 uA at -40, 27 and 85 C,
 tb_bias on the drawn bias), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
 production at 27 C and hold the codes. The rows `hold_rej`, `hold_peak` and `hold_stable`
 judge that at each corner on the transistors (benches/hold.sp: the trim at 27 C at the
@@ -98,13 +98,11 @@ its 27 C value; a distance above two keeps the lowest oscillating code two above
 
 {{SLOPE}}
 
-The slope holds where the bias resistor lies at its process's corner, as the kit's corners put
-it. Where the resistor and the transistors stand at opposite corners (the crossings of passives
-against transistors, `doc/crossings.md`), the slope moves with the resistor: at ss with low
-resistors the 1.8 GHz band trimmed at 27 C gave 9.9 dB of rejection at 85 C, and at ff with
-high resistors the 27 C trim takes the highest Q code, so nothing shows that the loop stays
-stable at -40 C (`make crossings` on d4027ae, every block extracted). There, trim at the die's
-temperature (design review R41).
+The reference does not follow the bias resistor's corner: at 27 C it stays within +22 % and
+-13 % of its nominal-resistor value at tt, ss and ff, and the fifth corner, ff with resistors
+and capacitors high at 85 C and 1.7 V, is judged with the others. Its supply dependence is not
+small (about 55 % over 1.7 to 1.9 V at tt, design review R54): trim at the supply the part
+will run at.
 
 ## Power-down and wake-up
 
@@ -112,7 +110,7 @@ With `en` low, the bias block opens its loop and pulls vb, vcas, vbn and vbuf to
 rails; the LNA stacks, the pair's tails and the buffer's sinks carry leakage only (row
 `pd_current`). On the enable edge a start-up kick starts the bias loop, vb and vcas are
 boosted, vbn is released last, and the gain is within 1 dB of its final value within 200 ns
-(row `wakeup`; about 130 ns at the slowest corner). The code pins may stay at their trimmed
+(row `wakeup`; about 175 ns at the slowest corner). The code pins may stay at their trimmed
 levels through power-down.
 
 ![wake-up](ds_wakeup.png)

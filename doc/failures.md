@@ -499,12 +499,15 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     vcas metal across the whole cascode row first added 3.3 fF to each drain (1.2 MHz), so
     the bands stay at the row's ends. Left open (design review R44): shorter cascode fingers.
 
-59. **The resistor-free core settled in 370 ns.** With the triode device and its gate diode
-    long (or w = 6, l = 4; od w = 4, l = 8) and the steep part's feed a 1:12 PMOS copy on the
-    core's gate, the reference reached 1 % of its final value 370 ns after en at tt. Cause:
-    the core's loop gain is near one at its operating point, so its slowest node (the PMOS
-    gate, loaded by the big copy) sets a long mode. Fix: or w = 1.7, l = 1 and od w = 1, l = 2,
-    a 1:1 PMOS copy into an NMOS diode and the 1:11 gain in NMOS (xnec): 131 ns at tt.
+59. **The resistor-free core settled in 390 ns on the drawn bias.** The clean-clone CI of
+    fd24906 missed the wake-up at ss_cold (296 ns against 200 ns) and the project's row on the
+    spectrum after a wake-up (0.42 dB against 0.2 dB). The schematic had settled in 230 ns.
+    Cause: the core's slow mode (its loop gain is below one but near it), set by the gate area
+    of its weak-inversion pair (oa w = 20, ob w = 80, l = 0.5) and lengthened by the drawn
+    wiring; the extraction's single-finger devices also put the core's current 20 % lower at
+    ss_cold than the schematic's many-finger ones. Fix: oa w = 10, ob w = 40 at l = 0.25, the
+    same inversion level with a quarter of the gate area: the wake-up takes 122 ns at ss_cold.
+    Sizes of this block are now set on its extraction, not its schematic.
 60. **The core's dead state was a DC solution.** The operating point at 85 C at ff and at tt
     landed on it (reference 22 uA, the flat unit alone), although the transient started.
     Cause: the bias's kick senses the loop, not the core. Fix: the core's own kick, which
@@ -512,4 +515,18 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
 61. **A lone pin's metal3 track missed the least area.** The new row put one net's only pin in
     a channel, whose 0.6 um track (0.20 um2) broke m3.6 in both decks. Fix: a lone pin's track
     is drawn 0.76 um long (`layout/part_bias.tcl`).
-
+62. **The codes trimmed at 27 C missed rejection hot at ss and at ff_hot_rchigh** (the hold
+    rows, whole macro, drawn bias). With the core at l = 0.5 the codes held (worst 9.85 dB at
+    ss_hot on fd24906); with the faster core at l = 0.5 and w = 10 and 40 they lost 2.5 dB at
+    ss_hot (7.7 dB) and 1.1 dB at ff_hot_rchigh. Cause: at that inversion level the core's
+    current falls slightly with temperature, the lvt diode's gate voltage falls 0.7 mV/K, and
+    the steep part rises x1.4 where about x1.9 is needed. With l = 0.25 the core rises as the
+    loop does, but the steep part then dominated at ss, where its curvature cost 1.2 to 3 dB
+    at one end or the other (x0.35 to x0.45 at -40 C). Fix: an hvt steep device, a small lvt
+    share in its feed and one and a half flat units (design review R53): worst hold rejection
+    10.31 dB (ss_cold), 10.46 dB and above hot.
+63. **The steep part's planted fault no longer failed its row.** With the steep part at an
+    eighth, the 1.8 GHz trim at ff_hot_rchigh takes q = 14 and at ss_hot q = 12, so a code
+    above the trim is left and stable_1g8 passes at every corner. Cause: the pair's larger
+    reference leaves more codes than the loop-fed design did. Fix: the fault is judged on the
+    hold row, which it fails because the reference loses most of its rise with temperature.
