@@ -405,15 +405,17 @@ not the circuit.
        that the specification sets at tt.
      - Fixed: the steep part's diode is fed from a resistor-free core (a weak-inversion pair
        whose UT ln 4 lies across a triode NMOS; its current goes as un Cox UT^2), so only the
-       flat unit follows the resistor. At 27 C the reference stays within +17 % and -11 % of
+       flat share follows the resistor. At 27 C the reference stays within +22 % and -13 % of
        its nominal-resistor value at tt, ss and ff (+89 %, +96 % and +60 % before). The
        crossing where the pair's reach is least, ff with res and cap high at 85 C and 1.7 V,
-       is the lock's fifth corner, ff_hot_rchigh, and every row is judged there.
+       is the lock's fifth corner, ff_hot_rchigh, where every row is met (1.8 GHz trim
+       13/10, 10.97 dB). The flat share still follows the resistor (R56).
      - tb_bias at tt, ss and ff with res low, nominal and high on the drawn bias
-       (``doc/design.md``, the pair's reference); the clean-clone CI with ff_hot_rchigh;
-       ``make crossings`` (``doc/crossings.md``); before the fix, ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
+       (``doc/design.md``, the pair's reference); the clean-clone CI of 8d9506c with
+       ff_hot_rchigh; ``make crossings`` on 8d9506c (``doc/crossings.md``); before the fix, ``make crossings`` on 5065431 (``doc/crossings.md``: the hold rows and ``tb_bias``'s
        reference current at -40, 27 and 85 C at each crossing); failure notes 50;
-       ``signoff/pending`` rows crossings-hold-ss_rclow and crossings-supply_current-ss_rclow.
+       ``signoff/pending`` rows crossings-hold-ss_rclow and crossings-supply_current-ss_rclow
+       (both closed; the hold at the hot crossings is R56).
    * - R42
      - medium
      - Drawing the LNA lowers its input resistance: the gate wiring adds about 78 fF (to vss,
@@ -520,3 +522,16 @@ not the circuit.
        173 ns (ss_hot).
      - The wakeup and function benches in the clean-clone CI of fd24906 (the misses) and of
        the design as it stands.
+   * - R56
+     - medium
+     - The codes trimmed at 27 C miss rejection at 85 C at three crossings outside CI, each with
+       the bias resistor nominal or low (ff_hot_lv and ss_rclow 9.18 dB, ff_hot_nom 9.72 dB):
+       the pair's reference keeps a flat share from the loop that follows the resistor, so with
+       low resistors its rise with temperature is short. Taking the flat share from the
+       resistor-free core mends those three and moves the miss to ss_cold and ff_hot_rchigh,
+       because the steep part's curvature differs between ss and ff.
+     - Open: a steep part whose curvature does not follow the MOS corner; until then the
+       datasheet tells the user to trim at the die's temperature where resistors stand low.
+     - ``make crossings`` on 8d9506c (``doc/crossings.md``); the hold bench at the five corners
+       and five crossings with the core-fed flat share (failure notes, 64).
+

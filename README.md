@@ -21,10 +21,6 @@ codes from -40 to 85 C, and it comes from a resistor-free core, so it does not f
 resistor's corner. A Python model (`model/`) takes its parameters from block runs at each
 corner and agrees with the whole macro on gain at the centre.
 
-Only `SIGNOFF PASS` from `signoff`, the machine's sign-off command, is signed off;
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI
-prints.
-
 ## Block diagram
 
 Every block in a box is drawn and extracted; the coils, C_B and the wires between the blocks
@@ -145,8 +141,8 @@ corner's temperature):
 | ff_cold | 27/2, 10.54 dB | 14/2, 10.41 dB | q 2, 10.34 dB, 5.3 MHz | 12.90 dB |
 | ff_hot_rchigh | 13/10, 10.97 dB | 4/8, 10.37 dB | q 9, 10.31 dB, 11.0 MHz | 10.57 dB |
 
-The trimmed Q code is at most 10 at every corner (at most 11 at the seven crossings below), so
-codes above the trim are left for temperature and stability. The pair's reference at 27 C
+The trimmed Q code is at most 10 at every corner and at the seven crossings below, so codes
+above the trim are left for temperature and stability. The pair's reference at 27 C
 (tb_bias on the drawn bias) is 63.2 uA at tt, 65.9 uA at ss with high resistors, 68.6 uA at
 ff with low resistors and 35.9 uA at ff_hot_rchigh's process, resistors and supply; over
 -40 to 85 C it goes x0.51 and x1.86 at tt.
@@ -160,82 +156,73 @@ What CI cost: 972 s of wall time, the simulation runs' sum 53.4 CPU-minutes over
 longest run 2.7 minutes (iip3 at tt), 56.4 CPU-minutes in all (55.0 user, 1.4 system). The
 record of earlier runs is `doc/ci_history.md`.
 
-CROSSINGS
+### At the crossings
+
+`make crossings` on the same design (every block extracted, outside CI; `doc/crossings.md`)
+runs the block benches and the band, channel, wake-up and hold benches at seven crossings of
+the ranges. Every band, channel and wake-up row holds there: the worst rejection is 10.21 dB
+(2.0 GHz, ss_cold), the wake-up at most 170 ns, the supply current at most 14.0 mA (ss with
+low resistors at 85 C).
+
+| crossing | 1.8 GHz | 2.0 GHz | channels' q | hold, worse band | wake-up |
+|---|---|---|---|---|---|
+| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/7, 10.63 dB | 5/6, 10.20 dB | 7 | 10.31 dB | 122 ns |
+| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 10.28 dB | 14/2, 10.25 dB | 2 to 3 | 12.00 dB | 96 ns |
+| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 11.66 dB | 13/3, 10.42 dB | 4 | **9.18 dB** | 116 ns |
+| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/5, 11.12 dB | 13/4, 10.22 dB | 5 | **9.18 dB** | 137 ns |
+| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 19/7, 11.99 dB | 8/6, 12.82 dB | 6 to 7 | **9.72 dB** | 161 ns |
+| ff_rchigh (ff, 1.9 V, -40 C, R and C high) | 14/7, 11.17 dB | 5/6, 10.83 dB | 6 to 7 | 12.74 dB | 81 ns |
+| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/10, 10.97 dB | 4/8, 10.37 dB | 9 | 10.57 dB | 170 ns |
+
+The hold row is missed at the three hot crossings with low or nominal resistors: the pair's
+reference keeps a flat share from the loop that follows the resistor (design review R56); there,
+trim at the die's temperature. The stretch row S11 at 2.0 GHz is -9.53 dB at ff_hot_nom. Both
+are listed in `signoff/pending`.
 
 ## Using it
 
 Two commands on a fresh machine, from the project's root:
 
-- `make sim`: the main job, the 2.0 GHz band bench at typical (`signoff sim
-  signoff/susqen.toml band_2g0 --corner tt`, after `make extracted`): it trims the codes and
-  prints gain, peak error, rejection at both offsets, S11, NF, supply current, the band end's
-  margin inside the reach and the next Q code's decay.
+- `make sim`: the 2.0 GHz band bench at typical (`signoff sim signoff/susqen.toml band_2g0
+  --corner tt`, after `make extracted`): it trims the codes and prints gain, peak error,
+  rejection at both offsets, S11, NF, supply current, the band end's margin inside the reach
+  and the next Q code's decay.
 - `make test`: what `.ci/run` calls: the measurement tests (pytest), the drawn blocks' GDS
-  (`make layout`) and their extractions with the fingers merged (`make extracted`: `signoff
-  extract`, then `layout/merge_fingers.py`, which also writes couplings under 0.05 fF as
-  capacitors to ground), `signoff run` on `signoff/core.toml`, `lna.toml`, `bias.toml` and
-  `buffer.toml` (each block alone: DRC, LVS, extraction, its own row; the core's layout fault,
-  the bias's fault on its own row), then `signoff run signoff/susqen.toml` (every row of the
-  specification on the whole macro, the circuit faults; four runs at a time at most, `JOBS`
-  in the Makefile), then the list of what is still open. `.ci/run` then prints every
-  simulation run's time, the longest, their sum and the CPU time of all it ran.
+  and their merged extractions, `signoff run` on each drawn block's configuration and then on
+  `signoff/susqen.toml` (every row at the five corners, the planted faults), then the list of
+  what is open. `.ci/run` then prints every simulation run's time, their sum and the CPU time
+  of all it ran.
 
-Longer runs, outside CI, with their results recorded in the repository:
+Longer runs, outside CI, with their results recorded in `doc/`:
 
-- `make crossings`: every block's bench, both band benches, the channels, the wake-up and the
-  hold at the seven crossings of the ranges; writes `doc/crossings.md` (about an hour on 8
-  cores).
-- `make ladder`: the whole macro's word-to-peak table at the four corners, from which the
-  ladder is placed (the MIM sides and the switch widths are variables at the top of
-  `layout/part_capbank.tcl` and lines of `spice/sqn_capbank.spice` and
-  `spice/sqn_finebank.spice`).
-- `make blocks CORNER=ss_cold`: each block's bench at any corner of `signoff/crossings.toml`.
-- `make iip3-blocks CORNER=tt`: each block's IIP3 referred to the input, the cascade and the
-  whole macro's, in one transient (about 13 minutes).
-- `make layout-png`: the pictures of the drawn blocks, `doc/sqn_*.png`.
-- `make wiring`: the whole macro at the tt trim's codes with Magic's resistance extraction of
-  each drawn block in turn, and of all four, against the signed-off netlists; writes
-  `doc/wiring.md` (about half an hour, most of it the core's 22,847 resistors).
-- `make tables`: the model's block runs at tt, ss and ff from -40 to 85 C (about 10 minutes on
-  8 cores), then `doc/model_tables.md`: the tuning table, the trimmed codes against
-  temperature and the safety table.
-- `make slope` (after `make tables`): the continuous Q code that a part trimmed at 27 C needs
-  at each temperature, and its residual from the 27 C code; writes `doc/slope.md`.
-- `make safety`: the safety table's oscillation codes at ff_cold checked by transients of the
-  whole macro; writes `doc/safety_check.md`.
-- `make datasheet`: `doc/datasheet.md` and its plots `doc/ds_*.png`, from the last sign-off
-  run in `build/signoff/susqen` and the two records above (its own venv with matplotlib).
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | block, band, channel, wake-up and hold benches at seven crossings (about an hour on 8 cores) | `doc/crossings.md` |
+| `make ladder` | the whole macro's word-to-peak table at the four corners, from which the ladder is placed | |
+| `make blocks CORNER=...` | each block's bench at any corner of `signoff/crossings.toml` | |
+| `make iip3-blocks CORNER=tt` | each block's IIP3 referred to the input, their cascade and the whole macro's | |
+| `make wiring` | the whole macro with Magic's resistance extraction of each drawn block, at tt | `doc/wiring.md` |
+| `make tables`, `make slope`, `make safety` | the model's tuning table, codes against temperature and safety table; the gm per code a part trimmed at 27 C needs; the safety table checked on the transistors | `doc/model_tables.md`, `doc/slope.md`, `doc/safety_check.md` |
+| `make datasheet` | the datasheet and its plots from the last sign-off run | `doc/datasheet.md`, `doc/ds_*.png` |
+| `make layout-png` | the pictures of the drawn blocks | `doc/sqn_*.png` |
 
-This project needs these tools on the machine: `ngspice`, Magic (the kit's device generators
-draw every block), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run`
-installs them in `build/venv`), KLayout for the picture, and `signoff`, the machine's sign-off
-command. `signoff` judges every row of the specification at every corner, each drawn block's
-DRC, LVS and extraction, and the planted faults; the last line it prints is its verdict. Only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints.
-
-The macro has no logic block of its own: the codes are pins, and the enable and code gates
-are transistors inside the blocks, so no digital flow (RTL, synthesis, place and route)
-applies to it.
+The project needs `ngspice`, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
+pytest (`.ci/run` installs them in `build/venv`), KLayout for the pictures, and `signoff`, the
+machine's sign-off command, which judges every row at every corner, each drawn block's DRC,
+LVS and extraction, and the planted faults. The last line it prints is its verdict: only
+SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints. The macro has no logic of its own: the codes are pins, and
+the enable and code gates are transistors inside the blocks.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table: every finding (R1 to R15 of the plan's review,
-  C1 of its second reading, R16 on from the review of the first cut and the later stages), with its
-  severity, its fix and the test or run that covers it.
-- `doc/design.md`: the design notes: each block's derivations and the figures that confirmed
-  them, the drawn blocks' floor plans and matching, the wiring resistance by hand and from
-  Magic, and the parent's estimates.
-- `doc/wiring.md`: the whole macro with Magic's resistance extraction of each drawn block
-  against the signed-off netlists, at tt (generated by `scripts/wiring.py`, `make wiring`).
-- `doc/failures.md`: each design failure met on the way, its cause and fix.
-- `doc/crossings.md`: the crossings run, generated by `scripts/crossings_doc.py`.
-- `doc/datasheet.md`: the datasheet (generated by `scripts/datasheet.py` from
-  `doc/datasheet.in.md`).
-- `doc/model_tables.md`: the model's tuning table, codes against temperature and safety table
-  (generated by `model/tables.py`); `doc/safety_check.md`, its spot check on the transistors
-  (generated by `scripts/safety.py`).
-- `doc/slope.md`: the gm per Q code a part trimmed at 27 C needs against temperature with the
-  bias as built, and `doc/slope_constant_gm.md`, the same with the constant-gm bias before the
-  slope (both generated by `model/slope.py`).
-- `doc/ci_history.md`: what earlier clean-clone CI runs cost and how their figures moved.
+| document | content |
+|---|---|
+| `doc/datasheet.md` | the datasheet (generated by `scripts/datasheet.py` from `doc/datasheet.in.md`) |
+| `doc/design.md` | each block's derivations, the drawn blocks' floor plans and matching, the wiring resistance, the parent's estimates |
+| `doc/design_review.rst` | every finding of the reviews, its severity, its fix and the run that covers it |
+| `doc/failures.md` | each design failure met on the way, its cause and fix |
+| `doc/crossings.md` | the crossings run (generated by `scripts/crossings_doc.py`) |
+| `doc/wiring.md` | the resistance extraction against the signed-off netlists (generated by `scripts/wiring.py`) |
+| `doc/model_tables.md`, `doc/slope.md`, `doc/safety_check.md` | the model's long records (generated by `model/tables.py`, `model/slope.py`, `scripts/safety.py`); `doc/slope_constant_gm.md` is the slope with the constant-gm bias of an earlier stage |
+| `doc/ci_history.md` | what earlier clean-clone CI runs cost and how their figures moved |

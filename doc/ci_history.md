@@ -3,6 +3,16 @@
 The record of what earlier clean-clone CI runs cost and how their figures moved, kept out of
 the README, which gives the last run only. Each figure names the commit whose clean clone ran.
 
+## The five-corner CI
+
+The clean-clone CI of fd24906 (the pair's reference first fed from the resistor-free core, the
+fifth corner ff_hot_rchigh added) took 737 s of wall time and 43.8 CPU-minutes (the runs' sum
+41.6 over 174 runs, the longest 2.0 minutes, wakeup at ff_hot_rchigh) and ended SIGNOFF FAIL:
+the wake-up at ss_cold (296 ns), the spectrum after the wake-up at ss_cold (0.42 dB) and the
+hold at ss_hot (9.85 dB) were missed (failure notes 59 and 62). The clean-clone CI of 8d9506c
+took 972 s and 56.4 CPU-minutes (the runs' sum 53.4, the longest 2.7 minutes, iip3 at tt) and
+ended SIGNOFF PASS on all five configurations; the README gives its figures.
+
 ## The CI of 329384e and before
 
 `.ci/run` prints each simulation run's time (from signoff's run folders,

@@ -98,11 +98,14 @@ its 27 C value; a distance above two keeps the lowest oscillating code two above
 
 {{SLOPE}}
 
-The reference does not follow the bias resistor's corner: at 27 C it stays within +22 % and
--13 % of its nominal-resistor value at tt, ss and ff, and the fifth corner, ff with resistors
-and capacitors high at 85 C and 1.7 V, is judged with the others. Its supply dependence is not
-small (about 55 % over 1.7 to 1.9 V at tt, design review R54): trim at the supply the part
-will run at.
+The reference follows the bias resistor's corner only through its flat share: at 27 C it
+stays within +22 % and -13 % of its nominal-resistor value at tt, ss and ff, and the fifth
+corner, ff with resistors and capacitors high at 85 C and 1.7 V, is judged with the others.
+Where the resistors stand low or nominal and the die runs hot (the crossings ff and ss with low
+resistors at 85 C, ff with nominal ones at 85 C, `doc/crossings.md`), the codes trimmed at 27 C
+give 9.2 to 9.7 dB of rejection at 85 C: there, trim at the die's temperature (design review
+R56). The reference's supply dependence is not small (about 55 % over 1.7 to 1.9 V at tt,
+design review R54): trim at the supply the part will run at.
 
 ## Power-down and wake-up
 

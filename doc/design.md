@@ -249,25 +249,25 @@ discharging a MIM (xd 9.3 x 9.3 um, xb 8.7 x 8.7 um); a small pfet recharges it 
 power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model has
 Pclm < 0, where ngspice stops.
 
-The delays and the pair's reference per corner (tb_bias through `signoff/crossings.toml`,
-the drawn bias extracted, at xpdl = 2.4 um: the crossings from `make crossings` on d4027ae
-and again, to the digit, on 39f1368, the other corners from the same bench on d4027ae; ns after the en edge, settling to
-1 %; reference current in uA at the corner's process and supply):
+The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction: the
+five corners of the sign-off by `signoff sim signoff/crossings.toml tb_bias` on 8d9506c, the
+crossings from `make crossings` on the same design; ns after the en edge, settling to 1 %;
+reference current in uA at the corner's process, resistors and supply):
 
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot_lv | ss_rclow | ff_rchigh |
-|---|---|---|---|---|---|---|---|
-| boost end | 68 | 76 | 108 | 39 | 68 | 90 | 47 |
-| vbn release | 77 | 91 | 122 | 45 | 80 | 100 | 54 |
-| vb to 1 % | 123 | 175 | 166 | 81 | 105 | 116 | 132 |
-| vbn to 1 % | 104 | 128 | 155 | 62 | 111 | 128 | 88 |
-| ibn at -40 C | 20.6 | 18.0 | 18.0 | 25.5 | 24.7 | 39.4 | 16.2 |
-| ibn at 27 C | 36.6 | 35.6 | 35.6 | 45.5 | 42.4 | 115.8 | 21.2 |
-| ibn at 85 C | 71.4 | 67.5 | 67.5 | 97.3 | 87.9 | 204.7 | 31.0 |
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot_rchigh | ff_hot_lv | ss_rclow | ss_cold_rclow | ff_rchigh | ff_hot_nom |
+|---|---|---|---|---|---|---|---|---|---|---|
+| boost end | 70 | 79 | 110 | 41 | 84 | 70 | 91 | 66 | 48 | 72 |
+| vbn release | 82 | 96 | 130 | 47 | 103 | 86 | 108 | 81 | 57 | 87 |
+| vb to 1 % | 84 | 127 | 111 | 55 | 104 | 70 | 93 | 89 | 87 | 77 |
+| vbn to 1 % | 155 | 133 | 201 | 85 | 178 | 169 | 194 | 125 | 91 | 168 |
+| ibn at -40 C | 32.4 | 28.5 | 28.5 | 39.5 | 24.0 | 36.6 | 41.9 | 41.9 | 26.6 | 29.9 |
+| ibn at 27 C | 63.2 | 65.9 | 65.9 | 68.6 | 35.9 | 52.5 | 83.7 | 83.7 | 51.5 | 48.4 |
+| ibn at 85 C | 117.5 | 126.0 | 126.0 | 120.8 | 62.1 | 82.0 | 145.6 | 145.6 | 100.0 | 86.3 |
 
 The drawn bias's wiring capacitance lengthens every delay by 10 to 30 % against the
-schematic's (boost end 56 ns and vb to 1 % 91 ns at tt before); the long nfets are slow hot
-and at ss (vbn release 122 ns at ss_hot). The wake-up row is judged at every corner and at
-the crossings.
+schematic's; the long nfets are slow hot and at ss (vbn release 130 ns at ss_hot), and the
+reference settles last, from the resistor-free core (201 ns to 1 % at ss_hot). The wake-up
+row, gain within 1 dB, is judged at every corner and at the crossings (at most 173 ns).
 
 ## Output buffer (`sqn_buffer`)
 

@@ -530,3 +530,25 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     above the trim is left and stable_1g8 passes at every corner. Cause: the pair's larger
     reference leaves more codes than the loop-fed design did. Fix: the fault is judged on the
     hold row, which it fails because the reference loses most of its rise with temperature.
+64. **The hold at the hot crossings with low or nominal resistors** (make crossings on
+    8d9506c: ff_hot_lv 9.18 dB, ss_rclow 9.18 dB, ff_hot_nom 9.72 dB). Cause: the pair's
+    reference keeps one and a half units from the loop as its flat share, which follows the
+    resistor (1/rs^2), so with low resistors the flat share grows and the reference's rise
+    to 85 C falls short. Attempt: the flat share taken from the resistor-free core instead (an
+    lvt copy of the steep part's diode, w = 2.2 um, beside it): the three crossings then hold
+    (10.71, 10.73 and 10.09 dB), but the codes trimmed at 27 C lose 0.6 dB at ss_cold (9.68 dB)
+    and at ff_hot_rchigh (9.76 dB), where the design as it stands meets them (hold bench on the
+    drawn bias at the five corners and five crossings, scratch runs). A std-Vt pfet at an hvt
+    diode's voltage as an ss-heavy flat share was tried on the schematic only: it flattened the
+    ff corner further. Left open (design review R56).
+65. **tb_core's unloaded Q of word 31 is not measured at ff_hot_rchigh.** With capacitors high
+    at 85 C the peak of word 31 lies low enough that the -3 dB point falls below the block
+    bench's sweep. Not mended: the bench's other figures stand, and the whole macro's rows are
+    judged there; listed in `signoff/pending`.
+66. **The safety table's spot check errs a code on the safe side at 1.8 GHz** (make safety on
+    cff1289, the design of 8d9506c): at ff_cold, word 27, the model names q = 7 as the lowest
+    oscillating code, and the transistors' ring there still decays, by 0.30 dB per 40 ns; at
+    2.0 GHz, word 14, both put it at q = 6. As in notes 41 and 51, the model's error lies on
+    the safe side (it names a code early), so the table stays as the model gives it; `make
+    safety` exits non-zero on any disagreement, and its record says so.
+
