@@ -88,7 +88,7 @@ xqfl vf vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1
 * resistor-free core: oa and ob (4 x oa) at one gate in weak inversion put UT ln 4 on the
 * triode device or, whose gate sits on the diode od; the current goes as un Cox UT^2
 * oa, ob short (l = 0.25): the core's slow mode settles in tens of ns, and at this inversion
-* level its current rises with temperature as the loop's does (so xpdl stays near zero tc)
+* level its current rises with temperature nearly as the loop's does (xpdl stays near zero tc)
 * std-Vt mirror: lvt ones leak several times more at ff, 85 C in power-down
 xq2 vq vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq1 va vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

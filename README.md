@@ -17,8 +17,8 @@ judged with all four extracted, at five corners: tt, ss_cold, ss_hot, ff_cold an
 (ff, 1.7 V, 85 C, resistors and capacitors high, where the pair's reach is least). The coils
 are lumped, and the parent's own wiring is a marked estimate. The pair's reference current
 rises with temperature as the tank's loss does, so a part trimmed once, at 27 C, keeps its
-codes from -40 to 85 C, and it comes from a resistor-free core, so it does not follow the poly
-resistor's corner. A Python model (`model/`) takes its parameters from block runs at each
+codes from -40 to 85 C at every corner of the sign-off, and its steep part comes from a
+resistor-free core, so the reference moves at most 22 % over the poly resistor's corners. A Python model (`model/`) takes its parameters from block runs at each
 corner and agrees with the whole macro on gain at the centre.
 
 ## Block diagram
@@ -36,12 +36,11 @@ are the parent's (lumped, marked est.).
                            Ls ⌇⌇⌇ to vss  └───────────────────────┘   └──────────┘
                                  2 x 2.2 nH tank coils from vdd to tp / tn
               ▲ vb, vcas                 ▲ vbn   ▲ tune2..0, ftune1..0, q3..0 ▲ vbuf
-              └──── sqn_bias, drawn (constant-gm; vbn with the tank loss's slope; kick) ◄── en
+              └──── sqn_bias, drawn (constant-gm loop; vbn from a resistor-free core) ◄── en
 ```
 
-Pins of `susqen`: `in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd
-vss`. The tune word is 4·tune + ftune (0 to 31): each word adds a quarter of a coarse unit,
-and a higher word lowers the frequency. The pair's gm rises in proportion to the q code.
+Each tune word adds a quarter of a coarse unit of capacitance, so a higher word lowers the
+centre; the pair's gm rises in proportion to the Q code.
 
 | pin | function |
 |---|---|

@@ -11,7 +11,10 @@ fifth corner ff_hot_rchigh added) took 737 s of wall time and 43.8 CPU-minutes (
 the wake-up at ss_cold (296 ns), the spectrum after the wake-up at ss_cold (0.42 dB) and the
 hold at ss_hot (9.85 dB) were missed (failure notes 59 and 62). The clean-clone CI of 8d9506c
 took 972 s and 56.4 CPU-minutes (the runs' sum 53.4, the longest 2.7 minutes, iip3 at tt) and
-ended SIGNOFF PASS on all five configurations; the README gives its figures.
+ended SIGNOFF PASS on all five configurations; the README gives its figures. The clean-clone CI of
+ba35d78 (the same design; documents, records and pending changed) gave the same row table to the
+last digit in 1121 s and 66.3 CPU-minutes (the runs' sum 62.9, the longest 3.2 minutes, wakeup at
+ss_hot), on a machine running other work beside it.
 
 ## The CI of 329384e and before
 

@@ -176,9 +176,9 @@ The core is a self-biased loop without a resistor. oa and ob (4 x oa) share a ga
 weak inversion, so ob's source sits about UT ln 4 (50 mV at 27 C) above ground. That voltage
 lies across or, an NMOS in triode whose gate is on the diode od carrying the same current, and
 the loop settles where or's conductance carries it: a current that goes as un Cox UT^2 and
-holds no resistor (3.4 uA at tt, x0.82 at -40 C and x1.11 at 85 C, close to the loop's own
-slope, so xpdl stays near its zero-temperature-coefficient point as it did when fed from the
-loop). Its current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into
+holds no resistor (4.0 uA at tt on the schematic, x0.88 at -40 C and x1.07 at 85 C, rising
+nearly as the loop's x0.82 and x1.15, so xpdl stays near its zero-temperature-coefficient
+point as it did when fed from the loop). Its current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into
 xpdl. A long lvt copy (xqfl, w = 0.42, l = 16) adds a few percent to the feed that grows at ff
 and shrinks at ss, against the lvt diode's own corner.
 
@@ -302,7 +302,7 @@ line.
 | block | area | floor plan and matching |
 |---|---|---|
 | `sqn_lna` | 48.4 x 63.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; each side's vcas MIM under its own rows, its top plate strapped to both ends of that side's cascode gates |
-| `sqn_bias` | 69.1 x 87.7 um | six rows on their own tap bars; the vp mirror bank (26 units of 4 um, l = 1) and the vpc cascodes (22 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the rest placed compactly |
+| `sqn_bias` | 75.8 x 109.2 um | eight rows on their own tap bars; the vp mirror bank (27 units of 4 um, l = 1) and the vpc cascodes (23 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the resistor-free core's 4:1 pair (B B A B B B B A B B between dummies), the feed's 1:11 NMOS mirror with nef in the middle, and the core's PMOS mirror each in a matched row of their own (rows 7 and 8); the rest placed compactly |
 | `sqn_buffer` | 74.5 x 20.6 um | the p side the mirror image of the n side; each follower over its own sink; the sinks' row holds the diode on the axis between them, with one dummy finger at each end, all on one vbuf bar; each switch under its sink, moved toward the axis so that the output strap does not cover it |
 
 The wiring resistance that matters was estimated by hand from the layouts with the kit's
