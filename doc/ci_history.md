@@ -14,7 +14,9 @@ took 972 s and 56.4 CPU-minutes (the runs' sum 53.4, the longest 2.7 minutes, ii
 ended SIGNOFF PASS on all five configurations; the README gives its figures. The clean-clone CI of
 ba35d78 (the same design; documents, records and pending changed) gave the same row table to the
 last digit in 1121 s and 66.3 CPU-minutes (the runs' sum 62.9, the longest 3.2 minutes, wakeup at
-ss_hot), on a machine running other work beside it.
+ss_hot), on a machine running other work beside it. The clean-clone CI of cf3e06b (a comment in
+the bias netlist and documents changed) gave the same table again in 1112 s and 66.0 CPU-minutes
+(the runs' sum 62.7, the longest 3.5 minutes, wakeup at ff_cold).
 
 ## The CI of 329384e and before
 
