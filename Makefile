@@ -96,7 +96,7 @@ wiring: extracted
 	  "make wiring on commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
 	  "$(WIRING_AT)"
 
-# the crossings of the specification's ranges, outside CI (about half an hour on 8 cores):
+# the crossings of the specification's ranges, outside CI (about a quarter of an hour on 8 cores):
 # every block's bench, both band benches, the channels, the wake-up and the hold at slow and cold, fast
 # and hot at low supply, and passives against transistors; the table goes to doc/crossings.md
 CROSSINGS := ss_cold,ff_hot_lv,ss_rclow,ss_cold_rclow,ff_rchigh,ff_hot_rchigh,ff_hot_nom

@@ -32,6 +32,8 @@ import susqen_model as sm  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_rchigh")
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
            "ff_hot_rchigh": "tab:orange"}
+# the model's tuning table is made at four of the corners only (`make tables`)
+TABLE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FIG = dict(figsize=(5.6, 3.2), dpi=100)
 
 
@@ -187,8 +189,9 @@ def model_at(run, corner):
 
 def plot_tune_codes(doc, tables):
     fig, ax = plt.subplots(**FIG)
-    # the model's long records run at some corners only (`make tables`)
-    for c in [c for c in CORNERS if c in tables["tuning"]]:
+    for c in TABLE_CORNERS:
+        if c not in tables["tuning"]:
+            raise SheetError(f"model_tables.json: no tuning table at {c}")
         rows = tables["tuning"][c]
         if [r["word"] for r in rows] != list(range(sm.N_WORD)):
             raise SheetError(f"model_tables.json: the tuning table at {c} is not the {sm.N_WORD} words")

@@ -196,7 +196,7 @@ Longer runs, outside CI, with their results recorded in `doc/`:
 
 | target | what it runs | record |
 |---|---|---|
-| `make crossings` | block, band, channel, wake-up and hold benches at seven crossings (about an hour on 8 cores) | `doc/crossings.md` |
+| `make crossings` | block, band, channel, wake-up and hold benches at seven crossings (about a quarter of an hour on 8 cores) | `doc/crossings.md` |
 | `make ladder` | the whole macro's word-to-peak table at the four corners, from which the ladder is placed | |
 | `make blocks CORNER=...` | each block's bench at any corner of `signoff/crossings.toml` | |
 | `make iip3-blocks CORNER=tt` | each block's IIP3 referred to the input, their cascade and the whole macro's | |
