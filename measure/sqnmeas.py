@@ -23,6 +23,10 @@ Definitions (the specification, "Definitions used by the rows"; the plan's bench
 - block IIP3 (tb_iip3_blocks): each block's in its own input's unit, A_in*sqrt(tone/product)
   the worse side, referred to the macro's input through the small-signal gains before it,
   and the cascade 1/A^2 = sum of 1/A_referred^2 (products added in phase);
+- next-code decay from AC (supply bench, every mismatch sample): the same decay per 40 ns
+  from the tank's loaded admittance at q + 1, read off the inverse gain at three
+  frequencies about its resonance (its bandwidth times pi, in dB); -99 where the trim is at
+  q = 15;
 - the worse of two: the lower supply rejection of the two bands, the higher power-down
   current of the two code settings.
 """
@@ -487,14 +491,45 @@ def post_iip3_blocks(d):
         _emit(k, worst[k])
 
 
+def ac_decay_db(y, df, scale_s=40e-9):
+    """The decay of a ring per scale_s (dB) from the inverse gain y at three frequencies df
+    apart about a resonance: near it y goes as G + j 4 pi C (f - f_res), so y/(dy/df) is
+    (f - f_res) - j bw/2 with bw = G/(2 pi C), whatever the constant gain in front; the ring's
+    envelope falls as exp(-pi bw t). Negative where the net conductance is."""
+    y = [complex(v) for v in y]
+    if len(y) != 3 or df <= 0:
+        raise MeasureError("three inverse gains and a positive spacing are needed")
+    slope = (y[2] - y[0]) / (2 * df)
+    if slope == 0:
+        raise MeasureError("the inverse gain does not move: no resonance near")
+    bw = -2 * (y[1] / slope).imag
+    return 20 * math.log10(math.e) * math.pi * bw * scale_s
+
+
 def post_supply(d):
-    """supply bench: meta_supply.txt holds each band's psr (dB); the worse is the lower."""
+    """supply bench: meta_supply.txt holds each band's psr (dB), the trimmed q and the worse
+    rejection at the trimmed codes, and the inverse gains at q + 1 about the resonance (or
+    next_skip 1 where the trim is at q = 15). Worse band: the lowest of each."""
     mp = os.path.join(d, "meta_supply.txt")
     meta = read_meta(mp)
-    a, b = need(meta, "psr_1g8", mp), need(meta, "psr_2g0", mp)
-    _emit("psr_1g8_db", a)
-    _emit("psr_2g0_db", b)
-    _emit("psr_db", min(a, b))
+    psr, rej, dec = [], [], []
+    for band in ("1g8", "2g0"):
+        psr.append(need(meta, f"psr_{band}", mp))
+        rej.append(need(meta, f"rej_{band}", mp))
+        if need(meta, f"next_skip_{band}", mp) != 0:
+            x = NO_FIGURE
+        else:
+            y = [complex(need(meta, f"next_y{i}_re_{band}", mp), need(meta, f"next_y{i}_im_{band}", mp))
+                 for i in range(3)]
+            x = ac_decay_db(y, need(meta, f"next_df_{band}", mp))
+        dec.append(x)
+        _emit(f"psr_{band}_db", psr[-1])
+        _emit(f"trim_q_{band}", need(meta, f"q_{band}", mp))
+        _emit(f"trim_rej_{band}_db", rej[-1])
+        _emit(f"next_ac_decay_{band}_db", x)
+    _emit("psr_db", min(psr))
+    _emit("trim_rej_db", min(rej))
+    _emit("next_ac_decay_db", min(dec))
 
 
 def post_pd(d):

@@ -155,12 +155,14 @@ def test_planted_oscillating_code_is_caught(tmp_path):
     assert r > 1.0  # the ring row (ring_mv <= 1 mV) fails
 
 
-def bench_on_standin(tmp_path, bench, vlim=None):
+def bench_on_standin(tmp_path, bench, vlim=None, gunit=None):
     """Run benches/BENCH.sp with the ideal stand-in in place of the macro's files; the
     stand-in's soft limit vlim made large makes it linear."""
     text = open(os.path.join(ROOT, "tests/cases/standin_susqen.spice")).read()
     if vlim is not None:
         text = text.replace("vlim=0.05", f"vlim={vlim}")
+    if gunit is not None:
+        text = text.replace("gunit=0.25m", f"gunit={gunit}")
     (tmp_path / "standin.spice").write_text(text)
     deck = open(os.path.join(ROOT, f"benches/{bench}.sp")).read()
     deck = deck.replace(".include spice/sqn_coil.spice", ".param vdd=1.8")
@@ -244,3 +246,34 @@ def test_channels_on_standin(tmp_path, targets):
         rejs.append(min(lo, hi))
     assert got["channel_peak_mhz"] == pytest.approx(max(errs), abs=0.5)
     assert got["channel_rej_db"] == pytest.approx(min(rejs), abs=0.01)
+
+
+def standin_ring_db(tune, q, gunit=GUNIT):
+    # the envelope of the stand-in's ring falls as exp(-G t / 2C) a side: dB per 40 ns
+    g = 1 / R - 2 * gunit * q
+    return 20 * math.log10(math.e) * 40e-9 * g / (2 * standin_c(tune))
+
+
+def test_supply_bench_on_linear_standin(tmp_path):
+    # each band's trim, and the code above it against the stand-in's closed form
+    got = bench_on_standin(tmp_path, "supply", vlim=10)
+    decays = []
+    for band, ftarget in (("1g8", 1.8e9), ("2g0", 2.0e9)):
+        tune, q, _, _, lo, hi = expected_trim(ftarget)
+        assert got[f"trim_q_{band}"] == q
+        assert got[f"trim_rej_{band}_db"] == pytest.approx(min(lo, hi), abs=0.01)
+        decays.append(standin_ring_db(tune, q + 1))
+        assert got[f"next_ac_decay_{band}_db"] == pytest.approx(decays[-1], rel=0.02)
+    assert got["next_ac_decay_db"] == pytest.approx(min(decays), rel=0.02)
+
+
+def test_supply_bench_sees_an_oscillating_next_code(tmp_path):
+    # six times the unit conductance: one step past the trim crosses the tank's loss, so the
+    # code above it has a negative net conductance, which AC shows only in its phase (the
+    # words do not depend on the conductance: the stand-in's peak is its LC resonance)
+    got = bench_on_standin(tmp_path, "supply", vlim=10, gunit="1.5m")
+    for band, ftarget in (("1g8", 1.8e9), ("2g0", 2.0e9)):
+        tune = expected_trim(ftarget)[0]
+        expect = standin_ring_db(tune, int(got[f"trim_q_{band}"]) + 1, gunit=1.5e-3)
+        assert expect < 0
+        assert got[f"next_ac_decay_{band}_db"] == pytest.approx(expect, rel=0.02)

@@ -3,6 +3,7 @@ signals: each answer is tight enough to catch a factor of 2 or a swapped edge or
 worst is picked from unequal values in both orders, and bad input must fail."""
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -233,11 +234,89 @@ def run_post(kind, d, env=None):
     return r.returncode, vals
 
 
+def tank_inverse_gain(g, c, f_res, freqs, k=0.3 - 0.2j):
+    """1/H of a parallel tank (conductance g, capacitance c, resonance f_res) behind a
+    complex gain k: the supply bench's three points."""
+    lind = 1 / ((2 * math.pi * f_res) ** 2 * c)
+    return [(g + 1j * 2 * math.pi * f * c + 1 / (1j * 2 * math.pi * f * lind)) / k for f in freqs]
+
+
+def supply_meta(psr, rej, nexts, skip=(0, 0)):
+    """meta_supply.txt as the bench writes it; nexts: per band (g, c, f_res, fc)."""
+    lines = []
+    for i, band in enumerate(("1g8", "2g0")):
+        lines += [f"psr_{band} {psr[i]}", f"q_{band} {4 + i}", f"rej_{band} {rej[i]}"]
+        g, c, f_res, fc = nexts[i]
+        if not skip[i]:
+            for n, y in enumerate(tank_inverse_gain(g, c, f_res, (fc - 1e6, fc, fc + 1e6))):
+                lines += [f"next_y{n}_re_{band} {y.real:.9g}", f"next_y{n}_im_{band} {y.imag:.9g}"]
+        lines += [f"next_skip_{band} {skip[i]}", f"next_fc_{band} {fc}", f"next_df_{band} 1e+06"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_db(g, c):
+    # the envelope of a ring falls as exp(-g t / 2c): dB per 40 ns
+    return 20 * math.log10(math.e) * 40e-9 * g / (2 * c)
+
+
+STABLE = (1.2e-3, 3.5e-12, 1.8e9, 1.81e9)
+SLOWER = (0.6e-3, 2.9e-12, 2.0e9, 1.99e9)
+
+
 @pytest.mark.parametrize("a,b", [(41.0, 35.5), (35.5, 41.0)])
 def test_supply_worse_band_both_orders(tmp_path, a, b):
-    (tmp_path / "meta_supply.txt").write_text(f"psr_1g8 {a}\npsr_2g0 {b}\n")
+    (tmp_path / "meta_supply.txt").write_text(supply_meta((a, b), (b - 25, a - 25), (STABLE, SLOWER)))
     rc, v = run_post("supply", tmp_path)
     assert rc == 0 and v["psr_db"] == pytest.approx(35.5)
+    assert v["trim_rej_db"] == pytest.approx(10.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_supply_next_code_decay_from_ac(tmp_path, order):
+    # a tank 10 MHz off the points, behind a complex gain: the decay is the ring's, and the
+    # worse band is the slower decay, whichever band it is in
+    nexts = (STABLE, SLOWER) if order == 0 else (SLOWER, STABLE)
+    (tmp_path / "meta_supply.txt").write_text(supply_meta((40, 40), (11, 11), nexts))
+    rc, v = run_post("supply", tmp_path)
+    assert rc == 0
+    bands = ("1g8", "2g0") if order == 0 else ("2g0", "1g8")
+    assert v[f"next_ac_decay_{bands[0]}_db"] == pytest.approx(ring_db(*STABLE[:2]), rel=0.02)
+    assert v[f"next_ac_decay_{bands[1]}_db"] == pytest.approx(ring_db(*SLOWER[:2]), rel=0.02)
+    assert v["next_ac_decay_db"] == pytest.approx(ring_db(*SLOWER[:2]), rel=0.02)
+
+
+def test_supply_next_code_oscillating_is_negative(tmp_path):
+    osc = (-0.067e-3, 3.5e-12, 2.0e9, 2.0e9)
+    (tmp_path / "meta_supply.txt").write_text(supply_meta((40, 40), (11, 11), (STABLE, osc)))
+    rc, v = run_post("supply", tmp_path)
+    assert rc == 0
+    assert v["next_ac_decay_db"] == pytest.approx(ring_db(*osc[:2]), rel=0.02)
+    assert v["next_ac_decay_db"] < 0
+
+
+def test_supply_no_code_above_the_trim_fails_the_figure(tmp_path):
+    (tmp_path / "meta_supply.txt").write_text(supply_meta((40, 40), (11, 11), (STABLE, STABLE), skip=(1, 0)))
+    rc, v = run_post("supply", tmp_path)
+    assert rc == 0 and v["next_ac_decay_1g8_db"] == -99 and v["next_ac_decay_db"] == -99
+
+
+@pytest.mark.parametrize("drop", ["rej_2g0", "next_y1_im_1g8", "next_skip_2g0"])
+def test_supply_missing_key_fails(tmp_path, drop):
+    text = supply_meta((40, 40), (11, 11), (STABLE, SLOWER))
+    text = "".join(l + "\n" for l in text.splitlines() if not l.startswith(drop + " "))
+    (tmp_path / "meta_supply.txt").write_text(text)
+    rc, v = run_post("supply", tmp_path)
+    assert rc != 0 and "next_ac_decay_db" not in v
+
+
+def test_supply_flat_inverse_gain_fails(tmp_path):
+    text = supply_meta((40, 40), (11, 11), (STABLE, SLOWER))
+    for n in range(3):
+        text = re.sub(rf"next_y{n}_im_2g0 \S+", f"next_y{n}_im_2g0 0.5", text)
+        text = re.sub(rf"next_y{n}_re_2g0 \S+", f"next_y{n}_re_2g0 0.1", text)
+    (tmp_path / "meta_supply.txt").write_text(text)
+    rc, v = run_post("supply", tmp_path)
+    assert rc != 0
 
 
 @pytest.mark.parametrize("lo,hi", [(0.12, 0.31), (0.31, 0.12)])
