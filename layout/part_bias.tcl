@@ -8,8 +8,8 @@
 # Matching: the constant-gm pair's 4:1 nfets in row 3 come out as D A A B A A D; the vp mirror
 # bank (row 4) and its vpc cascodes (row 5) are each a common-centroid row of their own, so that
 # a finger count changed in the schematic still gives a symmetric row (bs_centroid). The
-# resistor-free core's 4:1 pair and the steep part's 1:11 feed mirror share row 7, its pfet
-# mirror row 8.
+# resistor-free core's 4:1 pair has row 7 to itself, the steep part's 4:7 feed mirror row 6
+# and the core's pfet mirror row 8.
 set bs(rows) {
     {n {
         {xi3n xd eni vss} {xi1n enb en vss} {xi2n eni enb vss} {xi4n xdb xd vss} {xi5n pdn xdb vss}
@@ -21,6 +21,7 @@ set bs(rows) {
         {xi1p enb en vdd} {xi2p eni enb vdd} {xi3p xd eni vdd} {xi4p xdb xd vdd} {xi5p pdn xdb vdd}
         {xi6p xb eni vdd} {xi7pa bstb eni vdd} {xi7pb bstb xb vdd} {xi8p bst bstb vdd}
         {xpbg gb bst vdd} {xpuv vp eni vdd} {xpuc vpc eni vdd} {xpug pg eni vdd} {xmpk ks enb vdd}
+        {xmpq kq enb vdd} {xqfl vf vq vdd}
     }}
     {n {
         {xsw1 s1 eni vss} {res xrs ns s1}
@@ -43,13 +44,14 @@ set bs(rows) {
         {mim xcpg pg vdd} {mim xcd xd vss} {mim xcb xb vss}
     }}
     {n {
-        {matched {xoa va va vss} {xob vq va ox}} {xor ox vr vss} {xod vr vr vss}
         {matched {xnef vf vf vss} {xnec pg vf vss}} {xmnq kq vf vss} {xmk4 vq kq k1}
         {xpdq kq enb vss} {xpda va enb vss} {xpdr vr enb vss} {xpde vf enb vss}
     }}
+    {n {
+        {matched {xoa va va vss} {xob vq va ox}} {xor ox vr vss} {xod vr vr vss}
+    }}
     {p {
-        {matched {xq1 va vq vdd} {xq2 vq vq vdd} {xq3 vr vq vdd} {xqf vf vq vdd}} {xqfl vf vq vdd}
-        {xmpq kq enb vdd} {xpuq vq eni vdd}
+        {matched {xq1 va vq vdd} {xq2 vq vq vdd} {xq3 vr vq vdd} {xqf vf vq vdd}} {xpuq vq eni vdd}
     }}
 }
 set bs(ports)   {en vb vcas vbn vbuf vdd}   ;# m4 to the top edge; vss is the ring

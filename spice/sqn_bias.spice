@@ -62,9 +62,9 @@ xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * outputs on vp, cascodes on vpc
 xmpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpbc vb vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
-* vbn flat part, one and a half units (the share that follows the resistor)
-xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* vbn flat part, one and a quarter units (the share that follows the resistor)
+xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpfc vbuf vpc pf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 
@@ -78,10 +78,12 @@ xpdl pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=2 ad=0.783 as=0.783 
 xpeo vbn pg vdd vdd sky130_fd_pr__pfet_01v8_hvt w=140 l=1 nf=8 ad=22.8375 as=22.8375 pd=160.11 ps=160.11
 * pg held to vdd by 0.2 pF: without it the whole macro's transients took 14 Newton iterations a step instead of 3
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* feed: the core's current 1:1 into nef, then 1:11 into xpdl
-xnec pg vf vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xnef vf vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqf vf vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feed: the core's current 1:1 into nef, then 4:9 into xpdl
+* the steep part goes as about the fifth power of its feed, so the feed mirrors are long and
+* wide: a 1 % error in the feed moves the reference about 2.5 %
+xnec pg vf vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xnef vf vf vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+xqf vf vq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 * a long lvt copy adds a few percent that grow at ff and shrink at ss, against the diode's corner
 xqfl vf vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -89,14 +91,18 @@ xqfl vf vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1
 * triode device or, whose gate sits on the diode od; the current goes as un Cox UT^2
 * oa, ob short (l = 0.25): the core's slow mode settles in tens of ns, and at this inversion
 * level its current rises with temperature nearly as the loop's does (xpdl stays near zero tc)
+* oa and ob wide, the mirror long: their offsets add straight to the 50 mV across or
+* about 20 uA, so the mirror sits in strong inversion and the large devices still settle in time
+* od long and narrow: or's overdrive stands well above its drain voltage, so the core's loop
+* gain stays near one half and an error in od's current is not multiplied
 * std-Vt mirror: lvt ones leak several times more at ff, 85 C in power-down
-xq2 vq vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq1 va vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xq3 vr vq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoa va va vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-xob vq va ox vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xor ox vr vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xod vr vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq2 vq vq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xq1 va vq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xq3 vr vq vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xoa va va vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xob vq va ox vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.925 as=23.925 pd=174.57 ps=174.57
+xor ox vr vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+xod vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcas: two stacked lvt diodes, no cascode (no headroom at 1.7 V)
 xmpc vcas vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
