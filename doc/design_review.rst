@@ -534,4 +534,9 @@ not the circuit.
        datasheet tells the user to trim at the die's temperature where resistors stand low.
      - ``make crossings`` on 8d9506c (``doc/crossings.md``); the hold bench at the five corners
        and five crossings with the core-fed flat share (failure notes, 64).
-
+   * - R57
+     - high
+     - Dies trimmed alone: the pair's reference spread about 45 %, so some found no code, one
+       oscillated a code above its trim.
+     - Resistor-free core at 22 uA, larger strongly inverted devices.
+     - ``trim_rej_mismatch``, ``trim_next_mismatch``.

@@ -123,7 +123,7 @@ release of the pair's reference.
 |---|---|---|
 | `vb` | 100 uA sourced | the LNA's replica diode (1/30 of a side) |
 | `vcas` | 1.25 V, about 2 kohm | the LNA's cascode gates and their 2 pF |
-| `vbn` | 63.2 uA sourced, x0.51 at -40 C and x1.86 at 85 C | the pair DAC's reference diode in `sqn_negres` |
+| `vbn` | 62.9 uA sourced, x0.47 at -40 C and x1.90 at 85 C | the pair DAC's reference diode in `sqn_negres` |
 | `vbuf` | 100 uA sourced | the buffer's sink diode |
 
 ### Loop
@@ -142,7 +142,7 @@ their resistance cancels in the loop.
 The PMOS are `pfet_01v8_lvt`. The standard pfet needs about 1.2 V of Vsg at 25 uA, which on
 top of the NMOS diode (0.8 V) and a cascode does not fit under 1.7 V. The mirror unit is
 w = 8, l = 1, 2 fingers (25 uA at about 0.8 V of Vsg), and every output is a multiple of it on
-vp: vb 4 units, vbn 1 (plus its steep part), vbuf 4, vcas 2. The length l = 1 keeps vp's
+vp: vb 4 units, vbn 1.25 (plus its steep part), vbuf 4, vcas 2. The length l = 1 keeps vp's
 capacitance small, so the loop settles in about 25 ns.
 
 Cascodes (the unit's width, l = 0.5) on mp1, mp2, vb, vbn and vbuf hold the currents within
@@ -157,7 +157,7 @@ only sets a diode voltage.
 
 ### The pair's reference and its slope
 
-vbn is a flat part from the loop (one and a half mirror units, 36 uA at tt, about +0.3 %/K)
+vbn is a flat part from the loop (one and a quarter mirror units, 31 uA at tt, about +0.3 %/K)
 plus a steep part that gives the pair's gm per code the temperature slope of the tank's loss,
 so a Q code trimmed at 27 C holds from -40 to 85 C. The steep part is a high-Vt PMOS (xpeo,
 w = 140 um, l = 1, 8 fingers) whose gate sits on an lvt PMOS diode (xpdl, w = 3.6 um) held
@@ -173,32 +173,46 @@ resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +2
 of its value with nominal resistors at every MOS corner (table below).
 
 The core is a self-biased loop without a resistor. oa and ob (4 x oa) share a gate and run in
-weak inversion, so ob's source sits about UT ln 4 (50 mV at 27 C) above ground. That voltage
+weak inversion, so ob's source sits about n UT ln 4 (50 mV at 27 C) above ground. That voltage
 lies across or, an NMOS in triode whose gate is on the diode od carrying the same current, and
 the loop settles where or's conductance carries it: a current that goes as un Cox UT^2 and
-holds no resistor (4.0 uA at tt on the schematic, x0.88 at -40 C and x1.07 at 85 C, rising
-nearly as the loop's x0.82 and x1.15, so xpdl stays near its zero-temperature-coefficient
-point as it did when fed from the loop). Its current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 1:11 by xnec into
-xpdl. A long lvt copy (xqfl, w = 0.42, l = 16) adds a few percent to the feed that grows at ff
-and shrinks at ss, against the lvt diode's own corner.
+holds no resistor (22.7 uA at tt on the schematic, x0.97 at -40 C and x1.05 at 85 C). Its
+current is copied 1:1 by a std-Vt PMOS into the NMOS diode nef and 4:9 by xnec into xpdl. A
+long lvt copy (xqfl, w = 0.42, l = 16) adds a few percent to the feed that grows at ff and
+shrinks at ss, against the lvt diode's own corner.
 
-Three things set the sizes, each from a run of the whole macro or of tb_bias on the drawn bias:
+Four things set the sizes, each from a run of the whole macro or of tb_bias on the drawn bias:
 
-- Speed. The core's loop gain is below one but near it, so its slow mode sets the
-  reference's settling after en. With oa and ob at l = 0.5 (and the triode and diode devices
-  long) the reference took 390 ns to settle to 1 % at ss_cold and the wake-up took 296 ns;
-  at l = 0.25 (oa w = 10, ob w = 40) with or w = 1.7, l = 1 and od w = 1, l = 2 it settles in
-  about 200 ns, and the wake-up takes at most 173 ns (ss_hot).
-- The core's slope. At l = 0.5 and w = 10 and 40 the core's current fell slightly with
-  temperature, xpdl's gate voltage fell 0.7 mV/K, and the codes trimmed at 27 C lost up to
-  2.5 dB of rejection at 85 C at ss; at l = 0.25 it rises as the loop's does.
+- Matching. The steep part goes as about the fifth power of its feed (xpdl sits 0.35 V above
+  its threshold and xpeo below its own), so a 1 % error in the feed moves the reference about
+  2.5 % at 27 C, and any offset in the core adds straight to the 50 mV across or. With the
+  first core (4 uA, oa w = 10, ob w = 40, its mirror w = 4, l = 1 in weak inversion) one
+  millivolt at the core's PMOS diode moved the reference 13 % and the kit's mismatch spread it
+  over 0.58 to 3.1 of nominal at tt (standard deviation 56 %) and 0.36 to 2.4 at ss_hot. The
+  core now runs at about 22 uA with oa and ob four times wider, its PMOS mirror and the feed
+  copy w = 16, l = 2 (strong inversion, 32 um2 each), od long (w = 2, l = 4) and the feed
+  mirror at l = 2. A strongly inverted od keeps or's overdrive well above its drain voltage,
+  so the core's loop gain stays near one half and an error in od's current is not multiplied.
+  The linear sum of the devices' contributions at tt is 12 % (oa 7 %, the PMOS diode 6 %,
+  ob 5 %, xpdl 4 %). The same 40 mismatch samples of the drawn bias (signoff's seeds, a scratch
+  copy of `signoff/bias.toml`) give 0.68 to 1.64 of nominal at tt (standard deviation 18 %),
+  0.71 to 1.46 at ss_hot and 0.72 to 1.51 at ff_hot_rchigh. Over the supply bench's 20 samples
+  the trimmed q then spans 8 to 11 at ff_hot_rchigh (1.8 GHz), every sample meets rejection
+  and its next code is stable.
+- Speed. The core's slow mode sets the reference's settling after en. Its larger current
+  keeps the large devices fast: the reference settles to 1 % in 142 to 195 ns at the five
+  corners, and the wake-up takes at most 151 ns. With the same devices at 4 uA it took 445 ns.
+- The core's slope. At the inversion level of 22 uA the core's current rises with temperature
+  a little less than the loop's (x0.97 and x1.05 against x0.82 and x1.15). At 29 uA (or
+  w = 7) it went flat and the steep part fell short at 85 C (hold_rej 8.9 dB at ss_hot); below
+  15 uA the core settled too slowly. The flat share, one and a quarter units, is set so that
+  the codes trimmed at 27 C hold at both ss_cold and ss_hot, the corners where the steep
+  part's curvature shows most (one unit misses ss_cold, one and a half ss_hot).
 - The MOS corner. The lvt diode's threshold moves about +-80 mV with the MOS corner, a
   standard-Vt PMOS's about +-14 mV and a high-Vt PMOS's about +-27 mV in the same direction,
   so an hvt xpeo and the lvt share of the feed keep the reference from ss to ff within
-  x1.7 (x4 with a std-Vt xpeo and a std-only feed). The flat share is set so that the codes
-  trimmed at 27 C hold at both ss_cold and ss_hot, the corners where the steep part's
-  curvature shows most, and the sizes so that ff with high passives at 85 C and 1.7 V trims
-  at q = 12 or below.
+  x1.7 (x4 with a std-Vt xpeo and a std-only feed), and ff with high passives at 85 C and
+  1.7 V trims at q = 12 or below under mismatch.
 
 The reference at 27 C over the resistor's corners (tb_bias on the drawn bias's extraction,
 `signoff sim` on a scratch copy of `signoff/crossings.toml` with the corners added; tt and ff at
@@ -206,13 +220,13 @@ The reference at 27 C over the resistor's corners (tb_bias on the drawn bias's e
 
 | MOS corner | res low | res nominal | res high |
 |---|---|---|---|
-| tt | 74.1 uA (+17 %) | 63.2 uA | 56.6 uA (-10 %) |
-| ss | 83.7 uA (+15 %) | 72.7 uA | 65.9 uA (-9 %) |
-| ff | 58.9 uA (+22 %) | 48.4 uA | 42.0 uA (-13 %) |
+| tt | 71.9 uA (+14 %) | 62.9 uA | 57.5 uA (-9 %) |
+| ss | 89.9 uA (+11 %) | 80.7 uA | 75.1 uA (-7 %) |
+| ff | 52.5 uA (+19 %) | 44.0 uA | 38.7 uA (-12 %) |
 
 Fed from the loop (the same bench on e50026c), the same table read tt 69.0, 36.6 and 24.8 uA,
 ss 115.8, 59.0 and 35.6 uA, and ff 44.0, 27.5 and 20.9 uA. From -40 to 85 C at tt with nominal
-resistors the reference goes x0.51 and x1.86 about its 27 C value (x0.56 and x1.95 before).
+resistors the reference goes x0.47 and x1.90 about its 27 C value.
 
 The core's oa and ob are short, and their drain-induced barrier lowering makes the reference
 move about 40 % over 1.7 to 1.9 V at ff, 85 C (design review R54), which the trim, made at the
@@ -249,25 +263,25 @@ discharging a MIM (xd 9.3 x 9.3 um, xb 8.7 x 8.7 um); a small pfet recharges it 
 power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model has
 Pclm < 0, where ngspice stops.
 
-The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction: the
-five corners of the sign-off by `signoff sim signoff/crossings.toml tb_bias` on 8d9506c, the
-crossings from `make crossings` on the same design; ns after the en edge, settling to 1 %;
-reference current in uA at the corner's process, resistors and supply):
+The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction,
+`signoff sim` on a scratch copy of `signoff/crossings.toml` with each column's process,
+resistors and supply at -40, 27 and 85 C, design of a1bbcf6; ns after the en edge, settling
+to 1 %, at the column's own temperature; reference current in uA):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot_rchigh | ff_hot_lv | ss_rclow | ss_cold_rclow | ff_rchigh | ff_hot_nom |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boost end | 70 | 79 | 110 | 41 | 84 | 70 | 91 | 66 | 48 | 72 |
-| vbn release | 82 | 96 | 130 | 47 | 103 | 86 | 108 | 81 | 57 | 87 |
-| vb to 1 % | 84 | 127 | 111 | 55 | 104 | 70 | 93 | 89 | 87 | 77 |
-| vbn to 1 % | 155 | 133 | 201 | 85 | 178 | 169 | 194 | 125 | 91 | 168 |
-| ibn at -40 C | 32.4 | 28.5 | 28.5 | 39.5 | 24.0 | 36.6 | 41.9 | 41.9 | 26.6 | 29.9 |
-| ibn at 27 C | 63.2 | 65.9 | 65.9 | 68.6 | 35.9 | 52.5 | 83.7 | 83.7 | 51.5 | 48.4 |
-| ibn at 85 C | 117.5 | 126.0 | 126.0 | 120.8 | 62.1 | 82.0 | 145.6 | 145.6 | 100.0 | 86.3 |
+| boost end | 69 | 78 | 109 | 40 | 84 | 70 | 91 | 66 | 48 | 72 |
+| vbn release | 83 | 98 | 130 | 48 | 104 | 86 | 108 | 82 | 58 | 88 |
+| vb to 1 % | 89 | 128 | 121 | 57 | 109 | 78 | 93 | 87 | 92 | 86 |
+| vbn to 1 % | 195 | 155 | 169 | 142 | 192 | 184 | 163 | 146 | 153 | 191 |
+| ibn at -40 C | 29.6 | 30.8 | 30.8 | 33.2 | 19.9 | 30.1 | 42.0 | 42.0 | 22.8 | 25.0 |
+| ibn at 27 C | 62.9 | 75.1 | 75.1 | 60.7 | 32.8 | 46.4 | 89.9 | 89.9 | 46.7 | 44.0 |
+| ibn at 85 C | 119.6 | 139.7 | 139.7 | 111.5 | 63.6 | 79.8 | 155.8 | 155.8 | 94.6 | 84.2 |
 
 The drawn bias's wiring capacitance lengthens every delay by 10 to 30 % against the
 schematic's; the long nfets are slow hot and at ss (vbn release 130 ns at ss_hot), and the
-reference settles last, from the resistor-free core (201 ns to 1 % at ss_hot). The wake-up
-row, gain within 1 dB, is judged at every corner and at the crossings (at most 173 ns).
+reference settles last, from the resistor-free core (195 ns to 1 % at tt). The wake-up row,
+gain within 1 dB, is judged at every corner and at the crossings.
 
 ## Output buffer (`sqn_buffer`)
 
@@ -302,7 +316,7 @@ line.
 | block | area | floor plan and matching |
 |---|---|---|
 | `sqn_lna` | 48.4 x 63.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; each side's vcas MIM under its own rows, its top plate strapped to both ends of that side's cascode gates |
-| `sqn_bias` | 75.8 x 109.2 um | eight rows on their own tap bars; the vp mirror bank (27 units of 4 um, l = 1) and the vpc cascodes (23 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the resistor-free core's 4:1 pair (B B A B B B B A B B between dummies), the feed's 1:11 NMOS mirror with nef in the middle, and the core's PMOS mirror each in a matched row of their own (rows 7 and 8); the rest placed compactly |
+| `sqn_bias` | 75.8 x 121.5 um | nine rows on their own tap bars; the vp mirror bank (26 units, l = 1) and the vpc cascodes (23 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the resistor-free core's 4:1 pair (40 fingers, B B A B B B B A ... between dummies), the feed's 4:9 NMOS mirror and the core's PMOS mirror (16 fingers of 4 um, l = 2) each in a matched row of their own (rows 6 to 8); the rest placed compactly |
 | `sqn_buffer` | 74.5 x 20.6 um | the p side the mirror image of the n side; each follower over its own sink; the sinks' row holds the diode on the axis between them, with one dummy finger at each end, all on one vbuf bar; each switch under its sink, moved toward the axis so that the output strap does not cover it |
 
 The wiring resistance that matters was estimated by hand from the layouts with the kit's

@@ -552,3 +552,21 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     the safe side (it names a code early), so the table stays as the model gives it; `make
     safety` exits non-zero on any disagreement, and its record says so.
 
+67. **Dies that trim to no code, or whose next code oscillates.** Each mismatch sample is a die
+    trimmed alone, and the pair's reference spread from 0.58 to 3.1 of nominal at tt and 0.36
+    to 2.4 at ss_hot (40 samples of the drawn bias): a die at half the
+    reference needs twice the trimmed code, one at three times it has a code step wider than
+    the window between rejection and oscillation. On the supply bench's 20 samples of 2f2b0ed,
+    tt sample 9 trimmed to q = 4 at 2.0 GHz and its q = 5 decayed at -5.31 dB per 40 ns. Cause:
+    the resistor-free core set its current from 50 mV with small devices at 4 uA, and the
+    steep part goes as about the fifth power of that current, so one millivolt at the core's
+    PMOS diode moved the reference 13 %. Fix: the core at about 22 uA with oa and ob four times
+    wider, its mirror and the feed copy long and in strong inversion, od long so the core's
+    loop gain stays near one half, the feed mirror at l = 2, and the flat share one and a
+    quarter units (design review R57). The spread on the drawn bias is now 0.68 to 1.64 at tt
+    (standard deviation 18 %), every supply-bench sample trims and its next code decays.
+    Attempts on the way, each a scratch run: ob at 16 x oa (the higher loop gain multiplied
+    od's error, 36 % left); the core's devices scaled at 4 uA (settling 445 ns); the core at
+    29 uA (its current went flat with temperature and the codes trimmed at 27 C missed at
+    85 C, hold_rej 8.87 dB at ss_hot); a one and a half unit flat share at 22 uA (ss_hot
+    9.20 dB) and a one unit share (ss_cold 9.95 dB).
