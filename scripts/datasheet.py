@@ -149,6 +149,24 @@ def hold_table(run):
     return "\n".join(out)
 
 
+def qspread_table(run):
+    """The trimmed Q codes over the supply bench's mismatch samples, each sample trimmed alone:
+    least to greatest per corner and band."""
+    out = ["| band: trimmed q over the samples | " + " | ".join(CORNERS) + " |",
+           "|---" * (len(CORNERS) + 1) + "|"]
+    for band, label in (("1g8", "1.8 GHz"), ("2g0", "2.0 GHz")):
+        cells = []
+        for c in CORNERS:
+            folders = glob.glob(os.path.join(run, "spec", "supply", f"{c}_sample_*"))
+            if not folders:
+                raise SheetError(f"no mismatch samples of the supply bench at {c}")
+            qs = [int(figures(d)[f"trim_q_{band}"]) for d in folders]
+            cells.append(f"{min(qs)} to {max(qs)} ({len(qs)} samples)" if min(qs) != max(qs)
+                         else f"{qs[0]} ({len(qs)} samples)")
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 # ----------------------------------------------------------------------------- plots
 def read_cols(path):
     w = sqnmeas.read_wave(need_file(path), min_rows=3)
@@ -338,6 +356,7 @@ def main(argv):
         "COILS": coils(),
         "ROWS": rows_table(run),
         "CODES": codes_table(run),
+        "QSPREAD": qspread_table(run),
         "TUNING": section(os.path.join(doc, "model_tables.md"), "Tuning table"),
         "QTEMP": section(os.path.join(doc, "model_tables.md"), "Trimmed codes against temperature"),
         "HOLD": hold_table(run),

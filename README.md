@@ -18,8 +18,9 @@ judged with all four extracted, at five corners: tt, ss_cold, ss_hot, ff_cold an
 are lumped, and the parent's own wiring is a marked estimate. The pair's reference current
 rises with temperature as the tank's loss does, so a part trimmed once, at 27 C, keeps its
 codes from -40 to 85 C at every corner of the sign-off, and its steep part comes from a
-resistor-free core, so the reference moves at most 22 % over the poly resistor's corners. A Python model (`model/`) takes its parameters from block runs at each
-corner and agrees with the whole macro on gain at the centre.
+resistor-free core, so the reference moves at most 19 % over the poly resistor's corners and
+about 18 % from die to die. A Python model (`model/`) takes its parameters from block runs at
+each corner and agrees with the whole macro on gain at the centre.
 
 ## Block diagram
 
@@ -73,7 +74,7 @@ The drawn blocks (`make layout`; `make layout-png` for the pictures), each with 
 |---|---|---|---|---|
 | `sqn_core` | 26,157 um2 | `signoff/core.toml` | tank nodes' capacitances to ground differ by at most 10 fF | 0.58 fF |
 | `sqn_lna` | 3,073 um2 | `signoff/lna.toml` | input resistance a side at 1.9 GHz behind the parent's input network, 42 to 66 ohm | 61.5 ohm |
-| `sqn_bias` | 8,271 um2 | `signoff/bias.toml` | the pair's reference at tt, 27 C, 54 to 72 uA | 63.2 uA |
+| `sqn_bias` | 9,206 um2 | `signoff/bias.toml` | the pair's reference at tt, 27 C, 54 to 72 uA | 62.9 uA |
 | `sqn_buffer` | 1,532 um2 | `signoff/buffer.toml` | gain into 300 fF at 1.9 GHz, at least -2.3 dB | -1.90 dB |
 
 ![sqn_core](doc/sqn_core.png)
@@ -84,49 +85,52 @@ The drawn blocks (`make layout`; `make layout-png` for the pictures), each with 
 
 ## Results
 
-Every figure below comes from the clean-clone CI of commit 8d9506c (`.ci/run` with an empty
+Every figure below comes from the clean-clone CI of commit e79d9c7 (`.ci/run` with an empty
 HOME, 8 cores; SIGNOFF PASS on all five configurations): the whole macro with every block
 extracted from its layout (C only, the parallel fingers merged, couplings under 0.05 fF to
 ground), the wiring resistance that the extraction leaves out held in the parent as marked
 estimates, and the lumped coils, at the five corners, the supply row over 20 mismatch samples
-at each. The stretch row iip3 is missed and printed (`signoff/pending`).
+at each, each sample trimmed alone. The stretch row iip3 is missed and printed
+(`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.852 | dB | tt | 10.852 | 10.852 | met |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.187 | dB | ss_cold | 10.187 | 10.852 | met |
-| gain at the centre, centre set to 1.8 GHz | at least 10 | 25.024 | dB | ss_hot | 25.024 | 28.224 | met |
-| gain at the centre, centre set to 2.0 GHz | at least 10 | 25.651 | dB | ff_hot_rchigh | 25.651 | 29.577 | met |
-| distance of the response's peak from 1.8 GHz | at most 40 | 2.8996 | MHz | ss_hot | 1.3513 | 2.8996 | met |
-| distance of the response's peak from 2.0 GHz | at most 40 | 9.5085 | MHz | tt | 1.1479 | 9.5085 | met |
-| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 10.571 | dB | ff_cold | 10.571 | 12.144 | met |
-| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 10.545 | dB | ff_cold | 10.545 | 12.339 | met |
-| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.205 | dB | ss_cold | 10.205 | 11.57 | met |
-| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 10.803 | dB | ff_cold | 10.803 | 13.103 | met |
-| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.8674 | dB | ss_hot | 1.6538 | 4.8674 | met |
-| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 5.0502 | dB | ss_hot | 1.7373 | 5.0502 | met |
-| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 78.827 | dB | tt | 78.827 | 111.86 | met |
-| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 56.277 | dB | ss_hot | 56.277 | 100.66 | met |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 55.749 | dB | ss_cold sample 6 | 55.749 | 77.35 | met |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 172.67 | ns | ss_hot | 59.751 | 172.67 | met |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 2.4381e-06 | mV | ff_hot_rchigh | 9.44e-08 | 2.4381e-06 | met |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.022303 | dB | tt | 0.010674 | 0.022303 | met |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.12414 | dB | tt | 0.0081268 | 0.12414 | met |
-| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.3193 | uA | ff_cold temp=85 | 0.021214 | 1.3193 | met |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.7802 | mA | tt | 9.7802 | 9.7802 | met |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.6554 | mA | tt | 9.6554 | 9.6554 | met |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.082233 | dB | ss_hot | 0.0036153 | 0.082233 | met |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.255 | dB | ff_hot_rchigh | -20.827 | -14.255 | met (stretch) |
-| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -10.359 | dB | ff_hot_rchigh | -12.765 | -10.359 | met (stretch) |
-| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -30.57 | dBm | tt | -30.57 | -30.57 | missed (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.026614 | dB | tt | 0.004021 | 0.026614 | met |
-| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 52.998 | MHz | ff_cold | 52.998 | 267.23 | met |
-| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 110.65 | MHz | ss_hot | 110.65 | 344.78 | met |
-| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 10.977 | MHz | ff_hot_rchigh | 5.3206 | 10.977 | met |
-| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.31 | dB | ff_hot_rchigh | 10.31 | 11.319 | met |
-| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.311 | dB | ss_cold | 10.311 | 12.902 | met |
-| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 22.361 | MHz | ff_hot_rchigh | 2.8996 | 22.361 | met |
-| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 48.557 | dB | ff_cold | 48.557 | 67.832 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.81 | dB | tt | 10.81 | 10.81 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.655 | dB | ff_hot_rchigh | 10.655 | 11.693 | met |
+| gain at the centre, centre set to 1.8 GHz | at least 10 | 25.617 | dB | ff_hot_rchigh | 25.617 | 29.512 | met |
+| gain at the centre, centre set to 2.0 GHz | at least 10 | 25.984 | dB | ff_hot_rchigh | 25.984 | 31.271 | met |
+| distance of the response's peak from 1.8 GHz | at most 40 | 3.8955 | MHz | ss_hot | 1.3925 | 3.8955 | met |
+| distance of the response's peak from 2.0 GHz | at most 40 | 9.49 | MHz | tt | 2.0064 | 9.49 | met |
+| rejection at 1.6 GHz, centre set to 1.8 GHz | at least 10 | 11.175 | dB | ss_cold | 11.175 | 12.101 | met |
+| rejection at 2.0 GHz, centre set to 1.8 GHz | at least 10 | 11.77 | dB | ff_cold | 11.77 | 12.294 | met |
+| rejection at 1.8 GHz, centre set to 2.0 GHz | at least 10 | 10.666 | dB | ff_hot_rchigh | 10.666 | 12.643 | met |
+| rejection at 2.2 GHz, centre set to 2.0 GHz | at least 10 | 11.578 | dB | ff_hot_rchigh | 11.578 | 14.272 | met |
+| noise figure at 1.8 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 4.8742 | dB | ss_hot | 1.6555 | 4.8742 | met |
+| noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 5.0609 | dB | ss_hot | 1.7415 | 5.0609 | met |
+| Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 72.863 | dB | ss_hot | 72.863 | 101.42 | met |
+| Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 39.721 | dB | ss_hot | 39.721 | 87.832 | met |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 56.295 | dB | ss_cold sample 14 | 56.295 | 82.75 | met |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 150.9 | ns | ss_hot | 84.562 | 150.9 | met |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 2.44e-06 | mV | ff_hot_rchigh | 9.34e-08 | 2.44e-06 | met |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.029294 | dB | ff_cold | 0.01331 | 0.029294 | met |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.14246 | dB | tt | 0.0075654 | 0.14246 | met |
+| supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.316 | uA | ff_cold temp=85 | 0.021262 | 1.316 | met |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8512 | mA | tt | 9.8512 | 9.8512 | met |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.727 | mA | tt | 9.727 | 9.727 | met |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.10681 | dB | ss_hot | 0.0062944 | 0.10681 | met |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.268 | dB | ff_hot_rchigh | -19.968 | -14.268 | met (stretch) |
+| worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -10.219 | dB | ff_hot_rchigh | -11.413 | -10.219 | met (stretch) |
+| input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -30.527 | dBm | tt | -30.527 | -30.527 | missed (stretch) |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.03603 | dB | ff_cold | 0.017054 | 0.03603 | met |
+| 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 54.069 | MHz | ff_cold | 54.069 | 267.61 | met |
+| the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 109.56 | MHz | ss_hot | 109.56 | 343.71 | met |
+| distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 10.683 | MHz | ff_hot_rchigh | 4.3279 | 10.683 | met |
+| rejection at both 200 MHz offsets, trim pointed at 1.85, 1.90 and 1.95 GHz, worst side of the three | at least 10 | 10.309 | dB | tt | 10.309 | 11.709 | met |
+| codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.838 | dB | tt | 10.838 | 13.094 | met |
+| codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 26.16 | MHz | ff_hot_rchigh | 3.8955 | 26.16 | met |
+| codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 15.644 | dB | ff_hot_rchigh | 15.644 | 67.691 | met |
+| each mismatch sample trimmed alone: rejection at both 200 MHz offsets at its trimmed codes, worse band and side | at least 10 | 10.214 | dB | tt sample 4 | 10.214 | 11.474 | met |
+| each mismatch sample trimmed alone: the Q code one above its trim, decay of a ring per 40 ns from the tank's AC admittance, worse band (fails with no code above the trim) | at least 1 | 36.812 | dB | tt sample 20 | 36.812 | 84.376 | met |
 
 The trimmed codes (tune word/Q code) and the worse rejection at the two 200 MHz offsets, each
 trim at the corner's own temperature, and the hold rows (codes trimmed at 27 C, judged at the
@@ -134,49 +138,54 @@ corner's temperature):
 
 | corner | 1.8 GHz | 2.0 GHz | channels (1.85, 1.90, 1.95 GHz), worst | hold, worse band |
 |---|---|---|---|---|
-| tt | 19/6, 12.14 dB | 9/5, 10.88 dB | q 5, 10.34 dB, 8.6 MHz | 10.88 dB |
-| ss_cold | 14/7, 10.63 dB | 5/6, 10.20 dB | q 7, 11.32 dB, 7.7 MHz | 10.31 dB |
-| ss_hot | 13/7, 10.60 dB | 4/6, 11.57 dB | q 6 to 7, 10.53 dB, 5.7 MHz | 10.60 dB |
-| ff_cold | 27/2, 10.54 dB | 14/2, 10.41 dB | q 2, 10.34 dB, 5.3 MHz | 12.90 dB |
-| ff_hot_rchigh | 13/10, 10.97 dB | 4/8, 10.37 dB | q 9, 10.31 dB, 11.0 MHz | 10.57 dB |
+| tt | 19/6, 12.10 dB | 9/5, 10.84 dB | q 5, 10.31 dB, 8.6 MHz | 10.84 dB |
+| ss_cold | 14/7, 11.17 dB | 5/6, 10.81 dB | q 6, 10.40 dB, 6.7 MHz | 10.88 dB |
+| ss_hot | 13/7, 11.40 dB | 4/6, 12.64 dB | q 6 to 7, 10.58 dB, 4.6 MHz | 11.40 dB |
+| ff_cold | 27/3, 11.71 dB | 14/3, 11.94 dB | q 3, 11.71 dB, 4.3 MHz | 13.09 dB |
+| ff_hot_rchigh | 13/10, 11.27 dB | 4/8, 10.67 dB | q 9, 10.60 dB, 10.7 MHz | 11.14 dB |
 
-The trimmed Q code is at most 10 at every corner and at the seven crossings below, so codes
-above the trim are left for temperature and stability. The pair's reference at 27 C
-(tb_bias on the drawn bias) is 63.2 uA at tt, 65.9 uA at ss with high resistors, 68.6 uA at
-ff with low resistors and 35.9 uA at ff_hot_rchigh's process, resistors and supply; over
--40 to 85 C it goes x0.51 and x1.86 at tt.
+Each die is trimmed alone. Over the supply bench's 20 mismatch samples at each corner, every
+sample's trim found a code that meets 10 dB at both offsets (worst 10.21 dB) and the code above
+it decays (worst 36.8 dB per 40 ns, from the tank's AC admittance). The trimmed Q code over
+those samples spans 4 to 6 at tt, 5 to 8 at ss_cold, 6 to 8 at ss_hot, 2 to 3 at ff_cold and
+8 to 11 at ff_hot_rchigh (1.8 GHz; the 2.0 GHz band one code lower or the same), so codes
+above the trim are left for temperature and stability. The pair's reference at 27 C (tb_bias
+on the drawn bias) is 62.9 uA at tt, 75.1 uA at ss with high resistors, 60.7 uA at ff with low
+resistors and 32.8 uA at ff_hot_rchigh's process, resistors and supply; over -40 to 85 C it
+goes x0.47 and x1.90 at tt. From die to die it spreads 0.68 to 1.64 of its nominal value at tt
+(40 mismatch samples of the drawn bias; one standard deviation 18 %).
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same run (DRC clean in the
 kit's KLayout deck and Magic's full rules, LVS match, their own rows met, the core's planted
 layout fault caught by LVS, the bias's steep-part fault caught on its own row and on the hold
 row, the vb mirror fault on the noise figure).
 
-What CI cost: 972 s of wall time, the simulation runs' sum 53.4 CPU-minutes over 174 runs, the
-longest run 2.7 minutes (iip3 at tt), 56.4 CPU-minutes in all (55.0 user, 1.4 system). The
-record of earlier runs is `doc/ci_history.md`.
+What CI cost: 1429 s of wall time, the simulation runs' sum 78.0 CPU-minutes over 174 runs, the
+longest run 3.4 minutes (wakeup at ff_cold), 82.7 CPU-minutes in all (80.1 user, 2.6 system).
+The record of earlier runs is `doc/ci_history.md`.
 
 ### At the crossings
 
-`make crossings` on the same design (every block extracted, outside CI; `doc/crossings.md`)
-runs the block benches and the band, channel, wake-up and hold benches at seven crossings of
-the ranges. Every band, channel and wake-up row holds there: the worst rejection is 10.21 dB
-(2.0 GHz, ss_cold), the wake-up at most 170 ns, the supply current at most 14.0 mA (ss with
-low resistors at 85 C).
+`make crossings` on a1bbcf6, the design as it stands (every block extracted, outside CI;
+`doc/crossings.md`), runs the block benches and the band, channel, wake-up and hold benches
+at seven crossings of the ranges. Every band, channel and wake-up row holds there: the worst
+rejection is 10.25 dB (2.0 GHz, ss with low resistors at -40 C), the wake-up at most 143 ns,
+the supply current at most 14.2 mA (ss with low resistors at 85 C).
 
 | crossing | 1.8 GHz | 2.0 GHz | channels' q | hold, worse band | wake-up |
 |---|---|---|---|---|---|
-| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/7, 10.63 dB | 5/6, 10.20 dB | 7 | 10.31 dB | 122 ns |
-| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 10.28 dB | 14/2, 10.25 dB | 2 to 3 | 12.00 dB | 96 ns |
-| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 11.66 dB | 13/3, 10.42 dB | 4 | **9.18 dB** | 116 ns |
-| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/5, 11.12 dB | 13/4, 10.22 dB | 5 | **9.18 dB** | 137 ns |
-| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 19/7, 11.99 dB | 8/6, 12.82 dB | 6 to 7 | **9.72 dB** | 161 ns |
-| ff_rchigh (ff, 1.9 V, -40 C, R and C high) | 14/7, 11.17 dB | 5/6, 10.83 dB | 6 to 7 | 12.74 dB | 81 ns |
-| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/10, 10.97 dB | 4/8, 10.37 dB | 9 | 10.57 dB | 170 ns |
+| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/7, 11.17 dB | 5/6, 10.81 dB | 6 | 10.88 dB | 133 ns |
+| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 10.28 dB | 14/2, 10.25 dB | 2 to 3 | 12.01 dB | 110 ns |
+| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 11.96 dB | 13/3, 10.66 dB | 4 | **9.34 dB** | 127 ns |
+| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/5, 10.93 dB | 13/5, 13.15 dB | 5 | **9.26 dB** | 129 ns |
+| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 18/7, 11.95 dB | 8/6, 12.48 dB | 6 to 7 | 10.97 dB | 143 ns |
+| ff_rchigh (ff, 1.9 V, -40 C, R and C high) | 14/8, 11.37 dB | 5/7, 11.23 dB | 7 to 8 | 11.23 dB | 98 ns |
+| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/10, 11.27 dB | 4/8, 10.67 dB | 9 | 11.14 dB | 122 ns |
 
-The hold row is missed at the three hot crossings with low or nominal resistors: the pair's
-reference keeps a flat share from the loop that follows the resistor (design review R56); there,
-trim at the die's temperature. The stretch row S11 at 2.0 GHz is -9.53 dB at ff_hot_nom. Both
-are listed in `signoff/pending`.
+The hold row is missed at the two hot crossings with low resistors: the pair's reference keeps
+a flat share from the loop that follows the resistor (design review R56); there, trim at the
+die's temperature. The stretch row S11 at 2.0 GHz is missed at ff_hot_lv (-9.06 dB),
+ff_hot_nom (-9.75 dB) and ff_rchigh (-9.97 dB). Both are listed in `signoff/pending`.
 
 ## Using it
 

@@ -18,6 +18,13 @@ ss_hot), on a machine running other work beside it. The clean-clone CI of cf3e06
 the bias netlist and documents changed) gave the same table again in 1112 s and 66.0 CPU-minutes
 (the runs' sum 62.7, the longest 3.5 minutes, wakeup at ff_cold).
 
+The clean-clone CI of e79d9c7 (the pair's reference with the larger resistor-free core, and the
+supply bench's two mismatch rows) took 1429 s and 82.7 CPU-minutes (the runs' sum 78.0 over 174
+runs, the longest 3.4 minutes, wakeup at ff_cold) and ended SIGNOFF PASS on all five
+configurations; the README gives its figures. Its five wake-up transients took 195 to 205 s
+each, where no run of 8d9506c took over 2.7 minutes; why the runs' sum rose by 25 CPU-minutes
+was not traced.
+
 ## The CI of 329384e and before
 
 `.ci/run` prints each simulation run's time (from signoff's run folders,

@@ -76,13 +76,21 @@ and the row `stable` at the code above. The codes the trim took in the run of th
 
 {{CODES}}
 
+Every die is trimmed alone. The pair's reference spreads about 18 % (one standard deviation)
+from die to die, so the trimmed Q code differs between dies at the same corner: over the supply
+bench's 20 mismatch samples at each corner every sample found a code meeting 10 dB at both
+offsets, and the code above it decays (rows `trim_rej_mismatch` and `trim_next_mismatch`). The
+trimmed Q codes over those samples:
+
+{{QSPREAD}}
+
 Do not set the Q code at or above the safety table's code for the corner and tune word: the
 pair then cancels all of the tank's loss and the macro oscillates.
 
 ## Trim once, at 27 C
 
 The codes need not follow the die's temperature. The pair's reference current rises with
-temperature as the tank's loss does (at tt 32.4, 63.2 and 117.5 uA at -40, 27 and 85 C,
+temperature as the tank's loss does (at tt 29.6, 62.9 and 119.6 uA at -40, 27 and 85 C,
 tb_bias on the drawn bias), so a part trimmed once, at 27 C, keeps its word and Q code from -40 to 85 C: trim at
 production at 27 C and hold the codes. The rows `hold_rej`, `hold_peak` and `hold_stable`
 judge that at each corner on the transistors (benches/hold.sp: the trim at 27 C at the
@@ -99,11 +107,11 @@ its 27 C value; a distance above two keeps the lowest oscillating code two above
 {{SLOPE}}
 
 The reference follows the bias resistor's corner only through its flat share: at 27 C it
-stays within +22 % and -13 % of its nominal-resistor value at tt, ss and ff, and the fifth
+stays within +19 % and -12 % of its nominal-resistor value at tt, ss and ff, and the fifth
 corner, ff with resistors and capacitors high at 85 C and 1.7 V, is judged with the others.
-Where the resistors stand low or nominal and the die runs hot (the crossings ff and ss with low
-resistors at 85 C, ff with nominal ones at 85 C, `doc/crossings.md`), the codes trimmed at 27 C
-give 9.2 to 9.7 dB of rejection at 85 C: there, trim at the die's temperature (design review
+Where the resistors stand low and the die runs hot (the crossings ff and ss with low resistors
+at 85 C, `doc/crossings.md`), the codes trimmed at 27 C give 9.3 dB of rejection at 85 C:
+there, trim at the die's temperature (design review
 R56). The reference's supply dependence is not small (about 55 % over 1.7 to 1.9 V at tt,
 design review R54): trim at the supply the part will run at.
 
@@ -113,7 +121,7 @@ With `en` low, the bias block opens its loop and pulls vb, vcas, vbn and vbuf to
 rails; the LNA stacks, the pair's tails and the buffer's sinks carry leakage only (row
 `pd_current`). On the enable edge a start-up kick starts the bias loop, vb and vcas are
 boosted, vbn is released last, and the gain is within 1 dB of its final value within 200 ns
-(row `wakeup`; about 175 ns at the slowest corner). The code pins may stay at their trimmed
+(row `wakeup`; about 151 ns at the slowest corner). The code pins may stay at their trimmed
 levels through power-down.
 
 ![wake-up](ds_wakeup.png)

@@ -169,7 +169,7 @@ about the fourth power of the loop current and so about the eighth power of the 
 with the kit's poly resistor at its low corner the reference tripled, at its high corner it
 halved, and at ff with high resistors and 85 C the 1.8 GHz trim ran out of Q codes (design
 review R41). The diode is now fed from a resistor-free core, so only the flat part follows the
-resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +22 % and -13 %
+resistor (as 1/rs^2, +30 % and -18 %), and at 27 C the reference stays within +19 % and -12 %
 of its value with nominal resistors at every MOS corner (table below).
 
 The core is a self-biased loop without a resistor. oa and ob (4 x oa) share a gate and run in

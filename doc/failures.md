@@ -550,7 +550,9 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     oscillating code, and the transistors' ring there still decays, by 0.30 dB per 40 ns; at
     2.0 GHz, word 14, both put it at q = 6. As in notes 41 and 51, the model's error lies on
     the safe side (it names a code early), so the table stays as the model gives it; `make
-    safety` exits non-zero on any disagreement, and its record says so.
+    safety` exits non-zero on any disagreement, and its record says so. On the larger resistor-free
+    core (make safety on e79d9c7) the same holds at 1.8 GHz: the model names q = 8, and the
+    ring there still decays, by 0.06 dB per 40 ns.
 
 67. **Dies that trim to no code, or whose next code oscillates.** Each mismatch sample is a die
     trimmed alone, and the pair's reference spread from 0.58 to 3.1 of nominal at tt and 0.36
