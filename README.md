@@ -166,7 +166,7 @@ The record of earlier runs is `doc/ci_history.md`.
 
 ### At the crossings
 
-`make crossings` on a1bbcf6, the design as it stands (every block extracted, outside CI;
+`make crossings` on 3140d68, the design as it stands (every block extracted, outside CI;
 `doc/crossings.md`), runs the block benches and the band, channel, wake-up and hold benches
 at seven crossings of the ranges. Every band, channel and wake-up row holds there: the worst
 rejection is 10.25 dB (2.0 GHz, ss with low resistors at -40 C), the wake-up at most 143 ns,

@@ -265,7 +265,7 @@ Pclm < 0, where ngspice stops.
 
 The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction,
 `signoff sim` on a scratch copy of `signoff/crossings.toml` with each column's process,
-resistors and supply at -40, 27 and 85 C, design of a1bbcf6; ns after the en edge, settling
+resistors and supply at -40, 27 and 85 C, design of 3140d68; ns after the en edge, settling
 to 1 %, at the column's own temperature; reference current in uA):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot_rchigh | ff_hot_lv | ss_rclow | ss_cold_rclow | ff_rchigh | ff_hot_nom |
