@@ -8,8 +8,8 @@
 # Matching: the constant-gm pair's 4:1 nfets in row 3 come out as D A A B A A D; the vp mirror
 # bank (row 4) and its vpc cascodes (row 5) are each a common-centroid row of their own, so that
 # a finger count changed in the schematic still gives a symmetric row (bs_centroid). The
-# resistor-free core's 4:1 pair has row 7 to itself, the steep part's 4:7 feed mirror row 6
-# and the core's pfet mirror row 8.
+# steep part's 4:9 feed mirror has row 7, the resistor-free core's 4:1 pair row 8 to itself and
+# the core's pfet mirror row 9.
 set bs(rows) {
     {n {
         {xi3n xd eni vss} {xi1n enb en vss} {xi2n eni enb vss} {xi4n xdb xd vss} {xi5n pdn xdb vss}

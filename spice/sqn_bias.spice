@@ -62,7 +62,8 @@ xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * outputs on vp, cascodes on vpc
 xmpb pb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xmpbc vb vpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
-* vbn flat part, one and a quarter units (the share that follows the resistor)
+* vbn flat part, one and a quarter units (the share that follows the resistor), as two 5 um
+* fingers: one unit misses the hold at ss_cold, one and a half at ss_hot
 xmpn pn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 xmpnc vbn vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 xmpf pf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
@@ -89,10 +90,11 @@ xqfl vf vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1
 
 * resistor-free core: oa and ob (4 x oa) at one gate in weak inversion put UT ln 4 on the
 * triode device or, whose gate sits on the diode od; the current goes as un Cox UT^2
-* oa, ob short (l = 0.25): the core's slow mode settles in tens of ns, and at this inversion
-* level its current rises with temperature nearly as the loop's does (xpdl stays near zero tc)
+* oa, ob short (l = 0.25): the core's slow mode settles in tens of ns, and its current rises
+* with temperature (x0.97 at -40 C, x1.05 at 85 C), so xpdl stays near zero tc
 * oa and ob wide, the mirror long: their offsets add straight to the 50 mV across or
-* about 20 uA, so the mirror sits in strong inversion and the large devices still settle in time
+* or sets the core's current, about 22 uA: the mirror then sits in strong inversion and the
+* large devices still settle in time; at 29 uA the current went flat with temperature
 * od long and narrow: or's overdrive stands well above its drain voltage, so the core's loop
 * gain stays near one half and an error in od's current is not multiplied
 * std-Vt mirror: lvt ones leak several times more at ff, 85 C in power-down

@@ -316,7 +316,7 @@ line.
 | block | area | floor plan and matching |
 |---|---|---|
 | `sqn_lna` | 48.4 x 63.5 um | the n side drawn at x >= 0 and the p side as its mirror image; each input device in six identical rows of 30 fingers, neighbouring rows sharing the gate bar between them, so every finger is contacted at both ends and both ends of every strap are fed; the cascode's 30 fingers above the rows; each side's replica half in a column beside its input device between dummies, the cascode replica on the axis between two dummies; each side's vcas MIM under its own rows, its top plate strapped to both ends of that side's cascode gates |
-| `sqn_bias` | 75.8 x 121.5 um | nine rows on their own tap bars; the vp mirror bank (26 units, l = 1) and the vpc cascodes (23 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the resistor-free core's 4:1 pair (40 fingers, B B A B B B B A ... between dummies), the feed's 4:9 NMOS mirror and the core's PMOS mirror (16 fingers of 4 um, l = 2) each in a matched row of their own (rows 6 to 8); the rest placed compactly |
+| `sqn_bias` | 75.8 x 121.5 um | nine rows on their own tap bars; the vp mirror bank (26 units, l = 1) and the vpc cascodes (23 units, l = 0.5) each in a common-centroid row with a dummy at each end, the order made from the finger counts (half of each device's fingers spread evenly over the left half, the right half its mirror); the 4:1 NMOS pair as D A A B A A D; the resistor-free core's 4:1 pair (40 fingers, B B A B B B B A ... between dummies), the feed's 4:9 NMOS mirror and the core's PMOS mirror (16 fingers of 4 um, l = 2) each in a matched row of their own (rows 7 to 9); the rest placed compactly |
 | `sqn_buffer` | 74.5 x 20.6 um | the p side the mirror image of the n side; each follower over its own sink; the sinks' row holds the diode on the axis between them, with one dummy finger at each end, all on one vbuf bar; each switch under its sink, moved toward the axis so that the output strap does not cover it |
 
 The wiring resistance that matters was estimated by hand from the layouts with the kit's
