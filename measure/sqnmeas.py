@@ -13,6 +13,11 @@ Definitions (the specification, "Definitions used by the rows"; the plan's bench
   +-1 dB of its mean over 700 to 800 ns after the edge; start error: |that mean as gain less
   the AC gain at the same codes|;
 - ring: the peak differential output 100 to 150 ns after the tone stops, in mV;
+- kick growth (wake-up bench, no input): after each small differential kick into the tank
+  while the macro wakes, the largest peak of |tp - tn| over the complete half-cycles until
+  the next kick, against the first of them, in dB (at most 0 where the ring never grows); the
+  largest over the kicks and bands; vbn's overshoot: its largest value in that run less its
+  settled value (an operating point with en high), in mV;
 - next-code decay: a straight-line fit of the envelope in dB against time, where the
   envelope is at least 100 times the floor seen before the burst, scaled to 40 ns; -99
   (a failing figure) where no ring reached that level;
@@ -194,6 +199,52 @@ def ring_mv(t, v, t0, t1):
     return 1e3 * float(np.max(np.abs(v[sel])))
 
 
+def half_cycle_peaks(t, v, t0, t1):
+    """(times, values) of the peaks of |v| over its complete half-cycles in [t0, t1): the
+    stretches between successive sign changes, each peak the largest sample refined by a
+    parabola through it and its two neighbours (in their own times: the steps need not be
+    equal)."""
+    sel = np.nonzero((t >= t0) & (t < t1))[0]
+    if len(sel) < 3:
+        raise MeasureError(f"no samples in {t0:.4g}..{t1:.4g} s")
+    ts, vs = t[sel], v[sel]
+    pos = vs >= 0
+    z = np.nonzero(pos[1:] != pos[:-1])[0]  # vs[z] and vs[z + 1] lie on either side of zero
+    tp, vp = [], []
+    for a, b in zip(z[:-1], z[1:]):
+        seg = np.abs(vs[a + 1:b + 1])
+        i = a + 1 + int(np.argmax(seg))
+        j = sel[i]
+        if 0 < j < len(t) - 1:
+            x = t[j - 1:j + 2] - t[j]
+            c = np.polyfit(x, np.abs(v[j - 1:j + 2]), 2)
+            if c[0] < 0:
+                xv = min(max(-c[1] / (2 * c[0]), x[0]), x[2])
+                tp.append(t[j] + xv)
+                vp.append(float(np.polyval(c, xv)))
+                continue
+        tp.append(t[j])
+        vp.append(float(abs(v[j])))
+    return np.array(tp), np.array(vp)
+
+
+def kick_growth_db(t, v, t_kicks, width, period, floor=1e-4, min_halves=4):
+    """Per kick at t_k: the largest complete half-cycle peak of v after the first, over the
+    first, in dB, from the pulse's end (t_k + width) to the next kick (t_k + period). Negative
+    while the ring decays. A kick whose first peak is under floor (V), or with fewer than
+    min_halves half-cycles, fails: it is no ring."""
+    out = []
+    for tk in t_kicks:
+        _inside(t, tk, tk + period)
+        _, pk = half_cycle_peaks(t, v, tk + width, tk + period)
+        if len(pk) < min_halves:
+            raise MeasureError(f"kick at {tk:.4g} s: {len(pk)} half-cycles, fewer than {min_halves}")
+        if pk[0] < floor:
+            raise MeasureError(f"kick at {tk:.4g} s: first peak {pk[0]:.3g} V, no ring")
+        out.append(20 * math.log10(float(np.max(pk[1:])) / pk[0]))
+    return np.array(out)
+
+
 def decay_db(t, v, f, t_from, floor_window, scale_s=40e-9, ratio=100.0, min_cycles=4,
              abs_floor=1e-9):
     """Decay of a kicked ringing in dB over scale_s (positive: it dies away), fitted where the
@@ -314,8 +365,10 @@ def _load(d, stem):
 
 
 def post_wakeup(d):
-    """wakeup bench: per band meta_wake_B.txt and wake_B.txt; worse band printed."""
-    worst = {"wake_ns": None, "start_err_db": None, "ring_mv": None}
+    """wakeup bench: per band meta_wake_B.txt and wake_B.txt (the tone), meta_kick_B.txt and
+    kick_B.txt (the kicks); worse band printed."""
+    worst = {"wake_ns": None, "start_err_db": None, "ring_mv": None, "kick_growth_db": None,
+             "vbn_overshoot_mv": None}
     for band in ("1g8", "2g0"):
         meta, mp, t, v = _load(d, f"wake_{band}")
         f = need(meta, "ftarget", mp)
@@ -332,7 +385,27 @@ def post_wakeup(d):
         _emit(f"wake_{band}_ns", t_w * 1e9)
         _emit(f"start_err_{band}_db", err)
         _emit(f"ring_{band}_mv", r)
-        for k, x in (("wake_ns", t_w * 1e9), ("start_err_db", err), ("ring_mv", r)):
+        mk = os.path.join(d, f"meta_kick_{band}.txt")
+        meta = read_meta(mk)
+        wk = os.path.join(d, f"kick_{band}.txt")
+        w = read_wave(wk)
+        for k in ("v(xdut.tp)", "v(xdut.tn)", "v(xdut.vbn)"):
+            if k not in w:
+                raise MeasureError(f"{wk}: no column {k}")
+        n = need(meta, "kick_n", mk)
+        if n < 1 or n != int(n):
+            raise MeasureError(f"{mk}: kick_n {n} is not a count")
+        period = need(meta, "kick_period", mk)
+        t_k = need(meta, "kick_t0", mk) + period * np.arange(int(n))
+        g = kick_growth_db(w["time"], w["v(xdut.tp)"] - w["v(xdut.tn)"], t_k,
+                           need(meta, "kick_width", mk), period)
+        i = int(np.argmax(g))
+        over = 1e3 * (float(np.max(w["v(xdut.vbn)"])) - need(meta, "vbn_final", mk))
+        _emit(f"kick_growth_{band}_db", g[i])
+        _emit(f"kick_worst_{band}_ns", (t_k[i] - need(meta, "t_en", mk)) * 1e9)
+        _emit(f"vbn_overshoot_{band}_mv", over)
+        for k, x in (("wake_ns", t_w * 1e9), ("start_err_db", err), ("ring_mv", r),
+                     ("kick_growth_db", g[i]), ("vbn_overshoot_mv", over)):
             worst[k] = x if worst[k] is None else max(worst[k], x)
     for k, x in worst.items():
         _emit(k, x)

@@ -51,12 +51,20 @@ xpdk ks enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * weak kick devices: stronger ones overshoot vn and lengthen the tail
 xmk1 vp ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk3 vpc ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the core's own kick: mnq copies its current against a 2 uA pull-up; while the core is dead,
-* kq stays high and mk4 pulls vq down (its dead state is a dc solution otherwise)
-xmnq kq vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpq kq enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the core's own kick: mnq copies its current against a pull-up of about 6 uA; while the core
+* is dead, kq stays high and mk4 pulls vq down (its dead state is a dc solution otherwise)
+* the kick must end before the core reaches its settled current: past it, the core comes back
+* from above at its slow mode (about 25 ns) and the steep part, as the fifth power of the feed,
+* put up to 49 % over the settled reference into the pair while waking (ff_cold)
+* mnq w = 8, l = 0.5: four times the core's copy (w = 2, l = 1 was half), so kq falls at about
+* 1.5 uA of core current; mpq l = 2 (6 uA at tt, 4 to 8 uA over the corners; l = 8 gave 1.4):
+* kq rises within 10 ns, so the kick starts early and the slower mk4 still wakes within the row
+* mk4 l = 0.7: slow enough that the core lands under its settled current at ff_cold (l = 0.5 went
+* 2 % over there), fast enough for the wake-up at ss_hot (l = 1 put vbn 1 % settling at 260 ns)
+xmnq kq vf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmpq kq enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdq kq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmk4 vq kq k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk4 vq kq k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk2 k1 eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs on vp, cascodes on vpc
@@ -131,5 +139,7 @@ xpdc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xpda va enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdr vr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpde vf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xpdn w = 4: holds vbn under 75 mV until its release while the steep part comes up (w = 1 let
+* it rise to 294 mV at ss_hot)
+xpdn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sqn_bias

@@ -214,6 +214,23 @@ def test_wakeup_bench_on_linear_standin(tmp_path):
     # this stand-in's flank); a gain taken from the wrong reference would be off by decibels
     assert 0 <= got["start_err_db"] < 0.01
     assert got["ring_mv"] < 1e-3
+    # the kicks: each ring of the linear stand-in decays by the same ratio every half-cycle,
+    # that of its discrete poles (the trapezoidal rule at the held step T/16 maps s onto
+    # z = (1 + s h/2)/(1 - s h/2)): |z| to the power pi/arg z
+    for ftarget, band in ((1.8e9, "1g8"), (2.0e9, "2g0")):
+        tune, q = expected_trim(ftarget)[:2]
+        c = standin_c(tune)
+        g = 1 / R - 2 * GUNIT * q
+        h = math.floor(1e16 / ftarget / 16) * 1e-16
+        s = -g / (2 * c) + 1j * math.sqrt(1 / (L * c) - (g / (2 * c)) ** 2)
+        z = (1 + s * h / 2) / (1 - s * h / 2)
+        want = 20 * math.log10(abs(z)) * math.pi / np.angle(z)
+        assert -2.0 < want < -0.3
+        assert got[f"kick_growth_{band}_db"] == pytest.approx(want, abs=0.02)
+        # vbn: half of en (tau 20 ns) through 1 ns, still short of its final value at the
+        # record's end, 200 ns after the edge
+        short = 0.9e3 * (20 * math.exp(-200 / 20) - math.exp(-200)) / 19
+        assert got[f"vbn_overshoot_{band}_mv"] == pytest.approx(-short, abs=0.05)
 
 
 def channels_on_standin(tmp_path, targets):

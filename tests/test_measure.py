@@ -347,15 +347,114 @@ def write_wake(d, band, f, tau, ftone=None):
         f"ftarget {f}\nt_en {t_en}\nftone {ft}\nt_off {t_off}\namp_avail 1e-3\ngain_ac_db 20.3\n")
 
 
+KICK_T0, KICK_PER, KICK_N = 70e-9, 5e-9, 36
+
+
+def kicked_ring(t, f, alpha, amp=8e-3, phase=1.2, grow_at=None):
+    """The kicks' rings as the bench makes them: one every 5 ns from 70 ns, each
+    amp e^(-alpha (t - t_k)) sin(w (t - t_k) + phase) from its kick on, summed (5 ns holds whole
+    periods at 1.8 and 2.0 GHz, so the sum is one ring with the same decay). With grow_at = k,
+    the ring decays at alpha but after kick k, where it grows at -alpha until the next kick."""
+    v = np.zeros_like(t)
+    for k in range(KICK_N):
+        x = t - (KICK_T0 + k * KICK_PER)
+        if grow_at is None:
+            on = x >= 0
+            v[on] += amp * np.exp(-alpha * x[on]) * np.sin(2 * math.pi * f * x[on] + phase)
+        else:
+            on = (x >= 0) & (x < KICK_PER)
+            a = -alpha if k == grow_at else alpha
+            v[on] = amp * np.exp(-a * x[on]) * np.sin(2 * math.pi * f * x[on] + phase)
+    return v
+
+
+def write_kick(d, band, f, alpha, vbn_peak=0.95, vbn_final=0.9, drop=None, grow_at=None):
+    t = np.arange(0, KICK_T0 + KICK_N * KICK_PER + 1e-12, 1 / f / 16)
+    v = kicked_ring(t, f, alpha, grow_at=grow_at)
+    vbn = np.where(t < 100e-9, 0.0, vbn_final + (vbn_peak - vbn_final) * np.exp(-(t - 100e-9) / 5e-9))
+    np.savetxt(d / f"kick_{band}.txt", np.column_stack([t, 1.8 + v / 2, 1.8 - v / 2, vbn]),
+               header="time v(xdut.tp) v(xdut.tn) v(xdut.vbn)", comments=" ")
+    meta = {"vbn_final": vbn_final, "ftarget": f, "t_en": 50e-9, "kick_t0": KICK_T0,
+            "kick_period": KICK_PER, "kick_n": KICK_N, "kick_width": 3 / f / 16}
+    (d / f"meta_kick_{band}.txt").write_text(
+        "".join(f"{k} {x}\n" for k, x in meta.items() if k != drop))
+
+
+def half_db(f, alpha):
+    # a ring e^(-alpha t) sin(w t): its half-cycle peaks lie T/2 apart, each e^(-alpha T/2)
+    # times the one before
+    return -20 * math.log10(math.e) * alpha / (2 * f)
+
+
+@pytest.mark.parametrize("alpha", [4e8, 1.5e9])
+def test_kick_growth_decaying_ring(alpha):
+    # a decaying ring: the second half-cycle peak over the first, e^(-alpha T/2)
+    t = np.arange(0, 260e-9, 1 / F / 16)
+    tk = KICK_T0 + KICK_PER * np.arange(KICK_N)
+    g = m.kick_growth_db(t, kicked_ring(t, F, alpha), tk, 3 / F / 16, KICK_PER)
+    assert len(g) == KICK_N
+    assert g == pytest.approx(half_db(F, alpha), abs=0.01)
+
+
+def test_kick_growth_growing_ring():
+    # a growing ring: the last complete half-cycle before the next kick over the first; the
+    # crossings lie at t_k + (n - 0.382) T/2, so from the pulse's end (3 steps) to the next kick
+    # there are 20 crossings, 19 complete half-cycles, the last 18 T/2 after the first
+    alpha = -3e8
+    t = np.arange(0, 260e-9, 1 / F / 16)
+    tk = KICK_T0 + KICK_PER * np.arange(KICK_N)
+    g = m.kick_growth_db(t, kicked_ring(t, F, alpha), tk, 3 / F / 16, KICK_PER)
+    assert g == pytest.approx(18 * half_db(F, alpha), abs=0.02)
+    assert np.all(g > 0)
+
+
+def test_kick_growth_no_ring_fails():
+    t = np.arange(0, 260e-9, 1 / F / 16)
+    tk = KICK_T0 + KICK_PER * np.arange(KICK_N)
+    with pytest.raises(m.MeasureError):
+        m.kick_growth_db(t, 1e-9 * np.sin(2 * math.pi * F * t), tk, 3 / F / 16, KICK_PER)
+    with pytest.raises(m.MeasureError):  # kicks past the record's end
+        m.kick_growth_db(t[t < 150e-9], kicked_ring(t[t < 150e-9], F, 4e8), tk, 3 / F / 16, KICK_PER)
+
+
 @pytest.mark.parametrize("tau1,tau2", [(20e-9, 40e-9), (40e-9, 20e-9)])
 def test_wakeup_worse_band_both_orders(tmp_path, tau1, tau2):
     write_wake(tmp_path, "1g8", 1.8e9, tau1)
     write_wake(tmp_path, "2g0", 2.0e9, tau2)
+    # the kicks: one band's rings all decay, the other's grows after its eighth kick (55 ns
+    # after the edge); vbn overshoots 50 or 120 mV
+    g1, g2 = (None, 7) if tau1 < tau2 else (7, None)
+    write_kick(tmp_path, "1g8", 1.8e9, 4e8, vbn_peak=0.95 if tau1 < tau2 else 1.02, grow_at=g1)
+    write_kick(tmp_path, "2g0", 2.0e9, 4e8, vbn_peak=1.02 if tau1 < tau2 else 0.95, grow_at=g2)
     rc, v = run_post("wakeup", tmp_path)
     assert rc == 0
     assert v["wake_ns"] == pytest.approx(-40 * math.log(1 - 10 ** (-1 / 20)), abs=1.0)
     assert v["start_err_db"] == pytest.approx(0.3, abs=0.002)
     assert v["ring_mv"] < 1e-6
+    grow_band, f_grow = ("2g0", 2.0e9) if tau1 < tau2 else ("1g8", 1.8e9)
+    assert v["kick_growth_db"] == v[f"kick_growth_{grow_band}_db"] > 1.0
+    assert v["kick_growth_db"] == pytest.approx(
+        max(v["kick_growth_1g8_db"], v["kick_growth_2g0_db"]))
+    assert v[f"kick_worst_{grow_band}_ns"] == pytest.approx(55, abs=1e-6)
+    # from the pulse's end to the next kick: 19 complete half-cycles at 2.0 GHz, 17 at 1.8 GHz
+    n = 18 if grow_band == "2g0" else 16
+    assert v["kick_growth_db"] == pytest.approx(n * half_db(f_grow, -4e8), abs=0.05)
+    assert v["vbn_overshoot_mv"] == pytest.approx(120, abs=0.5)
+    assert min(v["vbn_overshoot_1g8_mv"], v["vbn_overshoot_2g0_mv"]) == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("drop", ["vbn_final", "kick_period", "kick_n", "file", "column"])
+def test_wakeup_kick_record_missing_fails(tmp_path, drop):
+    for band, f in (("1g8", 1.8e9), ("2g0", 2.0e9)):
+        write_wake(tmp_path, band, f, 20e-9)
+        write_kick(tmp_path, band, f, 4e8, drop=drop)
+    if drop == "file":
+        (tmp_path / "kick_2g0.txt").unlink()
+    if drop == "column":
+        p = tmp_path / "kick_2g0.txt"
+        p.write_text(p.read_text().replace("v(xdut.vbn)", "v(xdut.vb)", 1))
+    rc, v = run_post("wakeup", tmp_path)
+    assert rc != 0 and "kick_growth_db" not in v
 
 
 @pytest.mark.parametrize("ftone", [None, 2.1e9, 1.5e9])
@@ -363,6 +462,8 @@ def test_wakeup_tone_off_the_centres_image_fails(tmp_path, ftone):
     # no ftone in the meta, or one that no held step maps onto the centre, must fail
     write_wake(tmp_path, "1g8", 1.8e9, 20e-9)
     write_wake(tmp_path, "2g0", 2.0e9, 20e-9, ftone=ftone)
+    write_kick(tmp_path, "1g8", 1.8e9, 4e8)
+    write_kick(tmp_path, "2g0", 2.0e9, 4e8)
     if ftone is None:
         p = tmp_path / "meta_wake_2g0.txt"
         p.write_text("".join(l for l in p.read_text().splitlines(True) if not l.startswith("ftone")))

@@ -6,6 +6,8 @@
 * finite ring; LNA: 50 ohm input per side and a transconductance gm (times en, which the
 * stand-in follows through cen against the bench's 1 kohm); buffer: out = 0.5 * tank.
 * Gain from the available voltage = 0.5 * gm * |Z_side|, Z_side = 1/(1/(jwL) + jwC + 1/R - 2 gq).
+* vbn (the pair's reference, which the wake-up bench records) follows half of en, buffered,
+* through 1 kohm x 1 pF: it never overshoots.
 .subckt susqen in_p in_n out_p out_n en tune2 tune1 tune0 ftune1 ftune0 q3 q2 q1 q0 vdd vss
 + gm=40m rside=210 cfix=2.53p gunit=0.25m vlim=0.05 cen=20p
 rip in_p vss 50
@@ -40,6 +42,9 @@ bf0n tn f0n i = v(tn,f0n)*(1e3*v(ftune0,vss)/1.8 + 1e-9)
 cf0p f0p vdd 0.05p
 cf0n f0n vdd 0.05p
 bq tp tn i = -{gunit}*(v(q0,vss) + 2*v(q1,vss) + 4*v(q2,vss) + 8*v(q3,vss))/1.8*{vlim}*tanh(v(tp,tn)/{vlim})
+evbn vbx vss en vss 0.5
+rvbn vbx vbn 1k
+cvbn vbn vss 1p
 eop out_p vss tp vdd 0.5
 eon out_n vss tn vdd 0.5
 .ends susqen
