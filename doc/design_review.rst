@@ -540,3 +540,9 @@ not the circuit.
        oscillated a code above its trim.
      - Resistor-free core at 22 uA, larger strongly inverted devices.
      - ``trim_rej_mismatch``, ``trim_next_mismatch``.
+   * - R58
+     - high
+     - Waking, the core's kick overshot and the pair's reference came up 27 to 49 % over
+       its settled current.
+     - Core kick ends under the settled current; vbn held until release.
+     - ``wake_kick``; ``tb_bias`` (``vbn_overshoot_mv``).

@@ -166,21 +166,22 @@ The record of earlier runs is `doc/ci_history.md`.
 
 ### At the crossings
 
-`make crossings` on 3140d68, the design as it stands (every block extracted, outside CI;
+`make crossings` on 445f51d, the design as it stands (every block extracted, outside CI;
 `doc/crossings.md`), runs the block benches and the band, channel, wake-up and hold benches
 at seven crossings of the ranges. Every band, channel and wake-up row holds there: the worst
-rejection is 10.25 dB (2.0 GHz, ss with low resistors at -40 C), the wake-up at most 143 ns,
-the supply current at most 14.2 mA (ss with low resistors at 85 C).
+rejection is 10.25 dB (2.0 GHz, ss with low resistors at -40 C), the wake-up at most 151 ns,
+no kick's ring grows while waking (worst -0.60 dB), the supply current at most 14.2 mA (ss
+with low resistors at 85 C).
 
 | crossing | 1.8 GHz | 2.0 GHz | channels' q | hold, worse band | wake-up |
 |---|---|---|---|---|---|
-| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/7, 11.17 dB | 5/6, 10.81 dB | 6 | 10.88 dB | 133 ns |
-| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 10.28 dB | 14/2, 10.25 dB | 2 to 3 | 12.01 dB | 110 ns |
-| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 11.96 dB | 13/3, 10.66 dB | 4 | **9.34 dB** | 127 ns |
-| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/5, 10.93 dB | 13/5, 13.15 dB | 5 | **9.26 dB** | 129 ns |
-| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 18/7, 11.95 dB | 8/6, 12.48 dB | 6 to 7 | 10.97 dB | 143 ns |
+| ss_cold (ss, 1.7 V, -40 C, R and C high) | 14/7, 11.17 dB | 5/6, 10.81 dB | 6 | 10.88 dB | 151 ns |
+| ss_cold_rclow (ss, 1.7 V, -40 C, R and C low) | 27/2, 10.28 dB | 14/2, 10.25 dB | 2 to 3 | 12.01 dB | 113 ns |
+| ss_rclow (ss, 1.7 V, 85 C, R and C low) | 26/4, 11.96 dB | 13/3, 10.66 dB | 4 | **9.34 dB** | 142 ns |
+| ff_hot_lv (ff, 1.7 V, 85 C, R and C low) | 26/5, 10.93 dB | 13/5, 13.15 dB | 5 | **9.26 dB** | 127 ns |
+| ff_hot_nom (ff, 1.8 V, 85 C, nominal R and C) | 18/7, 11.95 dB | 8/6, 12.48 dB | 6 to 7 | 10.97 dB | 121 ns |
 | ff_rchigh (ff, 1.9 V, -40 C, R and C high) | 14/8, 11.37 dB | 5/7, 11.23 dB | 7 to 8 | 11.23 dB | 98 ns |
-| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/10, 11.27 dB | 4/8, 10.67 dB | 9 | 11.14 dB | 122 ns |
+| ff_hot_rchigh (ff, 1.7 V, 85 C, R and C high) | 13/10, 11.27 dB | 4/8, 10.67 dB | 9 | 11.14 dB | 144 ns |
 
 The hold row is missed at the two hot crossings with low resistors: the pair's reference keeps
 a flat share from the loop that follows the resistor (design review R56); there, trim at the

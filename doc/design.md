@@ -199,9 +199,10 @@ Four things set the sizes, each from a run of the whole macro or of tb_bias on t
   0.71 to 1.46 at ss_hot and 0.72 to 1.51 at ff_hot_rchigh. Over the supply bench's 20 samples
   the trimmed q then spans 8 to 11 at ff_hot_rchigh (1.8 GHz), every sample meets rejection
   and its next code is stable.
-- Speed. The core's slow mode sets the reference's settling after en. Its larger current
-  keeps the large devices fast: the reference settles to 1 % in 142 to 195 ns at the five
-  corners, and the wake-up takes at most 151 ns. With the same devices at 4 uA it took 445 ns.
+- Speed. The core's slow mode (about 25 ns) sets the reference's settling after en. Its
+  larger current keeps the large devices fast: the reference, coming up from below, settles to
+  1 % in 66 to 237 ns at the five corners, and the wake-up takes at most 174.7 ns (ss_hot,
+  the wake-up bench). With the same devices at 4 uA it took 445 ns.
 - The core's slope. At the inversion level of 22 uA the core's current rises with temperature
   a little less than the loop's (x0.97 and x1.05 against x0.82 and x1.15). At 29 uA (or
   w = 7) it went flat and the steep part fell short at 85 C (hold_rej 8.9 dB at ss_hot); below
@@ -233,8 +234,15 @@ move about 40 % over 1.7 to 1.9 V at ff, 85 C (design review R54), which the tri
 part's own supply, takes up. pg is decoupled to vdd by 0.2 pF (xcpg), which holds xpeo's
 gate-source voltage through supply ripple; without it the whole macro's transients took 14
 Newton iterations a step instead of 3. The core's dead state is a DC solution, so it has its
-own kick (mnq senses its current against a 2 uA pull-up; while the core is dead, mk4 pulls its
-PMOS gate vq down through the en-gated mk2).
+own kick: mnq copies four times its current against a pull-up of about 6 uA (mpq, l = 2; 4 to
+8 uA over the corners), and while the core is dead, mk4 pulls its PMOS gate vq down through
+the en-gated mk2. The kick must end before the core reaches its settled current: vq's fast fall
+pushes the mirror's drains below ground through their gate-drain capacitance, so the core's
+current is seen late, and a core that goes past its settled current comes back at its slow mode
+(about 25 ns) with the steep part, as the fifth power of the feed, over its settled value. mnq
+(w = 8, l = 0.5) trips at about 1.5 uA of core current and mk4 (l = 0.7) is slow enough that the
+reference passes its settled current by at most 0.7 % (ff_cold; 27 to 49 % with the earlier
+kick) and fast enough for the wake-up at ss_hot.
 
 ### Power-down, kick, boost and release
 
@@ -256,32 +264,39 @@ and vcas (2.5 pF) charge in time. Switching at the gates, not the sources, keeps
 end from kicking vp. Each boost source has a cascode on vpc, so in power-down the stack leaks
 ten times less than one short lvt device (0.33 uA at ff, 85 C without it).
 
-vbn's pull-down lets go about 67 ns after en at tt (the slow-falling node xd), after the loop
-and the boost have settled, so the pair DAC's diode is charged from below by its settled
-current and rises without overshoot. Each delay is a long nfet (w = 0.5, l = 20, about 5 uA)
-discharging a MIM (xd 9.3 x 9.3 um, xb 8.7 x 8.7 um); a small pfet recharges it at once, so
-power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model has
+vbn's pull-down xpdn (w = 4, under 75 mV of vbn while the steep part comes up) lets go about
+84 ns after en at tt (the slow-falling node xd), after the loop and the boost have settled;
+the core then still rises to its settled current from below, so the pair DAC's diode is
+charged from below and vbn passes its settled value by under 1 mV (the wake-up bench's
+`vbn_overshoot_mv`, and its kicks into the tank all through the wake-up, row wake_kick).
+Each delay is a long nfet (w = 0.5, l = 20, about 5 uA) discharging a MIM (xd 9.3 x 9.3 um,
+xb 8.7 x 8.7 um); a small pfet recharges it at once, so power-down acts within a nanosecond. w = 0.42 would fall in a bin whose ss model has
 Pclm < 0, where ngspice stops.
 
-The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction,
-`signoff sim` on a scratch copy of `signoff/crossings.toml` with each column's process,
-resistors and supply at -40, 27 and 85 C, design of 3140d68; ns after the en edge, settling
-to 1 %, at the column's own temperature; reference current in uA):
+The delays and the pair's reference per corner (tb_bias on the drawn bias's extraction; ns
+after the en edge, settling to 1 %, at the column's own temperature: `make crossings` on
+445f51d for the crossings' columns and `signoff sim signoff/crossings.toml tb_bias` on 445f51d
+for tt, ss_hot and ff_cold; reference current in uA at -40, 27 and 85 C, from a scratch copy of
+`signoff/crossings.toml` with each column's process, resistors and supply on 3140d68, whose DC
+operating point 445f51d keeps: 62.93 uA at tt on both):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot_rchigh | ff_hot_lv | ss_rclow | ss_cold_rclow | ff_rchigh | ff_hot_nom |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boost end | 69 | 78 | 109 | 40 | 84 | 70 | 91 | 66 | 48 | 72 |
-| vbn release | 83 | 98 | 130 | 48 | 104 | 86 | 108 | 82 | 58 | 88 |
-| vb to 1 % | 89 | 128 | 121 | 57 | 109 | 78 | 93 | 87 | 92 | 86 |
-| vbn to 1 % | 195 | 155 | 169 | 142 | 192 | 184 | 163 | 146 | 153 | 191 |
+| boost end | 68 | 77 | 108 | 40 | 82 | 68 | 89 | 65 | 47 | 70 |
+| vbn release | 84 | 100 | 133 | 49 | 106 | 88 | 111 | 84 | 58 | 89 |
+| vb to 1 % | 86 | 125 | 115 | 56 | 106 | 75 | 91 | 85 | 89 | 82 |
+| vbn to 1 % | 177 | 220 | 237 | 66 | 194 | 185 | 232 | 208 | 86 | 165 |
 | ibn at -40 C | 29.6 | 30.8 | 30.8 | 33.2 | 19.9 | 30.1 | 42.0 | 42.0 | 22.8 | 25.0 |
 | ibn at 27 C | 62.9 | 75.1 | 75.1 | 60.7 | 32.8 | 46.4 | 89.9 | 89.9 | 46.7 | 44.0 |
 | ibn at 85 C | 119.6 | 139.7 | 139.7 | 111.5 | 63.6 | 79.8 | 155.8 | 155.8 | 94.6 | 84.2 |
 
 The drawn bias's wiring capacitance lengthens every delay by 10 to 30 % against the
-schematic's; the long nfets are slow hot and at ss (vbn release 130 ns at ss_hot), and the
-reference settles last, from the resistor-free core (195 ns to 1 % at tt). The wake-up row,
-gain within 1 dB, is judged at every corner and at the crossings.
+schematic's; the long nfets are slow hot and at ss (vbn release 133 ns at ss_hot). The
+reference settles last and from below: the resistor-free core lands at or under its settled
+current and comes up at its slow mode, so vbn reaches 1 % at 66 to 237 ns (the latest at ss_hot) and
+passes its settled value by at most 0.67 mV (tb_bias's `vbn_overshoot_mv`, at ff_cold; its
+current 0.7 % over). The wake-up row, gain within 1 dB, is judged at every corner and at the
+crossings; it is met by 174.7 ns at ss_hot.
 
 ## Output buffer (`sqn_buffer`)
 

@@ -572,3 +572,21 @@ the core's IIP3 read 2.0 dB lower (an exploratory run), so the small-signal figu
     29 uA (its current went flat with temperature and the codes trimmed at 27 C missed at
     85 C, hold_rej 8.87 dB at ss_hot); a one and a half unit flat share at 22 uA (ss_hot
     9.20 dB) and a one unit share (ss_cold 9.95 dB).
+
+68. **The pair's reference came up from above while the macro woke.** vbn is meant to be
+    charged from below and released last (design review R4), but the resistor-free core's own
+    kick ended late: mk4 pulled vq down fast, the mirror's gate-drain capacitance pushed va,
+    vr, ox and vf up to 0.4 V below ground, and mnq saw the core's current only after the
+    core had gone up to 40 % past its settled value; it came back at its slow mode (about
+    25 ns), and the steep part, as about the fifth power of its feed, put the reference 27 %
+    over its settled current at tt, 49 % at ff_cold and 22 % at ff_hot_nom (the bias alone,
+    drawn and extracted, on 5a84d63). The wake-up bench's kicks (row wake_kick) still
+    decayed there; on the bias of 2f2b0ed, whose steep part drove vbn past its hold before the
+    release, they grew 11.7 dB within 5 ns at tt, 35 ns after the edge (vbn 496 mV over).
+    Fix (445f51d): mnq four times the core's copy, mpq l = 2 so the kick starts within 10 ns,
+    mk4 l = 0.7 so the reference passes its settled current by at most 0.7 % (ff_cold), and
+    xpdn w = 4 to hold vbn under 75 mV until its release. The core now comes up from below at its slow mode, so the
+    wake-up is later at ss (174.7 ns at ss_hot, 150.9 before). Attempts, each on the drawn
+    bias at six corners: mnq wider alone (ff_cold 5 to 12 % over), mk4 l = 2 or 4 (no
+    overshoot, but vbn settled to 1 % at 310 to 480 ns), mk4 l = 0.5, 0.6 and 1 with the
+    faster pull-up (ff_cold 2.2 % and 1.7 % over; 262 ns to 1 % at ss_hot).
