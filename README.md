@@ -85,7 +85,7 @@ The drawn blocks (`make layout`; `make layout-png` for the pictures), each with 
 
 ## Results
 
-Every figure below comes from the clean-clone CI of commit e79d9c7 (`.ci/run` with an empty
+Every figure below comes from the clean-clone CI of commit 193a513 (`.ci/run` with an empty
 HOME, 8 cores; SIGNOFF PASS on all five configurations): the whole macro with every block
 extracted from its layout (C only, the parallel fingers merged, couplings under 0.05 fF to
 ground), the wiring resistance that the extraction leaves out held in the parent as marked
@@ -95,8 +95,8 @@ at each, each sample trimmed alone. The stretch row iip3 is missed and printed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.81 | dB | tt | 10.81 | 10.81 | met |
-| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.655 | dB | ff_hot_rchigh | 10.655 | 11.693 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side (typical alone) | at least 10 | 10.809 | dB | tt | 10.809 | 10.809 | met |
+| whole macro in transient at the trimmed codes: wanted tone over blockers at 200 MHz offsets, worse band and side | at least 10 | 10.653 | dB | ff_hot_rchigh | 10.653 | 11.693 | met |
 | gain at the centre, centre set to 1.8 GHz | at least 10 | 25.617 | dB | ff_hot_rchigh | 25.617 | 29.512 | met |
 | gain at the centre, centre set to 2.0 GHz | at least 10 | 25.984 | dB | ff_hot_rchigh | 25.984 | 31.271 | met |
 | distance of the response's peak from 1.8 GHz | at most 40 | 3.8955 | MHz | ss_hot | 1.3925 | 3.8955 | met |
@@ -109,19 +109,20 @@ at each, each sample trimmed alone. The stretch row iip3 is missed and printed
 | noise figure at 2.0 GHz, from .noise, 100 ohm source at 290 K | at most 6 | 5.0609 | dB | ss_hot | 1.7415 | 5.0609 | met |
 | Q code one above the trim, centre 1.8 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 72.863 | dB | ss_hot | 72.863 | 101.42 | met |
 | Q code one above the trim, centre 2.0 GHz: decay of a kicked ringing, scaled to 40 ns (fails with no code above the trim) | at least 1 | 39.721 | dB | ss_hot | 39.721 | 87.832 | met |
-| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 56.295 | dB | ss_cold sample 14 | 56.295 | 82.75 | met |
-| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 150.9 | ns | ss_hot | 84.562 | 150.9 | met |
-| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 2.44e-06 | mV | ff_hot_rchigh | 9.34e-08 | 2.44e-06 | met |
-| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.029294 | dB | ff_cold | 0.01331 | 0.029294 | met |
-| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.14246 | dB | tt | 0.0075654 | 0.14246 | met |
+| in-band gain less the gain from a 20 mV supply ripple at the centre to the differential output, worse band; every mismatch sample at every corner | at least 30 | 56.199 | dB | ss_cold sample 14 | 56.199 | 82.635 | met |
+| from the powered-down state, enable edge to gain within 1 dB of its final value (final: 700 to 800 ns after the edge), worse band | at most 200 | 174.69 | ns | ss_hot | 76.46 | 174.69 | met |
+| peak differential output 100 to 150 ns after the input tone stops: no self-oscillation, worse band | at most 1 | 2.4392e-06 | mV | ff_hot_rchigh | 9.48e-08 | 2.4392e-06 | met |
+| self-biased bias started by enable from its held-dead state: \|transient gain - AC gain at the same codes\|, worse band | at most 1 | 0.029294 | dB | ff_cold | 0.013359 | 0.029294 | met |
+| self-biased bias started by a supply ramp from 0 V with enable tied high: \|transient gain - AC gain at the same codes\|, 2.0 GHz band | at most 1 | 0.14256 | dB | tt | 0.0075531 | 0.14256 | met |
 | supply current powered down, at 85 C, worse of all code pins low and high | at most 2 | 1.316 | uA | ff_cold temp=85 | 0.021262 | 1.316 | met |
-| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8512 | mA | tt | 9.8512 | 9.8512 | met |
-| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.727 | mA | tt | 9.727 | 9.727 | met |
-| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.10681 | dB | ss_hot | 0.0062944 | 0.10681 | met |
+| supply current at the trimmed codes, centre 1.8 GHz, typical | at most 15 | 9.8556 | mA | tt | 9.8556 | 9.8556 | met |
+| supply current at the trimmed codes, centre 2.0 GHz, typical | at most 15 | 9.7314 | mA | tt | 9.7314 | 9.7314 | met |
+| model's gain at the centre against the transistors' at the same corner and codes, worse band | at most 1 | 0.10681 | dB | ss_hot | 0.0062937 | 0.10681 | met |
 | worst S11 over 1.8 to 2.0 GHz, codes trimmed for 1.8 GHz | at most -10 | -14.268 | dB | ff_hot_rchigh | -19.968 | -14.268 | met (stretch) |
 | worst S11 over 1.8 to 2.0 GHz, codes trimmed for 2.0 GHz | at most -10 | -10.219 | dB | ff_hot_rchigh | -11.413 | -10.219 | met (stretch) |
 | input third-order intercept, two tones 10 MHz apart about the centre, worse band | at least -15 | -30.527 | dBm | tt | -30.527 | -30.527 | missed (stretch) |
-| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.03603 | dB | ff_cold | 0.017054 | 0.03603 | met |
+| AC rejection less the selectivity from the spectrum 300 to 400 ns after the enable edge, at the same codes, largest over bands and sides | at most 0.2 | 0.036073 | dB | ff_cold | 0.020058 | 0.036073 | met |
+| no input, kicks 5 ns apart from 20 to 195 ns after the enable edge: each ring's largest half-cycle peak after its first, over the first, until the next kick, largest over kicks and bands | at most 0 | -0.62245 | dB | ss_hot | -0.78026 | -0.62245 | met |
 | 1.8 GHz less the peak of tune word 31 (the bottom of the reach), at the trimmed q | at least 10 | 54.069 | MHz | ff_cold | 54.069 | 267.61 | met |
 | the peak of tune word 0 (the top of the reach) less 2.0 GHz, at the trimmed q | at least 10 | 109.56 | MHz | ss_hot | 109.56 | 343.71 | met |
 | distance of the response's peak from the centre, trim pointed at 1.85, 1.90 and 1.95 GHz, worst of the three | at most 20 | 10.683 | MHz | ff_hot_rchigh | 4.3279 | 10.683 | met |
@@ -129,8 +130,8 @@ at each, each sample trimmed alone. The stretch row iip3 is missed and printed
 | codes trimmed at 27 C, at the corner's temperature: rejection at both 200 MHz offsets, worse band and side | at least 10 | 10.838 | dB | tt | 10.838 | 13.094 | met |
 | codes trimmed at 27 C, at the corner's temperature: distance of the peak from the centre, worse band | at most 40 | 26.16 | MHz | ff_hot_rchigh | 3.8955 | 26.16 | met |
 | codes trimmed at 27 C, at the corner's temperature: the next Q code's ring decays, dB per 40 ns, worse band | at least 1 | 15.644 | dB | ff_hot_rchigh | 15.644 | 67.691 | met |
-| each mismatch sample trimmed alone: rejection at both 200 MHz offsets at its trimmed codes, worse band and side | at least 10 | 10.214 | dB | tt sample 4 | 10.214 | 11.474 | met |
-| each mismatch sample trimmed alone: the Q code one above its trim, decay of a ring per 40 ns from the tank's AC admittance, worse band (fails with no code above the trim) | at least 1 | 36.812 | dB | tt sample 20 | 36.812 | 84.376 | met |
+| each mismatch sample trimmed alone: rejection at both 200 MHz offsets at its trimmed codes, worse band and side | at least 10 | 10.303 | dB | tt sample 7 | 10.303 | 11.695 | met |
+| each mismatch sample trimmed alone: the Q code one above its trim, decay of a ring per 40 ns from the tank's AC admittance, worse band (fails with no code above the trim) | at least 1 | 31.268 | dB | tt sample 16 | 31.268 | 82.593 | met |
 
 The trimmed codes (tune word/Q code) and the worse rejection at the two 200 MHz offsets, each
 trim at the corner's own temperature, and the hold rows (codes trimmed at 27 C, judged at the
@@ -145,23 +146,32 @@ corner's temperature):
 | ff_hot_rchigh | 13/10, 11.27 dB | 4/8, 10.67 dB | q 9, 10.60 dB, 10.7 MHz | 11.14 dB |
 
 Each die is trimmed alone. Over the supply bench's 20 mismatch samples at each corner, every
-sample's trim found a code that meets 10 dB at both offsets (worst 10.21 dB) and the code above
-it decays (worst 36.8 dB per 40 ns, from the tank's AC admittance). The trimmed Q code over
-those samples spans 4 to 6 at tt, 5 to 8 at ss_cold, 6 to 8 at ss_hot, 2 to 3 at ff_cold and
-8 to 11 at ff_hot_rchigh (1.8 GHz; the 2.0 GHz band one code lower or the same), so codes
+sample's trim found a code that meets 10 dB at both offsets (worst 10.30 dB) and the code above
+it decays (worst 31.3 dB per 40 ns, from the tank's AC admittance). The trimmed Q code over
+those samples spans 5 to 6 at tt, 6 to 8 at ss_cold, 7 to 8 at ss_hot, 2 to 3 at ff_cold and
+9 to 11 at ff_hot_rchigh (1.8 GHz; the 2.0 GHz band up to two codes lower), so codes
 above the trim are left for temperature and stability. The pair's reference at 27 C (tb_bias
 on the drawn bias) is 62.9 uA at tt, 75.1 uA at ss with high resistors, 60.7 uA at ff with low
 resistors and 32.8 uA at ff_hot_rchigh's process, resistors and supply; over -40 to 85 C it
 goes x0.47 and x1.90 at tt. From die to die it spreads 0.68 to 1.64 of its nominal value at tt
-(40 mismatch samples of the drawn bias; one standard deviation 18 %).
+(40 mismatch samples of the drawn bias of 3140d68, whose reference 193a513 keeps; one standard
+deviation 18 %).
+
+While the macro wakes, with no input and a small kick into the tank every 5 ns from 20 to
+195 ns after the enable edge (row wake_kick), every ring decays until the next kick: its
+largest half-cycle peak after the first stands at least 0.62 dB under the first (ss_hot). vbn,
+the pair's reference, comes up from below and passes its settled value by at most 0.18 mV
+(ff_cold; on the bias's own bench, tb_bias, 0.7 % of its current, where it was 27 to 49 %
+before the core's kick was mended: failure note 68).
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same run (DRC clean in the
 kit's KLayout deck and Magic's full rules, LVS match, their own rows met, the core's planted
 layout fault caught by LVS, the bias's steep-part fault caught on its own row and on the hold
 row, the vb mirror fault on the noise figure).
 
-What CI cost: 1429 s of wall time, the simulation runs' sum 78.0 CPU-minutes over 174 runs, the
-longest run 3.4 minutes (wakeup at ff_cold), 82.7 CPU-minutes in all (80.1 user, 2.6 system).
+What CI cost: 1968 s of wall time, the simulation runs' sum 110.8 CPU-minutes over 174 runs, the
+longest run 5.9 minutes (wakeup at tt), 114.9 CPU-minutes in all (111.8 user, 3.0 system), near
+the budget of 120.
 The record of earlier runs is `doc/ci_history.md`.
 
 ### At the crossings

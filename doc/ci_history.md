@@ -23,7 +23,17 @@ supply bench's two mismatch rows) took 1429 s and 82.7 CPU-minutes (the runs' su
 runs, the longest 3.4 minutes, wakeup at ff_cold) and ended SIGNOFF PASS on all five
 configurations; the README gives its figures. Its five wake-up transients took 195 to 205 s
 each, where no run of 8d9506c took over 2.7 minutes; why the runs' sum rose by 25 CPU-minutes
-was not traced.
+was not traced. The clean-clone CI of 2bc385c (the design of 3140d68, the same row table)
+took 122.9 CPU-minutes, every bench 1.3 to 2.2 times slower than on e79d9c7, on the same kind
+of machine; that of 5a84d63 (comments changed) took 1858 s and 108.1 CPU-minutes (105.2 user,
+2.9 system; the runs' sum 103.8, the longest 5.9 minutes) and ended SIGNOFF PASS on all five
+configurations.
+
+The clean-clone CI of 193a513 (the wake-up bench with its kicks to 200 ns, the core's kick
+mended) took 1968 s and 114.9 CPU-minutes (111.8 user, 3.0 system; the runs' sum 110.8 over
+174 runs, the longest 5.9 minutes, wakeup at tt) and ended SIGNOFF PASS on all five
+configurations; the README gives its figures. Its five wake-up runs, each now with two more
+transients of 200 ns for the kicks, took 330 to 352 s each.
 
 ## The CI of 329384e and before
 

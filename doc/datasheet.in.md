@@ -120,9 +120,11 @@ design review R54): trim at the supply the part will run at.
 With `en` low, the bias block opens its loop and pulls vb, vcas, vbn and vbuf to their off
 rails; the LNA stacks, the pair's tails and the buffer's sinks carry leakage only (row
 `pd_current`). On the enable edge a start-up kick starts the bias loop, vb and vcas are
-boosted, vbn is released last, and the gain is within 1 dB of its final value within 200 ns
-(row `wakeup`; about 151 ns at the slowest corner). The code pins may stay at their trimmed
-levels through power-down.
+boosted, vbn is released last and rises to the pair's settled current from below, and the
+gain is within 1 dB of its final value within 200 ns (row `wakeup`; about 175 ns at the slowest
+corner). The macro does not oscillate while it wakes: a small kick into the tank at any moment
+of the wake-up rings down (row `wake_kick`). The code pins may stay at their trimmed levels
+through power-down.
 
 ![wake-up](ds_wakeup.png)
 
