@@ -133,6 +133,9 @@ at each, each sample trimmed alone. The stretch row iip3 is missed and printed
 | each mismatch sample trimmed alone: rejection at both 200 MHz offsets at its trimmed codes, worse band and side | at least 10 | 10.303 | dB | tt sample 7 | 10.303 | 11.695 | met |
 | each mismatch sample trimmed alone: the Q code one above its trim, decay of a ring per 40 ns from the tank's AC admittance, worse band (fails with no code above the trim) | at least 1 | 31.268 | dB | tt sample 16 | 31.268 | 82.593 | met |
 
+The function rows' tones are -60 dBm each; with the blockers at -33 dBm each, the
+selectivity is failing at 2.0 GHz at ss_cold, ff_cold and ff_hot_rchigh.
+
 The trimmed codes (tune word/Q code) and the worse rejection at the two 200 MHz offsets, each
 trim at the corner's own temperature, and the hold rows (codes trimmed at 27 C, judged at the
 corner's temperature):
@@ -196,7 +199,8 @@ with low resistors at 85 C).
 The hold row is missed at the two hot crossings with low resistors: the pair's reference keeps
 a flat share from the loop that follows the resistor (design review R56); there, trim at the
 die's temperature. The stretch row S11 at 2.0 GHz is missed at ff_hot_lv (-9.06 dB),
-ff_hot_nom (-9.75 dB) and ff_rchigh (-9.97 dB). Both are listed in `signoff/pending`.
+ff_hot_nom (-9.75 dB) and ff_rchigh (-9.97 dB), and is also failing at ff, 1.9 V, 85 C with
+low passives. Both are listed in `signoff/pending`.
 
 ## Using it
 

@@ -132,7 +132,9 @@ through power-down.
 
 The specification's rows and the project's own (reach, channels, wake-up with blockers), worst over
 each corner's runs (the supply row over its mismatch samples), from the transistors.
-Stretch rows are printed and gate nothing.
+Stretch rows are printed and gate nothing. The function rows' tones are -60 dBm each; with the
+blockers at -33 dBm each, the selectivity is failing at 2.0 GHz at ss_cold, ff_cold and
+ff_hot_rchigh.
 
 {{ROWS}}
 
