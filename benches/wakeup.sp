@@ -2,9 +2,9 @@
 * startup_enable, wake_kick). Per band: the trim (en high, AC), then a transient from the
 * powered-down steady state: the transient's initial operating point is solved with en low
 * (the PWL's value at t = 0), which is that steady state (design review R3, R5); en stays low
-* 50 ns more, then its edge at t_en = 50 ns (100 ps); a -60 dBm tone at the target from t_en to t_en + 800 ns
-* (stepped at T/16 with the tone where the trapezoidal rule maps it onto the target, and
-* stopped after its last whole period before 800 ns: benches/lib/wake1.sp).
+* 50 ns more, then its edge at t_en = 50 ns (100 ps); a -60 dBm tone at the target from t_en
+* to t_en + 800 ns (stepped at T/16 with the tone where the trapezoidal rule maps it onto the
+* target, and stopped after its last whole period before 800 ns: benches/lib/wake1.sp).
 * (The plan's 1 us of en low before the edge is replaced by that operating point: same start,
 * a twentieth of the steps; the failure notes, 19, give the comparison run.)
 * measure/sqnmeas.py (post) prints wake_ns (last time the per-cycle envelope is outside

@@ -58,7 +58,8 @@ xmk3 vpc ks k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218
 * put up to 49 % over the settled reference into the pair while waking (ff_cold)
 * mnq w = 8, l = 0.5: four times the core's copy (w = 2, l = 1 was half), so kq falls at about
 * 1.5 uA of core current; mpq l = 2 (6 uA at tt, 4 to 8 uA over the corners; l = 8 gave 1.4):
-* kq rises within 10 ns, so the kick starts early and the slower mk4 still wakes within the row
+* kq rises within 10 ns, so the kick starts early and the slower mk4 still wakes within the row;
+* with en high mpq's current flows on through mnq (about 4 uA more supply current than l = 8)
 * mk4 l = 0.7: slow enough that the reference passes its settled current by at most 0.7 % (at
 * ff_cold; l = 0.5 went 2 % over there), fast enough for the wake-up at ss_hot (l = 1 put the
 * reference's 1 % settling at 262 ns)
